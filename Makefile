@@ -1,0 +1,44 @@
+# reetia: build, test and one bench at one corner.
+#   make wake              set up (venv, cosim library) and run the wake bench at typical
+#   make test              the measurement tests, then signoff run on signoff/reetia.toml, whole
+#   make sim BENCH=settle CORNER=slow_hot   one bench at one corner
+ROOT    := $(CURDIR)
+VENV    := $(ROOT)/.venv
+export PATH := $(VENV)/bin:$(PATH)
+CONFIG  := signoff/reetia.toml
+BENCH   ?= wake
+CORNER  ?= typ
+
+.PHONY: all setup cosim wake sim test pytest signoff clean
+
+all: setup cosim
+
+# Python environment for the measurement code, post scripts and tests.
+setup: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# The sequencer as a Verilator library for ngspice's d_cosim (built from source).
+cosim: build/cosim/reetia_seq_cosim.so
+
+build/cosim/reetia_seq_cosim.so: rtl/reetia_seq.sv rtl/reetia_seq_cosim.v
+	@echo "cosim rule: written by the sequencer work"; exit 1
+
+wake: setup cosim
+	signoff sim $(CONFIG) wake --corner typ
+
+sim: setup cosim
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pytest: setup
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: setup cosim
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build
