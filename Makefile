@@ -24,7 +24,12 @@ $(VENV)/.done: requirements.txt
 cosim: build/cosim/reetia_seq_cosim.so
 
 build/cosim/reetia_seq_cosim.so: rtl/reetia_seq.sv rtl/reetia_seq_cosim.v
-	@echo "cosim rule: written by the sequencer work"; exit 1
+	rm -rf build/cosim && mkdir -p build/cosim
+	@# vlnggen writes <first .v argument>.so and its _obj_dir into the current directory and exits 0
+	@# even when Verilator fails, so the library's presence is the check; -I finds the included .sv files.
+	cd build/cosim && ngspice vlnggen -- -I$(ROOT)/rtl $(ROOT)/rtl/reetia_seq_cosim.v </dev/null >vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; echo "cosim: ngspice vlnggen failed" >&2; exit 1; }
+	@test -s $@ || { cat build/cosim/vlnggen.log; echo "cosim: vlnggen wrote no $@ (log above)" >&2; exit 1; }
 
 wake: setup cosim
 	signoff sim $(CONFIG) wake --corner typ

@@ -1,0 +1,71 @@
+reetia loop: loop gain of the closed transimpedance loop, by Tian's double injection at the OTA's output
+* Circuit: core, bias, park, fb awake, with the column (1 pF, 200 kohm, 0 or 20 uA) and CL = 1 pF; the loop is
+* broken between the core's output pin (q) and the node that feeds the network and the load (out) by VZ (series
+* voltage injection, AC run 1) and IZ (shunt current injection into out, AC run 2). Both are zero at DC, so the
+* operating point is the closed loop's. Tv = -v(q)/v(out) from run 1, Ti = -i(VZ)/(1 + i(VZ)) from run 2, and
+* T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's general result as Tian et al. use it; checked on a loop with a known
+* gain to 1e-6).
+* Figures: pm_deg (the lower of idle and read), crossover_mhz (at that point), gm_db (gain margin, the lower).
+.include ../spice/reetia_core.spice
+.include ../spice/reetia_bias.spice
+.include ../spice/reetia_park.spice
+.include ../spice/reetia_fb.spice
+.param icol=0
+vdd vdd 0 {vdd}
+vcm vcm 0 0.4
+* one copy of the loop for each injection, so that both runs are in one AC analysis
+.subckt loopcopy vdd vcm vzac=0 izac=0
+iref ibias 0 2u
+xbias vdd 0 ibias vbp reetia_bias
+xpark vdd 0 vbp vpx reetia_park
+xcore vdd 0 vcm iin q vbp vpx vdd vdd reetia_core
+vz q out dc 0 ac {vzac}
+iz 0 out dc 0 ac {izac}
+xfb iin out 0 reetia_fb
+icol iin 0 {icol}
+ccol iin 0 1p
+rcol iin 0 200k
+cl out 0 1p
+.ends loopcopy
+xa vdd vcm loopcopy vzac=1 izac=0
+xb vdd vcm loopcopy vzac=0 izac=1
+.control
+let pmv = vector(2)
+let fcv = vector(2)
+let gmv = vector(2)
+let n = 0
+foreach pt 0 20u
+  alterparam icol=$pt
+  reset
+  ac dec 100 1e3 1e10
+  let tv = -v(xa.q)/v(xa.out)
+  let ti = -i(v.xb.vz)/(1 + i(v.xb.vz))
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fc when tdb=0 fall=1
+  meas ac phc find tph at=fc
+  meas ac f180 when tph=-180 fall=1
+  meas ac g180 find tdb at=f180
+  let pmv[n] = 180 + phc
+  let fcv[n] = fc/1e6
+  let gmv[n] = -g180
+  let n = n + 1
+end
+let pm = vecmin(pmv)
+let p0 = pmv[0]
+let p1 = pmv[1]
+let fci = fcv[1]
+if p0 < p1
+  let fci = fcv[0]
+end
+let gmm = vecmin(gmv)
+let pmi = pmv[0]
+let pmr = pmv[1]
+echo "pm_idle_deg = $&pmi"
+echo "pm_read_deg = $&pmr"
+echo "pm_deg = $&pm"
+echo "crossover_mhz = $&fci"
+echo "gm_db = $&gmm"
+.endc
+.end

@@ -1,0 +1,66 @@
+reetia openloop: open-loop gain of the OTA with its feedback network, column and load; loop closed at DC only
+* Circuit: core, bias, park and fb, awake (bias_en = cc_en = 1), the column (1 pF, 200 kohm) on the network's
+* node fbn, CL = 1 pF on out. The loop is closed at DC through LB (1 GH) from fbn to the OTA's inn, and opened above
+* about 1 Hz by CB (1 F) from the AC source to inn. Two points: idle (column off) and read (20 uA).
+* Figures: a0_db (the lower of the two points), gbw_mhz (unity-gain frequency, the lower), p2_over_gbw (the
+* frequency where the phase reaches -135 deg, over the GBW: the second pole for a two-pole amplifier, the lower),
+* m5_margin_mv (V_SD of M5 less its V_DSsat at the read point, R4), a0_idle_db, a0_read_db.
+.include ../spice/reetia_core.spice
+.include ../spice/reetia_bias.spice
+.include ../spice/reetia_park.spice
+.include ../spice/reetia_fb.spice
+.param icol=0
+vdd vdd 0 {vdd}
+vcm vcm 0 0.4
+iref ibias 0 2u
+ven en 0 {vdd}
+xbias vdd 0 ibias vbp reetia_bias
+xpark vdd 0 vbp vpx reetia_park
+xcore vdd 0 vcm inn out vbp vpx en en reetia_core
+xfb fbn out 0 reetia_fb
+* column: current sink, 1 pF and 200 kohm to ground
+icol fbn 0 {icol}
+ccol fbn 0 1p
+rcol fbn 0 200k
+cl out 0 1p
+* loop broken for AC: DC through LB, AC drive through CB
+lb fbn inn 1e9
+cb inn ac 1
+vac ac 0 dc 0 ac 1
+.control
+let a0v = vector(2)
+let fuv = vector(2)
+let rv = vector(2)
+let m5v = vector(2)
+let n = 0
+foreach pt 0 20u
+  alterparam icol=$pt
+  reset
+  op
+  let m5v[n] = (v(vdd) - v(xcore.d5) - abs(@n.xcore.xm5.nsg13_lv_pmos[vdss]))*1000
+  ac dec 50 1 10e9
+  let a = -v(out)
+  let adb = db(a)
+  let ph = 180/pi*cph(a)
+  meas ac a0 find adb at=10
+  meas ac fu when adb=0 fall=1
+  meas ac f135 when ph=-135 fall=1
+  let a0v[n] = a0
+  let fuv[n] = fu/1e6
+  let rv[n] = f135/fu
+  let n = n + 1
+end
+let a0i = a0v[0]
+let a0r = a0v[1]
+let a0min = vecmin(a0v)
+let gbw = vecmin(fuv)
+let rmin = vecmin(rv)
+let m5m = m5v[1]
+echo "a0_idle_db = $&a0i"
+echo "a0_read_db = $&a0r"
+echo "a0_db = $&a0min"
+echo "gbw_mhz = $&gbw"
+echo "p2_over_gbw = $&rmin"
+echo "m5_margin_mv = $&m5m"
+.endc
+.end

@@ -1,0 +1,72 @@
+"""Post script of the modes bench: the worst wake-up and ready margin over its events.
+
+Events are found in the waveforms themselves: every rising edge of en after which en stays high for at least the
+shortest settling window (800 ns), and every rising edge of rst_n after the first (a reset in mid-read, en high).
+Each is settled by the project's measurement (reetia.measure) in the window that ends where en next falls, with the
+idle level of the first awake span (500 to 600 ns). Prints one wake figure an event, then worst_wake_ns and
+worst_ready_margin_ns.
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from reetia import measure
+
+IDLE = (500.0, 600.0)
+FILE = "modes.txt"
+
+
+def crossings(t, v, level, rising=True):
+    above = v >= level
+    idx = np.flatnonzero(above[1:] != above[:-1]) if rising is None else (
+        np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:]))
+    return [t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]) for i in idx]
+
+
+def main():
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / FILE
+    w = measure.load(path)
+    t = w.time_ns
+    en, rst, out, ready = (w.column(n) for n in ("v(en)", "v(rst_n)", "v(out)", "v(ready)"))
+    level = 0.5 * float(np.max(en))
+    rises = crossings(t, en, level, True)
+    falls = crossings(t, en, level, False)
+    events = []
+    for r in rises:
+        nxt = [f for f in falls if f > r]
+        end = nxt[0] if nxt else float(t[-1])
+        if end - r >= measure.MIN_WINDOW_NS and r > IDLE[1]:
+            events.append((f"en_{r:.0f}", r, end))
+    rst_rises = [r for r in crossings(t, rst, 0.5 * float(np.max(rst)), True) if r > 200.0]
+    for r in rst_rises:
+        nxt = [f for f in falls if f > r]
+        end = nxt[0] if nxt else float(t[-1])
+        # the en burst that held this reset is cut there: keep only the measurement from the reset's rise
+        events = [e for e in events if not (e[1] < r < e[2])]
+        events.append((f"rst_{r:.0f}", r, end))
+    if not events:
+        raise measure.MeasureError("modes: no event found")
+    worst_wake, worst_margin = -math.inf, math.inf
+    for name, event, end in sorted(events, key=lambda e: e[1]):
+        s = measure.settle(t, out, event, IDLE, end=end)
+        m = measure.ready_margin(t, ready, s)
+        for note in s.notes + m.notes:
+            print(f"note: {name}: {note}")
+        print(f"wake_{name} = {s.time_ns:.2f}")
+        print(f"margin_{name} = {m.margin_ns:.2f}")
+        worst_wake = max(worst_wake, s.time_ns)
+        worst_margin = min(worst_margin, m.margin_ns)
+    print(f"events = {len(events)}")
+    print(f"worst_wake_ns = {worst_wake:.2f}")
+    print(f"worst_ready_margin_ns = {worst_margin:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as err:
+        print(f"post_modes: {err}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,28 @@
+reetia supply: active supply current of the whole circuit, awake, at the idle and read levels
+* Circuit: reetia (analog blocks and the sequencer through d_cosim, with its stand-in load of kit cells), clock
+* running; reset, then en; the column steps 0 -> 20 uA 600 ns later. idd_ma is the higher of the mean vdd current
+* over 100 ns windows at idle (awake, 400 to 500 ns) and read (1000 to 1100 ns); the 2 uA reference is counted
+* (it flows from vdd through the bias diode).
+.include ../spice/reetia.spice
+vdd vdd 0 {vdd}
+vcm vcm 0 0.4
+iref ibias 0 2u
+vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+vrst rst_n 0 pwl(0 0 95n 0 95.1n {vdd})
+ven en 0 pwl(0 0 205n 0 205.1n {vdd})
+icol iin 0 pwl(0 0 805n 0 806n 20u)
+ccol iin 0 1p
+rcol iin 0 200k
+cl out 0 1p
+xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
+.control
+tran 0.1n 1100n
+meas tran iidle avg i(vdd) from=400n to=500n
+meas tran iread avg i(vdd) from=1000n to=1100n
+let ii = -iidle*1000
+let ir = -iread*1000
+let idd = ii > ir ? ii : ir
+echo "idd_idle_ma = $&ii"
+echo "idd_read_ma = $&ir"
+.endc
+.end

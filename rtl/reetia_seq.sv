@@ -1,0 +1,75 @@
+// reetia_seq: wake-up sequencer of reetia.
+//
+// The architecture, section Power-down and wake-up, as amended by issue 4 (cases 1 and 2):
+//   - bias_en rises at the first rising edge of clk that samples en = 1; cc_en CC_DELAY cycles later;
+//     ready READY_DELAY cycles after cc_en.
+//   - ready and cc_en fall at the first edge that samples en = 0, bias_en one cycle later. An en
+//     pulse shorter than the sequence aborts it in that same order. A re-enable, after any number of
+//     cycles of en low, restarts the sequence from the edge that samples en = 1 again: cc_en and
+//     ready follow that edge by the same counts as from power-down (bias_en, if still high, stays).
+//   - rst_n (asynchronous, active low) forces bias_en, cc_en and ready low at once. There is no
+//     power-on hold-off: rst_n is held low after vdd rises until the bias has settled.
+//   - cc_en is never high while bias_en is low: cc_q implies bias_q in every reachable state, and the
+//     output is ANDed with bias_q as well (the core gates it once more).
+// Clock gating (issue 4, case 1): every register runs on gclk, gated by a latch clock gate with
+// enable en | busy. In power-down (outputs low, en low) only the gate itself sees clk; en is
+// synchronous to clk, so the wake path needs no flop of its own. en set just after a rising edge
+// passes the gate's latch while clk is low and gives the next rising edge, the one that samples it.
+module reetia_seq #(
+    parameter int unsigned CC_DELAY    = 1,  // cycles from bias_en to cc_en (>= 1)
+    parameter int unsigned READY_DELAY = 8   // cycles from cc_en to ready; the lead sets it from
+                                             // the slowest corner's wake figure plus two cycles
+) (
+    input  logic clk,      // 100 MHz
+    input  logic rst_n,    // asynchronous, active low
+    input  logic en,       // synchronous to clk
+    output logic bias_en,
+    output logic cc_en,
+    output logic ready
+);
+  localparam int unsigned LAST = CC_DELAY + READY_DELAY;  // count at which ready rises
+  localparam int unsigned W = (LAST < 2) ? 1 : $clog2(LAST + 1);
+
+  if (CC_DELAY < 1) begin : g_bad_cc_delay
+    $error("reetia_seq: CC_DELAY must be at least 1 (cc_en must follow bias_en)");
+  end
+
+  // cnt counts the edges that have sampled en = 1 since en was last sampled low, saturating at
+  // LAST. cnt != 0 means the previous edge sampled en = 1.
+  logic [W-1:0] cnt;
+  logic bias_q, cc_q, ready_q;
+  logic busy, gclk;
+
+  assign busy = bias_q | cc_q | ready_q | (cnt != '0);
+
+  reetia_seq_icg u_icg (
+      .clk (clk),
+      .gate(en | busy),
+      .sce (1'b0),
+      .gclk(gclk)
+  );
+
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
+      cnt     <= '0;
+      bias_q  <= 1'b0;
+      cc_q    <= 1'b0;
+      ready_q <= 1'b0;
+    end else if (!en) begin
+      // Power-down order: ready and cc_en now, bias_en at the next edge.
+      cnt     <= '0;
+      bias_q  <= (cnt != '0);
+      cc_q    <= 1'b0;
+      ready_q <= 1'b0;
+    end else begin
+      bias_q  <= 1'b1;
+      cc_q    <= (cnt >= W'(CC_DELAY));
+      ready_q <= (cnt >= W'(LAST));
+      if (cnt != W'(LAST)) cnt <= cnt + 1'b1;
+    end
+  end
+
+  assign bias_en = bias_q;
+  assign cc_en   = cc_q & bias_q;
+  assign ready   = ready_q;
+endmodule

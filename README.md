@@ -1,0 +1,82 @@
+# reetia
+
+reetia is a transimpedance amplifier IP for the column read-out of an analog in-memory-compute accelerator, on IHP
+SG13G2 lv devices. It is power-gated between inference bursts and reads again within 200 ns of enable: a two-stage
+Miller OTA (PMOS pair, NMOS mirror load, common-source NMOS second stage, cap_cmim Miller capacitor with an rsil
+nulling resistor) with a 20 kohm rppd feedback resistor, a PMOS bias mirror, and a hold block that, in power-down,
+parks both plates of the Miller capacitor at their operating voltages and keeps the bias mirror's gate where it
+runs, so that waking up is a small-signal settling rather than a slew-limited, ringing recovery. A SystemVerilog sequencer, simulated in ngspice through
+d_cosim and Verilator, releases the bias, then the Miller capacitor, then raises ready. The input common mode is a
+0.4 V bench voltage; the column is a current sink of 0 or 20 uA with 1 pF and 200 kohm, so the output steps from
+0.44 V to 0.84 V at typical; supply 1.08 to 1.32 V, 0 to 100 C.
+
+<!-- lead: block diagram -->
+
+## First two commands
+
+    make wake      # set up (Python venv, the sequencer's cosim library) and run the main job: the wake bench at typical
+    make test      # the tests: pytest on the measurement code, then `signoff run signoff/reetia.toml`, whole
+
+`make sim BENCH=settle CORNER=slow_hot` runs one bench at one corner while designing.
+
+The project needs `signoff`, the tool that judges it, on PATH (`signoff help` tells how it works). `signoff run`
+prints a verdict as its last line, and only a last line of `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means that
+what failed is on the pending list, signoff/pending, and is not met.
+
+It also needs, on PATH: ngspice 45 (with XSPICE d_cosim and `ngspice vlnggen`), Verilator 5, GNU make, a C++
+compiler, and Python 3.11 (`make setup` makes a venv in .venv with numpy, scipy, matplotlib and pytest from
+requirements.txt); and the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2). CI runs `.ci/run`, which installs from Debian
+whichever of make, g++, perl, patch, coreutils and python3-venv is missing, stops with a message if ngspice,
+Verilator or signoff is, builds from source (`make all`), runs `make test` and prints signoff/pending.
+
+## Results
+
+<!-- lead: results -->
+
+## How settling is measured
+
+Wake-up and settling figures come from product code, `python3 -m reetia.measure`, run by the benches as signoff
+post scripts on the waveform that ngspice writes with wrdata (the rule is the architecture's, section Benches and
+rows):
+
+- V_idle is the mean of the output over a span before the event; the event is enable's first rising crossing
+  through half its maximum after a given time, or a given time.
+- V_final is the mean of the last 100 ns of a window of at least 800 ns after the event; the band is 0.1% of
+  |V_final - V_idle|; the settling time runs from the event to the last exit from the band.
+- A waveform still outside the band in its last 100 ns, or still drifting there (the mean of the last 100 ns and
+  of the 100 ns before differ by more than half the band), or with no step at all, gets the window length, which
+  fails every limit, and a `note:` line saying why.
+- With a ready column, `ready_margin_ns` is ready's first rising crossing after the event less the time the output
+  settled: ready must not rise before the read is good.
+- Means are time-weighted, since ngspice's time steps are not uniform. Bad input (a missing or empty file, a
+  missing column, NaN or inf, time that does not increase, a short window, no event crossing, an idle span outside
+  the data) prints a message and exits non-zero, with no figure.
+
+Its command line (`--help` lists every option; times in ns):
+
+    python3 -m reetia.measure FILE --signal 'v(out)' (--event-time NS | --event-signal 'v(en)' --event-after NS)
+        --idle-from NS --idle-to NS --name wake_ns [--ready-signal 'v(ready)' --margin-name ready_margin_ns]
+        [--min-window NS]
+
+It prints one `name = number` line a figure (ns, two decimals), the only lines signoff reads, then any `note:` lines. A
+bench with several wake-ups imports `load`, `find_event`, `settle` and `ready_margin` from `reetia.measure` and takes
+the worst. The code is tested in tests/test_measure.py on synthetic exponentials, damped sines, noise, ramps and every
+kind of bad input, written by tests/cases/make_cases.py with known answers, and on a real ngspice RC step.
+
+## Repository layout
+
+| path | contents |
+|---|---|
+| spice/ | one leaf cell a file (reetia_core, reetia_bias, reetia_park, reetia_fb), hand-written SPICE subcircuits with the reasons for their sizes beside the devices; reetia_analog.spice and reetia.spice, the levels above, which the decks include |
+| rtl/ | the wake-up sequencer in SystemVerilog (reetia_seq) and its d_cosim wrapper (reetia_seq_cosim.v) |
+| benches/ | one plain ngspice deck a bench, and the post scripts that measure their waveforms |
+| reetia/ | Python: measure.py, the 0.1% settling measurement |
+| signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia.limits.toml (the specification's limits, a locked copy: not edited here), pending (what is not met yet) |
+| tests/ | test_measure.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults |
+| docs/notes/ | one short note a design failure: what failed, its cause, its fix |
+| doc/ | the datasheet and its plots |
+| Makefile, requirements.txt, pytest.ini | build, Python packages, test settings |
+| .ci/run | CI: install, build, `make test`, print signoff/pending |
+
+Build output (build/, including build/signoff/) and the venv (.venv/) are not committed, nor are waveforms, GDS or
+extraction output.
