@@ -23,7 +23,7 @@ $(VENV)/.done: requirements.txt
 # The sequencer as a Verilator library for ngspice's d_cosim (built from source).
 cosim: build/cosim/reetia_seq_cosim.so
 
-build/cosim/reetia_seq_cosim.so: rtl/reetia_seq.sv rtl/reetia_seq_cosim.v
+build/cosim/reetia_seq_cosim.so: rtl/reetia_seq.sv rtl/reetia_seq_cg.sv rtl/reetia_seq_cosim.v
 	rm -rf build/cosim && mkdir -p build/cosim
 	@# vlnggen writes <first .v argument>.so and its _obj_dir into the current directory and exits 0
 	@# even when Verilator fails, so the library's presence is the check; -I finds the included .sv files.

@@ -11,10 +11,11 @@
 //     power-on hold-off: rst_n is held low after vdd rises until the bias has settled.
 //   - cc_en is never high while bias_en is low: cc_q implies bias_q in every reachable state, and the
 //     output is ANDed with bias_q as well (the core gates it once more).
-// Clock gating (issue 4, case 1): every register runs on gclk, gated by a latch clock gate with
-// enable en | busy. In power-down (outputs low, en low) only the gate itself sees clk; en is
-// synchronous to clk, so the wake path needs no flop of its own. en set just after a rising edge
-// passes the gate's latch while clk is low and gives the next rising edge, the one that samples it.
+// Clock gating (issue 4, case 1): every register runs on gclk, gated by an OR-type clock gate
+// (reetia_seq_cg) with enable en | busy. In power-down (outputs low, en low) only that gate sees clk;
+// en is synchronous to clk, so the wake path needs no flop of its own. en set just after a rising
+// edge is stable through the next low phase, and the next rising edge of clk, the one that samples
+// en, is a rising edge of gclk.
 module reetia_seq #(
     parameter int unsigned CC_DELAY    = 1,  // cycles from bias_en to cc_en (>= 1)
     parameter int unsigned READY_DELAY = 8   // cycles from cc_en to ready; the lead sets it from
@@ -42,11 +43,10 @@ module reetia_seq #(
 
   assign busy = bias_q | cc_q | ready_q | (cnt != '0);
 
-  reetia_seq_icg u_icg (
-      .clk (clk),
-      .gate(en | busy),
-      .sce (1'b0),
-      .gclk(gclk)
+  reetia_seq_cg u_cg (
+      .clk   (clk),
+      .enable(en | busy),
+      .gclk  (gclk)
   );
 
   always_ff @(posedge gclk or negedge rst_n) begin

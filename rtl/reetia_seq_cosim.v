@@ -3,7 +3,7 @@
 //   in  = {en, rst_n, clk}          d_cosim node list [en rst_n clk] (most significant bit first)
 //   out = {ready, cc_en, bias_en}   d_cosim node list [ready cc_en bias_en]
 // The file has a .v name because vlnggen names the library after the first argument ending in .v.
-`include "reetia_seq_icg.sv"
+`include "reetia_seq_cg.sv"
 `include "reetia_seq.sv"
 
 module reetia_seq_cosim (

@@ -49,8 +49,10 @@ XM4  x   y   vss vss sg13_lv_nmos w=8.5u l=2u ng=2
 * M5 PMOS source: 0.70 mA = 350 x the bias diode: W = 350 x 0.8 = 280 um, L = 0.3 um; V_SD,sat about 0.15 V at
 *   this low inversion, so the read level 0.89 V still fits at 1.08 V with the switch (R4).
 XM5  d5  vbp vdd vdd sg13_lv_pmos w=280u l=0.3u ng=28
-* S5 M5's drain switch, PMOS alone (R4): 0.70 mA through <= 10 mV needs <= 14 ohm: 200 um / 0.13 um.
-XS5  out be_b d5 vdd sg13_lv_pmos w=200u l=0.13u ng=20
+* S5 M5's drain switch, PMOS alone (R4): 0.70 mA through <= 10 mV needs <= 14 ohm, W/L = 1500. In power-down it
+*   holds up to vdd: at L = 0.13 um the lv PMOS leaks 0.5 nA a square at ff, 100 C (1 uA here), at 0.2 um half
+*   that, so 300 um / 0.2 um.
+XS5  out be_b d5 vdd sg13_lv_pmos w=300u l=0.2u ng=30
 * M6 NMOS common source. Its V_GS must equal V_GS3 at I5, so that X holds at V_GS3 with no systematic offset and,
 *   with X shorted to Y in the bias phase, M6 sinks I5 and no more (R9). At L = 0.3 um (for a small C1) that is
 *   gm/ID about 12, 2.7 uA per square: W/L = 260, W = 78 um; gm6 = 8.4 mS.

@@ -4,26 +4,29 @@
 * The sequencer runs in d_cosim, which draws no supply current (issue 4, case 1). Until its synthesised gate
 * netlist replaces this stand-in (the architecture, section Order of work, third item), these cells carry
 * the sequencer's power-down current in every bench that instantiates reetia:
-*   - the clock gate sg13g2_slgcp_1, clocked by clk with its enable low: in power-down it is the only cell
-*     that sees clk. Its GCLK drives the clock pins of the held flops below, as in the sequencer, and stays low.
-*   - flops of the minimal wake path on the free clock: none. en is synchronous to clk, so the gate's latch,
-*     transparent while clk is low, is the whole wake path; every register of the sequencer runs on GCLK.
+*   - the clock gate, an OR of clk and not(en | busy) (rtl/reetia_seq_cg.sv): sg13g2_or2_1 with clk on A and the
+*     inverted enable, 1 in power-down, on B, so its output gclk stays high; the NOR that makes not(en | busy).
+*     It is the only cell that sees clk in power-down. (The kit's latch clock gate sg13g2_slgcp_1 switched 1.4 uA
+*     in this place at fast_hot; see the design note on the idle clock gate.)
+*   - flops of the minimal wake path on the free clock: none. en is synchronous to clk and stable through each
+*     low phase, so the OR gate is the whole wake path; every register of the sequencer runs on gclk.
 *   - held static: the flops and gates of the sequencer's logic, with each input tied to the rail of the
 *     value it has in power-down (en = 0, rst_n = 1, every register 0).
 * How the cells were counted: a quick Yosys synthesis of the RTL with the defaults CC_DELAY = 1,
 * READY_DELAY = 8 (read_slang; synth -flatten; dfflibmap and abc on the kit's typical Liberty,
-* sg13g2_stdcell_typ_1p20V_25C) gives 31 cells: 7 sg13g2_dfrbpq_1, the clock gate as three cells
-* (sg13g2_inv_1, sg13g2_dlhq_1, sg13g2_and2_1; here the single sg13g2_slgcp_1) and 21 gates:
-* 1 a21oi_1, 2 and2_1, 2 nand2_1, 3 nand2b_1, 2 nand3_1, 3 nor2_1, 1 nor2b_1, 2 nor3_1, 1 nor4_1,
-* 1 o21ai_1, 1 or4_1, 2 xnor2_1. Each gate below is one of those, with its power-down inputs.
+* sg13g2_stdcell_typ_1p20V_25C) gives 30 cells: 7 sg13g2_dfrbpq_1 and 23 gates, the clock gate's among them.
+* Here: the 7 flops, the clock gate's NOR and OR, and 21 held gates whose mix (1 a21oi_1, 2 and2_1, 2 nand2_1,
+* 3 nand2b_1, 2 nand3_1, 3 nor2_1, 1 nor2b_1, 2 nor3_1, 1 nor4_1, 1 o21ai_1, 1 or4_1, 2 xnor2_1) is that of an
+* earlier synthesis with a latch clock gate; the count is the same within one gate. Each has its power-down inputs.
 * A larger READY_DELAY adds a counter bit (one flop and a few gates) at 16 and 32 cycles.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .subckt reetia_seq_load vdd vss clk
-* the clock gate: GATE = en | busy = 0 in power-down, SCE (scan enable) tied low
-xicg gclk clk vss vss vdd vss sg13g2_slgcp_1
+* the clock gate: en_n = not(en | busy) = 1 in power-down; gclk = clk | en_n = 1
+xcgn en_n vss vss vdd vss sg13g2_nor2_1
+xcg  gclk clk en_n vdd vss sg13g2_or2_1
 
-* the seven registers (four count bits, bias_q, cc_q, ready_q): CLK on the gated clock, D = 0, RESET_B = rst_n = 1
+* the seven registers (four count bits, bias_q, cc_q, ready_q): CLK on the gated clock (high), D = 0, RESET_B = 1
 xff0 q0 gclk vss vdd vdd vss sg13g2_dfrbpq_1
 xff1 q1 gclk vss vdd vdd vss sg13g2_dfrbpq_1
 xff2 q2 gclk vss vdd vdd vss sg13g2_dfrbpq_1
