@@ -35,8 +35,10 @@ ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
 xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
+* save only what the figures use (a run with every node is slow and large)
+.save v(out) v(en) v(rst_n) v(ready)
 .control
-tran 0.1n 21506n
+tran 0.5n 21506n
 set wr_singlescale
 set wr_vecnames
 wrdata modes.txt v(out) v(en) v(rst_n) v(ready)

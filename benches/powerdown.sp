@@ -7,6 +7,7 @@ reetia powerdown: supply current after a real power-down entry, column off, the 
 * plate held at the replica's voltage through 3 us of power-down (issue 4 case 3); plate_x_mv = v(P1) at the end
 * less node X's awake operating level (before power-down), what the bias phase has to correct.
 .include ../spice/reetia.spice
+.include ../spice/reetia_seq_load.spice
 vdd vdd 0 {vdd}
 vcm vcm 0 0.4
 iref ibias 0 2u
@@ -18,8 +19,12 @@ ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
 xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
+* the sequencer's supply current in kit cells (d_cosim draws none), fed from vdd and clocked by clk
+xseqload vdd 0 clk reetia_seq_load
+* save only what the figures use (a run with every node is slow and large)
+.save i(vdd) i(vcm) v(xdut.xana.xcore.x) v(xdut.xana.xcore.p1) v(xdut.xana.vpx)
 .control
-tran 0.2n 3606n
+tran 0.5n 3606n
 meas tran idd avg i(vdd) from=1606n to=3606n
 meas tran ivc avg i(vcm) from=1606n to=3606n
 meas tran xop avg v(xdut.xana.xcore.x) from=500n to=600n

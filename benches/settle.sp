@@ -15,8 +15,10 @@ ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
 xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
+* save only what the figures use (a run with every node is slow and large)
+.save v(out) v(iin) v(xdut.xana.vbp)
 .control
-tran 0.1n 1906n
+tran 0.5n 1906n
 meas tran vbp0 avg v(xdut.xana.vbp) from=950n to=1000n
 meas tran vbplo min v(xdut.xana.vbp) from=1006n to=1206n
 meas tran vbphi max v(xdut.xana.vbp) from=1006n to=1206n

@@ -4,6 +4,7 @@ reetia supply: active supply current of the whole circuit, awake, at the idle an
 * over 100 ns windows at idle (awake, 400 to 500 ns) and read (1000 to 1100 ns); the 2 uA reference is counted
 * (it flows from vdd through the bias diode).
 .include ../spice/reetia.spice
+.include ../spice/reetia_seq_load.spice
 vdd vdd 0 {vdd}
 vcm vcm 0 0.4
 iref ibias 0 2u
@@ -15,14 +16,22 @@ ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
 xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
+* the sequencer's supply current in kit cells (d_cosim draws none), fed from vdd and clocked by clk
+xseqload vdd 0 clk reetia_seq_load
+* save only what the figures use (a run with every node is slow and large)
+.save v(out) i(vdd)
 .control
-tran 0.1n 1100n
+tran 0.5n 1100n
 meas tran iidle avg i(vdd) from=400n to=500n
 meas tran iread avg i(vdd) from=1000n to=1100n
 let ii = -iidle*1000
 let ir = -iread*1000
-let idd = ii > ir ? ii : ir
+let idd = ii
+if ir > ii
+  let idd = ir
+end
 echo "idd_idle_ma = $&ii"
 echo "idd_read_ma = $&ir"
+echo "idd_ma = $&idd"
 .endc
 .end

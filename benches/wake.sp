@@ -1,5 +1,5 @@
 reetia wake: wake-up from power-down on the 20 uA column step, the whole circuit with its sequencer
-* Circuit: reetia (analog blocks as transistors, the sequencer through d_cosim, its stand-in load of kit cells),
+* Circuit: reetia (analog blocks as transistors, the sequencer through d_cosim),
 * the column (current sink 0 / 20 uA, 1 pF, 200 kohm) on iin, CL = 1 pF, vcm 0.4 V, the 2 uA reference, a 100 MHz
 * clock (rising edges at 5 ns + k 10 ns). Every change of en or the column comes 1 ns after a rising edge.
 * Phases: reset until 95 ns; awake from 106 ns (idle); read (column 20 uA) from 606 ns; power-down from 1206 ns
@@ -20,8 +20,10 @@ ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
 xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
+* save only what the figures use (a run with every node is slow and large)
+.save v(out) v(en) v(ready) v(iin) v(xdut.xana.vbp) v(xdut.bias_en) v(xdut.cc_en) i(vcm)
 .control
-tran 0.1n 5106n
+tran 0.5n 5106n
 meas tran idle_v avg v(out) from=500n to=600n
 meas tran read_v avg v(out) from=1100n to=1200n
 meas tran vbp0 avg v(xdut.xana.vbp) from=4150n to=4200n

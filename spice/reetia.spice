@@ -3,10 +3,10 @@
 *   clk: 100 MHz; rst_n: asynchronous, active low, held low after vdd rises until the bias has settled;
 *   en: synchronous to clk (changed just after a rising edge); ready: logic level 0 / vdd.
 * The sequencer (rtl/reetia_seq.sv) runs in d_cosim from the Verilator library that `make cosim` builds;
-* $ROOT is the project's root. The sequencer's supply current, which d_cosim does not draw, is carried by
-* the kit cells of reetia_seq_load, fed from vdd and clocked by clk (issue 4, case 1).
+* $ROOT is the project's root. d_cosim draws no supply current: the benches that judge supply current
+* (supply, powerdown) add reetia_seq_load, kit cells clocked by clk that carry the sequencer's current (issue 4,
+* case 1). The other benches leave those 330 transistors out: they would multiply their run time by five.
 .include reetia_analog.spice
-.include reetia_seq_load.spice
 
 .subckt reetia vdd vss iin out vcm ibias clk rst_n en ready
 xana vdd vss iin out vcm ibias bias_en cc_en reetia_analog
@@ -22,7 +22,4 @@ aseq [d_en d_rst_n d_clk] [d_ready d_cc_en d_bias_en] reetia_seq_cosim
 * logic to levels 0 / vdd: bias_en and cc_en drive the core's own driver inverters; ready is the pin
 aseq_out [d_bias_en d_cc_en d_ready] [bias_en cc_en ready] reetia_seq_dac
 .model reetia_seq_dac dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
-
-* the sequencer's supply current in kit cells, fed from vdd and clocked by clk
-xseq_load vdd vss clk reetia_seq_load
 .ends reetia

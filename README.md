@@ -10,7 +10,36 @@ d_cosim and Verilator, releases the bias, then the Miller capacitor, then raises
 0.4 V bench voltage; the column is a current sink of 0 or 20 uA with 1 pF and 200 kohm, so the output steps from
 0.44 V to 0.84 V at typical; supply 1.08 to 1.32 V, 0 to 100 C.
 
-<!-- lead: block diagram -->
+## Block diagram
+
+                       +-------------+  vbp   +-------------+
+    ibias (2 uA) ----->| reetia_bias |---+--->| reetia_park |--- vpx ---+
+                       +-------------+   |    +-------------+           |
+                                         v                              v
+                               +--------------------------------------------+
+    vcm (0.4 V) -------------->| inp            reetia_core                 |
+                               |  two-stage Miller OTA (M1..M7, Cc, Rz)     |
+    iin (column) --+---------->| inn            and its hold switches   out |--+--> out (CL 1 pF)
+                   |           |  bias_en    cc_en                          |  |
+                   |           +----^----------^----------------------------+  |
+                   |                |          |                                |
+                   +--- reetia_fb: Rf 20 kohm rppd || Cf 0.45 pF cap_cmim ------+
+                                    |          |
+    clk, rst_n, en --> reetia_seq (SystemVerilog in d_cosim) --> bias_en, cc_en, ready
+
+    column on iin: current sink 0 / 20 uA, 1 pF and 200 kohm to vss
+
+The leaf cells (one file each in spice/) are reetia_core, reetia_bias, reetia_park and reetia_fb;
+spice/reetia_analog.spice wires them, and spice/reetia.spice adds the sequencer through d_cosim with its bridges and
+reetia_seq_load, kit cells that carry the sequencer's supply current (d_cosim draws none).
+
+Phases (the architecture, section Power-down and wake-up): in power-down the tail and M5 are switched off at their
+drains (their gates stay on vbp, which never moves), node X is clamped low, Cc's plates are open and parked at vpx
+(the replica's copy of X's level) and vcm, and out and iin float. At enable the sequencer raises bias_en at the first
+clock edge that samples en: the amplifier runs with X and Cc's X plate shorted to the mirror's diode and out and iin
+precharged to vcm. One cycle later cc_en connects Cc with every node that it touches at its operating voltage, and the
+loop settles from there. ready follows READY_DELAY cycles later.
+
 
 ## First two commands
 
