@@ -18,7 +18,7 @@
 // en, is a rising edge of gclk.
 module reetia_seq #(
     parameter int unsigned CC_DELAY    = 1,  // cycles from bias_en to cc_en (>= 1)
-    parameter int unsigned READY_DELAY = 8   // cycles from cc_en to ready; the lead sets it from
+    parameter int unsigned READY_DELAY = 10  // cycles from cc_en to ready; the lead sets it from
                                              // the slowest corner's wake figure plus two cycles
 ) (
     input  logic clk,      // 100 MHz

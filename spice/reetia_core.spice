@@ -5,20 +5,33 @@
 *   inn: the inverting input (the column node iin).  vbp: PMOS bias gate line.  vpx: park voltage of Cc's X plate.
 *   bias_en, cc_en: logic levels (0 / vdd) from the sequencer.
 *
-* Sizing (hand, from the Miller relations; typical, 1.2 V, 27 C; gm/ID and uA per square from a DC sweep of the
-* kit's lv devices at the lengths used):
-*   GBW = gm1 / (2 pi Cc) = 0.65 mS / (2 pi 0.6 pF) = 172 MHz               (budget >= 150 MHz, R1)
-*   p2  = gm6 Cc / (C1 C2 + Cc (C1 + C2)), C1 ~ 0.3 pF at X, C2 ~ 1.6 pF at out (CL, the Cf path, M5 and switch
-*         drains): 8.4 mS x 0.6 pF / 1.62 pF^2 = 3.1 Grad/s = 0.5 GHz, about 3 GBW  (R2)
-*   loop crossover ~ beta_hf GBW = Cf / (Cf + Cin) x 172 MHz = 0.27 x 172 = 47 MHz, well under p2
-*   A0  = gm1 / (gds2 + gds4) x gm6 / (gds5 + gds6 + G_load): stage 1 about 40 dB, stage 2 about 40 dB   (R4)
-*   slew = I_tail / Cc = 78 uA / 0.6 pF = 130 V/us                            (R3)
+* Topology (the specification's): PMOS pair M1/M2, NMOS mirror load M3/M4, common-source NMOS M6 with the PMOS
+* current source M5, Miller Cc (cap_cmim) with Rz (rsil).  Two gain boosts that keep it, both needed (design notes
+* "Open-loop DC gain: attempt 2" and "attempt 3"):
+*   - M3 and M4 are each drawn as a split-length (self-cascode) device: a long lower part and a 4x wider, shorter
+*     upper part on the same gate.  Still one mirror with one gate line and Y as its diode node.
+*   - M6 has a cascode M6C; its gate vcn comes from a unit of the vbp sources into a diode, switched with the tail.
+*
+* Sizing (hand, from the Miller relations; typical, 1.2 V, 27 C; op values from the openloop bench's circuit):
+*   A0 = A1 A2, A1 = gm1 / (gds2 + g_mirror), A2 = gm6 / (gds5 + g_M6/M6C + G_load).  The lowest point is the
+*   read level at slow_hot (out = 0.89 V at 1.08 V, R4): M5 has 0.18 V across it and gds5 = I5 / (1.6 V) there,
+*   so A2 <= (gm/ID)6 x 1.6 V even with an ideal M6; with M6 at gm/ID 13 that is 26 dB, and stage 1 must give 35 dB.
+*     stage 1: A1 = (gm/ID)1 / (1/VA2 + 1/VA_mirror) = 19.6 / (1/6 V + 1/7 V) = 64 (36 dB; 35.4 dB at slow_hot)
+*     stage 2: idle 42 dB, read 34 dB; slow_hot read 25.7 dB              => A0 >= 61 dB at every corner and point
+*   GBW = gm1 / (2 pi Cc) = 0.75 mS / (2 pi 0.87 pF) = 137 MHz; the Rz zero (below) lifts the openloop bench's
+*         unity-gain frequency to 185 MHz at typical
+*   p2  = gm6 Cc / (C1 C2 + Cc (C1 + C2)), C1 ~ 0.25 pF at X, C2 ~ 1.7 pF at out: 8.7 mS x 0.87 pF / 2.1 pF^2
+*         = 3.5 Grad/s = 0.56 GHz; the openloop bench's -135 deg point is lower, 0.27 to 0.34 GHz at typical
+*   Rz: the zero 1/(2 pi Cc (Rz + R_SX - 1/gm6)) sits at 95 to 145 MHz over the corners, under p2 and 3 to 4
+*         times the loop's crossover (29 to 38 MHz): its lead holds the phase margin at fast_hot at 62 deg
+*   slew = I_tail / Cc = 74 uA / 0.87 pF = 85 V/us
 *
 * Phases (architecture, section Power-down and wake-up):
-*   power-down  bias_en=0 cc_en=0: tail and M5 drain switches open; X clamped to vss (M6 off); Cc's X plate P1 at
-*               vpx, out plate P2 at inp (vcm); out and inn float.
-*   bias phase  bias_en=1 cc_en=0: tail and M5 on; X and P1 shorted to M3's diode node Y; out and inn precharged
-*               to inp; P2 still at inp.
+*   power-down  bias_en=0 cc_en=0: tail, M5 and cascode-bias drain switches open; X clamped to vss (M6 off), vcn
+*               falls to 0.10 to 0.18 V through MCN (M6C off too); Cc's X plate P1 at vpx, out plate P2 at inp (vcm);
+*               out and inn float.
+*   bias phase  bias_en=1 cc_en=0: tail, M5 and the cascode bias on (vcn within 10% in 1.5 ns); X and P1 shorted
+*               to M3's diode node Y; out and inn precharged to inp; P2 still at inp.
 *   Cc released bias_en=1 cc_en=1: Cc connected between X (through Rz) and out; every park and precharge open.
 * Cc's switches conduct only while bias_en AND cc_en (R8): the gating is here, not in the sequencer.
 * Leakage (ff, 100 C, simulated): an off lv NMOS leaks about 0.4 nA per square at L = 0.13 um but 6 nA at 0.3 um
@@ -28,45 +41,76 @@
 .subckt reetia_core vdd vss inp inn out vbp vpx bias_en cc_en
 
 * ---- first stage ----
-* M7 tail: 78 uA = 39 x the 2 uA bias diode (W 0.8 um, L 0.3 um): W = 39 x 0.8 = 31.2 um.
-XM7  tsw vbp vdd vdd sg13_lv_pmos w=31.2u l=0.3u ng=4
-* ST tail drain switch, on while bias_en: 78 uA through <= 20 mV needs <= 250 ohm; 12 um / 0.13 um.
+* Every PMOS source on vbp (MB0, M7, M5, the cascode bias unit MCB, the park's replica) has L = 0.5 um and runs at
+* 0.4 uA per square (MB0: 2 uA in 2.5 / 0.5 um), so each current is its width over 2.5 um times 2 uA.
+* M7 tail: 80 uA = 40 units: W = 100 um (74 uA simulated at typical: MB0's V_SD is its V_SG of 0.44 V, M7's is
+*   0.37 V).  V_SD,sat 0.13 V; 0.20 V left at slow_cold (1.08 - cs 0.86 - switch).
+XM7  tsw vbp vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
+* ST tail drain switch, on while bias_en: 80 uA through <= 20 mV needs <= 250 ohm; 12 um / 0.13 um.
 XST  cs  be_b tsw vdd sg13_lv_pmos w=12u l=0.13u ng=2
-* M1/M2 PMOS pair, bulk to the common source; 39 uA each at gm/ID about 17: gm1 = 0.65 mS.
-*   0.2 uA per square at L = 0.3 um: W/L = 200, W = 60 um; W L = 18 um2 >= 12 (R3):
-*   sigma(dVT) = 1.41 x 2.2 mV um / sqrt(18 um2) = 0.73 mV.
+* M1/M2 PMOS pair, bulk to the common source; 38 uA each at gm/ID 19.6: gm1 = 0.75 mS.
+*   L = 0.6 um for VA2 = 6 V (L = 0.5 gives 5.2 V; L = 0.8 costs 15% of p2 through the pair's drain and source
+*   capacitance).  0.32 uA per square at gm/ID 19.6: W/L = 200, W = 120 um; W L = 72 um2 >= 12 (R3):
+*   sigma(dVT) = 1.41 x 2.2 mV um / sqrt(72 um2) = 0.37 mV.
 *   The inverting input inn drives M1 on the diode side (inn up: I1 down, I4 down, X up, out down); M2 on the X
 *   side takes inp.
-XM1  y   inn cs cs sg13_lv_pmos w=85u l=0.5u ng=8
-XM2  x   inp cs cs sg13_lv_pmos w=85u l=0.5u ng=8
-* M3/M4 NMOS mirror load at gm/ID 9 to 10 (6 uA per square at L = 1.2 um): W/L = 6.5, 7.8 / 1.2 um, W L = 9.4 um2.
-*   gm3 = 0.37 mS ~ 0.55 gm1, so the mirror adds 1.41 x 3.9 / sqrt(9.4) x 0.55 = 1.0 mV to the offset sigma;
-*   mirror pole gm3 / (Cgs3 + Cgs4 + C_Y) = 0.37 mS / 0.22 pF = 270 MHz (R3: >= 250 MHz).
-XM3  y   y   vss vss sg13_lv_nmos w=8.5u l=2u ng=2
-XM4  x   y   vss vss sg13_lv_nmos w=8.5u l=2u ng=2
+XM1  y   inn cs cs sg13_lv_pmos w=120u l=0.6u ng=12
+XM2  x   inp cs cs sg13_lv_pmos w=120u l=0.6u ng=12
+* M3/M4 NMOS mirror load, each a split-length device on one gate: lower part 9 / 1 um (in triode, V_DS 0.12 V),
+*   upper part 36 / 0.5 um (saturated, gm/gds 19).  The upper part holds the lower part's drain still, so the
+*   mirror's output conductance is g_lower g_upper / (gm_upper + g_upper + g_lower) = 131 x 41 / 954 uS = 5.6 uS:
+*   VA_mirror = 6.6 V, where a single 8.5 / 2 um device gives 4 V at V_DS = V_GS3 (the kit's lv NMOS, DIBL).
+*   V_GS3 = 0.41 V at 37 uA (gm/ID 9 for the lower part); gm3 (whole device) = 0.28 mS ~ 0.37 gm1, so with the
+*   lower part alone counted (9 um2): 1.41 x 3.9 / 3 x 0.37 = 0.68 mV; with the pair, sigma ~ 0.78 mV (limit 2).
+*   Mirror pole gm3 / C_Y = 270 MHz at typical, 210 MHz at the hot corners (R3: >= 250 MHz; the first cut had
+*   200 and 157 MHz).
+XM3  y3  y   vss vss sg13_lv_nmos w=9u l=1u ng=2
+XM3U y   y   y3  vss sg13_lv_nmos w=36u l=0.5u ng=4
+XM4  x4  y   vss vss sg13_lv_nmos w=9u l=1u ng=2
+XM4U x   y   x4  vss sg13_lv_nmos w=36u l=0.5u ng=4
 
 * ---- second stage ----
-* M5 PMOS source: 0.70 mA = 350 x the bias diode: W = 350 x 0.8 = 280 um, L = 0.3 um; V_SD,sat about 0.15 V at
-*   this low inversion, so the read level 0.89 V still fits at 1.08 V with the switch (R4).
-XM5  d5  vbp vdd vdd sg13_lv_pmos w=280u l=0.3u ng=28
+* M5 PMOS source: 0.60 mA = 300 units (0.58 mA simulated): W = 750 um, L = 0.5 um.  At 0.4 uA per square
+*   (gm/ID 16 at typical, 13.5 at slow_hot) V_SD,sat is 0.165 V at slow_hot, under the 0.18 V left at the read
+*   level (R4: +13 mV), and gds5 = I5 / 1.6 V there (L = 0.3 um at the first cut's density gave I5 / 1.0 V and
+*   no margin).
+XM5  d5  vbp vdd vdd sg13_lv_pmos w=750u l=0.5u ng=75
 * S5 M5's drain switch, PMOS alone (R4): 0.70 mA through <= 10 mV needs <= 14 ohm, W/L = 1500. In power-down it
 *   holds up to vdd: at L = 0.13 um the lv PMOS leaks 0.5 nA a square at ff, 100 C (1 uA here), at 0.2 um half
-*   that, so 300 um / 0.2 um.
+*   that, so 300 um / 0.2 um.  (Unchanged; I5 is 0.60 mA in this core, 8 to 12 mV across S5.)
 XS5  out be_b d5 vdd sg13_lv_pmos w=300u l=0.2u ng=30
-* M6 NMOS common source. Its V_GS must equal V_GS3 at I5, so that X holds at V_GS3 with no systematic offset and,
-*   with X shorted to Y in the bias phase, M6 sinks I5 and no more (R9). At L = 0.3 um (for a small C1) that is
-*   gm/ID about 12, 2.7 uA per square: W/L = 260, W = 78 um; gm6 = 8.4 mS.
-XM6  out x   vss vss sg13_lv_nmos w=60u l=0.3u ng=6
+* M6 NMOS common source, L = 0.2 um: with the cascode its own gds no longer sets A2, so the short L buys a small
+*   C1 (Cgg6 = 72 fF).  gm/ID 15 at 1.15 uA per square: W/L = 500, W = 100 um; gm6 = 8.7 mS.
+*   V_GS6 at I5 = 0.42 V = V_GS3 + 12 mV, so X sits near V_GS3: systematic offset +0.18 mV at typical, +0.43 to
+*   -0.41 mV over the corners, where the L = 0.2 um device and the mirror's 1 um part shift apart by up to 30 mV
+*   (R9); W set to centre that spread.
+XM6  d6  x   vss vss sg13_lv_nmos w=100u l=0.2u ng=10
+* M6C cascode, 160 / 0.13 um at gm/ID 18: gm6c = 10 mS, so M6's drain conductance is divided by about
+*   1 + gm6c / gds6c = 11 (A2 from 21 dB to 42 dB at idle).  At idle (out = 0.44 V) it has V_DS 0.20 V against a
+*   V_DS,sat of 0.14 V (0.18 / 0.16 V at slow_hot, 0.19 / 0.17 V at fast_hot); at the read level it has 0.6 V.
+XM6C out vcn d6  vss sg13_lv_nmos w=160u l=0.13u ng=16
+* Cascode bias from the vbp line: MCB, 8 units (16 uA), through SCB (on while bias_en, like ST) into the diode MCN
+*   at minimum length like M6C, so that vcn - V_GS6C = V_DS6 = 0.24 V tracks over corners (0.24 to 0.26 V).
+*   16 uA keeps vcn's node at 1/gm = 9 kohm, stiff beside M6C's 60 fF; it brings vcn within 10% in 1.5 ns of the
+*   10 ns bias phase.  Power-down: SCB open, no current; vcn sinks to 0.1 to 0.18 V and M6C stacks off under M6.
+XMCB cbs vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+XSCB vcn be_b cbs vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMCN vcn vcn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ---- Miller compensation: X - Rz - SX - P1 =Cc= P2 - SO - out ----
-* Rz rsil puts the zero on p2: Rz + R_switches = (1/gm6)(1 + (C1 + C2)/Cc) ~ 120 x 4.2 = 500 ohm; the two switches
-*   give about 250 ohm, so Rz = 250 ohm = 35 squares of 7.16 ohm: 1 um x 35 um. p3 = 1/(500 ohm x C1) > 1 GHz.
-XRZ  x   rz  vss rsil w=1u l=35u b=0
-* Cc cap_cmim 0.6 pF: 1.51 fF/um2, 19.95 x 19.95 um.  P1 (X plate) is PLUS, P2 (out plate) MINUS.
-XCC  p1  p2  cap_cmim w=19.95u l=19.95u
-* SX X-side switch, NMOS (X at about 0.42 V): 6 um / 0.13 um, about 100 ohm. In power-down it holds vpx
-*   across it; at 46 squares it leaks about 20 nA at ff, 100 C, a tenth of the replica's 0.2 uA.
-XSX  rz  cc_on p1 vss sg13_lv_nmos w=6u l=0.13u ng=1
+* Rz rsil, 1 um x 180 um (1.29 kohm at 27 C): with SX (0.05 to 0.8 kohm) the zero is at 95 to 145 MHz, under
+*   p2, and its phase lead at the loop crossover holds the phase margin at fast_hot (R1; R2 put it on p2 or
+*   beyond).  Longer Rz buys phase margin and costs gain margin: 190 um gives 62.5 deg at fast_hot and 8.6 dB at
+*   slow_cold, 150 um 59.6 deg and 9.9 dB; 180 um gives 61.8 deg and 8.9 dB.
+XRZ  x   rz  vss rsil w=1u l=180u b=0
+* Cc cap_cmim 0.87 pF: 1.51 fF/um2, 24 x 24 um.  P1 (X plate) is PLUS, P2 (out plate) MINUS.
+XCC  p1  p2  cap_cmim w=24u l=24u
+* SX X-side switch, NMOS (X at 0.33 to 0.49 V).  Widened from 6 to 18 um (three fingers) by this design: at
+*   slow_cold the 6 um switch has 2.5 kohm (6.8 kohm at X = 0.54 V) and puts the zero near 100 MHz, where this
+*   stage 1's larger gm1 lifts the loop gain back above 0 dB (phase margin 32 deg at 310 MHz); 18 um gives 0.8 kohm
+*   there (0.1 kohm at typical).
+*   In power-down it holds vpx across it: about 60 nA at ff, 100 C, under the replica's 0.2 uA.
+XSX  rz  cc_on p1 vss sg13_lv_nmos w=18u l=0.13u ng=3
 * SO out-side switch, transmission gate (out moves 0.4 to 0.9 V; an NMOS alone has 0.19 V of drive at 1.08 V).
 XSON out cc_on   p2 vss sg13_lv_nmos w=6u  l=0.13u ng=1
 XSOP out cc_on_b p2 vdd sg13_lv_pmos w=12u l=0.13u ng=2

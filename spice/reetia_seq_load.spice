@@ -18,7 +18,9 @@
 * Here: the 7 flops, the clock gate's NOR and OR, and 21 held gates whose mix (1 a21oi_1, 2 and2_1, 2 nand2_1,
 * 3 nand2b_1, 2 nand3_1, 3 nor2_1, 1 nor2b_1, 2 nor3_1, 1 nor4_1, 1 o21ai_1, 1 or4_1, 2 xnor2_1) is that of an
 * earlier synthesis with a latch clock gate; the count is the same within one gate. Each has its power-down inputs.
-* A larger READY_DELAY adds a counter bit (one flop and a few gates) at 16 and 32 cycles.
+* The default is now READY_DELAY = 10: the count to CC_DELAY + READY_DELAY = 11 has the same 4 bits as the count
+* to 9, so the flop count stands (not synthesised again). A counter bit (one flop and a few gates) is added when
+* CC_DELAY + READY_DELAY reaches 16 and again at 32.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .subckt reetia_seq_load vdd vss clk

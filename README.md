@@ -38,7 +38,8 @@ drains (their gates stay on vbp, which never moves), node X is clamped low, Cc's
 (the replica's copy of X's level) and vcm, and out and iin float. At enable the sequencer raises bias_en at the first
 clock edge that samples en: the amplifier runs with X and Cc's X plate shorted to the mirror's diode and out and iin
 precharged to vcm. One cycle later cc_en connects Cc with every node that it touches at its operating voltage, and the
-loop settles from there. ready follows READY_DELAY cycles later.
+loop settles from there. ready follows READY_DELAY cycles later (default 10: the slowest wake figure, about
+93 ns, plus two cycles).
 
 
 ## First two commands
