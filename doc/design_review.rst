@@ -16,8 +16,8 @@ quick synthesis held in their power-down state, the sequencer alone drew 1.79 uA
 Change: the sequencer's clock gate is an OR of clk and not(en | busy), glitch-free because its enable changes only
 while clk is high; every register runs behind it. The kit cells that stand in for the sequencer's current
 (reetia_seq_load: the gate, 7 flops, 21 gates) sit in the supply and power-down benches with clk running from the
-first work item on. Figure: the power-down bench at fast_hot gives ipd_ua = 3.31 uA for the whole circuit
-(`signoff sim signoff/reetia.toml powerdown --corner fast_hot`), limit 5 uA.
+first work item on. Figure: the power-down bench at fast_hot gives ipd_ua = 3.33 uA for the whole circuit
+(the whole `signoff run` of 2026-12-25 on the circuits of commit 43b536d), limit 5 uA.
 
 Case 2: a hold-off after every reset against the 200 ns wake-up
 ----------------------------------------------------------------
@@ -35,6 +35,7 @@ Case 3 (did not hold)
 ---------------------
 
 The case assumed 10 to 40 nA a square of NMOS leakage; at the minimum length used for every switch the kit's lv
-NMOS leaks about 0.4 nA a square at ff and 100 C, so the open X-side switch leaks about 20 nA against the replica's
-0.2 uA. The powerdown bench at fast_hot holds Cc's X plate within 0.03 mV of vpx after 3 us (project row
-plate_hold, within 5 mV).
+NMOS leaks about 0.4 nA a square at ff and 100 C, so the open X-side switch (18 / 0.13 um, widened since for the
+phase margin at slow_cold) leaks about 60 nA against the replica's 0.2 uA. The powerdown bench at fast_hot holds
+Cc's X plate within 0.10 mV of vpx after 3 us (-0.10 mV; project row plate_hold, within 5 mV), in the whole
+`signoff run` of 2026-12-25 on the circuits of commit 43b536d.

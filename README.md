@@ -63,6 +63,52 @@ Verilator or signoff is, builds from source (`make all`), runs `make test` and p
 
 <!-- lead: results -->
 
+Every figure below is from the whole `signoff run signoff/reetia.toml` of 2026-12-25 on the circuits, benches and
+sequencer of commit 43b536d, on the schematic (no layout is drawn or extracted yet); its last line was
+`SIGNOFF OPEN`: what fails is on signoff/pending. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C),
+slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs, 1.32 V, 100 C).
+
+| row (bench) | limit | typ | slow_cold | slow_hot | fast_hot | state |
+|---|---|---|---|---|---|---|
+| wakeup, from en to 0.1% (wake) | <= 200 ns (stretch <= 100) | 81.29 | 87.77 | 92.79 | 65.23 | met, stretch met |
+| settling of the 20 uA read step (settle) | <= 80 ns | 71.85 | 70.42 | 72.81 | 68.44 | met |
+| dc_gain, the lower of idle and read (openloop) | >= 60 dB | 70.41 | 65.55 | 61.30 | 71.13 | met |
+| phase_margin (loop) | >= 60 deg | 71.96 | 85.39 | 77.44 | 61.77 | met |
+| offset sigma, 40 seeds (offset) | <= 2 mV at typ | 0.928 | | | | met |
+| active_current (supply) | <= 1.2 mA at typ | 0.849 | | | | met |
+| powerdown_current, vdd and vcm (powerdown) | <= 5 uA at fast_hot | | | | 3.332 | met |
+| noise, 1 kHz to 1 GHz at out (noise) | stretch <= 400 uV at typ | 326.3 | | | | stretch met |
+| project: wakeup_typ (wake) | <= 200 ns at typ | 81.29 | | | | met |
+| project: ready_after_settled, ready less settled (wake) | >= 0 ns | 37.95 | 31.47 | 26.45 | 54.00 | met |
+| project: p2_over_gbw (openloop) | >= 3 at typ | 1.46 | 0.68 | 0.91 | 1.74 | **not met** (pending) |
+| project: systematic_offset, no seed (offset) | within +-0.5 mV | 0.18 | 0.44 | -0.09 | -0.41 | met |
+| project: modes_wake, worst of 15 events (modes) | <= 200 ns | 78.31 | 87.60 | 95.59 | 85.13 | met |
+| project: modes_ready, worst of 15 events (modes) | >= 0 ns | 40.92 | 31.64 | 23.65 | 34.10 | met |
+| project: powerup_wake, first en after power-up (powerup) | <= 200 ns | 80.89 | 86.70 | 92.73 | 65.20 | met |
+| project: powerup_ready (powerup) | >= 0 ns | 38.36 | 32.55 | 26.52 | 54.05 | met |
+| project: powerup_bias_settled, vbp within 1 mV (powerup) | <= 2900 ns | 2635 | 2781 | 2793 | 2446 | met |
+| project: plate_hold, Cc's X plate less vpx after 3 us (powerdown) | within +-5 mV at fast_hot | | | | -0.10 | met |
+
+Not built yet, and on signoff/pending: the model of a burst and its row, the sequencer's own bench, reset test and
+flow with their rows, the drawn and extracted core, and the layout, logic and model faults. The architecture's vbp
+budget (R5: within 3 mV, settled in 20 ns) is not met either: the wake bench prints a kick of 28 to 47 mV. The
+project's review table, docs/review.md, says how each fault of the plan's design review is covered.
+
+![wake-up at typical](doc/wake_typ.png)
+
+The wake-up at typical from the same run (the plot is drawn by doc/plot_wake.py from the wake bench's waveform and
+committed with it): en rises at 0; bias_en follows at the next clock edge, with out and iin precharged to vcm; cc_en
+one cycle later; out settles into the 0.1% band (the dashed lines) at 81.3 ns, and ready rises 37.9 ns after that.
+
+### Using it
+
+- Supply 1.08 to 1.32 V, 0 to 100 C; vcm 0.4 V from a source that can sink and source about 0.35 mA during the bias
+  phase (one clock cycle after enable); ibias 2 uA into the bias mirror; clk 100 MHz.
+- rst_n must stay low for at least 3 us after vdd has risen, while vbp settles (the powerup bench holds it within
+  1 mV by 2.8 us at the slowest corner). There is no hold-off after reset: wake-up is timed from en.
+- ready rises READY_DELAY cycles after cc_en (default 10); a read is good once ready is high. en low powers the
+  amplifier down in the reverse order (ready and cc_en at the edge that samples en low, bias_en one cycle later); the clock of the sequencer is gated while it is idle.
+
 ## How settling is measured
 
 Wake-up and settling figures come from product code, `python3 -m reetia.measure`, run by the benches as signoff
@@ -103,8 +149,8 @@ kind of bad input, written by tests/cases/make_cases.py with known answers, and 
 | reetia/ | Python: measure.py, the 0.1% settling measurement |
 | signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia.limits.toml (the specification's limits, a locked copy: not edited here), pending (what is not met yet) |
 | tests/ | test_measure.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults |
-| docs/notes/ | one short note a design failure: what failed, its cause, its fix |
-| doc/ | the datasheet and its plots |
+| docs/ | review.md, the project's review table (R1 to R10); notes/, one short note a design failure: what failed, its cause, its fix |
+| doc/ | design_review.rst (the cases of the second review of the plan), plot_wake.py and the wake-up plot it draws, wake_typ.png |
 | Makefile, requirements.txt, pytest.ini | build, Python packages, test settings |
 | .ci/run | CI: install, build, `make test`, print signoff/pending |
 

@@ -18,5 +18,8 @@ named in the README.
 **Still open.** The project row p2_over_gbw (p2 at least three times the unity-gain frequency) reads 1.46 at typical
 from the openloop bench, whose p2 is the -135 deg point of the open-loop phase. With the Rz zero under p2 (the fix
 of R1 and R2) the -135 deg point no longer marks p2, and the row and the zero placement pull against each other.
-The row stays on the pending list with its figure until the bench measures p2 in a way that the zero does not
-move, or the design moves the zero.
+A check run on a copy of the openloop deck at typ with Rz at 40 and 90 um of rsil instead of 180 um put the
+-135 deg point at 213 and 265 MHz (270 MHz now) and the unity gain at 114 and 127 MHz (185 MHz now): the zero
+lifts the unity-gain figure, and the non-dominant poles (M6 with its cascode, the mirror, 1/(Rz C1)) sit about
+twice gm1 / (2 pi Cc) up whatever Rz is. Three needs a smaller C1 at node X or a lower gm1 / Cc, a resize of the
+core. The row stays on the pending list with its figure; this is its first recorded attempt.
