@@ -8,10 +8,7 @@ worst_ready_margin_ns.
 """
 import math
 import os
-import sys
 from pathlib import Path
-
-import numpy as np
 
 from reetia import measure
 
@@ -19,28 +16,21 @@ IDLE = (500.0, 600.0)
 FILE = "modes.txt"
 
 
-def crossings(t, v, level, rising=True):
-    above = v >= level
-    idx = np.flatnonzero(above[1:] != above[:-1]) if rising is None else (
-        np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:]))
-    return [t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]) for i in idx]
-
-
 def main():
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / FILE
     w = measure.load(path)
     t = w.time_ns
     en, rst, out, ready = (w.column(n) for n in ("v(en)", "v(rst_n)", "v(out)", "v(ready)"))
-    level = 0.5 * float(np.max(en))
-    rises = crossings(t, en, level, True)
-    falls = crossings(t, en, level, False)
+    level = measure.default_level(en, "v(en)")
+    rises = measure.crossings(t, en, level, rising=True)
+    falls = measure.crossings(t, en, level, rising=False)
     events = []
     for r in rises:
         nxt = [f for f in falls if f > r]
         end = nxt[0] if nxt else float(t[-1])
         if end - r >= measure.MIN_WINDOW_NS and r > IDLE[1]:
             events.append((f"en_{r:.0f}", r, end))
-    rst_rises = [r for r in crossings(t, rst, 0.5 * float(np.max(rst)), True) if r > 200.0]
+    rst_rises = [r for r in measure.crossings(t, rst, measure.default_level(rst, "v(rst_n)")) if r > 200.0]
     for r in rst_rises:
         nxt = [f for f in falls if f > r]
         end = nxt[0] if nxt else float(t[-1])
@@ -65,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as err:
-        print(f"post_modes: {err}", file=sys.stderr)
-        sys.exit(2)
+    measure.run_post("post_modes", main)

@@ -6,7 +6,6 @@ runs from en's rise to the column's turn-off at 3906 ns. vbp_settle_ns is the la
 from its mean over 2900 to 3000 ns (just before rst_n rises), counted from the start of the run.
 """
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -40,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as err:
-        print(f"post_powerup: {err}", file=sys.stderr)
-        sys.exit(2)
+    measure.run_post("post_powerup", main)

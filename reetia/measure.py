@@ -203,14 +203,28 @@ def span_mean(t: np.ndarray, v: np.ndarray, start: float, stop: float) -> float:
     return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))
 
 
+def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool = True) -> np.ndarray:
+    """Times of every crossing of level, interpolated between samples: from below to at-or-above when rising,
+    from at-or-above to below when not."""
+    above = v >= level
+    at = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    return t[at] + (level - v[at]) * (t[at + 1] - t[at]) / (v[at + 1] - v[at])
+
+
 def rising_crossing(t: np.ndarray, v: np.ndarray, level: float, after: float, before: float = math.inf):
     """Time of the first crossing of level from below, at or after 'after' and before 'before', or None."""
-    below, above = v[:-1] < level, v[1:] >= level
-    for at in np.flatnonzero(below & above):
-        crossing = t[at] + (level - v[at]) * (t[at + 1] - t[at]) / (v[at + 1] - v[at])
-        if crossing >= after:
-            return float(crossing) if crossing < before else None
-    return None
+    later = crossings(t, v, level)
+    later = later[later >= after]
+    return float(later[0]) if len(later) and later[0] < before else None
+
+
+def run_post(name: str, body) -> None:
+    """Runs a bench's post script body; bad input prints a message and exits with 2, with no figure."""
+    try:
+        body()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(2)
 
 
 def default_level(v: np.ndarray, name: str) -> float:

@@ -129,6 +129,18 @@ def test_event_from_en_crossing():
     assert measure.find_event(data.time_ns, data.column("v(en)"), 50.0) == pytest.approx(p["en_at"], abs=1e-6)
 
 
+def test_crossings_rising_and_falling():
+    """A 0/1 V pulse train sampled every 1 ns: every edge through 0.5 V, interpolated, in both directions; the
+    first rising crossing within a span, or None."""
+    t = np.arange(0.0, 10.0)
+    v = np.array([0, 1, 1, 0, 0, 1, 1, 1, 0, 0], dtype=float)
+    assert list(measure.crossings(t, v, 0.5)) == [0.5, 4.5]
+    assert list(measure.crossings(t, v, 0.5, rising=False)) == [2.5, 7.5]
+    assert measure.rising_crossing(t, v, 0.5, after=1.0) == 4.5
+    assert measure.rising_crossing(t, v, 0.5, after=1.0, before=4.0) is None
+    assert measure.rising_crossing(t, v, 0.5, after=5.0) is None
+
+
 def test_idle_and_final_levels():
     data = measure.load(case("exp_tau3"))
     result = measure.settle(data.time_ns, data.column("v(out)"), EVENT, (10.0, 90.0))
