@@ -135,8 +135,8 @@ Its command line (`--help` lists every option; times in ns):
         [--min-window NS]
 
 It prints one `name = number` line a figure (ns, two decimals), the only lines signoff reads, then any `note:` lines. A
-bench with several wake-ups imports `load`, `find_event`, `settle` and `ready_margin` from `reetia.measure` and takes
-the worst. The code is tested in tests/test_measure.py on synthetic exponentials, damped sines, noise, ramps and every
+bench with several wake-ups imports `load`, `crossings`, `find_event`, `settle`, `ready_margin` and `run_post` from
+`reetia.measure` and takes the worst. The code is tested in tests/test_measure.py on synthetic exponentials, damped sines, noise, ramps and every
 kind of bad input, written by tests/cases/make_cases.py with known answers, and on a real ngspice RC step.
 
 ## Repository layout
