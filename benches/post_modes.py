@@ -24,16 +24,20 @@ def main():
     level = measure.default_level(en, "v(en)")
     rises = measure.crossings(t, en, level, rising=True)
     falls = measure.crossings(t, en, level, rising=False)
+
+    def window_end(rise):
+        # an event's window ends where en next falls, or at the end of the data
+        later = falls[falls > rise]
+        return float(later[0]) if len(later) else float(t[-1])
+
     events = []
     for r in rises:
-        nxt = [f for f in falls if f > r]
-        end = nxt[0] if nxt else float(t[-1])
+        end = window_end(r)
         if end - r >= measure.MIN_WINDOW_NS and r > IDLE[1]:
             events.append((f"en_{r:.0f}", r, end))
     rst_rises = [r for r in measure.crossings(t, rst, measure.default_level(rst, "v(rst_n)")) if r > 200.0]
     for r in rst_rises:
-        nxt = [f for f in falls if f > r]
-        end = nxt[0] if nxt else float(t[-1])
+        end = window_end(r)
         # the en burst that held this reset is cut there: keep only the measurement from the reset's rise
         events = [e for e in events if not (e[1] < r < e[2])]
         events.append((f"rst_{r:.0f}", r, end))

@@ -5,7 +5,8 @@ reetia powerup: first wake-up after power-up (vdd ramp, uic), rst_n held low for
 * at 3006 ns, 1 ns after the first rising edge after reset; at 3906 ns the column turns off (en stays high) so that the
 * awake idle level is known for the band (3906 to 4406 ns, idle level from the last 100 ns).
 * Figures: wake_ns and ready_margin_ns (post script, as the wake bench, with the idle level from 4306 to 4406 ns),
-* vbp_settle_ns (the last time vbp is farther than 1 mV from its value at 2900 to 3000 ns, from the start of the run).
+* vbp_settle_ns (from the start of the run, the first sample from which vbp stays within 1 mV of its mean over 2900
+* to 3000 ns).
 .include ../spice/reetia.spice
 vdd vdd 0 pwl(0 0 200n {vdd})
 vcm vcm 0 pwl(0 0 200n 0.4)

@@ -2,7 +2,9 @@ reetia supply: active supply current of the whole circuit, awake, at the idle an
 * Circuit: reetia (analog blocks and the sequencer through d_cosim, with its stand-in load of kit cells), clock
 * running; reset, then en; the column steps 0 -> 20 uA 600 ns later. idd_ma is the higher of the mean vdd current
 * over 100 ns windows at idle (awake, 400 to 500 ns) and read (1000 to 1100 ns); the 2 uA reference is counted
-* (it flows from vdd through the bias diode).
+* (it flows from vdd through the bias diode). The stand-in load holds the sequencer's power-down state (its gated
+* clock high), so the switching of its registers while awake is not in idd_ma: 7 flops at some 10 fF of clock load
+* each, C V f = 70 fF x 1.2 V x 100 MHz, about 8 uA, under 1% of the figure (an estimate, not simulated).
 .include ../spice/reetia.spice
 .include ../spice/reetia_seq_load.spice
 vdd vdd 0 {vdd}

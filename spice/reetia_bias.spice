@@ -9,10 +9,11 @@
 *   CBP: R5 (design review): closing M5's drain switch and the 0.44 V read step kick vbp through Cgd5 (mostly
 *   its overlap, which grows with M5's 750 um). An error current dI5 at the output moves the input by
 *   dI5 / (gm6 A1); a 3 to 10 mV kick keeps that well inside the 0.4 mV band. 5 pF of cap_cmim (57.6 x 57.6 um) on
-*   vbp, beside Cgs5 (about 2.2 pF), divides the kick; the settle bench still prints vbp_kick_mv = 9 to 11 (4.5 to 5.7
-*   with the first cut's 280 um M5), so R5's fix is still to come. Its cost is the power-up time: 2 uA pulls
-*   7.5 pF by 0.5 V in about 1.9 us; the powerup bench's vbp_settle_ns is 2640 at typical and 2780 at slow_cold
-*   (first cut 2380 and 2640), which sets the least rst_n low time after vdd rises.
+*   vbp, beside Cgs5 (about 2.2 pF), divides the kick; the settle bench still prints vbp_kick_mv = 9.1 to 10.9 over
+*   the corners, so R5's fix is still to come (budget:vbp_kick on the pending list). Its cost is the power-up time:
+*   2 uA pulls 7.5 pF by 0.5 V in about 1.9 us; the powerup bench's vbp_settle_ns is 2635 at typical and 2793 at
+*   slow_hot, the slowest, which sets the least rst_n low time after vdd rises (3 us).
+*   (Figures from the whole signoff run of 2026-12-25 on the circuits of commit 43b536d.)
 .subckt reetia_bias vdd vss ibias vbp
 XMB0 ibias ibias vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1
 *   RB: 5 kohm rppd (1 x 19 um) from the diode (the pin) to the gate line: the pin's wiring and the reference's

@@ -81,7 +81,7 @@ XM5  d5  vbp vdd vdd sg13_lv_pmos w=750u l=0.5u ng=75
 XS5  out be_b d5 vdd sg13_lv_pmos w=300u l=0.2u ng=30
 * M6 NMOS common source, L = 0.2 um: with the cascode its own gds no longer sets A2, so the short L buys a small
 *   C1 (Cgg6 = 72 fF).  gm/ID 15 at 1.15 uA per square: W/L = 500, W = 100 um; gm6 = 8.7 mS.
-*   V_GS6 at I5 = 0.42 V = V_GS3 + 12 mV, so X sits near V_GS3: systematic offset +0.18 mV at typical, +0.43 to
+*   V_GS6 at I5 = 0.42 V = V_GS3 + 12 mV, so X sits near V_GS3: systematic offset +0.18 mV at typical, +0.44 to
 *   -0.41 mV over the corners, where the L = 0.2 um device and the mirror's 1 um part shift apart by up to 30 mV
 *   (R9); W set to centre that spread.
 XM6  d6  x   vss vss sg13_lv_nmos w=100u l=0.2u ng=10
