@@ -1,11 +1,13 @@
 # reetia: build, test and one bench at one corner.
 #   make wake              set up (venv, cosim library) and run the wake bench at typical
-#   make test              the measurement tests, then signoff run on signoff/reetia.toml, whole
+#   make test              the measurement tests, then signoff run, whole, on each configuration in signoff/
 #   make sim BENCH=settle CORNER=slow_hot   one bench at one corner
 ROOT    := $(CURDIR)
 VENV    := $(ROOT)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 CONFIG  := signoff/reetia.toml
+# every configuration in signoff/: the whole circuit, the loop on the schematic, the drawn core
+CONFIGS := signoff/reetia.toml signoff/reetia_schematic.toml signoff/reetia_core.toml
 BENCH   ?= wake
 CORNER  ?= typ
 
@@ -40,8 +42,9 @@ sim: setup cosim
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
+# each configuration runs whole even when one before it fails; the target fails if any did
 signoff: setup cosim
-	signoff run $(CONFIG)
+	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
 test: pytest signoff
 

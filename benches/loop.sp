@@ -1,27 +1,23 @@
 reetia loop: loop gain of the closed transimpedance loop, by Tian's double injection at the OTA's output
-* Circuit: core, bias, park, fb awake, with the column (1 pF, 200 kohm, 0 or 20 uA) and CL = 1 pF; the loop is
-* broken between the core's output pin (q) and the node that feeds the network and the load (out) by VZ (series
-* voltage injection, AC run 1) and IZ (shunt current injection into out, AC run 2). Both are zero at DC, so the
+* Circuit: core, bias, park, fb with their wire loads (reetia_analog_open) awake, with the column (1 pF, 200 kohm,
+* 0 or 20 uA) and CL = 1 pF; the loop is broken between the core's output pin (q) and the node that feeds the
+* network and the load (out) by VZ (series voltage injection, AC run 1) and IZ (shunt current injection into out,
+* AC run 2). Both are zero at DC, so the
 * operating point is the closed loop's. Tv = -v(q)/v(out) from run 1, Ti = -i(VZ)/(1 + i(VZ)) from run 2, and
 * T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's general result as Tian et al. use it; checked on a loop with a known
 * gain to 1e-6).
 * Figures: pm_deg (the lower of idle and read), crossover_mhz (at that point), gm_db (gain margin, the lower).
-.include ../spice/reetia_core.spice
-.include ../spice/reetia_bias.spice
-.include ../spice/reetia_park.spice
-.include ../spice/reetia_fb.spice
+.include ../spice/reetia_analog.spice
 .param icol=0
 vdd vdd 0 {vdd}
 vcm vcm 0 0.4
 * one copy of the loop for each injection, so that both runs are in one AC analysis
 .subckt loopcopy vdd vcm vzac=0 izac=0
 iref ibias 0 2u
-xbias vdd 0 ibias vbp reetia_bias
-xpark vdd 0 vbp vpx reetia_park
-xcore vdd 0 vcm iin q vbp vpx vdd vdd reetia_core
+* reetia_analog_open with its wire loads: the core drives q, the network and the load hang on out
+xdut vdd 0 iin iin out q vcm ibias vdd vdd reetia_analog_open
 vz q out dc 0 ac {vzac}
 iz 0 out dc 0 ac {izac}
-xfb iin out 0 reetia_fb
 icol iin 0 {icol}
 ccol iin 0 1p
 rcol iin 0 200k

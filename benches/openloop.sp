@@ -1,23 +1,18 @@
 reetia openloop: open-loop gain of the OTA with its feedback network, column and load; loop closed at DC only
-* Circuit: core, bias, park and fb, awake (bias_en = cc_en = 1), the column (1 pF, 200 kohm) on the network's
+* Circuit: core, bias, park and fb with their wire loads (reetia_analog_open), awake (bias_en = cc_en = 1), the column (1 pF, 200 kohm) on the network's
 * node fbn, CL = 1 pF on out. The loop is closed at DC through LB (1 GH) from fbn to the OTA's inn, and opened above
 * about 1 Hz by CB (1 F) from the AC source to inn. Two points: idle (column off) and read (20 uA).
 * Figures: a0_db (the lower of the two points), gbw_mhz (unity-gain frequency, the lower), p2_over_gbw (the
 * frequency where the phase reaches -135 deg, over the GBW: the second pole for a two-pole amplifier, the lower),
 * m5_margin_mv (V_SD of M5 less its V_DSsat at the read point, R4), a0_idle_db, a0_read_db.
-.include ../spice/reetia_core.spice
-.include ../spice/reetia_bias.spice
-.include ../spice/reetia_park.spice
-.include ../spice/reetia_fb.spice
+.include ../spice/reetia_analog.spice
 .param icol=0
 vdd vdd 0 {vdd}
 vcm vcm 0 0.4
 iref ibias 0 2u
 ven en 0 {vdd}
-xbias vdd 0 ibias vbp reetia_bias
-xpark vdd 0 vbp vpx reetia_park
-xcore vdd 0 vcm inn out vbp vpx en en reetia_core
-xfb fbn out 0 reetia_fb
+* reetia_analog_open with its wire loads: the network's node fbn, the core's inverting input inn, out tied to out
+xdut vdd 0 fbn inn out out vcm ibias en en reetia_analog_open
 * column: current sink, 1 pF and 200 kohm to ground
 icol fbn 0 {icol}
 ccol fbn 0 1p
@@ -37,7 +32,7 @@ foreach pt 0 20u
   alterparam icol=$pt
   reset
   op
-  let m5v[n] = (v(vdd) - v(xcore.d5) - abs(@n.xcore.xm5.nsg13_lv_pmos[vdss]))*1000
+  let m5v[n] = (v(vdd) - v(xdut.xcore.d5) - abs(@n.xdut.xcore.xm5.nsg13_lv_pmos[vdss]))*1000
   ac dec 50 1 10e9
   let a = -v(out)
   let adb = db(a)

@@ -23,7 +23,7 @@ VBP_TOL_V = 1e-3
 def main():
     w = measure.load(Path(os.environ.get("SIGNOFF_DIR", ".")) / FILE)
     t = w.time_ns
-    out, en, ready, vbp = (w.column(n) for n in ("v(out)", "v(en)", "v(ready)", "v(xdut.xana.vbp)"))
+    out, en, ready, vbp = (w.column(n) for n in ("v(out)", "v(en)", "v(ready)", "v(xdut.xana.xopen.vbp)"))
     event = measure.find_event(t, en, after=2000.0, name="v(en)")
     v_idle = measure.span_mean(t, out, *IDLE_SPAN)
     s = measure.settle(t, out, event, v_idle, end=COLUMN_OFF_NS)

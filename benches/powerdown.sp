@@ -22,14 +22,14 @@ xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
 * the sequencer's supply current in kit cells (d_cosim draws none), fed from vdd and clocked by clk
 xseqload vdd 0 clk reetia_seq_load
 * save only what the figures use (a run with every node is slow and large)
-.save i(vdd) i(vcm) v(xdut.xana.xcore.x) v(xdut.xana.xcore.p1) v(xdut.xana.vpx)
+.save i(vdd) i(vcm) v(xdut.xana.xopen.xcore.x) v(xdut.xana.xopen.xcore.p1) v(xdut.xana.xopen.vpx)
 .control
 tran 0.5n 3606n
 meas tran idd avg i(vdd) from=1606n to=3606n
 meas tran ivc avg i(vcm) from=1606n to=3606n
-meas tran xop avg v(xdut.xana.xcore.x) from=500n to=600n
-meas tran p1end avg v(xdut.xana.xcore.p1) from=3506n to=3606n
-meas tran vpxend avg v(xdut.xana.vpx) from=3506n to=3606n
+meas tran xop avg v(xdut.xana.xopen.xcore.x) from=500n to=600n
+meas tran p1end avg v(xdut.xana.xopen.xcore.p1) from=3506n to=3606n
+meas tran vpxend avg v(xdut.xana.xopen.vpx) from=3506n to=3606n
 let iddu = -idd*1e6
 let ivcu = abs(ivc)*1e6
 let ipd = iddu + ivcu

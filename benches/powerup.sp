@@ -20,11 +20,11 @@ rcol iin 0 200k
 cl out 0 1p
 xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
 * save only what the figures use (a run with every node is slow and large)
-.save v(out) v(en) v(ready) v(xdut.xana.vbp)
+.save v(out) v(en) v(ready) v(xdut.xana.xopen.vbp)
 .control
 tran 0.5n 4406n uic
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.txt v(out) v(en) v(ready) v(xdut.xana.vbp)
+wrdata powerup.txt v(out) v(en) v(ready) v(xdut.xana.xopen.vbp)
 .endc
 .end

@@ -16,12 +16,12 @@ rcol iin 0 200k
 cl out 0 1p
 xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
 * save only what the figures use (a run with every node is slow and large)
-.save v(out) v(iin) v(xdut.xana.vbp)
+.save v(out) v(iin) v(xdut.xana.xopen.vbp)
 .control
 tran 0.5n 1906n
-meas tran vbp0 avg v(xdut.xana.vbp) from=950n to=1000n
-meas tran vbplo min v(xdut.xana.vbp) from=1006n to=1206n
-meas tran vbphi max v(xdut.xana.vbp) from=1006n to=1206n
+meas tran vbp0 avg v(xdut.xana.xopen.vbp) from=950n to=1000n
+meas tran vbplo min v(xdut.xana.xopen.vbp) from=1006n to=1206n
+meas tran vbphi max v(xdut.xana.xopen.vbp) from=1006n to=1206n
 let kick = 1000*(vbp0 - vbplo)
 let kup = 1000*(vbphi - vbp0)
 if kup > kick
@@ -30,6 +30,6 @@ end
 echo "vbp_kick_mv = $&kick"
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(out) v(iin) v(xdut.xana.vbp)
+wrdata settle.txt v(out) v(iin) v(xdut.xana.xopen.vbp)
 .endc
 .end

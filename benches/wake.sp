@@ -21,14 +21,14 @@ rcol iin 0 200k
 cl out 0 1p
 xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
 * save only what the figures use (a run with every node is slow and large)
-.save v(out) v(en) v(ready) v(iin) v(xdut.xana.vbp) v(xdut.bias_en) v(xdut.cc_en) i(vcm)
+.save v(out) v(en) v(ready) v(iin) v(xdut.xana.xopen.vbp) v(xdut.bias_en) v(xdut.cc_en) i(vcm)
 .control
 tran 0.5n 5106n
 meas tran idle_v avg v(out) from=500n to=600n
 meas tran read_v avg v(out) from=1100n to=1200n
-meas tran vbp0 avg v(xdut.xana.vbp) from=4150n to=4200n
-meas tran vbplo min v(xdut.xana.vbp) from=4206n to=4406n
-meas tran vbphi max v(xdut.xana.vbp) from=4206n to=4406n
+meas tran vbp0 avg v(xdut.xana.xopen.vbp) from=4150n to=4200n
+meas tran vbplo min v(xdut.xana.xopen.vbp) from=4206n to=4406n
+meas tran vbphi max v(xdut.xana.xopen.vbp) from=4206n to=4406n
 meas tran iin_min_v min v(iin) from=4206n to=5106n
 meas tran ivcmb avg i(vcm) from=4218n to=4224n
 let kick = 1000*(vbp0 - vbplo)
@@ -41,6 +41,6 @@ echo "vbp_kick_mv = $&kick"
 echo "ivcm_bias_ua = $&ivb"
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(out) v(en) v(ready) v(iin) v(xdut.xana.vbp) v(xdut.bias_en) v(xdut.cc_en)
+wrdata wake.txt v(out) v(en) v(ready) v(iin) v(xdut.xana.xopen.vbp) v(xdut.bias_en) v(xdut.cc_en)
 .endc
 .end

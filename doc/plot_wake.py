@@ -30,7 +30,7 @@ def main(argv: list) -> int:
     t = w.time_ns
     out, en, ready = w.column("v(out)"), w.column("v(en)"), w.column("v(ready)")
     bias_en, cc_en = w.column("v(xdut.bias_en)"), w.column("v(xdut.cc_en)")
-    vbp, iin = w.column("v(xdut.xana.vbp)"), w.column("v(iin)")
+    vbp, iin = w.column("v(xdut.xana.xopen.vbp)"), w.column("v(iin)")
     event = find_event(t, en, after=4000.0, name="en")
     s = settle(t, out, event, (500.0, 600.0))
     m = ready_margin(t, ready, s)

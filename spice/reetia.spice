@@ -7,6 +7,7 @@
 * (supply, powerdown) add reetia_seq_load, kit cells clocked by clk that carry the sequencer's power-down current
 * (issue 4, case 1; they hold the power-down state, so the awake registers' switching is not in them). The other benches leave those 330 transistors out: they would multiply their run time by five.
 .include reetia_analog.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .subckt reetia vdd vss iin out vcm ibias clk rst_n en ready
 xana vdd vss iin out vcm ibias bias_en cc_en reetia_analog
@@ -19,7 +20,13 @@ aseq_in [clk rst_n en] [d_clk d_rst_n d_en] reetia_seq_adc
 aseq [d_en d_rst_n d_clk] [d_ready d_cc_en d_bias_en] reetia_seq_cosim
 .model reetia_seq_cosim d_cosim (simulation="$ROOT/build/cosim/reetia_seq_cosim.so" delay=100p)
 
-* logic to levels 0 / vdd: bias_en and cc_en drive the core's own driver inverters; ready is the pin
-aseq_out [d_bias_en d_cc_en d_ready] [bias_en cc_en ready] reetia_seq_dac
+* logic to levels 0 / vdd, then the drive that the synthesised netlist's outputs will have (design review R16):
+* the flow buffers each output port with the kit platform's least buffer (MIN_BUF_CELL, sg13g2_buf_1), so a
+* sg13g2_buf_1 of the kit's cells, fed from vdd, sits between each bridge and its load: bias_en and cc_en drive the
+* core's own driver gates through the wiring of reetia_analog; ready is the pin
+aseq_out [d_bias_en d_cc_en d_ready] [bias_en_q cc_en_q ready_q] reetia_seq_dac
 .model reetia_seq_dac dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+xob_bias bias_en bias_en_q vdd vss sg13g2_buf_1
+xob_cc   cc_en   cc_en_q   vdd vss sg13g2_buf_1
+xob_rdy  ready   ready_q   vdd vss sg13g2_buf_1
 .ends reetia

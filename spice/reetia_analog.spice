@@ -2,13 +2,75 @@
 * Pins: vdd vss iin out vcm ibias bias_en cc_en
 *   iin: the column node and the OTA's inverting input; vcm: the bench's 0.4 V input common mode;
 *   ibias: the 2.0 uA reference, sunk by the bench at all times; bias_en, cc_en: logic levels from the sequencer.
+*
+* reetia_analog_open is the same circuit with its loop brought out at two places, for the benches that open it
+* (openloop, loop): inn is the core's inverting input (iin, the feedback network's node, in the closed circuit) and
+* q the core's output (out, the network's and the load's node). reetia_analog ties them. Both carry the wire
+* loads below, so every bench sees the same wiring.
+*
+* Wire loads (design review R11): an estimate of each net's wiring until the core is drawn and extracted, each a
+* stated length on the floorplan below times the kit's metal capacitance to substrate. From the kit's Magic
+* extraction rules (the SG13G2 extraction technology): Metal1 35 aF/um2 and 39.6 aF/um of fringe a side, Metal2
+* 18.2 aF/um2 and 34.8 aF/um. A 0.5 um signal wire on Metal1 or Metal2 is 0.08 to 0.10 fF/um; with a neighbour at
+* the least spacing on one side (sidewall 29 to 41 aF/um) about 0.12 fF/um, the figure used here. A 2 um supply-
+* current strap on Metal2 (out, d5) is 0.036 + 0.070 + 0.041 = 0.15 fF/um.
+* Floorplan assumed (about 120 x 100 um for the four leaf cells): the bias cell (its 58 um vbp decap) at the left,
+* the park beside it; the first stage in the middle (pair above the mirror, Cc and Rz beside node X); M5 along the
+* top right (75 fingers, about 70 um), M6 and its cascode under it; the feedback network at the right edge beside
+* the out and iin pins; the switch drivers in a row along the bottom, nearest the sequencer's outputs.
+* When the core is drawn its inner loads (the xcore.* lines) go: the extraction has those wires. The nets between
+* blocks keep theirs, since they are wired at this level.
 .include reetia_core.spice
 .include reetia_bias.spice
 .include reetia_park.spice
 .include reetia_fb.spice
-.subckt reetia_analog vdd vss iin out vcm ibias bias_en cc_en
+
+.subckt reetia_analog_open vdd vss iin inn out q vcm ibias bias_en cc_en
 xbias vdd vss ibias vbp reetia_bias
 xpark vdd vss vbp vpx reetia_park
-xcore vdd vss vcm iin out vbp vpx bias_en cc_en reetia_core
+xcore vdd vss vcm inn q vbp vpx bias_en cc_en reetia_core
 xfb   iin out vss reetia_fb
+
+* ---- nets between blocks (length on the floorplan, 0.12 fF/um unless named) ----
+* vbp: bias cell to M7 (middle) and M5 (top right), 100 um
+cw_vbp    vbp     vss 12f
+* vpx: park to Cc's X-plate park switch, 60 um
+cw_vpx    vpx     vss 7f
+* iin: pin to the network and on to M1's gate, 80 um (the core's end of it is inn, tied to iin in the closed loop)
+cw_iin    iin     vss 10f
+* out: M5, M6's cascode and the out switches to the network and the pin, 60 um at 0.15 fF/um
+cw_out    out     vss 9f
+* vcm: pin to M2's gate and the parks and precharges of out, inn and Cc's out plate, 100 um
+cw_vcm    vcm     vss 12f
+* ibias: pin to the bias diode, 30 um
+cw_ibias  ibias   vss 4f
+* bias_en, cc_en: from the sequencer's outputs to the drivers along the core's bottom edge, 100 um each
+cw_ben    bias_en vss 12f
+cw_cen    cc_en   vss 12f
+
+* ---- inner nets of the core, until it is drawn ----
+* X: M2 and M4 drains to M6's gate, Rz and the X-side switches, 60 um
+cw_x      xcore.x     vss 7f
+* Y: M1 and M3 drains, the mirror's gates, the bias-phase switches, 40 um
+cw_y      xcore.y     vss 5f
+* cs: the pair's common source and bulk to the tail switch, 30 um
+cw_cs     xcore.cs    vss 4f
+* Cc's plates and Rz's far end, 30, 30 and 25 um
+cw_p1     xcore.p1    vss 4f
+cw_p2     xcore.p2    vss 4f
+cw_rz     xcore.rz    vss 3f
+* d5: M5's drain strap to its switch, 70 um at 0.15 fF/um
+cw_d5     xcore.d5    vss 10f
+* vcn: the cascode bias to M6C's gate, 40 um
+cw_vcn    xcore.vcn   vss 5f
+* be_b: the bias driver to the tail switch, M5's switch (a 70 um gate strap) and the cascode-bias switch, 120 um
+cw_beb    xcore.be_b  vss 14f
+* cc_on, cc_on_b, pre: the drivers to the Cc and park switches, 80 um each
+cw_ccon   xcore.cc_on   vss 10f
+cw_cconb  xcore.cc_on_b vss 10f
+cw_pre    xcore.pre     vss 10f
+.ends reetia_analog_open
+
+.subckt reetia_analog vdd vss iin out vcm ibias bias_en cc_en
+xopen vdd vss iin iin out out vcm ibias bias_en cc_en reetia_analog_open
 .ends reetia_analog

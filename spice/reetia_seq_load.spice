@@ -21,7 +21,7 @@
 * The default is now READY_DELAY = 10: the count to CC_DELAY + READY_DELAY = 11 has the same 4 bits as the count
 * to 9, so the flop count stands (not synthesised again). A counter bit (one flop and a few gates) is added when
 * CC_DELAY + READY_DELAY reaches 16 and again at 32.
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* The kit cells come from spice/reetia.spice, which every bench that uses this stand-in includes first.
 
 .subckt reetia_seq_load vdd vss clk
 * the clock gate: en_n = not(en | busy) = 1 in power-down; gclk = clk | en_n = 1
