@@ -10,7 +10,8 @@ reetia modes: wake-up after short enables, quick re-enables, back-to-back bursts
 * Figures: worst_wake_ns and worst_ready_margin_ns over all events (post script), and one wake figure an event.
 .include ../spice/reetia.spice
 vdd vdd 0 {vdd}
-vcm vcm 0 0.4
+vcm vcms 0 0.4
+rvcm vcms vcm 100
 iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 96n 0 96.1n {vdd} 20486n {vdd} 20486.1n 0 20506n 0 20506.1n {vdd})

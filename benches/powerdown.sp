@@ -9,7 +9,8 @@ reetia powerdown: supply current after a real power-down entry, column off, the 
 .include ../spice/reetia.spice
 .include ../spice/reetia_seq_load.spice
 vdd vdd 0 {vdd}
-vcm vcm 0 0.4
+vcm vcms 0 0.4
+rvcm vcms vcm 100
 iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 96n 0 96.1n {vdd})

@@ -9,7 +9,8 @@ reetia powerup: first wake-up after power-up (vdd ramp, uic), rst_n held low for
 * to 3000 ns).
 .include ../spice/reetia.spice
 vdd vdd 0 pwl(0 0 200n {vdd})
-vcm vcm 0 pwl(0 0 200n 0.4)
+vcm vcms 0 pwl(0 0 200n 0.4)
+rvcm vcms vcm 100
 iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 2996n 0 2996.1n {vdd})

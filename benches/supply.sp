@@ -1,5 +1,6 @@
 reetia supply: active supply current of the whole circuit, awake, at the idle and read levels
-* Circuit: reetia (analog blocks and the sequencer through d_cosim, with its stand-in load of kit cells), clock
+* Circuit: reetia (analog blocks and the sequencer through d_cosim, with its stand-in load of kit cells), vcm
+* 0.4 V through 100 ohm as in the wake bench, clock
 * running; reset, then en; the column steps 0 -> 20 uA 600 ns later. idd_ma is the higher of the mean vdd current
 * over 100 ns windows at idle (awake, 400 to 500 ns) and read (1000 to 1100 ns); the 2 uA reference is counted
 * (it flows from vdd through the bias diode). The stand-in load holds the sequencer's power-down state (its gated
@@ -8,7 +9,8 @@ reetia supply: active supply current of the whole circuit, awake, at the idle an
 .include ../spice/reetia.spice
 .include ../spice/reetia_seq_load.spice
 vdd vdd 0 {vdd}
-vcm vcm 0 0.4
+vcm vcms 0 0.4
+rvcm vcms vcm 100
 iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 95n 0 95.1n {vdd})

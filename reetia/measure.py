@@ -306,12 +306,24 @@ def settle(t: np.ndarray, v: np.ndarray, event: float, idle: tuple, end: float |
                      f"differ by {drift / band:.2f} bands (more than {DRIFT_FRACTION:g})")
     if notes:
         return result(window, True, *notes)
-    if not np.any(outside):
+    exit_time = last_exit(times, error, band)
+    if exit_time is None:
         return result(0.0, False, "inside the band already at the event")
-    last = int(np.flatnonzero(outside)[-1])
-    edge = math.copysign(band, error[last])
-    exit_time = times[last] + (edge - error[last]) * (times[last + 1] - times[last]) / (error[last + 1] - error[last])
     return result(exit_time - event, False)
+
+
+def last_exit(times: np.ndarray, error: np.ndarray, band: float):
+    """Time of the last exit of error from [-band, band], interpolated on the straight line between the last
+    sample outside and the one after it; None when no sample is outside. The caller makes sure that the last
+    sample is inside (an error still outside at the end has no exit)."""
+    outside = np.abs(error) > band
+    if not np.any(outside):
+        return None
+    last = int(np.flatnonzero(outside)[-1])
+    if last + 1 >= len(times):
+        raise MeasureError(f"the waveform is still outside the band of {band:g} at its last sample")
+    edge = math.copysign(band, error[last])
+    return float(times[last] + (edge - error[last]) * (times[last + 1] - times[last]) / (error[last + 1] - error[last]))
 
 
 def ready_margin(t: np.ndarray, ready: np.ndarray, settling: Settling, level: float | None = None,

@@ -45,7 +45,7 @@
 * 0.4 uA per square (MB0: 2 uA in 2.5 / 0.5 um), so each current is its width over 2.5 um times 2 uA.
 * M7 tail: 80 uA = 40 units: W = 100 um (74 uA simulated at typical: MB0's V_SD is its V_SG of 0.44 V, M7's is
 *   0.37 V).  V_SD,sat 0.13 V; 0.20 V left at slow_cold (1.08 - cs 0.86 - switch).
-XM7  tsw vbp vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
+XM7  tsw vbs vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
 * ST tail drain switch, on while bias_en: 80 uA through <= 20 mV needs <= 250 ohm; 12 um / 0.13 um.
 XST  cs  be_b tsw vdd sg13_lv_pmos w=12u l=0.13u ng=2
 * M1/M2 PMOS pair, bulk to the common source; 38 uA each at gm/ID 19.6: gm1 = 0.75 mS.
@@ -74,7 +74,7 @@ XM4U x   y   x4  vss sg13_lv_nmos w=36u l=0.5u ng=4
 *   (gm/ID 16 at typical, 13.5 at slow_hot) V_SD,sat is 0.165 V at slow_hot, under the 0.18 V left at the read
 *   level (R4: +13 mV), and gds5 = I5 / 1.6 V there (L = 0.3 um at the first cut's density gave I5 / 1.0 V and
 *   no margin).
-XM5  d5  vbp vdd vdd sg13_lv_pmos w=750u l=0.5u ng=75
+XM5  d5  vbs vdd vdd sg13_lv_pmos w=750u l=0.5u ng=75
 * S5 M5's drain switch, PMOS alone (R4): 0.70 mA through <= 10 mV needs <= 14 ohm, W/L = 1500. In power-down it
 *   holds up to vdd: at L = 0.13 um the lv PMOS leaks 0.5 nA a square at ff, 100 C (1 uA here), at 0.2 um half
 *   that, so 300 um / 0.2 um.  (Unchanged; I5 is 0.60 mA in this core, 8 to 12 mV across S5.)
@@ -93,8 +93,8 @@ XM6C out vcn d6  vss sg13_lv_nmos w=160u l=0.13u ng=16
 *   at minimum length like M6C, so that vcn - V_GS6C = V_DS6 = 0.24 V tracks over corners (0.24 to 0.26 V).
 *   16 uA keeps vcn's node at 1/gm = 9 kohm, stiff beside M6C's 60 fF; it brings vcn within 10% in 1.5 ns of the
 *   10 ns bias phase.  Power-down: SCB open, no current; vcn sinks to 0.1 to 0.18 V and M6C stacks off under M6.
-XMCB cbs vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-XSCB vcn be_b cbs vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMCB cbs vbs vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+XSCB vcn chb cbs vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMCN vcn vcn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ---- Miller compensation: X - Rz - SX - P1 =Cc= P2 - SO - out ----
@@ -118,17 +118,24 @@ XSOP out cc_on_b p2 vdd sg13_lv_pmos w=12u l=0.13u ng=2
 * ---- parks and precharges ----
 * P1 to vpx whenever Cc is not connected: the replica only holds what is there, so a small switch.
 XPP1 p1  cc_on_b vpx vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* Bias phase: X and P1 to M3's diode node Y (strong: I_tail through 1/gm3, R8).
-XXY  x   pre y   vss sg13_lv_nmos w=4u l=0.13u ng=1
-XPY1 p1  pre y   vss sg13_lv_nmos w=2u l=0.13u ng=1
+* Bias phase: X and P1 to vxr, the output-stage replica below (R8: re-parked strongly, from 29 uA, not the replica
+*   of the park cell; R13: at the voltage where M6 sinks I5).
+XXY  x   pre vxr vss sg13_lv_nmos w=4u l=0.13u ng=1
+XPY1 p1  pre vxr vss sg13_lv_nmos w=2u l=0.13u ng=1
 * P2 to vcm (inp) whenever Cc is not connected.
 XPP2 p2  cc_on_b inp vss sg13_lv_nmos w=1u l=0.13u ng=1
 * Power-down: X to vss, so M6 is off.
 XCLX x   be_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* Bias phase: out to vcm, low ohmic: the M5/M6 mismatch current (a few % of 0.7 mA) through <= 5 mV: 20 um.
+* Bias phase: out to vcm through a transmission gate (the architecture's rule for output-side switches: the NMOS
+*   alone has 0.2 V of drive at slow_cold with out above vcm, and let out stand 0.17 to 0.35 V off).  It carries
+*   what M5 and M6 still differ by while vbs recovers from the release kick.
 XPO  out pre inp vss sg13_lv_nmos w=20u l=0.13u ng=4
-* Bias phase: inn to vcm; it carries the column's 20 uA (<= 5 mV: <= 250 ohm): 6 um.
-XPI  inn pre inp vss sg13_lv_nmos w=6u l=0.13u ng=1
+XPOP out pre_b inp vdd sg13_lv_pmos w=40u l=0.13u ng=8
+* Bias phase: inn to vcm; it carries the column's 20 uA, and what it drops is an input to the pair, which pulls X
+*   off vxr (14 mV through a 6 um gate at slow_cold gave out 0.23 V off vcm).  30 + 30 um: 2.5 to 5 mV at
+*   slow_cold late in the bias phase (wake bench, scratch probe of iin less the vcm pin).
+XPI  inn pre inp vss sg13_lv_nmos w=30u l=0.13u ng=6
+XPIP inn pre_b inp vdd sg13_lv_pmos w=30u l=0.13u ng=6
 
 * ---- drivers (minimum length: low leakage at ff, 100 C) ----
 * be_b = !bias_en drives ST and S5 (about 0.5 pF of gate): a strong inverter.
@@ -150,4 +157,76 @@ XPP3 pre_b bias_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XPP4 pre_b cc_b    vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XIP1N pre pre_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 XIP1P pre pre_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+* ---- the sources' line vbs (design review R5, R12) ----
+* The tail M7, M5 and the cascode bias MCB hang on vbs, not on the reference line vbp.  Their drains fall from vdd
+*   when their switches close at release (M5's by 0.7 to 0.9 V onto out's precharge), and the read step lifts M5's
+*   drain by 0.4 V; through Cgd that kicked the first cut's vbp by 28 to 47 mV, and its 2 uA diode took some 600 ns
+*   to bring it back (design note "The bias line's kick at release").  vbs has a diode of its own, MBS (80 um,
+*   58 uA, gm 0.8 to 0.97 mS over the corners) beside the 2.9 pF of gates on the line: the kick (60 to 85 mV
+*   at release, printed by the wake bench as vbs_kick_mv) decays with 3 ns, and vbp, which feeds only the chain's
+*   input MU, the start-up unit MST and the park, stays within 1.4 to 2.8 mV (vbp_kick_mv).
+* MBS's current comes from vbp by a chain with no loop back to vbs: MU (15 units of vbp, 28 uA) into a replica of
+*   the output stage (MRC over MR6, one narrow finger of M6C over M6, diode-connected: vxa), mirrored by MNS (two
+*   such fingers, with its cascode MNSC) into MBS.  Every device of the chain runs at the density of the device it
+*   copies, so vbs sits within -2.9 to +0.5 mV of vbp over the corners (MBS set to 80 um for that by simulation),
+*   and I5 and I_tail are 584 and 75 uA at typical as the first cut had them off vbp.
+* The replica finger is 6.2 um against M6's 10 um fingers: its narrow-width shift is made up by width (a 5 um finger
+*   read 15 to 17 mV high at every corner, 6.2 um reads 2 to 7 mV under X's awake level).
+* MNS and MR6 are at L = 0.2 um (a small gate on vxa, which starts the chain in 2 to 3 ns); the cascodes make their
+*   drains sit where M6's does (vcn - V_GS at M6C's density), so DIBL does not set the ratio (without them the
+*   chain's ratio was 11% off).
+XMU   mud  vbp  vdd vdd sg13_lv_pmos w=37.5u l=0.5u ng=4
+XSU   vxa  chb  mud vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMRC  vxa  vcn  rd6 vss sg13_lv_nmos w=10u l=0.13u ng=1
+XMR6  rd6  vxa  vss vss sg13_lv_nmos w=6.2u l=0.2u ng=1
+XMNS  nsd  vxa  vss vss sg13_lv_nmos w=12.4u l=0.2u ng=2
+XMNSC nsc  vcn  nsd vss sg13_lv_nmos w=20u l=0.13u ng=2
+XSNS  vbs  chn2 nsc vss sg13_lv_nmos w=8u l=0.13u ng=1
+* MBS's switch is at its source: its drain stays on its gate, so it is a diode whenever it conducts (a drain switch
+*   of 4 um dropped up to 0.14 V and halved the diode's pull on vbs).
+XMBS  vbs  vbs  bss vdd sg13_lv_pmos w=80u l=0.5u ng=32
+XSBS  bss  chb  vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
+* Power-down: vbs held on vbp through two PMOS in series, so that it conducts only while bias_en and the delayed
+*   enable (below) are both low; the line then keeps its operating voltage, as the hold block keeps the mirror's gate.
+XSV   vbs  chn2 sv  vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XSVB  sv   bias_en vbp vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* vxa parked at vpx in power-down, so the chain starts from its level; vcn clamped to vss, which turns the
+*   replica's cascodes (and M6C) fully off (at ff, 100 C an off NMOS with its gate at 0.1 V leaks microamperes).
+XPXA  vxa  chb  vpx vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCLN  vcn  chb  vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Start-up: one unit of vbp into vcn while awake.  With MCB on vbs the chain has a state with no current (vcn at 0
+*   turns off the cascodes, so MNS sinks nothing and vbs rises until MCB is off); the operating point found it at
+*   slow_cold before this unit was added.  It adds 2 uA to vcn's 16.
+XMST  mst  vbp  vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1
+XSST  vcn  chb  mst vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* ---- the bias-phase park of X and P1 (design review R9, R13) ----
+* In the bias phase X and Cc's X plate P1 are held at vxr, the voltage at which M6 sinks I5: a second replica of the
+*   output stage (MRCX over MR6X, as MRC and MR6) fed by MU5, a slice of M5 on vbs (four fingers, 29 uA).  Since it
+*   hangs on vbs, it follows the release kick as M5 does, and X with it, so M6 matches M5 through the bias phase
+*   and out's precharge carries little (the first cut held X on the mirror's diode Y, 10 to 60 mV from where M6
+*   sinks I5: 150 to 330 uA through out's precharge and out 0.29 V from vcm at slow_cold).  Out at the end of the
+*   bias phase, out_pre_mv of the wake bench: within -28 to +8 mV of vcm over the corners.  vxr sits 2.5 to 4.9 mV
+*   under X's awake level; parked at vpx in power-down.
+XMU5  mu5d vbs  vdd vdd sg13_lv_pmos w=37.5u l=0.5u ng=4
+XSU5  vxr  be_b mu5d vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMRCX vxr  vcn  rd6x vss sg13_lv_nmos w=10u l=0.13u ng=1
+XMR6X rd6x vxr  vss vss sg13_lv_nmos w=6.2u l=0.2u ng=1
+XPXR  vxr  be_b vpx vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ---- the delayed enable of the chain ----
+* chn follows bias_en up within 0.1 to 0.3 ns and down 25 to 55 ns late (typ 29, slow_cold 42, slow_hot 55,
+*   fast_hot 25 ns, simulated): at power-down entry M5's drain rises back to vdd and kicks vbs up by some 50 mV, and
+*   MBS must bring vbs back before the chain stops and vbs is tied to vbp again (tied at once, it lifted vbp by
+*   43 mV).  dl = !bias_en through a weak pull-up (0.15 / 4 um) onto 54 fF; chn = !dl; chb = !chn; chn2 = !chb.
+*   chn2 is the last to fall, so at entry MBS is off before its sink stops and vbs meets vbp only after both.
+XDLN  dl   bias_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XDLP  dl   bias_en vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1
+XDLC  dl   vss cap_cmim w=6u l=6u
+XCHN  chn  dl  vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XCHP  chn  dl  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XCBN  chb  chn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XCBP  chb  chn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XC2N  chn2 chb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XC2P  chn2 chb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends reetia_core

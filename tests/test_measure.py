@@ -238,6 +238,18 @@ def test_last_exit_not_first_entry():
     assert abs(figures["s_ns"] - expected) <= DT, (figures["s_ns"], expected)
 
 
+def test_last_exit_helper():
+    """last_exit on hand-made samples: the exit is interpolated on the straight line after the last sample
+    outside; no sample outside gives None; a last sample outside has no exit and is refused."""
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    error = np.array([5.0, -3.0, 2.0, 0.5, 0.0])
+    # last sample outside |error| <= 1 is at 2.0 ns (error 2.0); the line to 3.0 ns (0.5) crosses 1.0 at 2 + 2/3
+    assert measure.last_exit(times, error, 1.0) == pytest.approx(2.0 + 2.0 / 3.0)
+    assert measure.last_exit(times, np.zeros(5), 1.0) is None
+    with pytest.raises(measure.MeasureError):
+        measure.last_exit(times, np.array([0.0, 0.0, 0.0, 0.0, 3.0]), 1.0)
+
+
 # Waveforms that have not settled give the window length and a note
 
 def test_never_settles():
