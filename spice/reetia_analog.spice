@@ -32,7 +32,8 @@ xcore vdd vss vcm inn q vbp vpx bias_en cc_en reetia_core
 xfb   iin out vss reetia_fb
 
 * ---- nets between blocks (length on the floorplan, 0.12 fF/um unless named) ----
-* vbp: bias cell to M7 (middle) and M5 (top right), 100 um
+* vbp: the bias cell to the core's chain input MU, its start-up unit and vbs's hold switch (middle), and the park,
+* 100 um
 cw_vbp    vbp     vss 12f
 * vpx: park to Cc's X-plate park switch, 60 um
 cw_vpx    vpx     vss 7f
@@ -61,8 +62,13 @@ cw_p2     xcore.p2    vss 4f
 cw_rz     xcore.rz    vss 3f
 * d5: M5's drain strap to its switch, 70 um at 0.15 fF/um
 cw_d5     xcore.d5    vss 10f
-* vcn: the cascode bias to M6C's gate, 40 um
-cw_vcn    xcore.vcn   vss 5f
+* vcn: the cascode bias to M6C's gate and the replicas' cascodes, 60 um
+cw_vcn    xcore.vcn   vss 7f
+* vbs: the sources' line, from its diode MBS to M7 (middle), M5 (top right), MCB and MU5, 100 um
+cw_vbs    xcore.vbs   vss 12f
+* vxr, vxa: the output-stage replicas beside M6 to the bias-phase switches of X and P1, and to MNS, 30 and 20 um
+cw_vxr    xcore.vxr   vss 4f
+cw_vxa    xcore.vxa   vss 3f
 * be_b: the bias driver to the tail switch, M5's switch (a 70 um gate strap) and the cascode-bias switch, 120 um
 cw_beb    xcore.be_b  vss 14f
 * cc_on, cc_on_b, pre: the drivers to the Cc and park switches, 80 um each
