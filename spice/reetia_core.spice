@@ -8,23 +8,30 @@
 * Topology (the specification's): PMOS pair M1/M2, NMOS mirror load M3/M4, common-source NMOS M6 with the PMOS
 * current source M5, Miller Cc (cap_cmim) with Rz (rsil).  Two gain boosts that keep it, both needed (design notes
 * "Open-loop DC gain: attempt 2" and "attempt 3"):
-*   - M3 and M4 are each drawn as a split-length (self-cascode) device: a long lower part and a 4x wider, shorter
+*   - M3 and M4 are each drawn as a split-length (self-cascode) device: a lower part and a 5.8x wider, shorter
 *     upper part on the same gate.  Still one mirror with one gate line and Y as its diode node.
 *   - M6 has a cascode M6C; its gate vcn comes from a unit of the vbp sources into a diode, switched with the tail.
 *
 * Sizing (hand, from the Miller relations; typical, 1.2 V, 27 C; op values from the openloop bench's circuit):
 *   A0 = A1 A2, A1 = gm1 / (gds2 + g_mirror), A2 = gm6 / (gds5 + g_M6/M6C + G_load).  The lowest point is the
 *   read level at slow_hot (out = 0.89 V at 1.08 V, R4): M5 has 0.18 V across it and gds5 = I5 / (1.6 V) there,
-*   so A2 <= (gm/ID)6 x 1.6 V even with an ideal M6; with M6 at gm/ID 13 that is 26 dB, and stage 1 must give 35 dB.
-*     stage 1: A1 = (gm/ID)1 / (1/VA2 + 1/VA_mirror) = 19.6 / (1/6 V + 1/7 V) = 64 (36 dB; 35.4 dB at slow_hot)
-*     stage 2: idle 42 dB, read 34 dB; slow_hot read 25.7 dB              => A0 >= 61 dB at every corner and point
-*   GBW = gm1 / (2 pi Cc) = 0.75 mS / (2 pi 0.87 pF) = 137 MHz; the Rz zero (below) lifts the openloop bench's
-*         unity-gain frequency to 185 MHz at typical
-*   p2  = gm6 Cc / (C1 C2 + Cc (C1 + C2)), C1 ~ 0.25 pF at X, C2 ~ 1.7 pF at out: 8.7 mS x 0.87 pF / 2.1 pF^2
-*         = 3.5 Grad/s = 0.56 GHz; the openloop bench's -135 deg point is lower, 0.27 to 0.34 GHz at typical
-*   Rz: the zero 1/(2 pi Cc (Rz + R_SX - 1/gm6)) sits at 95 to 145 MHz over the corners, under p2 and 3 to 4
-*         times the loop's crossover (29 to 38 MHz): its lead holds the phase margin at fast_hot at 62 deg
-*   slew = I_tail / Cc = 74 uA / 0.87 pF = 85 V/us
+*   so A2 <= (gm/ID)6 x 1.6 V even with an ideal M6; with M6 at gm/ID 14.7 there that is 27 dB (26.2 dB
+*   simulated), and stage 1 must give 34 dB.
+*     stage 1: A1 = (gm/ID)1 / (1/VA2 + 1/VA_mirror) = 15.1 / (1/6.7 V + 1/10 V) = 60 (36.0 dB simulated; 35.3 dB
+*              at slow_hot)
+*     stage 2: idle 42 dB, read 35 dB; slow_hot read 26.2 dB             => A0 >= 61.5 dB at every corner and point
+*   GBW = gm1 / (2 pi Cc) = 0.555 mS / (2 pi 0.80 pF) = 110 MHz; the Rz zero (below) lifts the openloop bench's
+*         unity-gain frequency to 128 MHz at typical (read point)
+*   p2  = gm6 Cc / (C1 C2 + Cc (C1 + C2)), C1 ~ 0.27 pF at X, C2 ~ 2.2 pF at out at the read level (M5's drain
+*         comes onto out through S5, in triode there; about 1.7 pF at idle): 8.9 mS x 0.80 pF / 2.6 pF^2
+*         = 2.8 Grad/s = 0.44 GHz.  The openloop bench's -135 deg point is lower, 0.28 GHz at the read point and
+*         0.35 GHz at idle (typical): the mirror pole at Y (0.25 GHz) and 1/(Rz C1) sit beside p2, and
+*         p2_over_gbw is 2.15, not 3 (design notes "p2 over GBW: attempt 2" to "attempt 4": the pole map and
+*         what bounds it)
+*   Rz: the zero 1/(2 pi Cc (Rz + R_SX - 1/gm6)) sits at 0.18 GHz by hand at typical, above the bench's unity
+*         gain and under p2; its lead at the loop's crossover (26 to 33 MHz) holds the phase margin at fast_hot
+*         at 61.2 deg
+*   slew = I_tail / Cc = 73 uA / 0.80 pF = 92 V/us
 *
 * Phases (architecture, section Power-down and wake-up):
 *   power-down  bias_en=0 cc_en=0: tail, M5 and cascode-bias drain switches open; X clamped to vss (M6 off), vcn
@@ -43,31 +50,34 @@
 * ---- first stage ----
 * Every PMOS source on vbp (MB0, M7, M5, the cascode bias unit MCB, the park's replica) has L = 0.5 um and runs at
 * 0.4 uA per square (MB0: 2 uA in 2.5 / 0.5 um), so each current is its width over 2.5 um times 2 uA.
-* M7 tail: 80 uA = 40 units: W = 100 um (74 uA simulated at typical: MB0's V_SD is its V_SG of 0.44 V, M7's is
-*   0.37 V).  V_SD,sat 0.13 V; 0.20 V left at slow_cold (1.08 - cs 0.86 - switch).
+* M7 tail: 80 uA = 40 units: W = 100 um (73 uA simulated at typical: MB0's V_SD is its V_SG of 0.44 V, M7's is
+*   0.33 V).  V_SD,sat 0.13 V; 0.16 V left at slow_cold (1.08 - cs 0.90 - switch).
 XM7  tsw vbp vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
 * ST tail drain switch, on while bias_en: 80 uA through <= 20 mV needs <= 250 ohm; 12 um / 0.13 um.
 XST  cs  be_b tsw vdd sg13_lv_pmos w=12u l=0.13u ng=2
-* M1/M2 PMOS pair, bulk to the common source; 38 uA each at gm/ID 19.6: gm1 = 0.75 mS.
-*   L = 0.6 um for VA2 = 6 V (L = 0.5 gives 5.2 V; L = 0.8 costs 15% of p2 through the pair's drain and source
-*   capacitance).  0.32 uA per square at gm/ID 19.6: W/L = 200, W = 120 um; W L = 72 um2 >= 12 (R3):
-*   sigma(dVT) = 1.41 x 2.2 mV um / sqrt(72 um2) = 0.37 mV.
+* M1/M2 PMOS pair, bulk to the common source; 36.7 uA each at gm/ID 15.1: gm1 = 0.555 mS.
+*   L = 0.6 um for VA2 = 6.7 V.  W = 50 um (W/L = 83, 0.44 uA per square): 120 um in weak inversion (gm/ID 19.9,
+*   R3's 18 to 22) put 0.75 pF on the common source, whose pole (gm1 + gm2 over it, 0.31 GHz) lay beside the
+*   mirror's, and set gm1 / Cc high; at 50 um the common source has 0.40 pF (0.44 GHz) (design note "p2 over GBW:
+*   attempt 4").
+*   V_SG 0.44 V (0.50 V at slow_cold, where M7 keeps 30 mV over V_SD,sat).  W L = 30 um2 >= 12 (R3):
+*   sigma(dVT) = 1.41 x 2.2 mV um / sqrt(30 um2) = 0.57 mV.
 *   The inverting input inn drives M1 on the diode side (inn up: I1 down, I4 down, X up, out down); M2 on the X
 *   side takes inp.
-XM1  y   inn cs cs sg13_lv_pmos w=120u l=0.6u ng=12
-XM2  x   inp cs cs sg13_lv_pmos w=120u l=0.6u ng=12
-* M3/M4 NMOS mirror load, each a split-length device on one gate: lower part 9 / 1 um (in triode, V_DS 0.12 V),
-*   upper part 36 / 0.5 um (saturated, gm/gds 19).  The upper part holds the lower part's drain still, so the
-*   mirror's output conductance is g_lower g_upper / (gm_upper + g_upper + g_lower) = 131 x 41 / 954 uS = 5.6 uS:
-*   VA_mirror = 6.6 V, where a single 8.5 / 2 um device gives 4 V at V_DS = V_GS3 (the kit's lv NMOS, DIBL).
-*   V_GS3 = 0.41 V at 37 uA (gm/ID 9 for the lower part); gm3 (whole device) = 0.28 mS ~ 0.37 gm1, so with the
-*   lower part alone counted (9 um2): 1.41 x 3.9 / 3 x 0.37 = 0.68 mV; with the pair, sigma ~ 0.78 mV (limit 2).
-*   Mirror pole gm3 / C_Y = 270 MHz at typical, 210 MHz at the hot corners (R3: >= 250 MHz; the first cut had
-*   200 and 157 MHz).
-XM3  y3  y   vss vss sg13_lv_nmos w=9u l=1u ng=2
-XM3U y   y   y3  vss sg13_lv_nmos w=36u l=0.5u ng=4
-XM4  x4  y   vss vss sg13_lv_nmos w=9u l=1u ng=2
-XM4U x   y   x4  vss sg13_lv_nmos w=36u l=0.5u ng=4
+XM1  y   inn cs cs sg13_lv_pmos w=50u l=0.6u ng=5
+XM2  x   inp cs cs sg13_lv_pmos w=50u l=0.6u ng=5
+* M3/M4 NMOS mirror load, each a split-length device on one gate: lower part 9 / 0.75 um (in triode, V_DS
+*   0.13 V), upper part 52 / 0.6 um (saturated, gm/gds 20).  The upper part holds the lower part's drain still, so
+*   the mirror's output conductance is g_lower g_upper / (gm_upper + g_upper + g_lower) = 84 x 41 / 947 uS =
+*   3.6 uS: VA_mirror = 10 V, where a single 8.5 / 2 um device gives 4 V at V_DS = V_GS3 (the kit's lv NMOS, DIBL).
+*   V_GS3 = 0.39 V at 36.7 uA (gm/ID 11 for the lower part).  Mirror pole at Y: 0.45 mS over 0.29 pF = 250 MHz at
+*   typical, 205 MHz at the hot corners (AC current into Y; R3: >= 250 MHz).  The lower part sets the current and
+*   the matching: its 6.75 um2 at L = 0.75 um give, with the pair, an offset sigma of 1.46 mV over 40 seeds at
+*   typical (limit 2); a 6 / 0.5 um lower part, faster still, gave 2.49 mV (design note "p2 over GBW: attempt 3").
+XM3  y3  y   vss vss sg13_lv_nmos w=9u l=0.75u ng=2
+XM3U y   y   y3  vss sg13_lv_nmos w=52u l=0.6u ng=4
+XM4  x4  y   vss vss sg13_lv_nmos w=9u l=0.75u ng=2
+XM4U x   y   x4  vss sg13_lv_nmos w=52u l=0.6u ng=4
 
 * ---- second stage ----
 * M5 PMOS source: 0.60 mA = 300 units (0.58 mA simulated): W = 750 um, L = 0.5 um.  At 0.4 uA per square
@@ -80,11 +90,12 @@ XM5  d5  vbp vdd vdd sg13_lv_pmos w=750u l=0.5u ng=75
 *   that, so 300 um / 0.2 um.  (Unchanged; I5 is 0.60 mA in this core, 8 to 12 mV across S5.)
 XS5  out be_b d5 vdd sg13_lv_pmos w=300u l=0.2u ng=30
 * M6 NMOS common source, L = 0.2 um: with the cascode its own gds no longer sets A2, so the short L buys a small
-*   C1 (Cgg6 = 72 fF).  gm/ID 15 at 1.15 uA per square: W/L = 500, W = 100 um; gm6 = 8.7 mS.
-*   V_GS6 at I5 = 0.42 V = V_GS3 + 12 mV, so X sits near V_GS3: systematic offset +0.18 mV at typical, +0.44 to
-*   -0.41 mV over the corners, where the L = 0.2 um device and the mirror's 1 um part shift apart by up to 30 mV
-*   (R9); W set to centre that spread.
-XM6  d6  x   vss vss sg13_lv_nmos w=100u l=0.2u ng=10
+*   C1 (M6's gate with its overlaps 0.19 pF, most of C1).  gm/ID 16.3 at 0.92 uA per square: W/L = 625,
+*   W = 125 um; gm6 = 9.4 mS at idle, 8.9 mS at the read level.
+*   V_GS6 at I5 = 0.40 V = V_GS3 + 10 mV, so X sits near V_GS3: systematic offset +0.15 mV at typical, -0.39 to
+*   +0.38 mV over the corners, where the L = 0.2 um device and the mirror's 0.75 um part shift apart by up to
+*   28 mV (R9); W set to centre that spread.
+XM6  d6  x   vss vss sg13_lv_nmos w=125u l=0.2u ng=10
 * M6C cascode, 160 / 0.13 um at gm/ID 18: gm6c = 10 mS, so M6's drain conductance is divided by about
 *   1 + gm6c / gds6c = 11 (A2 from 21 dB to 42 dB at idle).  At idle (out = 0.44 V) it has V_DS 0.20 V against a
 *   V_DS,sat of 0.14 V (0.18 / 0.16 V at slow_hot, 0.19 / 0.17 V at fast_hot); at the read level it has 0.6 V.
@@ -98,16 +109,19 @@ XSCB vcn be_b cbs vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMCN vcn vcn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ---- Miller compensation: X - Rz - SX - P1 =Cc= P2 - SO - out ----
-* Rz rsil, 1 um x 180 um (1.29 kohm at 27 C): with SX (0.05 to 0.8 kohm) the zero is at 95 to 145 MHz, under
-*   p2, and its phase lead at the loop crossover holds the phase margin at fast_hot (R1; R2 put it on p2 or
-*   beyond).  Longer Rz buys phase margin and costs gain margin: 190 um gives 62.5 deg at fast_hot and 8.6 dB at
-*   slow_cold, 150 um 59.6 deg and 9.9 dB; 180 um gives 61.8 deg and 8.9 dB.
-XRZ  x   rz  vss rsil w=1u l=180u b=0
-* Cc cap_cmim 0.87 pF: 1.51 fF/um2, 24 x 24 um.  P1 (X plate) is PLUS, P2 (out plate) MINUS.
-XCC  p1  p2  cap_cmim w=24u l=24u
-* SX X-side switch, NMOS (X at 0.33 to 0.49 V).  Widened from 6 to 18 um (three fingers) by this design: at
+* Rz rsil, 1 um x 160 um (1.11 kohm simulated at typical, 1.55 kohm at slow_hot): with SX (0.09 kohm at typical)
+*   the zero is at 0.18 GHz by hand, under p2, and its phase lead at the loop crossover holds the phase margin at
+*   fast_hot (R1; R2 put it on p2 or beyond, which costs that margin: design note "p2 over GBW: attempt 4").
+*   Longer Rz buys phase margin and costs p2_over_gbw: 150 um gives 60.5 deg at fast_hot and 2.25, 170 um
+*   61.8 deg and 2.06; 160 um gives 61.2 deg and 2.15 (gain margin at slow_cold 11.9 dB).
+XRZ  x   rz  vss rsil w=1u l=160u b=0
+* Cc cap_cmim 0.80 pF: 1.51 fF/um2, 23 x 23 um.  P1 (X plate) is PLUS, P2 (out plate) MINUS.  Cut from 0.87 pF
+*   with the pair: 0.87 pF with this pair slows the loop, and the settling ring's second lobe leaves the 0.1% band
+*   at slow_hot (96.6 ns; design note "p2 over GBW: attempt 4").
+XCC  p1  p2  cap_cmim w=23u l=23u
+* SX X-side switch, NMOS (X at 0.30 to 0.47 V).  Widened from 6 to 18 um (three fingers) by this design: at
 *   slow_cold the 6 um switch has 2.5 kohm (6.8 kohm at X = 0.54 V) and puts the zero near 100 MHz, where this
-*   stage 1's larger gm1 lifts the loop gain back above 0 dB (phase margin 32 deg at 310 MHz); 18 um gives 0.8 kohm
+*   stage 1's larger gm1 lifts the loop gain back above 0 dB (phase margin 32 deg at 310 MHz); 18 um gives 0.6 kohm
 *   there (0.1 kohm at typical).
 *   In power-down it holds vpx across it: about 60 nA at ff, 100 C, under the replica's 0.2 uA.
 XSX  rz  cc_on p1 vss sg13_lv_nmos w=18u l=0.13u ng=3
