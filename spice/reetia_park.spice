@@ -13,5 +13,5 @@
 *   bench's plate_x_mv).
 .subckt reetia_park vdd vss vbp vpx
 XMR7 vpx vbp vdd vdd sg13_lv_pmos w=0.25u l=0.5u ng=1
-XMR3 vpx vpx vss vss sg13_lv_nmos w=0.15u l=6.5u ng=1
+XMR3 vpx vpx vss vss sg13_lv_nmos w=0.15u l=5u ng=1
 .ends reetia_park
