@@ -2,7 +2,9 @@
 * Ports: vdd vss inp inn out vbp vpx bias_en cc_en
 *   inp: the non-inverting input, tied to the bench's vcm (0.4 V) one level up; also the park voltage of Cc's out
 *        plate and the precharge voltage of out and inn.
-*   inn: the inverting input (the column node iin).  vbp: PMOS bias gate line.  vpx: park voltage of Cc's X plate.
+*   inn: the inverting input (the column node iin).  vbp: the bias mirror's reference line (reetia_bias); the core's
+*        switched sources hang on a line of their own, vbs, kept at vbp's level (section "the sources' line vbs").
+*   vpx: park voltage of Cc's X plate and of the core's replica nodes in power-down (reetia_park).
 *   bias_en, cc_en: logic levels (0 / vdd) from the sequencer.
 *
 * Topology (the specification's): PMOS pair M1/M2, NMOS mirror load M3/M4, common-source NMOS M6 with the PMOS
@@ -10,7 +12,7 @@
 * "Open-loop DC gain: attempt 2" and "attempt 3"):
 *   - M3 and M4 are each drawn as a split-length (self-cascode) device: a lower part and a 5.8x wider, shorter
 *     upper part on the same gate.  Still one mirror with one gate line and Y as its diode node.
-*   - M6 has a cascode M6C; its gate vcn comes from a unit of the vbp sources into a diode, switched with the tail.
+*   - M6 has a cascode M6C; its gate vcn comes from a unit of the vbs sources into a diode, switched with the tail.
 *
 * Sizing (hand, from the Miller relations; typical, 1.2 V, 27 C; op values from the openloop bench's circuit):
 *   A0 = A1 A2, A1 = gm1 / (gds2 + g_mirror), A2 = gm6 / (gds5 + g_M6/M6C + G_load).  The lowest point is the
@@ -34,11 +36,12 @@
 *   slew = I_tail / Cc = 73 uA / 0.80 pF = 92 V/us
 *
 * Phases (architecture, section Power-down and wake-up):
-*   power-down  bias_en=0 cc_en=0: tail, M5 and cascode-bias drain switches open; X clamped to vss (M6 off), vcn
-*               falls to 0.10 to 0.18 V through MCN (M6C off too); Cc's X plate P1 at vpx, out plate P2 at inp (vcm);
-*               out and inn float.
-*   bias phase  bias_en=1 cc_en=0: tail, M5 and the cascode bias on (vcn within 10% in 1.5 ns); X and P1 shorted
-*               to M3's diode node Y; out and inn precharged to inp; P2 still at inp.
+*   power-down  bias_en=0 cc_en=0: tail, M5 and cascode-bias drain switches open; vbs held on vbp; X clamped to vss
+*               (M6 off), vcn clamped to vss (M6C and the replicas' cascodes off); Cc's X plate P1 and the replica
+*               nodes vxa, vxr at vpx, out plate P2 at inp (vcm); out and inn float.  The chain that keeps vbs
+*               and vcn stops 25 to 55 ns after bias_en falls (the delayed enable below).
+*   bias phase  bias_en=1 cc_en=0: tail, M5, the cascode bias and the chain on; X and P1 held at vxr, where M6 sinks
+*               I5; out and inn precharged to inp through transmission gates; P2 still at inp.
 *   Cc released bias_en=1 cc_en=1: Cc connected between X (through Rz) and out; every park and precharge open.
 * Cc's switches conduct only while bias_en AND cc_en (R8): the gating is here, not in the sequencer.
 * Leakage (ff, 100 C, simulated): an off lv NMOS leaks about 0.4 nA per square at L = 0.13 um but 6 nA at 0.3 um
@@ -48,14 +51,15 @@
 .subckt reetia_core vdd vss inp inn out vbp vpx bias_en cc_en
 
 * ---- first stage ----
-* Every PMOS source on vbp (MB0, M7, M5, the cascode bias unit MCB, the park's replica) has L = 0.5 um and runs at
-* 0.4 uA per square (MB0: 2 uA in 2.5 / 0.5 um), so each current is its width over 2.5 um times 2 uA.
-* M7 tail: 80 uA = 40 units: W = 100 um (73 uA simulated at typical: MB0's V_SD is its V_SG of 0.44 V, M7's is
-*   0.33 V).  V_SD,sat 0.13 V; 0.16 V left at slow_cold (1.08 - cs 0.90 - switch).
+* Every PMOS source (MB0 on vbp; M7, M5, MCB and MU5 on vbs; the chain's MU and MST and the park's replica on vbp)
+* has L = 0.5 um and runs at 0.4 uA per square (MB0: 2 uA in 2.5 / 0.5 um), so each current is its width over
+* 2.5 um times 2 uA.
+* M7 tail: 80 uA = 40 units: W = 100 um (74.5 uA simulated at typical: MB0's V_SD is its V_SG of 0.44 V, M7's is
+*   0.33 V).  V_SD,sat 0.13 V; 0.16 V left at slow_cold (1.08 - cs 0.92 - switch), 30 mV over V_SD,sat there.
 XM7  tsw vbs vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
 * ST tail drain switch, on while bias_en: 80 uA through <= 20 mV needs <= 250 ohm; 12 um / 0.13 um.
 XST  cs  be_b tsw vdd sg13_lv_pmos w=12u l=0.13u ng=2
-* M1/M2 PMOS pair, bulk to the common source; 36.7 uA each at gm/ID 15.1: gm1 = 0.555 mS.
+* M1/M2 PMOS pair, bulk to the common source; 37.3 uA each at gm/ID 15: gm1 = 0.56 mS.
 *   L = 0.6 um for VA2 = 6.7 V.  W = 50 um (W/L = 83, 0.44 uA per square): 120 um in weak inversion (gm/ID 19.9,
 *   R3's 18 to 22) put 0.75 pF on the common source, whose pole (gm1 + gm2 over it, 0.31 GHz) lay beside the
 *   mirror's, and set gm1 / Cc high; at 50 um the common source has 0.40 pF (0.44 GHz) (design note "p2 over GBW:
@@ -80,14 +84,17 @@ XM4  x4  y   vss vss sg13_lv_nmos w=9u l=0.75u ng=2
 XM4U x   y   x4  vss sg13_lv_nmos w=52u l=0.6u ng=4
 
 * ---- second stage ----
-* M5 PMOS source: 0.60 mA = 300 units (0.58 mA simulated): W = 750 um, L = 0.5 um.  At 0.4 uA per square
+* M5 PMOS source: 0.60 mA = 300 units (0.59 mA simulated at idle, 0.56 mA at the read level): W = 750 um,
+*   L = 0.5 um, on the sources' line vbs (below; R5, R12).  At 0.4 uA per square
 *   (gm/ID 16 at typical, 13.5 at slow_hot) V_SD,sat is 0.165 V at slow_hot, under the 0.18 V left at the read
 *   level (R4: +13 mV), and gds5 = I5 / 1.6 V there (L = 0.3 um at the first cut's density gave I5 / 1.0 V and
 *   no margin).
 XM5  d5  vbs vdd vdd sg13_lv_pmos w=750u l=0.5u ng=75
 * S5 M5's drain switch, PMOS alone (R4): 0.70 mA through <= 10 mV needs <= 14 ohm, W/L = 1500. In power-down it
 *   holds up to vdd: at L = 0.13 um the lv PMOS leaks 0.5 nA a square at ff, 100 C (1 uA here), at 0.2 um half
-*   that, so 300 um / 0.2 um.  (Unchanged; I5 is 0.60 mA in this core, 8 to 12 mV across S5.)
+*   that, so 300 um / 0.2 um.  At the read level it drops 11 to 14 mV over the corners (in triode: it puts M5's
+*   drain on out); at idle, with out at 0.44 V, its gate drive is only out's level and it drops 97 to 174 mV,
+*   which M5's headroom there (vdd - 0.44 V) takes.
 XS5  out be_b d5 vdd sg13_lv_pmos w=300u l=0.2u ng=30
 * M6 NMOS common source, L = 0.2 um: with the cascode its own gds no longer sets A2, so the short L buys a small
 *   C1 (M6's gate with its overlaps 0.19 pF, most of C1).  gm/ID 16.3 at 0.92 uA per square: W/L = 625,
@@ -100,10 +107,10 @@ XM6  d6  x   vss vss sg13_lv_nmos w=125u l=0.2u ng=10
 *   1 + gm6c / gds6c = 11 (A2 from 21 dB to 42 dB at idle).  At idle (out = 0.44 V) it has V_DS 0.20 V against a
 *   V_DS,sat of 0.14 V (0.18 / 0.16 V at slow_hot, 0.19 / 0.17 V at fast_hot); at the read level it has 0.6 V.
 XM6C out vcn d6  vss sg13_lv_nmos w=160u l=0.13u ng=16
-* Cascode bias from the vbp line: MCB, 8 units (16 uA), through SCB (on while bias_en, like ST) into the diode MCN
-*   at minimum length like M6C, so that vcn - V_GS6C = V_DS6 = 0.24 V tracks over corners (0.24 to 0.26 V).
-*   16 uA keeps vcn's node at 1/gm = 9 kohm, stiff beside M6C's 60 fF; it brings vcn within 10% in 1.5 ns of the
-*   10 ns bias phase.  Power-down: SCB open, no current; vcn sinks to 0.1 to 0.18 V and M6C stacks off under M6.
+* Cascode bias from the vbs line: MCB, 8 units (15.6 uA at typical), through SCB into the diode MCN at minimum
+*   length like M6C, so that vcn - V_GS6C = V_DS6 tracks over corners (0.25 to 0.28 V at idle).  16 uA keeps vcn's
+*   node at 1/gm = 9 kohm beside M6C's 60 fF.  SCB follows the chain's delayed enable (chb), as the replicas'
+*   cascodes on vcn must outlast bias_en at power-down entry; in power-down XCLN clamps vcn to vss (the chain).
 XMCB cbs vbs vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 XSCB vcn chb cbs vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMCN vcn vcn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -130,7 +137,7 @@ XSON out cc_on   p2 vss sg13_lv_nmos w=6u  l=0.13u ng=1
 XSOP out cc_on_b p2 vdd sg13_lv_pmos w=12u l=0.13u ng=2
 
 * ---- parks and precharges ----
-* P1 to vpx whenever Cc is not connected: the replica only holds what is there, so a small switch.
+* P1 to vpx whenever Cc is not connected: the park's replica only holds what is there, so a small switch.
 XPP1 p1  cc_on_b vpx vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Bias phase: X and P1 to vxr, the output-stage replica below (R8: re-parked strongly, from 29 uA, not the replica
 *   of the park cell; R13: at the voltage where M6 sinks I5).
@@ -138,7 +145,8 @@ XXY  x   pre vxr vss sg13_lv_nmos w=4u l=0.13u ng=1
 XPY1 p1  pre vxr vss sg13_lv_nmos w=2u l=0.13u ng=1
 * P2 to vcm (inp) whenever Cc is not connected.
 XPP2 p2  cc_on_b inp vss sg13_lv_nmos w=1u l=0.13u ng=1
-* Power-down: X to vss, so M6 is off.
+* Power-down: X to vss, so M6 is off (parked at vpx instead, X let the mirror's leakage, a 0.75 um NMOS at
+*   ff, 100 C, pull vpx 78 mV low: design note "Out was not parked at vcm through the bias phase").
 XCLX x   be_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Bias phase: out to vcm through a transmission gate (the architecture's rule for output-side switches: the NMOS
 *   alone has 0.2 V of drive at slow_cold with out above vcm, and let out stand 0.17 to 0.35 V off).  It carries
