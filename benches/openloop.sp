@@ -1,7 +1,8 @@
 reetia openloop: open-loop gain of the OTA with its feedback network, column and load; loop closed at DC only
-* Circuit: core, bias, park and fb with their wire loads (reetia_analog_open), awake (bias_en = cc_en = 1), the column (1 pF, 200 kohm) on the network's
-* node fbn, CL = 1 pF on out. The loop is closed at DC through LB (1 GH) from fbn to the OTA's inn, and opened above
-* about 1 Hz by CB (1 F) from the AC source to inn. Two points: idle (column off) and read (20 uA).
+* Circuit: core, bias, park and fb with their wire loads (reetia_analog_open), awake (bias_en = cc_en = 1), the
+* column (1 pF, 200 kohm) on the network's node fbn, CL = 1 pF on out. The loop is closed at DC through LB (1 GH)
+* from fbn to the OTA's inn, and opened above about 1 Hz by CB (1 F) from the AC source to inn. Two points: idle
+* (column off) and read (20 uA).
 * Figures: a0_db (the lower of the two points), gbw_mhz (unity-gain frequency, the lower), p2_over_gbw (the
 * frequency where the phase reaches -135 deg, over the GBW: the second pole for a two-pole amplifier, the lower),
 * m5_margin_mv (V_SD of M5 less its V_DSsat at the read point, R4), a0_idle_db, a0_read_db.

@@ -5,7 +5,8 @@
 * The sequencer (rtl/reetia_seq.sv) runs in d_cosim from the Verilator library that `make cosim` builds;
 * $ROOT is the project's root. d_cosim draws no supply current: the benches that judge supply current
 * (supply, powerdown) add reetia_seq_load, kit cells clocked by clk that carry the sequencer's power-down current
-* (issue 4, case 1; they hold the power-down state, so the awake registers' switching is not in them). The other benches leave those 330 transistors out: they would multiply their run time by five.
+* (issue 4, case 1; they hold the power-down state, so the awake registers' switching is not in them). The other
+* benches leave those 330 transistors out: they would multiply their run time by five.
 .include reetia_analog.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -180,20 +180,25 @@ XPP4 pre_b cc_b    vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XIP1N pre pre_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 XIP1P pre pre_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
 * ---- the sources' line vbs (design review R5, R12) ----
+* (Figures in this section and the next: `signoff sim signoff/reetia.toml BENCH --corner CORNER` and `op` of
+*  reetia_analog on the circuits of commit 357140e; at the corners, typ / slow_cold / slow_hot / fast_hot.)
 * The tail M7, M5 and the cascode bias MCB hang on vbs, not on the reference line vbp.  Their drains fall from vdd
 *   when their switches close at release (M5's by 0.7 to 0.9 V onto out's precharge), and the read step lifts M5's
 *   drain by 0.4 V; through Cgd that kicked the first cut's vbp by 28 to 47 mV, and its 2 uA diode took some 600 ns
 *   to bring it back (design note "The bias line's kick at release").  vbs has a diode of its own, MBS (80 um,
-*   58 uA, gm 0.8 to 0.97 mS over the corners) beside the 2.9 pF of gates on the line: the kick (60 to 85 mV
-*   at release, printed by the wake bench as vbs_kick_mv) decays with 3 ns, and vbp, which feeds only the chain's
-*   input MU, the start-up unit MST and the park, stays within 1.4 to 2.8 mV (vbp_kick_mv).
+*   58 uA, gm 0.8 to 0.97 mS over the corners) beside the 2.9 pF of gates on the line: the kick (60 to 81 mV
+*   at release, printed by the wake bench as vbs_kick_mv; 4 to 6 mV on the read step, settle bench) decays with
+*   3 ns, and vbp, which feeds only the chain's input MU, the start-up unit MST and the park, stays within 1.4 to
+*   2.8 mV (vbp_kick_mv).  vbs is back within 3 mV of its level 29 to 39 ns after bias_en rises (vbs_settle_ns:
+*   the read step that follows cc_en kicks it again).
 * MBS's current comes from vbp by a chain with no loop back to vbs: MU (15 units of vbp, 28 uA) into a replica of
 *   the output stage (MRC over MR6, one narrow finger of M6C over M6, diode-connected: vxa), mirrored by MNS (two
 *   such fingers, with its cascode MNSC) into MBS.  Every device of the chain runs at the density of the device it
-*   copies, so vbs sits within -2.9 to +0.5 mV of vbp over the corners (MBS set to 80 um for that by simulation),
-*   and I5 and I_tail are 584 and 75 uA at typical as the first cut had them off vbp.
-* The replica finger is 6.2 um against M6's 10 um fingers: its narrow-width shift is made up by width (a 5 um finger
-*   read 15 to 17 mV high at every corner, 6.2 um reads 2 to 7 mV under X's awake level).
+*   copies, so vbs sits within -4.2 to +0.3 mV of vbp over the corners (MBS set to 80 um for that by simulation),
+*   and I5 and I_tail are 587 and 75 uA at typical, as the first cut had them off vbp.
+* The replica finger is 7.75 um against M6's 12.5 um fingers, at the current that M6's width ratio gives it: its
+*   narrow-width shift is made up by width (at the same density a narrower finger read 15 to 18 mV high at every
+*   corner; 7.75 um reads 2 to 7 mV under X's awake level).
 * MNS and MR6 are at L = 0.2 um (a small gate on vxa, which starts the chain in 2 to 3 ns); the cascodes make their
 *   drains sit where M6's does (vcn - V_GS at M6C's density), so DIBL does not set the ratio (without them the
 *   chain's ratio was 11% off).
@@ -228,7 +233,7 @@ XSST  vcn  chb  mst vdd sg13_lv_pmos w=1u l=0.13u ng=1
 *   hangs on vbs, it follows the release kick as M5 does, and X with it, so M6 matches M5 through the bias phase
 *   and out's precharge carries little (the first cut held X on the mirror's diode Y, 10 to 60 mV from where M6
 *   sinks I5: 150 to 330 uA through out's precharge and out 0.29 V from vcm at slow_cold).  Out at the end of the
-*   bias phase, out_pre_mv of the wake bench: within -28 to +8 mV of vcm over the corners.  vxr sits 2.5 to 4.9 mV
+*   bias phase, out_pre_mv of the wake bench: within -15 to +7 mV of vcm over the corners.  vxr sits 2.3 to 4.8 mV
 *   under X's awake level; parked at vpx in power-down.
 XMU5  mu5d vbs  vdd vdd sg13_lv_pmos w=37.5u l=0.5u ng=4
 XSU5  vxr  be_b mu5d vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -238,10 +243,11 @@ XPXR  vxr  be_b vpx vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---- the delayed enable of the chain ----
 * chn follows bias_en up within 0.1 to 0.3 ns and down 25 to 55 ns late (typ 29, slow_cold 42, slow_hot 55,
-*   fast_hot 25 ns, simulated): at power-down entry M5's drain rises back to vdd and kicks vbs up by some 50 mV, and
-*   MBS must bring vbs back before the chain stops and vbs is tied to vbp again (tied at once, it lifted vbp by
-*   43 mV).  dl = !bias_en through a weak pull-up (0.15 / 4 um) onto 54 fF; chn = !dl; chb = !chn; chn2 = !chb.
-*   chn2 is the last to fall, so at entry MBS is off before its sink stops and vbs meets vbp only after both.
+*   fast_hot 25 ns, simulated on the cell alone): at power-down entry M5's drain rises back to vdd and kicks vbs
+*   up by some 50 mV, and MBS must bring vbs back before the chain stops and vbs is tied to vbp again (tied at
+*   once, it lifted vbp by 43 mV).  dl = !bias_en through a weak pull-up (0.15 / 4 um) onto 54 fF; chn = !dl;
+*   chb = !chn; chn2 = !chb.  chn2 is the last to fall, so at entry MBS is off before its sink stops and vbs
+*   meets vbp only after both.
 XDLN  dl   bias_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XDLP  dl   bias_en vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1
 XDLC  dl   vss cap_cmim w=6u l=6u
