@@ -35,9 +35,10 @@ cascodes, MNS sinks nothing, vbs rises and MCB stops, which holds vcn at 0. The 
 slow_cold found it (ngspice: "timestep too small", then no operating point). The start-up unit MST (one unit of
 vbp into vcn while awake) removes that state; every bench's operating point has converged at every corner since.
 
-Figures of the four corners' wake and settle benches (`signoff sim signoff/reetia.toml wake --corner CORNER` at
-commit 504abeb, typ / slow_cold / slow_hot / fast_hot): vbp_kick_mv 2.02 / 1.41 / 1.56 / 2.78 at release and under
-0.05 on the read step; vbs's own kick 60 to 85 mV, back within 3 mV of its level 15 to 38 ns after bias_en rises
-(the read step, which follows at cc_en, kicks it again); out_err_pct 0.012 / 0.006 / 0.048 / 0.023; settling
-52.7 / 68.5 / 69.7 / 61.7 ns; wake-up 71.9 / 88.8 / 88.9 / 80.2 ns. The figures of record are those of the whole
-signoff run named in the README.
+Figures of the four corners' benches on the circuits of commit 357140e (the sources' line with the core of
+design notes "p2 over GBW"; `signoff sim signoff/reetia.toml BENCH --corner CORNER`, typ / slow_cold / slow_hot /
+fast_hot): vbp_kick_mv 2.03 / 1.42 / 1.57 / 2.79 at release and under 0.03 on the read step; vbs's own kick 69 /
+60 / 64 / 81 mV, back within 3 mV of its level 29 to 39 ns after bias_en rises (the read step, which follows at
+cc_en, kicks it again by 4 to 6 mV); out_err_pct 0.009 / 0.024 / 0.073 / 0.028; settling 55.0 / 69.4 / 71.4 /
+64.5 ns; wake-up 74.2 / 89.4 / 90.7 / 83.4 ns; supply at typical 0.804 mA. The figures of record are those of the
+whole signoff run named in the README.

@@ -24,7 +24,9 @@ leakage (a 1 um NMOS at ff, 100 C) pull vpx 78 mV low. A kick-cancelling capacit
 **Fix.** In the bias phase X and P1 are held at vxr, a cascoded replica of one narrow finger of M6 and M6C fed by a
 slice of M5 on the same line vbs: it follows the release kick as M5 does, so M6 follows M5. Out's and inn's
 precharges are transmission gates (20 + 40 um and 30 + 30 um). vcm is fed through 100 ohm in every transient bench
-(the review asks a stated source impedance). out_pre_mv at commit 504abeb (`signoff sim signoff/reetia.toml wake
---corner CORNER`, typ / slow_cold / slow_hot / fast_hot): 1.5 / -28.1 / 8.3 / -4.9 mV, against the project row's
-+-50 mV. The bias-phase current of vcm averaged over the phase (ivcm_bias_ua, printed) is 18 / 195 / 201 / 30 uA,
-most of it in the first nanoseconds after release.
+(the review asks a stated source impedance). out_pre_mv on the circuits of commit 357140e (`signoff sim
+signoff/reetia.toml wake --corner CORNER`, typ / slow_cold / slow_hot / fast_hot): 1.2 / -14.5 / 7.0 / -2.9 mV,
+against the project row's +-50 mV. The bias-phase current of vcm averaged over the phase (ivcm_bias_ua, printed) is
+2 / 107 / 151 / 19 uA, most of it in the first nanoseconds after release. A planted fault
+(tests/faults/replica_on_vbp.patch: the replica's slice of M5 on vbp) gives 70 mV at slow_cold and 55 mV at
+slow_hot.
