@@ -31,6 +31,7 @@ def main(argv: list) -> int:
     out, en, ready = w.column("v(out)"), w.column("v(en)"), w.column("v(ready)")
     bias_en, cc_en = w.column("v(xdut.bias_en)"), w.column("v(xdut.cc_en)")
     vbp, iin = w.column("v(xdut.xana.xopen.vbp)"), w.column("v(iin)")
+    vbs = w.column("v(xdut.xana.xopen.xcore.vbs)")
     event = find_event(t, en, after=4000.0, name="en")
     s = settle(t, out, event, (500.0, 600.0))
     m = ready_margin(t, ready, s)
@@ -47,7 +48,8 @@ def main(argv: list) -> int:
 
     ax_out.plot(t - event, out, lw=1.2, label="out")
     ax_out.plot(t - event, iin, lw=1.0, label="iin (column node)")
-    ax_out.plot(t - event, vbp, lw=1.0, label="vbp (bias line)")
+    ax_out.plot(t - event, vbp, lw=1.0, label="vbp (reference line)")
+    ax_out.plot(t - event, vbs, lw=1.0, label="vbs (sources' line)")
     ax_out.axvline(s.time_ns, color="k", ls=":", lw=0.8)
     ax_out.set_ylabel("V")
     ax_out.legend(fontsize=8, loc="center right")
