@@ -10,9 +10,10 @@
 *   CBP: 5 pF of cap_cmim (57.6 x 57.6 um) holds vbp against what is still switched on it: MU's drain falls by
 *   0.7 V when the chain starts (and rises back when it stops), which moves vbp by 1.4 to 2.8 mV over the corners
 *   (the wake bench's vbp_kick_mv, project row at most 3 mV); with RB it also filters the reference's noise.  Its
-*   cost is the power-up time: 2 uA pulls CBP and the gates on vbp and vbs (in power-down) by 0.5 V in about 2 us,
+*   cost is the power-up time: 2 uA pulls CBP and the gates on vbp and vbs (in power-down) by 0.5 V in 2.5 to 2.8 us,
 *   and the powerup bench's vbp_settle_ns (vbp within 1 mV) sets the least rst_n low time after vdd rises (3 us).
-*   (Figures from `signoff sim signoff/reetia.toml wake|powerup --corner CORNER` at commit 504abeb.)
+*   (Figures from the whole signoff run of record, commit b7980ad: vbp_kick_mv 1.42 to 2.79, vbp_settle_ns 2514 to
+*   2820 ns over the corners.)
 .subckt reetia_bias vdd vss ibias vbp
 XMB0 ibias ibias vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1
 *   RB: 5 kohm rppd (1 x 19 um) from the diode (the pin) to the gate line: the pin's wiring and the reference's

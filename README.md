@@ -5,8 +5,11 @@ SG13G2 lv devices. It is power-gated between inference bursts and reads again wi
 Miller OTA (PMOS pair, NMOS mirror load, common-source NMOS second stage, cap_cmim Miller capacitor with an rsil
 nulling resistor) with a 20 kohm rppd feedback resistor, a PMOS bias mirror, and a hold block that, in power-down,
 parks both plates of the Miller capacitor at their operating voltages and keeps the bias mirror's gate where it
-runs, so that waking up is a small-signal settling rather than a slew-limited, ringing recovery. A SystemVerilog sequencer, simulated in ngspice through
-d_cosim and Verilator, releases the bias, then the Miller capacitor, then raises ready. The input common mode is a
+runs, so that waking up is a small-signal settling rather than a slew-limited, ringing recovery. The switched
+current sources hang on a gate line of their own with its own diode, kept at the mirror's level, so that the
+charge their drains throw at release and on the read step leaves in nanoseconds without touching the reference.
+A SystemVerilog sequencer, simulated in ngspice through d_cosim and Verilator, releases the bias, then the Miller
+capacitor, then raises ready. The input common mode is a
 0.4 V bench voltage; the column is a current sink of 0 or 20 uA with 1 pF and 200 kohm, so the output steps from
 0.44 V to 0.84 V at typical; supply 1.08 to 1.32 V, 0 to 100 C.
 
@@ -30,24 +33,31 @@ d_cosim and Verilator, releases the bias, then the Miller capacitor, then raises
     column on iin: current sink 0 / 20 uA, 1 pF and 200 kohm to vss
 
 The leaf cells (one file each in spice/) are reetia_core, reetia_bias, reetia_park and reetia_fb;
-spice/reetia_analog.spice wires them, and spice/reetia.spice adds the sequencer through d_cosim with its bridges and
-reetia_seq_load, kit cells that carry the sequencer's supply current (d_cosim draws none).
+spice/reetia_analog.spice wires them and carries the estimated wire loads of every net until the core is drawn
+(design review R11), and spice/reetia.spice adds the sequencer through d_cosim with its bridges, a kit output buffer
+(sg13g2_buf_1) on each of its outputs (R16), and reetia_seq_load, kit cells that carry the sequencer's supply
+current (d_cosim draws none). Inside reetia_core, the tail, M5 and the cascode bias hang on the sources' line vbs,
+whose diode is fed from vbp through a replica of the output stage (R5, R12).
 
 Phases (the architecture, section Power-down and wake-up): in power-down the tail and M5 are switched off at their
-drains (their gates stay on vbp, which never moves), node X is clamped low, Cc's plates are open and parked at vpx
-(the replica's copy of X's level) and vcm, and out and iin float. At enable the sequencer raises bias_en at the first
-clock edge that samples en: the amplifier runs with X and Cc's X plate shorted to the mirror's diode and out and iin
-precharged to vcm. One cycle later cc_en connects Cc with every node that it touches at its operating voltage, and the
-loop settles from there. ready follows READY_DELAY cycles later (default 10: the slowest wake figure, about
-93 ns, plus two cycles).
+drains (their gates on vbs, which is held on vbp, so neither moves), node X is clamped low, Cc's plates are open and
+parked at vpx (the park replica's copy of X's level) and vcm, and out and iin float. At enable the sequencer raises
+bias_en at the first clock edge that samples en: the amplifier runs with X and Cc's X plate held at vxr, a replica
+of the output stage on M5's own line that sits where M6 sinks M5's current (R13), and out and iin precharged to vcm
+through transmission gates. One cycle later cc_en connects Cc with every node that it touches at its operating
+voltage, and the loop settles from there. ready follows READY_DELAY cycles later (default 10: the slowest wake figure
+of the first cut, about 93 ns, plus two cycles; the slowest now is 90.7 ns, and 95.5 ns in the modes bench).
 
 
 ## First two commands
 
     make wake      # set up (Python venv, the sequencer's cosim library) and run the main job: the wake bench at typical
-    make test      # the tests: pytest on the measurement code, then `signoff run signoff/reetia.toml`, whole
+    make test      # the tests: pytest on the measurement code, then `signoff run`, whole, on each configuration
 
-`make sim BENCH=settle CORNER=slow_hot` runs one bench at one corner while designing.
+`make sim BENCH=settle CORNER=slow_hot` runs one bench at one corner while designing. The configurations in signoff/
+are reetia.toml (the whole circuit, every row of the specification and the project's own), reetia_schematic.toml
+(the loop's phase margin held on the schematic) and reetia_core.toml (the drawn core alone, kind analog; no layout
+yet, so its row stands on the pending list).
 
 The project needs `signoff`, the tool that judges it, on PATH (`signoff help` tells how it works). `signoff run`
 prints a verdict as its last line, and only a last line of `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means that
@@ -63,51 +73,73 @@ Verilator or signoff is, builds from source (`make all`), runs `make test` and p
 
 <!-- lead: results -->
 
-Every figure below is from the whole `signoff run signoff/reetia.toml` of 2026-12-25 on the circuits, benches and
-sequencer of commit 43b536d, on the schematic (no layout is drawn or extracted yet); its last line was
-`SIGNOFF OPEN`: what fails is on signoff/pending. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C),
-slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs, 1.32 V, 100 C).
+Every figure below is from the whole `signoff run` of each configuration in signoff/ (`make test`) of 2026-12-25 on
+the circuits, benches and sequencer of commit b7980ad, on the schematic with estimated wire loads (no layout is
+drawn or extracted yet). Last lines: signoff/reetia.toml `SIGNOFF OPEN` (what fails is on signoff/pending),
+signoff/reetia_schematic.toml `SIGNOFF PASS`, signoff/reetia_core.toml `SIGNOFF OPEN` (its row waits for the layout).
+Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot (ff,
+bcs, 1.32 V, 100 C).
 
 | row (bench) | limit | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
-| wakeup, from en to 0.1% (wake) | <= 200 ns (stretch <= 100) | 81.29 | 87.77 | 92.79 | 65.23 | met, stretch met |
-| settling of the 20 uA read step (settle) | <= 80 ns | 71.85 | 70.42 | 72.81 | 68.44 | met |
-| dc_gain, the lower of idle and read (openloop) | >= 60 dB | 70.41 | 65.55 | 61.30 | 71.13 | met |
-| phase_margin (loop) | >= 60 deg | 71.96 | 85.39 | 77.44 | 61.77 | met |
-| offset sigma, 40 seeds (offset) | <= 2 mV at typ | 0.928 | | | | met |
-| active_current (supply) | <= 1.2 mA at typ | 0.849 | | | | met |
-| powerdown_current, vdd and vcm (powerdown) | <= 5 uA at fast_hot | | | | 3.332 | met |
-| noise, 1 kHz to 1 GHz at out (noise) | stretch <= 400 uV at typ | 326.3 | | | | stretch met |
-| project: wakeup_typ (wake) | <= 200 ns at typ | 81.29 | | | | met |
-| project: ready_after_settled, ready less settled (wake) | >= 0 ns | 37.95 | 31.47 | 26.45 | 54.00 | met |
-| project: p2_over_gbw (openloop) | >= 3 at typ | 1.46 | 0.68 | 0.91 | 1.74 | **not met** (pending) |
-| project: systematic_offset, no seed (offset) | within +-0.5 mV | 0.18 | 0.44 | -0.09 | -0.41 | met |
-| project: modes_wake, worst of 15 events (modes) | <= 200 ns | 78.31 | 87.60 | 95.59 | 85.13 | met |
-| project: modes_ready, worst of 15 events (modes) | >= 0 ns | 40.92 | 31.64 | 23.65 | 34.10 | met |
-| project: powerup_wake, first en after power-up (powerup) | <= 200 ns | 80.89 | 86.70 | 92.73 | 65.20 | met |
-| project: powerup_ready (powerup) | >= 0 ns | 38.36 | 32.55 | 26.52 | 54.05 | met |
-| project: powerup_bias_settled, vbp within 1 mV (powerup) | <= 2900 ns | 2635 | 2781 | 2793 | 2446 | met |
-| project: plate_hold, Cc's X plate less vpx after 3 us (powerdown) | within +-5 mV at fast_hot | | | | -0.10 | met |
+| wakeup, from en to 0.1% (wake) | <= 200 ns (stretch <= 100) | 74.18 | 89.39 | 90.66 | 83.35 | met, stretch met |
+| wakeup_typ (wake) | <= 200 ns at typ | 74.18 | | | | met |
+| settling of the 20 uA read step (settle) | <= 80 ns | 54.99 | 69.44 | 71.44 | 64.53 | met |
+| dc_gain, the lower of idle and read (openloop) | >= 60 dB | 70.49 | 66.04 | 61.40 | 70.32 | met |
+| phase_margin (loop; also in reetia_schematic) | >= 60 deg | 68.96 | 78.01 | 73.31 | 60.79 | met |
+| offset sigma, 40 seeds (offset) | <= 2 mV at typ | 1.46 | | | | met |
+| active_current (supply) | <= 1.2 mA at typ | 0.804 | | | | met |
+| powerdown_current, vdd and vcm (powerdown) | <= 5 uA at fast_hot | | | | 3.43 | met |
+| noise, 1 kHz to 1 GHz at out (noise) | stretch <= 400 uV at typ | 333.0 | | | | stretch met |
+| reetia_core: dc_gain of the drawn core (openloop) | >= 60 dB, extracted | 61.40 on the schematic (least corner) | | | | not built (pending) |
+| project: ready_after_settled, ready less settled (wake) | >= 0 ns | 45.12 | 29.93 | 28.65 | 35.92 | met |
+| project: wake_mismatch, 10 seeds (wake) | <= 200 ns in each, typ | 73.8 to 89.5 | | | | met |
+| project: ready_mismatch, 10 seeds (wake) | >= 0 ns in each, typ | 29.84 (least) | | | | met |
+| project: p2_over_gbw (openloop) | >= 3 at typ | 2.31 | 0.79 | 1.23 | 2.30 | **not met** (pending) |
+| project: systematic_offset, no seed (offset) | within +-0.5 mV | 0.13 | 0.37 | -0.09 | -0.46 | met |
+| project: modes_wake, worst of 15 events (modes) | <= 200 ns | 77.16 | 90.41 | 95.48 | 84.41 | met |
+| project: modes_ready, worst of 15 events (modes) | >= 0 ns | 42.14 | 28.91 | 23.83 | 34.87 | met |
+| project: powerup_wake, first en after power-up (powerup) | <= 200 ns | 74.19 | 89.11 | 90.86 | 83.47 | met |
+| project: powerup_ready (powerup) | >= 0 ns | 45.12 | 30.22 | 28.47 | 35.82 | met |
+| project: powerup_bias_settled, vbp within 1 mV (powerup) | <= 2900 ns | 2693 | 2814 | 2820 | 2514 | met |
+| project: plate_hold, Cc's X plate less vpx after 3 us (powerdown) | within +-5 mV at fast_hot | | | | -0.08 | met |
+| project: vbp_kick_wake, vbp at release (wake) | <= 3 mV | 2.03 | 1.42 | 1.57 | 2.79 | met |
+| project: vbp_kick_read, vbp on the read step (settle) | <= 3 mV | 0.015 | 0.013 | 0.025 | 0.009 | met |
+| project: bias_phase_out, out less vcm as Cc is released (wake) | within +-50 mV | 1.20 | -14.47 | 7.02 | -2.92 | met |
 
-Not built yet, and on signoff/pending: the model of a burst and its row, the sequencer's own bench, reset test and
-flow with their rows, the drawn and extracted core, and the layout, logic and model faults. The architecture's vbp
-budget (R5: within 3 mV, settled in 20 ns) is not met either: the wake bench prints a kick of 28 to 47 mV. The
-project's review table, docs/review.md, says how each fault of the plan's design review is covered.
+Printed by the wake bench and judged by no row (design review R5, R12, R13): out's largest error from 100 ns after
+en to the window's end, 0.009 / 0.024 / 0.073 / 0.028% of the step (the band is 0.1%); the sources' line vbs kicks by
+69 / 60 / 64 / 81 mV at release and is back within 3 mV 29 / 34 / 39 / 31 ns after bias_en, later than the
+architecture's 20 ns (budget:vbs_settle on signoff/pending); the current that vcm gives, averaged over the bias
+phase, 2 / 107 / 151 / 19 uA. Both planted faults (a slipped Cf, the bias-phase replica fed from the wrong line) are
+caught.
+
+Not built yet, and on signoff/pending: the drawn and extracted core (and with it the core's configuration's row),
+the model of a burst and its row, the sequencer's own bench, reset test and flow with their rows, and the layout,
+logic and model faults. The architecture's budgets that the design leaves (GBW, slew, the mirror pole at the hot
+corners, Cc and the pair's inversion, M6's density, vbs's settling) are listed there with their figures. The
+project's review table, docs/review.md, says how each fault of the plan's design reviews (R1 to R17) is covered.
 
 ![wake-up at typical](doc/wake_typ.png)
 
 The wake-up at typical from the same run (the plot is drawn by doc/plot_wake.py from the wake bench's waveform and
-committed with it): en rises at 0; bias_en follows at the next clock edge, with out and iin precharged to vcm; cc_en
-one cycle later; out settles into the 0.1% band (the dashed lines) at 81.3 ns, and ready rises 37.9 ns after that.
+committed with it): en rises at 0; bias_en follows at the next clock edge, with out and iin precharged to vcm and the
+sources' line vbs kicked and restored by its diode; cc_en one cycle later; out settles into the 0.1% band (the dashed
+lines) at 74.2 ns, and ready rises 45.1 ns after that. The reference line vbp stays within 2 mV.
 
 ### Using it
 
-- Supply 1.08 to 1.32 V, 0 to 100 C; vcm 0.4 V from a source that can sink and source about 0.35 mA during the bias
-  phase (one clock cycle after enable); ibias 2 uA into the bias mirror; clk 100 MHz.
+- Supply 1.08 to 1.32 V, 0 to 100 C; vcm 0.4 V from a source of at most 100 ohm (the benches' stated source
+  impedance) that sinks and sources up to about 0.15 mA averaged over the bias phase (one clock cycle after
+  enable), more in its first nanoseconds; ibias 2 uA into the bias mirror; clk 100 MHz.
 - rst_n must stay low for at least 3 us after vdd has risen, while vbp settles (the powerup bench holds it within
-  1 mV by 2.8 us at the slowest corner). There is no hold-off after reset: wake-up is timed from en.
+  1 mV by 2.82 us at the slowest corner). There is no hold-off after reset: wake-up is timed from en.
 - ready rises READY_DELAY cycles after cc_en (default 10); a read is good once ready is high. en low powers the
-  amplifier down in the reverse order (ready and cc_en at the edge that samples en low, bias_en one cycle later); the clock of the sequencer is gated while it is idle.
+  amplifier down in the reverse order (ready and cc_en at the edge that samples en low, bias_en one cycle later);
+  the core keeps its bias chain running for 25 to 55 ns more, then holds the sources' line on vbp. The clock of the
+  sequencer is gated while it is idle.
+- The static gain error, 1 / (1 + A0 beta0) with beta0 = 0.909: 0.033% at typical and 0.093% at slow_hot, the
+  read point's open-loop gain (the architecture's closed-loop relation; A0 from the openloop bench above).
 
 ## How settling is measured
 
@@ -134,10 +166,14 @@ Its command line (`--help` lists every option; times in ns):
         --idle-from NS --idle-to NS --name wake_ns [--ready-signal 'v(ready)' --margin-name ready_margin_ns]
         [--min-window NS]
 
-It prints one `name = number` line a figure (ns, two decimals), the only lines signoff reads, then any `note:` lines. A
-bench with several wake-ups imports `load`, `crossings`, `find_event`, `settle`, `ready_margin` and `run_post` from
-`reetia.measure` and takes the worst. The code is tested in tests/test_measure.py on synthetic exponentials, damped sines, noise, ramps and every
-kind of bad input, written by tests/cases/make_cases.py with known answers, and on a real ngspice RC step.
+It prints one `name = number` line a figure (ns, two decimals), the only lines signoff reads, then any `note:` lines.
+The settle bench runs it as it is. The wake, modes and powerup benches have post scripts of their own
+(benches/post_wake.py, post_modes.py, post_powerup.py) that import `load`, `crossings`, `find_event`, `settle`,
+`ready_margin`, `span_mean`, `piece`, `last_exit` and `run_post` from `reetia.measure`: the modes bench takes the
+worst of its events, and the wake bench adds the figures of the bias phase and of the sources' line (`last_exit`
+gives vbs's last exit from its 3 mV band). The code is tested in tests/test_measure.py on synthetic exponentials,
+damped sines, noise, ramps and every kind of bad input, written by tests/cases/make_cases.py with known answers, on
+hand-made samples for `last_exit`, and on a real ngspice RC step.
 
 ## Repository layout
 
@@ -147,9 +183,9 @@ kind of bad input, written by tests/cases/make_cases.py with known answers, and 
 | rtl/ | the wake-up sequencer in SystemVerilog (reetia_seq) and its d_cosim wrapper (reetia_seq_cosim.v) |
 | benches/ | one plain ngspice deck a bench, and the post scripts that measure their waveforms |
 | reetia/ | Python: measure.py, the 0.1% settling measurement |
-| signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia.limits.toml (the specification's limits, a locked copy: not edited here), pending (what is not met yet) |
-| tests/ | test_measure.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults |
-| docs/ | review.md, the project's review table (R1 to R10); notes/, one short note a design failure: what failed, its cause, its fix |
+| signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia_schematic.toml (the loop on the schematic), reetia_core.toml (the drawn core, kind analog); the three locked limits files they include (the specification's limits, copies: not edited here); pending (what is not met yet) |
+| tests/ | test_measure.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults (a slipped Cf, the bias-phase replica on the wrong line) |
+| docs/ | review.md, the project's review table (R1 to R17); notes/, one short note a design failure: what failed, its cause, its fix |
 | doc/ | design_review.rst (the cases of the second review of the plan), plot_wake.py and the wake-up plot it draws, wake_typ.png |
 | Makefile, requirements.txt, pytest.ini | build, Python packages, test settings |
 | .ci/run | CI: install, build, `make test`, print signoff/pending |

@@ -1,62 +1,66 @@
 # reetia: the project's review table
 
 The design review of the plan (reetia plan: design review) found ten faults, R1 to R10; the plan (the architecture)
-carries their fixes.
-This table names, for each, the bench, row or test that covers it and its figure now.
+carries their fixes. Its second round, the review of the first whole circuit, found seven more, R11 to R17. This
+table names, for each, the bench, row or test that covers it and its figure now.
 
-Run of record: the whole `signoff run signoff/reetia.toml` of 2026-12-25 on the circuits, benches and sequencer of
-commit 43b536d (last line SIGNOFF OPEN), all on the schematic (no layout is drawn yet). Per-corner bench figures
-are the `name = number` lines that run printed in build/signoff/reetia/spec/BENCH/CORNER/; corners are typ (tt,
-1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs, 1.32 V,
-100 C). A figure listed as "met" is a signoff row that passed in that run; "printed" means the bench prints it and
-no row judges it.
+Run of record: the whole `signoff run` of each configuration in signoff/ of 2026-12-25 on the circuits, benches and
+sequencer of commit b7980ad (`make test`): signoff/reetia.toml ended `SIGNOFF OPEN`, signoff/reetia_schematic.toml
+`SIGNOFF PASS`, signoff/reetia_core.toml `SIGNOFF OPEN`; all on the schematic with estimated wire loads (no layout is
+drawn yet). Per-corner bench figures are the `name = number` lines that run printed in
+build/signoff/reetia/spec/BENCH/CORNER/; corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C),
+slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs, 1.32 V, 100 C). A figure listed as "met" is a signoff row that
+passed in that run; "printed" means the bench prints it and no row judges it.
 
 | id | covered by | figure now (typ / slow_cold / slow_hot / fast_hot unless named) | state |
 |---|---|---|---|
-| R1 | loop (row phase_margin, >= 60 deg), settle (row settling, <= 80 ns), the loop stack below | phase margin 71.96 / 85.39 / 77.44 / 61.77 deg; settling 71.85 / 70.42 / 72.81 / 68.44 ns | met |
-| R2 | openloop (project row p2_over_gbw, >= 3 at typ), loop (phase_margin) | p2_over_gbw 1.46 at typ (printed: 0.68 / 0.91 / 1.74 at the other corners) | **not met**, on the pending list; phase margin met |
-| R3 | offset (row offset, 40 seeds at typ, sigma <= 2 mV), loop (phase_margin) | sigma 0.928 mV (40 seeds at typ) | met |
-| R4 | openloop (row dc_gain, the lower of idle and read point, >= 60 dB; prints M5's saturation margin m5_margin_mv) | dc_gain 70.41 / 65.55 / 61.30 / 71.13 dB; m5_margin_mv 209 / 58 / 13.1 / 342 mV | met; M5 has 13 mV of margin at slow_hot |
-| R5 | wake and settle print vbp_kick_mv; rows wakeup and settling see the kick as transients | wake: 36.4 / 27.7 / 30.4 / 46.9 mV; settle: 9.5 / 9.1 / 10.9 / 10.9 mV | wake and settling rows met; the plan's budget (3 mV, settled in 20 ns) **not met**, on the pending list as budget:vbp_kick |
-| R6 | powerup: project rows powerup_wake (<= 200 ns), powerup_ready (>= 0 ns) and powerup_bias_settled (vbp within 1 mV of its final value before rst_n rises at 3 us: <= 2900 ns) | powerup_wake 80.89 / 86.70 / 92.73 / 65.20 ns; powerup_ready 38.36 / 32.55 / 26.52 / 54.05 ns; vbp settled at 2635 / 2781 / 2793 / 2446 ns | met; the hold-off of the plan is gone (second review, case 2): rst_n is held low for at least 3 us after vdd |
-| R7 | powerdown (row powerdown_current: I(vdd) plus what vcm sources, at fast_hot, <= 5 uA); wake prints iin_min_v | ipd_ua 3.33 uA at fast_hot (vdd 3.31, vcm 0.026); iin_min_v -0.118 / -0.119 / -0.114 / -0.089 V | met; iin dips about 0.1 V below vss for a few ns when the column steps with en before bias_en |
-| R8 | modes: short en, re-enable after 1, 10 and 30 cycles, back-to-back bursts, rst_n in mid-read (15 events a corner); project rows modes_wake (<= 200 ns) and modes_ready (>= 0 ns) | worst wake 78.31 / 87.60 / 95.59 / 85.13 ns; worst ready margin 40.92 / 31.64 / 23.65 / 34.10 ns | met |
-| R9 | offset with no seed (project row systematic_offset, within +-0.5 mV at every corner); wake prints the bias-phase vcm current ivcm_bias_ua | systematic offset 0.18 / 0.44 / -0.09 / -0.41 mV; ivcm_bias_ua -149 / -327 / -255 / +294 uA | row met; the bias-phase current is large (see below) |
-| R10 | noise (stretch row noise, <= 400 uV, 1 kHz to 1 GHz at typ); it prints a lone rppd's density rf_noise_nv | 326.3 uV at typ; rf_noise_nv 18.21 nV/sqrt(Hz) (the kit's rppd makes thermal noise) | stretch row met (the plan's target 330 uV also) |
+| R1 | loop (row phase_margin, >= 60 deg, in reetia and in reetia_schematic), settle (row settling, <= 80 ns), the loop stack below | phase margin 68.96 / 78.01 / 73.31 / 60.79 deg; settling 54.99 / 69.44 / 71.44 / 64.53 ns | met; the architecture's GBW budget is not (budget:gbw on the pending list) |
+| R2 | openloop (project row p2_over_gbw, >= 3 at typ), loop (phase_margin) | p2_over_gbw 2.31 at typ (printed: 0.79 / 1.23 / 2.30 at the other corners) | **not met**, on the pending list after four recorded attempts (design notes "Open-loop DC gain: attempt 3", "p2 over GBW: attempts 2 to 4"); phase margin met |
+| R3 | offset (row offset, 40 seeds at typ, sigma <= 2 mV), loop (phase_margin) | sigma 1.46 mV (40 seeds at typ) | met; mirror pole 250 MHz at typ, 205 MHz at the hot corners (budget:mirror_pole) |
+| R4 | openloop (row dc_gain, the lower of idle and read point, >= 60 dB; prints M5's saturation margin m5_margin_mv) | dc_gain 70.49 / 66.04 / 61.40 / 70.32 dB; m5_margin_mv 209 / 59 / 12.4 / 340 mV | met; M5 has 12 mV of margin at slow_hot |
+| R5 | wake and settle print vbp_kick_mv (project rows vbp_kick_wake and vbp_kick_read, <= 3 mV) and vbs_kick_mv; wake prints vbs_settle_ns | vbp at release 2.03 / 1.42 / 1.57 / 2.79 mV, on the read step 0.015 / 0.013 / 0.025 / 0.009 mV; the sources' line vbs 69 / 60 / 64 / 81 mV at release, 5.0 / 4.3 / 5.5 / 6.0 mV on the read step, back within 3 mV 29.1 / 33.5 / 38.9 / 31.0 ns after bias_en | vbp met; vbs settles later than the budget's 20 ns (budget:vbs_settle on the pending list) |
+| R6 | powerup: project rows powerup_wake (<= 200 ns), powerup_ready (>= 0 ns) and powerup_bias_settled (vbp within 1 mV of its final value before rst_n rises at 3 us: <= 2900 ns) | powerup_wake 74.19 / 89.11 / 90.86 / 83.47 ns; powerup_ready 45.12 / 30.22 / 28.47 / 35.82 ns; vbp settled at 2693 / 2814 / 2820 / 2514 ns | met; the powerup bench starts every node at 0 V, so it also shows the sources' line and its chain starting up |
+| R7 | powerdown (row powerdown_current: I(vdd) plus what vcm sources, at fast_hot, <= 5 uA); wake prints iin_min_v | ipd_ua 3.43 uA at fast_hot (vdd 3.41, vcm 0.016); iin_min_v -0.133 / -0.138 / -0.130 / -0.078 V | met; iin dips about 0.1 V below vss for a few ns when the column steps with en before bias_en |
+| R8 | modes: short en, re-enable after 1, 10 and 30 cycles, back-to-back bursts, rst_n in mid-read (15 events a corner); project rows modes_wake (<= 200 ns) and modes_ready (>= 0 ns) | worst wake 77.16 / 90.41 / 95.48 / 84.41 ns; worst ready margin 42.14 / 28.91 / 23.83 / 34.87 ns | met |
+| R9 | offset with no seed (project row systematic_offset, within +-0.5 mV at every corner); R13's row bias_phase_out | systematic offset 0.13 / 0.37 / -0.09 / -0.46 mV | met; M6 is not at M4's density (budget:m6_density): the bias phase balances M5 and M6 by a replica instead (R13) |
+| R10 | noise (stretch row noise, <= 400 uV, 1 kHz to 1 GHz at typ); it prints a lone rppd's density rf_noise_nv | 333.0 uV at typ; rf_noise_nv 18.21 nV/sqrt(Hz) (the kit's rppd makes thermal noise) | stretch row met |
+| R11 | wire loads at the level above (spice/reetia_analog.spice: each net's length on the floorplan times 0.12 fF/um, 0.15 fF/um for the wide straps, from the kit's Magic extraction rules), on the nets between blocks and on the core's inner nets until it is drawn; the configuration reetia_schematic holds phase_margin on the schematic with them | reetia_schematic: phase margin 60.79 deg at fast_hot, the least corner (`SIGNOFF PASS`) | met on the schematic; the extracted rows come with the layout (core_layout on the pending list) |
+| R12 | one of R5's means: the switched sources on their own line vbs, with its own diode fed from vbp (design note "The bias line's kick at release"); project row vbp_kick_wake (<= 3 mV at every corner); wake prints out_err_pct, out's largest error from 100 ns after en to the window's end, in % of the step | vbp_kick_mv as R5; out_err_pct 0.009 / 0.024 / 0.073 / 0.028 % (the band is 0.1%; 0.084% at typ before) | met |
+| R13 | the bias phase holds X and Cc's X plate on a replica of the output stage that follows M5's line; out's and inn's precharges are transmission gates; vcm through 100 ohm in every transient bench (design note "Out was not parked at vcm through the bias phase"); project row bias_phase_out (out less vcm's 0.4 V 0.5 ns before cc_en rises, within +-50 mV); wake prints ivcm_bias_ua; planted fault tests/faults/replica_on_vbp.patch | out_pre_mv 1.20 / -14.47 / 7.02 / -2.92 mV; ivcm_bias_ua 2 / 107 / 151 / 19 uA | met; the fault is caught (faults check) |
+| R14 | openloop (project row p2_over_gbw); a pole map and three more attempts in design notes "p2 over GBW: attempt 2" to "attempt 4" | 2.31 at typ | **not met**: what bounds it is in the note of attempt 4; out_of_reach is asked of the lead |
+| R15 | wake with 10 fixed seeds at typ: project rows wake_mismatch (<= 200 ns in each) and ready_mismatch (>= 0 ns in each) | wake 73.8 to 89.5 ns (8 samples within 73.8 to 74.3, two at 85.2 and 89.5); ready margin at least 29.84 ns; out_pre_mv -8.2 to +7.6 mV | met |
+| R16 | spice/reetia.spice puts a kit sg13g2_buf_1 (the flow's port buffer, the platform's MIN_BUF_CELL) between each d_cosim bridge and its load; every bench of the whole circuit (wake, settle, modes, powerup, supply, powerdown) uses it | bias_en's edge at the core's drivers 0.36 ns from 10 to 90% (wake bench at typ) | met |
+| R17 | every figure beside a device recomputed from the final sizes and named as from a run: the core's sections on the sources' line and the bias-phase park cite the circuits of commit 357140e (those of the run of record but for comments and the loop bench's starting guesses); the first stage and Miller network the runs of design note "p2 over GBW: attempt 4"; reetia_bias and reetia_park the same commit | read against the runs named in each comment | done, labelled by reading each comment against its run |
 
 ## R1: the loop at each corner
 
 From the run of record: openloop (OTA with its feedback network, column and load, loop closed at DC only, the
-lower of the idle and read points), loop (Tian's injection at the read point, the loop's own crossover) and settle
-(the 20 uA read step, 0.1%).
+lower of the idle and read points), loop (Tian's injection, the loop's own crossover, the lower of idle and read)
+and settle (the 20 uA read step, 0.1%).
 
 | corner | OTA unity gain (MHz) | loop crossover (MHz) | phase margin (deg) | gain margin (dB) | settling (ns) | wake-up (ns) |
 |---|---|---|---|---|---|---|
-| typ | 185.3 | 36.4 | 71.96 | 20.1 | 71.85 | 81.29 |
-| slow_cold | 280.8 | 37.6 | 85.39 | 8.9 | 70.42 | 87.77 |
-| slow_hot | 169.2 | 29.3 | 77.44 | 15.7 | 72.81 | 92.79 |
-| fast_hot | 135.1 | 33.6 | 61.77 | 26.0 | 68.44 | 65.23 |
+| typ | 125.0 | 33.3 | 68.96 | 21.98 | 54.99 | 74.18 |
+| slow_cold | 167.6 | 31.9 | 78.01 | 11.81 | 69.44 | 89.39 |
+| slow_hot | 105.5 | 26.7 | 73.31 | 17.41 | 71.44 | 90.66 |
+| fast_hot | 109.7 | 32.6 | 60.79 | 26.96 | 64.53 | 83.35 |
 
-The loop crosses over at about a fifth of the OTA's unity gain, as the feedback factor at high frequency,
+The loop crosses over at about a quarter of the OTA's unity gain, as the feedback factor at high frequency,
 Cf / (Cf + Cin), is about 0.27. The phase margin is least at fast_hot (bcs: Cf smallest, so the feedback zero
 highest) and the gain margin least at slow_cold (largest gm1). The OTA's unity-gain figure includes the lift of
-the Rz zero, which sits under the non-dominant poles (design note "Open-loop DC gain: attempt 3").
+the Rz zero, which sits under the non-dominant poles (design note "p2 over GBW: attempt 4").
 
 ## Open points found in this work
 
-- R2: with the Rz zero under p2 (R1's fix), the frequency at which the open-loop phase reaches -135 deg, the
-  openloop bench's measure of p2, is 1.46 times the unity-gain figure at typ. A shorter Rz (a check run on a copy of
-  the openloop deck at typ, with the rsil of Rz at 40 and 90 um instead of 180 um) moves the -135 deg point only from
-  270 to 213 and 265 MHz, while the unity-gain figure drops to 114 and 127 MHz (ratio 1.87 and 2.09): the
-  non-dominant poles (M6's stage with the cascode, the mirror and 1/(Rz C1)) sit near 210 to 270 MHz, about twice
-  gm1 / (2 pi Cc). Meeting three needs a smaller C1 at node X (M6 is 100 / 0.2 um) or a lower gm1 / Cc: a resize
-  of the core, still to come. One attempt is recorded.
-- R5: the kick on vbp at release is 28 to 47 mV and recovers over hundreds of ns; the wake and settling rows pass
-  with it, but out's tail at typical sits at about 0.3 of the 0.4 mV band 100 ns after en (the datasheet's plot of the wake at typical).
-  None of the plan's means (M7 on its own gate line, a vbp decap, a kick-cancelling capacitor, a diode boost) is
-  built yet.
-- R9: in the bias phase vcm sources or sinks 150 to 330 uA through the out precharge switch: M6 is not at M4's
-  current density at every corner. The systematic offset row passes; the current is printed and is not a limit.
-- The second review of the plan (issue 4) added three cases, entered in the document "Design review: cases from the second review of the plan"
-  with their rows
-  (plate_hold, powerup_bias_settled) and the sequencer's kit-cell load in the supply and power-down benches.
+- R2, R14: p2_over_gbw reads 2.31 at typ; the note of attempt 4 shows what bounds it (the output stage's pair
+  cannot pass gm6 / (2 pi (C1 + C2)) at the read level, the mirror pole is set by the area its matching needs, the
+  phase margin at fast_hot needs the Rz zero under p2, and the settling needs gm1 / Cc where it is). The row
+  measures the -135 deg point over a unity gain that the zero lifts; the specification's two-pole rule by hand,
+  p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)) over gm1 / (2 pi Cc), gives about 4. The measure is not changed here.
+- R5: the reference line vbp holds its budget; the sources' line vbs takes the kicks and is back within 3 mV in
+  29 to 39 ns, not 20 (budget:vbs_settle). Its charge leaves in 3 ns; what lasts is the read step, which moves M5's
+  drain again as out rises after cc_en.
+- The settling's last exit is decided by the second lobe of the read step's ring, close to the 0.1% band at
+  slow_hot (the note of attempt 4); wire loads or extraction can move the settling figure by tens of ns.
+- In power-down entry vbp moves by about 2 mV when the chain stops (its input's drain rises back to vdd) and comes
+  back over some 1 us; a re-enable in that time starts from it (the modes bench's re-enables pass).
