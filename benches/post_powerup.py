@@ -2,14 +2,12 @@
 
 The run has no awake idle span before its first en, so the idle level of the band is taken after the read, from
 the last 100 ns of the span where the column is off and en still high (4306 to 4406 ns). The window of the wake-up
-runs from en's rise to the column's turn-off at 3906 ns. vbp_settle_ns is the time of the first sample from which
-vbp stays within 1 mV of its mean over 2900 to 3000 ns (just before rst_n rises), counted from the start of the
-run; vbp still farther than that at the last sample before 3000 ns gives 3000, which fails the row.
+runs from en's rise to the column's turn-off at 3906 ns. vbp_settle_ns is the time, counted from the start of the
+run, of vbp's last exit from 1 mV about its mean over 2900 to 3000 ns (just before rst_n rises), interpolated by
+reetia.measure's last_exit; vbp still farther than that at 3000 ns gives 3000, which fails the row.
 """
 import os
 from pathlib import Path
-
-import numpy as np
 
 from reetia import measure
 
@@ -31,15 +29,13 @@ def main():
     for note in s.notes + m.notes:
         print(f"note: {note}")
     vref = measure.span_mean(t, vbp, *VBP_REF)
-    upto = t <= VBP_REF[1]
-    times = t[upto]
-    far = np.flatnonzero(np.abs(vbp[upto] - vref) > VBP_TOL_V)
-    if not len(far):
-        vbp_settle = 0.0
-    elif far[-1] + 1 < len(times):
-        vbp_settle = float(times[far[-1] + 1])
-    else:  # still farther than 1 mV at the last sample before rst_n rises
+    times, values = measure.piece(t, vbp, float(t[0]), VBP_REF[1])
+    error = values - vref
+    if abs(error[-1]) > VBP_TOL_V:  # still farther than 1 mV when rst_n rises
         vbp_settle = VBP_REF[1]
+    else:
+        exit_time = measure.last_exit(times, error, VBP_TOL_V)
+        vbp_settle = 0.0 if exit_time is None else exit_time
     print(f"wake_ns = {s.time_ns:.2f}")
     print(f"ready_margin_ns = {m.margin_ns:.2f}")
     print(f"vbp_settle_ns = {vbp_settle:.2f}")
