@@ -26,7 +26,7 @@ capacitor, then raises ready. The input common mode is a
                    |           |  bias_en    cc_en                          |  |
                    |           +----^----------^----------------------------+  |
                    |                |          |                                |
-                   +--- reetia_fb: Rf 20 kohm rppd || Cf 0.45 pF cap_cmim ------+
+                   +--- reetia_fb: Rf 20 kohm rppd || Cf 0.475 pF cap_cmim -----+
                                     |          |
     clk, rst_n, en --> reetia_seq (SystemVerilog in d_cosim) --> bias_en, cc_en, ready
 
