@@ -29,3 +29,9 @@ of its row (design note "p2 over GBW: attempt 4"); it was not taken.
 **Fix.** Cf is 0.475 pF (17.74 um square): 2.2 deg over the phase-margin row at fast_hot and 5.8 ns under the
 settling row at slow_hot, where 0.45 pF left 0.8 deg and 8.6 ns. The wake-up at slow_hot stays under the stretch
 row's 100 ns (93.5 ns). The run of record gives the figures now.
+
+**The DC gain.** The other thin row, dc_gain at slow_hot (61.40 dB, the read point, where M5 has 12.4 mV over
+V_SD,sat), is not moved by extraction, which adds capacitance only. Giving M5 more headroom through a wider S5 (400
+against 300 um, so less drop at the read level) was tried on the same circuits: 61.66 dB and 15.3 mV, for 0.7 deg
+less phase margin at fast_hot (60.07 deg). Not taken: the row's margin is 1.4 dB at its one corner, the phase
+margin's was 0.8 deg.
