@@ -2,6 +2,7 @@
 #   make wake              set up (venv, cosim library) and run the wake bench at typical
 #   make test              the measurement tests, then signoff run, whole, on each configuration in signoff/
 #   make sim BENCH=settle CORNER=slow_hot   one bench at one corner
+#   make layout            the drawn core's GDS, build/gds/reetia_core.gds, from layout/reetia_core.py
 ROOT    := $(CURDIR)
 VENV    := $(ROOT)/.venv
 export PATH := $(VENV)/bin:$(PATH)
@@ -11,7 +12,9 @@ CONFIGS := signoff/reetia.toml signoff/reetia_schematic.toml signoff/reetia_core
 BENCH   ?= wake
 CORNER  ?= typ
 
-.PHONY: all setup cosim wake sim test pytest signoff clean
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all setup cosim layout wake sim test pytest signoff clean
 
 all: setup cosim
 
@@ -32,6 +35,10 @@ build/cosim/reetia_seq_cosim.so: rtl/reetia_seq.sv rtl/reetia_seq_cg.sv rtl/reet
 	cd build/cosim && ngspice vlnggen -- -I$(ROOT)/rtl $(ROOT)/rtl/reetia_seq_cosim.v </dev/null >vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; echo "cosim: ngspice vlnggen failed" >&2; exit 1; }
 	@test -s $@ || { cat build/cosim/vlnggen.log; echo "cosim: vlnggen wrote no $@ (log above)" >&2; exit 1; }
+
+# The drawn core (KLayout's Python with the kit's PCells), built from source on every call.
+layout:
+	$(PYTHON_EXE) layout/reetia_core.py
 
 wake: setup cosim
 	signoff sim $(CONFIG) wake --corner typ
