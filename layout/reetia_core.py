@@ -1,15 +1,19 @@
 """reetia_core layout: the drawn core of spice/reetia_core.spice, from the kit's SG13_dev PCells.
 
-Run by `make layout` with $PYTHON_EXE (KLayout's Python); writes build/gds/reetia_core.gds.
-Floorplan (x to the right, y up; um):
-  bottom   the logic and the bias chain: a PMOS row on the vdd rail, a channel of Metal2 tracks, an NMOS row under
-           the middle vss rail.
-  middle   over that vss rail: the mirror (two interdigitated rows), M6 and its cascode M6C, the switches around Cc.
-  top      the input pair in its own well (one row, common centroid), the tail M7/ST above it, and the M5/S5 array
-           (three rows) on the top vdd rail; Rz and Cc on the right, beside X and out.
-Every device is an SG13_dev PCell; the straps that the PCells leave out (gates, outer sources) are drawn here:
-a gate strap (poly, contacts, Metal1) on one side, the sources on a Metal1 strap on the other side or on a Metal2
-bar, the drains on a Metal2 bar; Metal3 runs vertically between them, Metal2 horizontally in the channels.
+Run by `make layout` with $PYTHON_EXE (KLayout's Python); writes build/gds/reetia_core.gds (109 x 76 um).
+Floorplan, bottom to top (x to the right; um):
+  y 0    vdd rail.  The logic band: a PMOS row on that rail (the drivers, the delayed enable, the bias chain's
+         sources and switches), a channel of Metal2 tracks, an NMOS row hanging from the middle rail; DLC over them.
+  y 29   vss rail.  The middle band, NMOS on that rail: the mirror (two interdigitated rows), the park switches of X,
+         M6 and its cascode M6C, the output stage's replicas and vbs's sink, the switches of Cc and the precharges
+         (their PMOS in a well of their own); Metal4 lines over the band carry the nets that cross it.
+  top    The input pair in its own well over the mirror (one row, common centroid), the tail M7/ST above it; Rz
+         beside M6 and Cc beside Rz, over the switches; the M5/S5 array (three rows) at the right.
+  y 75   vdd rail.
+Each device is a PCell; the gate straps and the joins of sources and drains that the PCells leave out are drawn here
+(a gate strap of poly, contacts and Metal1 on one side; sources on a Metal1 strap on the other side, to their rail,
+or on a Metal2 bar; drains on a Metal2 bar), then the wires (Metal3 up and down, Metal2 and Metal4 across), then the
+labels.
 """
 import math
 import os
@@ -35,7 +39,8 @@ DEV = {
     "SX": ("nmos", 18, 0.13, 3), "SON": ("nmos", 6, 0.13, 1), "SOP": ("pmos", 12, 0.13, 2),
     "PP1": ("nmos", 0.5, 0.13, 1), "XY": ("nmos", 4, 0.13, 1), "PY1": ("nmos", 2, 0.13, 1),
     "PP2": ("nmos", 1, 0.13, 1), "CLX": ("nmos", 0.5, 0.13, 1),
-    "PO": ("nmos", 20, 0.13, 4), "POP": ("pmos", 40, 0.13, 8), "PI": ("nmos", 30, 0.13, 6), "PIP": ("pmos", 30, 0.13, 6),
+    "PO": ("nmos", 20, 0.13, 4), "POP": ("pmos", 40, 0.13, 8),
+    "PI": ("nmos", 30, 0.13, 6), "PIP": ("pmos", 30, 0.13, 6),
     "IB1N": ("nmos", 4, 0.13, 1), "IB1P": ("pmos", 8, 0.13, 2),
     "NC1": ("nmos", 2, 0.13, 1), "NC2": ("nmos", 2, 0.13, 1), "PC1": ("pmos", 2, 0.13, 1), "PC2": ("pmos", 2, 0.13, 1),
     "IC1N": ("nmos", 2, 0.13, 1), "IC1P": ("pmos", 4, 0.13, 1),
@@ -94,9 +99,10 @@ def via(x, y, lo, hi, nx=1, ny=1, tight=False):
     """Cuts from metal lo up to metal hi (at most 5), nx by ny of them centred on (x, y), with a pad on each metal
     (tight: pads only 0.05 past the cuts, for a via on a bar or a line that gives the pad its area)."""
     sx, sy = nx * 0.41 - 0.22, ny * 0.41 - 0.22
+    ex = 0.05 if tight else 0.1
     for m in range(lo, hi + 1):
-        e = 0.05 if m == 1 or tight else 0.1  # Metal1 ends 0.05 past the cut (a strap's height), others 0.1 (area)
-        rect(m, x - sx / 2 - (0.05 if tight else 0.1), y - sy / 2 - e, x + sx / 2 + (0.05 if tight else 0.1), y + sy / 2 + e)
+        ey = 0.05 if m == 1 or tight else 0.1  # Metal1 ends 0.05 past the cut (a strap's height), others 0.1 (area)
+        rect(m, x - sx / 2 - ex, y - sy / 2 - ey, x + sx / 2 + ex, y + sy / 2 + ey)
     for m in range(lo, hi):
         for i in range(nx):
             for j in range(ny):
@@ -180,8 +186,8 @@ def mos(name, x, y, flip=False, d=None, s=None, dummy=False, split=1, gx=(0, 0),
 
 
 def label(net, m, x, y):
+    """A net's name on metal m's label datatype, at a point over that metal."""
     top.shapes(ly.layer(*LABEL[m])).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
-
 
 
 def tap(kind, x, y, w, l):
@@ -190,6 +196,53 @@ def tap(kind, x, y, w, l):
     act = cell.dbbox_per_layer(ly.layer(*LAY["Activ"]))
     assert abs(act.width() - w) < 1e-6 and abs(act.height() - l) < 1e-6, f"{kind}: {act}"
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
+def column(x, p, n=None, dp=None, sp=None, dn=None, sn=None, low_n=0.0):
+    """A column of the logic band: a PMOS on the bottom rail (gate up) and the NMOS above it, hanging from the vss
+    rail (gate down; low_n lowers it off the rail, for a source of its own), at the same x: one gate line, one drain
+    line.  dp, sp, dn, sn: heights of Metal2 bars for drains and sources (a source with none goes to its rail)."""
+    pins = [mos(p, x, PR, d=dp, s=sp, sw=0.7) if p else None]
+    if n:
+        h = max(DEV[n][1] / DEV[n][3], 0.3)
+        pins.append(mos(n, x, YV - 0.6 - h - low_n, flip=True, d=dn, s=sn, sw=0.7 if not low_n else 0.4))
+    return pins
+
+
+# Wiring helpers.  A net that crosses the middle band has a Metal4 line there (BUS); one of the logic band has a
+# Metal2 track in its channel (CH).  Pins reach them by Metal3 (drop; a gate in the channel by Metal1), and each line
+# or track is drawn at the end from its first tap to its last (TAPS).
+TAPS = {"bus": {}, "ch": {}}
+
+
+def yc(box):
+    return box.center().y
+
+
+def drop(net, x, y, lo, to="bus", w=0.2):
+    """Metal3 at x from a pin at height y on metal lo to the net's line (to="bus", Metal4) or track (Metal2)."""
+    yb = BUS[net] if to == "bus" else CH[net]
+    if lo != 3:
+        via(x, y, min(lo, 3), max(lo, 3))
+    wire(3, (x, y), (x, yb), w=w)
+    via(x, yb, 3, 4) if to == "bus" else via(x, yb, 2, 3)
+    TAPS[to].setdefault(net, []).append(x)
+
+
+def gate_to_track(net, x, y1, y2=None):
+    """Metal1 at x from a gate strap at y1 (through to a second strap at y2) across the channel, Via1 on the track."""
+    wire(1, (x, y1), (x, CH[net] if y2 is None else y2), w=0.2)
+    via(x, CH[net], 1, 2)
+    TAPS["ch"].setdefault(net, []).append(x)
+
+
+def riser(net, x):
+    """Metal3 from a net's channel track up to its line over the middle band."""
+    via(x, CH[net], 2, 3)
+    wire(3, (x, CH[net]), (x, BUS[net]), w=0.2)
+    via(x, BUS[net], 3, 4)
+    TAPS["ch"].setdefault(net, []).append(x)
+    TAPS["bus"].setdefault(net, []).append(x)
 
 
 # =====================================================================================================================
@@ -201,9 +254,9 @@ YT = 74.7                 # top vdd rail, Metal1 YT - 0.35 .. YT + 1
 PR = 1.8                  # PMOS channels of the logic row start here, over the bottom vdd rail
 CH = {net: 12.2 + 0.65 * k for k, net in enumerate(   # the logic channel's Metal2 tracks
     "vbp vbs chb chn2 vxa vcn vxr bias_en cc_en be_b cc_on_b cc_on cc_b pre_b pre dl chn vpx".split())}
-BUS = {net: YV + 1.6 + 0.75 * k for k, net in enumerate(  # Metal4 lines over the middle band
-    "vbs vcn vxr vxa inp pre cc_on cc_on_b be_b chn2 vpx p2 p1".split())} | {"out": YV + 11.7, "pre_b": YV + 12.8,
-                                                                               "inn": YV + 13.55}
+BUS = {net: YV + 1.6 + 0.75 * k for k, net in enumerate(  # Metal4 lines over the middle band (out 1.2 um wide)
+    "vbs vcn vxr vxa inp pre cc_on cc_on_b be_b chn2 vpx p2 p1".split())}
+BUS |= {"out": YV + 11.7, "pre_b": YV + 12.8, "inn": YV + 13.55}
 
 # ---- rails and their ties ----
 rect(1, 0, 0, W, 1.0)
@@ -222,7 +275,7 @@ low = {i: mos({"A": "M3", "B": "M4", "d": "M3"}[k], 4.5 + 2.0 * i, YN, split=2, 
 YU = YV + 7.8
 upp = {j: mos({"A": "M3U", "B": "M4U", "d": "M3U"}[k], 2.0 + 2.0 * j, YU, split=4, dummy=k == "d",
               s={"A": 3.0, "B": 5.5}.get(k), d={"A": 8.5, "B": 11.5}.get(k)) for j, k in enumerate("dABBAABBAd")}
-xy = mos("XY", 22.2, YN, s=1.0, d=3.0, gx=(0.3, 0))                     # X's park switches, beside the mirror's X side
+xy = mos("XY", 22.2, YN, s=1.0, d=3.0, gx=(0.3, 0))          # X's park switches, beside the mirror's X side
 clx = mos("CLX", 23.7, YN, sw=0.7, gx=(0.8, 0))
 m6 = mos("M6", 25.5, YN, d=6.0, sw=0.7, dw=0.8)              # M6 and its cascode, the drain d6 on one bar
 m6c = mos("M6C", 32.7, YN, s=6.0, d=9.0, dw=0.8)
@@ -277,15 +330,6 @@ for r, (y, flip, out_h) in ROWS.items():
 tap("ntap1", 85.2, ROWS["A"][0] + 10.6, 22.3, 1)
 
 # ---- the logic band: PMOS on the bottom vdd rail, NMOS hanging from the vss rail, Metal2 tracks between ----------
-def column(x, p, n=None, dp=None, sp=None, dn=None, sn=None, low_n=0.0):
-    """A PMOS (gate up) and the NMOS above it (gate down) at the same x: one input, one output."""
-    pins = [mos(p, x, PR, d=dp, s=sp, sw=0.7) if p else None]
-    if n:
-        h = max(DEV[n][1] / DEV[n][3], 0.3)
-        pins.append(mos(n, x, YV - 0.6 - h - low_n, flip=True, d=dn, s=sn, sw=0.7 if not low_n else 0.4))
-    return pins
-
-
 LX = {}   # x of each column
 cols = {}
 x = 2.0
@@ -293,7 +337,8 @@ for name, p, n, kw in [
         ("ib1", "IB1P", "IB1N", {}), ("nc1", "PC1", "NC1", {"sn": 1.5, "dn": 0.5}),
         ("nc2", "PC2", "NC2", {"dn": 1.5}), ("ic1", "IC1P", "IC1N", {}), ("ie1", "IE1P", "IE1N", {}),
         ("np1", "PP3", "NP1", {"sn": 1.5, "dn": 0.5}), ("np2", "PP4", "NP2", {"dn": 1.5}), ("ip1", "IP1P", "IP1N", {}),
-        ("dl", "DLP", "DLN", {}), ("ch", "CHP", "CHN", {}), ("cb", "CBP", "CBN", {}), ("c2", "C2P", "C2N", {}), ("mcn", None, "MCN", {}),
+        ("dl", "DLP", "DLN", {}), ("ch", "CHP", "CHN", {}), ("cb", "CBP", "CBN", {}), ("c2", "C2P", "C2N", {}),
+        ("mcn", None, "MCN", {}),
         ("mu", "MU", None, {"dp": 1.5}), ("su", "SU", "PXA", {"sp": 1.5, "dp": 0.5, "low_n": 0.7}),
         ("mu5", "MU5", None, {"dp": 1.5}), ("su5", "SU5", "PXR", {"sp": 1.5, "dp": 0.5, "low_n": 0.7}),
         ("mcb", "MCB", None, {"dp": 1.5}), ("scb", "SCB", "CLN", {"sp": 1.5, "dp": 0.5}),
@@ -321,52 +366,18 @@ rect("NWell", 77.69, ROWS["A"][0] - 0.31, m5["A"]["box"].right + 0.31, YT + 1.24
 rect("NWell", sop["box"].left - 0.31, YN - 0.31, 95.64, YN + 6.31)          # the output switches' PMOS
 
 # =====================================================================================================================
-# Wires.  Metal1 straps and Metal2 bars come with the devices; here: the bars that join fingers, Metal3 drops from
-# pins to a net's Metal4 line over the middle band (BUS) or to its Metal2 track in the logic channel (CH), and the
-# analog nets drawn point to point.
-TAPS = {"bus": {}, "ch": {}}
-
-
-def yc(box):
-    return box.center().y
-
-
-def drop(net, x, y, lo, to="bus", w=0.2):
-    """Metal3 at x from a pin at height y on metal lo to the net's line (to="bus", Metal4) or track (Metal2)."""
-    yb = BUS[net] if to == "bus" else CH[net]
-    if lo != 3:
-        via(x, y, min(lo, 3), max(lo, 3))
-    wire(3, (x, y), (x, yb), w=w)
-    via(x, yb, 3, 4) if to == "bus" else via(x, yb, 2, 3)
-    TAPS[to].setdefault(net, []).append(x)
-
-
-def gate_to_track(net, x, y1, y2=None):
-    """Metal1 at x from a gate strap at y1 (through to a second strap at y2) across the channel, Via1 on the track."""
-    wire(1, (x, y1), (x, CH[net] if y2 is None else y2), w=0.2)
-    via(x, CH[net], 1, 2)
-    TAPS["ch"].setdefault(net, []).append(x)
-
-
-def riser(net, x):
-    """Metal3 from a net's channel track up to its line over the middle band."""
-    via(x, CH[net], 2, 3)
-    wire(3, (x, CH[net]), (x, BUS[net]), w=0.2)
-    via(x, BUS[net], 3, 4)
-    TAPS["ch"].setdefault(net, []).append(x)
-    TAPS["bus"].setdefault(net, []).append(x)
-
-
+# Wires.  Gate straps and the Metal2 bars of sources and drains come with the devices; here: the bars that join the
+# fingers of a net, the analog nets point to point, and the drops to the lines (BUS) and tracks (CH).
 # ---- mirror: gate straps, the bars of each net across the fingers, the links between the rows (Metal3) ----
 for row, first, last in ((low, 1, 4), (upp, 1, 8)):
     rect(1, row[first]["g"].left, row[first]["g"].bottom, row[last]["g"].right, row[first]["g"].top)
 GL, GU = yc(low[1]["g"]), yc(upp[1]["g"])
-wire(2, (3.5, YN + 1.2), (low[4]["d"].right, YN + 1.2), w=0.4)              # y3, lower row
-wire(2, (low[2]["d"].left, YN + 3.3), (17.2, YN + 3.3), w=0.4)             # x4, lower row
-wire(2, (3.5, YU + 3.0), (upp[8]["s"].right, YU + 3.0), w=0.4)             # y3, upper row
-wire(2, (upp[2]["s"].left, YU + 5.5), (17.2, YU + 5.5), w=0.4)             # x4, upper row
-wire(2, (upp[1]["d"].left, YU + 8.5), (upp[8]["d"].right, YU + 8.5), w=0.4)  # y
-wire(2, (upp[2]["d"].left, YU + 11.5), (26.4, YU + 11.5), w=0.4)           # x, on to XY, CLX and M6
+# the two nets of each pair of bars run the same length, over every finger of the row
+for y0 in (YN + 1.2, YN + 3.3):                                            # y3 and x4, lower row
+    wire(2, (3.5, y0), (17.2, y0), w=0.4)
+for y0 in (YU + 3.0, YU + 5.5, YU + 8.5):                                  # y3, x4 and y, upper row
+    wire(2, (3.5, y0), (upp[8]["box"].right, y0), w=0.4)
+wire(2, (3.5, YU + 11.5), (26.4, YU + 11.5), w=0.4)                        # x, on to XY, CLX and M6
 for x0 in (2.07, 20.07):                                                   # upper dummies to the vss rail
     rect(1, x0, YV + 0.5, x0 + 0.43, YU - 0.25)
 for x0, y1, y2 in ((3.7, YN + 1.2, YU + 3.0), (17.0, YN + 3.3, YU + 5.5)):  # y3 and x4 between the rows
@@ -475,8 +486,8 @@ for group, y0 in ((A, PY + 10.33), (B, PY - 0.33)):
 wire(2, (0.9, PY + 5.0), (pair[12]["box"].right + 1.2, PY + 5.0), w=0.4)    # cs, to both well ties
 via(0.9, PY + 5.0, 1, 2)
 via(pair[12]["box"].right + 1.2, PY + 5.0, 1, 2)
-wire(2, (pair[A[0]]["d"].left, PY + 2.5), (pair[A[-1]]["d"].right, PY + 2.5), w=0.4)   # y
-wire(2, (pair[B[0]]["d"].left, PY + 7.5), (pair[B[-1]]["d"].right, PY + 7.5), w=0.4)   # x
+for y0 in (PY + 2.5, PY + 7.5):                                            # y and x, the same length over the row
+    wire(2, (pair[A[0]]["d"].left, y0), (pair[A[-1]]["d"].right, y0), w=0.4)
 drop("inp", 8.0, PY - 0.33, 2)
 drop("inn", 20.0, PY + 10.33, 2)
 
@@ -583,16 +594,16 @@ for net, xs in TAPS["ch"].items():
 
 # =====================================================================================================================
 # Labels: the ports on their metal, and the inner nets that the extraction should name
-for net, m, x0, y0 in (("vdd", 1, 1.0, 0.5), ("vss", 1, 1.0, YV + 0.5), ("inp", 2, pair[B[0]]["g"].center().x, PY - 0.33),
-                       ("inn", 2, pair[A[0]]["g"].center().x, PY + 10.33), ("out", 3, 76.5, BUS["out"] + 2.0),
-                       ("vbp", 2, min(TAPS["ch"]["vbp"]), CH["vbp"]), ("vpx", 2, min(TAPS["ch"]["vpx"]), CH["vpx"]),
-                       ("bias_en", 2, min(TAPS["ch"]["bias_en"]), CH["bias_en"]),
-                       ("cc_en", 2, min(TAPS["ch"]["cc_en"]), CH["cc_en"]),
-                       ("x", 2, 24.0, YU + 11.5), ("y", 2, 6.0, YU + 8.5), ("cs", 2, 3.0, PY + 5.0),
-                       ("d5", 2, 88.0, ROWS["B"][0] + 5.0), ("d6", 2, 32.0, YN + 6.0), ("vbs", 3, 1.3, BUS["vbs"] + 5.0),
-                       ("vcn", 3, 33.3, BUS["vcn"] + 3.0), ("p1", 3, P1X, PLY - 2.0), ("p2", 3, P2X, PLY - 2.0)):
+for net, m, x0, y0 in (
+        ("vdd", 1, 1.0, 0.5), ("vss", 1, 1.0, YV + 0.5), ("out", 3, 76.5, BUS["out"] + 2.0),
+        ("inp", 2, pair[B[0]]["g"].center().x, PY - 0.33), ("inn", 2, pair[A[0]]["g"].center().x, PY + 10.33),
+        ("vbp", 2, min(TAPS["ch"]["vbp"]), CH["vbp"]), ("vpx", 2, min(TAPS["ch"]["vpx"]), CH["vpx"]),
+        ("bias_en", 2, min(TAPS["ch"]["bias_en"]), CH["bias_en"]), ("cc_en", 2, min(TAPS["ch"]["cc_en"]), CH["cc_en"]),
+        ("x", 2, 24.0, YU + 11.5), ("y", 2, 6.0, YU + 8.5), ("cs", 2, 3.0, PY + 5.0),
+        ("d5", 2, 88.0, ROWS["B"][0] + 5.0), ("d6", 2, 32.0, YN + 6.0), ("vbs", 3, 1.3, BUS["vbs"] + 5.0),
+        ("vcn", 3, 33.3, BUS["vcn"] + 3.0),        ("p1", 3, P1X, PLY - 2.0), ("p2", 3, P2X, PLY - 2.0)):
     label(net, m, x0, y0)
 
-# @@END
+# =====================================================================================================================
 os.makedirs(os.path.join(ROOT, "build/gds"), exist_ok=True)
 ly.write(os.path.join(ROOT, "build/gds/reetia_core.gds"))
