@@ -127,6 +127,18 @@ committed with it): en rises at 0; bias_en follows at the next clock edge, with 
 sources' line vbs kicked and restored by its diode; cc_en one cycle later; out settles into the 0.1% band (the dashed
 lines) at 74.2 ns, and ready rises 45.1 ns after that. The reference line vbp stays within 2 mV.
 
+### The drawn core
+
+![layout of reetia_core](doc/layout_core.png)
+
+reetia_core drawn by layout/reetia_core.py (`make layout` writes build/gds/reetia_core.gds; doc/plot_layout.py
+draws the picture from it), 109.0 x 76.2 um: the logic and the bias chain along the bottom, the NMOS of the amplifier
+on the middle vss rail (the mirror's two interdigitated rows, M6 and M6C, the replicas, Cc's switches), the input
+pair in its own well over the mirror (one row, a 1-D common centroid with dummies), the tail above it, Rz and Cc in
+the middle and the M5/S5 array at the top right. signoff/reetia_core.toml: DRC clean, LVS matched (74 devices, 9
+ports), 716 fF of wiring extracted; the planted layout fault (tests/faults/pair_drains_swapped.patch) is caught by
+LVS. Its row waits on the openloop bench (signoff/pending, reetia_core:spec:dc_gain).
+
 ### Using it
 
 - Supply 1.08 to 1.32 V, 0 to 100 C; vcm 0.4 V from a source of at most 100 ohm (the benches' stated source
@@ -184,9 +196,10 @@ hand-made samples for `last_exit`, and on a real ngspice RC step.
 | benches/ | one plain ngspice deck a bench, and the post scripts that measure their waveforms |
 | reetia/ | Python: measure.py, the 0.1% settling measurement |
 | signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia_schematic.toml (the loop on the schematic), reetia_core.toml (the drawn core, kind analog); the three locked limits files they include (the specification's limits, copies: not edited here); pending (what is not met yet) |
-| tests/ | test_measure.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults (a slipped Cf, the bias-phase replica on the wrong line) |
+| layout/ | reetia_core.py, the drawn core: one KLayout Python script from the kit's PCells (`make layout`) |
+| tests/ | test_measure.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults (a slipped Cf, the bias-phase replica on the wrong line, the pair's drain bars swapped in the layout) |
 | docs/ | review.md, the project's review table (R1 to R17); notes/, one short note a design failure: what failed, its cause, its fix |
-| doc/ | design_review.rst (the cases of the second review of the plan), plot_wake.py and the wake-up plot it draws, wake_typ.png |
+| doc/ | design_review.rst (the cases of the second review of the plan), plot_wake.py and the wake-up plot it draws, wake_typ.png; plot_layout.py and the picture of the drawn core it draws, layout_core.png |
 | Makefile, requirements.txt, pytest.ini | build, Python packages, test settings |
 | .ci/run | CI: install, build, `make test`, print signoff/pending |
 
