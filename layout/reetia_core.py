@@ -436,6 +436,7 @@ wire(3, (59.6, RZY), (59.6, YN + 1.5), w=0.2)
 # Cc's plates: the top plate (P1) by a TopMetal1 tab to a Metal5 island, the bottom plate (P2) by a Metal5 tab
 P1X, P2X, PLY = 60.5, 71.5, CCY - 2.3
 stack = pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=2, vt1_rows=2)
+assert stack.dbbox_per_layer(ly.layer(*LAY[6])) == db.DBox(-1.05, -1.05, 1.05, 1.05)
 top.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(db.DVector(P1X, PLY))))
 rect(6, P1X - 1.05, PLY, P1X + 1.05, CCY + 1.0)
 rect(5, P1X - 1.05, PLY - 1.05, P1X + 1.05, PLY + 1.05)
@@ -526,10 +527,10 @@ for x0 in (92.0, 100.0):                                                  # the 
 via(95.0, YN + 2.5, 1, 3)                                                 # the switches' well tie, to that strap
 wire(3, (95.0, YN + 2.5), (95.0, ROWS["A"][0] + 11.1), w=0.4)
 via(95.0, ROWS["A"][0] + 11.1, 1, 3)
-for x0 in (0.35, W - 0.35):                                               # the two vdd rails joined at the sides
-    via(x0, 0.5, 1, 3)
-    via(x0, YT + 0.5, 1, 3)
-    wire(3, (x0, 0.5), (x0, YT + 0.5), w=0.5)
+for x0 in (0.45, W - 0.45):                                               # the two vdd rails joined at the sides
+    via(x0, 0.5, 1, 3, 2, 2)
+    via(x0, YT + 0.5, 1, 3, 2, 2)
+    wire(3, (x0, 0.5), (x0, YT + 0.5), w=0.7)
 
 # ---- the logic band: one gate line (Metal1) and one drain line (Metal3) a column ----
 GATES = {"ib1": "bias_en", "nc1": "bias_en", "nc2": "cc_en", "ic1": "cc_on_b", "ie1": "cc_en", "np1": "bias_en",
@@ -595,7 +596,7 @@ for net, xs in TAPS["ch"].items():
 # =====================================================================================================================
 # Labels: the ports on their metal, and the inner nets that the extraction should name
 for net, m, x0, y0 in (
-        ("vdd", 1, 1.0, 0.5), ("vss", 1, 1.0, YV + 0.5), ("out", 3, 76.5, BUS["out"] + 2.0),
+        ("vdd", 1, 1.0, 0.5), ("vdd", 1, 20.0, YT + 0.5), ("vss", 1, 1.0, YV + 0.5), ("out", 3, 76.5, BUS["out"] + 2.0),
         ("inp", 2, pair[B[0]]["g"].center().x, PY - 0.33), ("inn", 2, pair[A[0]]["g"].center().x, PY + 10.33),
         ("vbp", 2, min(TAPS["ch"]["vbp"]), CH["vbp"]), ("vpx", 2, min(TAPS["ch"]["vpx"]), CH["vpx"]),
         ("bias_en", 2, min(TAPS["ch"]["bias_en"]), CH["bias_en"]), ("cc_en", 2, min(TAPS["ch"]["cc_en"]), CH["cc_en"]),
