@@ -1,5 +1,5 @@
 # reetia: build, test and one bench at one corner.
-#   make wake              set up (venv, cosim library) and run the wake bench at typical
+#   make wake              set up (venv, cosim library, the drawn core's GDS) and run the wake bench at typical
 #   make test              the measurement tests, then signoff run, whole, on each configuration in signoff/
 #   make sim BENCH=settle CORNER=slow_hot   one bench at one corner
 #   make layout            the drawn core's GDS, build/gds/reetia_core.gds, from layout/reetia_core.py
@@ -16,7 +16,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all setup cosim layout wake sim test pytest signoff clean
 
-all: setup cosim
+all: setup cosim layout
 
 # Python environment for the measurement code, post scripts and tests.
 setup: $(VENV)/.done
@@ -40,17 +40,17 @@ build/cosim/reetia_seq_cosim.so: rtl/reetia_seq.sv rtl/reetia_seq_cg.sv rtl/reet
 layout:
 	$(PYTHON_EXE) layout/reetia_core.py
 
-wake: setup cosim
+wake: setup cosim layout
 	signoff sim $(CONFIG) wake --corner typ
 
-sim: setup cosim
+sim: setup cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 # each configuration runs whole even when one before it fails; the target fails if any did
-signoff: setup cosim
+signoff: setup cosim layout
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
 test: pytest signoff

@@ -23,6 +23,13 @@ cl out 0 1p
 lb fbn inn 1e9
 cb inn ac 1
 vac ac 0 dc 0 ac 1
+* M5's twin, for m5_margin_mv: a copy of XM5 as spice/reetia_core.spice has it (tests/test_benches.py holds the two
+* alike), its gate and drain driven by ideal buffers to M5's gate line vbs and drain d5, so it sits at M5's
+* operating point and loads nothing. The core itself may be the extracted netlist, whose devices carry the
+* extractor's names, not XM5; its nets keep the schematic's names.
+etg m5tg 0 xdut.xcore.vbs 0 1
+etd m5td 0 xdut.xcore.d5 0 1
+xm5twin m5td m5tg vdd vdd sg13_lv_pmos w=750u l=0.5u ng=75
 .control
 let a0v = vector(2)
 let fuv = vector(2)
@@ -33,7 +40,7 @@ foreach pt 0 20u
   alterparam icol=$pt
   reset
   op
-  let m5v[n] = (v(vdd) - v(xdut.xcore.d5) - abs(@n.xdut.xcore.xm5.nsg13_lv_pmos[vdss]))*1000
+  let m5v[n] = (v(vdd) - v(xdut.xcore.d5) - abs(@n.xm5twin.nsg13_lv_pmos[vdss]))*1000
   ac dec 50 1 10e9
   let a = -v(out)
   let adb = db(a)

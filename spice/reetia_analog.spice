@@ -8,7 +8,7 @@
 * q the core's output (out, the network's and the load's node). reetia_analog ties them. Both carry the wire
 * loads below, so every bench sees the same wiring.
 *
-* Wire loads (design review R11): an estimate of each net's wiring until the core is drawn and extracted, each a
+* Wire loads (design review R11): an estimate of each net between blocks, each a
 * stated length on the floorplan below times the kit's metal capacitance to substrate. From the kit's Magic
 * extraction rules (the SG13G2 extraction technology): Metal1 35 aF/um2 and 39.6 aF/um of fringe a side, Metal2
 * 18.2 aF/um2 and 34.8 aF/um. A 0.5 um signal wire on Metal1 or Metal2 is 0.08 to 0.10 fF/um; with a neighbour at
@@ -18,8 +18,10 @@
 * the park beside it; the first stage in the middle (pair above the mirror, Cc and Rz beside node X); M5 along the
 * top right (75 fingers, about 70 um), M6 and its cascode under it; the feedback network at the right edge beside
 * the out and iin pins; the switch drivers in a row along the bottom, nearest the sequencer's outputs.
-* When the core is drawn its inner loads (the xcore.* lines) go: the extraction has those wires. The nets between
-* blocks keep theirs, since they are wired at this level.
+* The core is drawn (layout/reetia_core.py): its inner nets carry no estimate here, since the benches of the whole
+* circuit simulate its extraction (signoff/reetia.toml), which has those wires; the configuration of the loop on the
+* schematic (signoff/reetia_schematic.toml) simulates the core's SPICE netlist with the nets between blocks loaded.
+* The nets between blocks keep their estimates, since they are wired at this level.
 .include reetia_core.spice
 .include reetia_bias.spice
 .include reetia_park.spice
@@ -49,32 +51,6 @@ cw_ibias  ibias   vss 4f
 cw_ben    bias_en vss 12f
 cw_cen    cc_en   vss 12f
 
-* ---- inner nets of the core, until it is drawn ----
-* X: M2 and M4 drains to M6's gate, Rz and the X-side switches, 60 um
-cw_x      xcore.x     vss 7f
-* Y: M1 and M3 drains, the mirror's gates, the bias-phase switches, 40 um
-cw_y      xcore.y     vss 5f
-* cs: the pair's common source and bulk to the tail switch, 30 um
-cw_cs     xcore.cs    vss 4f
-* Cc's plates and Rz's far end, 30, 30 and 25 um
-cw_p1     xcore.p1    vss 4f
-cw_p2     xcore.p2    vss 4f
-cw_rz     xcore.rz    vss 3f
-* d5: M5's drain strap to its switch, 70 um at 0.15 fF/um
-cw_d5     xcore.d5    vss 10f
-* vcn: the cascode bias to M6C's gate and the replicas' cascodes, 60 um
-cw_vcn    xcore.vcn   vss 7f
-* vbs: the sources' line, from its diode MBS to M7 (middle), M5 (top right), MCB and MU5, 100 um
-cw_vbs    xcore.vbs   vss 12f
-* vxr, vxa: the output-stage replicas beside M6 to the bias-phase switches of X and P1, and to MNS, 30 and 20 um
-cw_vxr    xcore.vxr   vss 4f
-cw_vxa    xcore.vxa   vss 3f
-* be_b: the bias driver to the tail switch, M5's switch (a 70 um gate strap) and the cascode-bias switch, 120 um
-cw_beb    xcore.be_b  vss 14f
-* cc_on, cc_on_b, pre: the drivers to the Cc and park switches, 80 um each
-cw_ccon   xcore.cc_on   vss 10f
-cw_cconb  xcore.cc_on_b vss 10f
-cw_pre    xcore.pre     vss 10f
 .ends reetia_analog_open
 
 .subckt reetia_analog vdd vss iin out vcm ibias bias_en cc_en
