@@ -23,16 +23,16 @@
 *              at slow_hot)
 *     stage 2: idle 42 dB, read 35 dB; slow_hot read 26.2 dB             => A0 >= 61.5 dB at every corner and point
 *   GBW = gm1 / (2 pi Cc) = 0.555 mS / (2 pi 0.80 pF) = 110 MHz; the Rz zero (below) lifts the openloop bench's
-*         unity-gain frequency to 128 MHz at typical (read point)
+*         unity-gain frequency to 124 MHz at typical (extracted, the README's run of record)
 *   p2  = gm6 Cc / (C1 C2 + Cc (C1 + C2)), C1 ~ 0.27 pF at X, C2 ~ 2.2 pF at out at the read level (M5's drain
 *         comes onto out through S5, in triode there; about 1.7 pF at idle): 8.9 mS x 0.80 pF / 2.6 pF^2
 *         = 2.8 Grad/s = 0.44 GHz.  The openloop bench's -135 deg point is lower, 0.28 GHz at the read point and
 *         0.35 GHz at idle (typical): the mirror pole at Y (0.25 GHz) and 1/(Rz C1) sit beside p2, and
-*         p2_over_gbw is 2.15, not 3 (design notes "p2 over GBW: attempt 2" to "attempt 4": the pole map and
-*         what bounds it)
+*         p2_over_gbw is 2.23 on the extracted core (2.15 on the schematic of attempt 4), not 3 (design notes
+*         "p2 over GBW: attempt 2" to "attempt 4": the pole map and what bounds it)
 *   Rz: the zero 1/(2 pi Cc (Rz + R_SX - 1/gm6)) sits at 0.18 GHz by hand at typical, above the bench's unity
-*         gain and under p2; its lead at the loop's crossover (26 to 33 MHz) holds the phase margin at fast_hot
-*         at 61.2 deg
+*         gain and under p2; its lead at the loop's crossover (27 to 34 MHz) holds the phase margin at fast_hot
+*         at 62.2 deg (extracted, with Cf 0.475 pF: design note "Cf between phase margin and settling")
 *   slew = I_tail / Cc = 73 uA / 0.80 pF = 92 V/us
 *
 * Phases (architecture, section Power-down and wake-up):
@@ -119,8 +119,9 @@ XMCN vcn vcn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Rz rsil, 1 um x 160 um (1.11 kohm simulated at typical, 1.55 kohm at slow_hot): with SX (0.09 kohm at typical)
 *   the zero is at 0.18 GHz by hand, under p2, and its phase lead at the loop crossover holds the phase margin at
 *   fast_hot (R1; R2 put it on p2 or beyond, which costs that margin: design note "p2 over GBW: attempt 4").
-*   Longer Rz buys phase margin and costs p2_over_gbw: 150 um gives 60.5 deg at fast_hot and 2.25, 170 um
-*   61.8 deg and 2.06; 160 um gives 61.2 deg and 2.15 (gain margin at slow_cold 11.9 dB).
+*   Longer Rz buys phase margin and costs p2_over_gbw (schematic, Cf 0.45 pF, attempt 4): 150 um gives 60.5 deg
+*   at fast_hot and 2.25, 170 um 61.8 deg and 2.06, 160 um 61.2 deg and 2.15.  With Cf 0.475 pF on the extracted
+*   core, 160 um gives 62.2 deg and 2.23, and a gain margin of 12.3 dB at slow_cold (the run of record).
 XRZ  x   rz  vss rsil w=1u l=160u b=0
 * Cc cap_cmim 0.80 pF: 1.51 fF/um2, 23 x 23 um.  P1 (X plate) is PLUS, P2 (out plate) MINUS.  Cut from 0.87 pF
 *   with the pair: 0.87 pF with this pair slows the loop, and the settling ring's second lobe leaves the 0.1% band
@@ -180,16 +181,17 @@ XPP4 pre_b cc_b    vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XIP1N pre pre_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 XIP1P pre pre_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
 * ---- the sources' line vbs (design review R5, R12) ----
-* (Figures in this section and the next: `signoff sim signoff/reetia.toml BENCH --corner CORNER` and `op` of
-*  reetia_analog on the circuits of commit 357140e; at the corners, typ / slow_cold / slow_hot / fast_hot.)
+* (Figures in this section and the next: the wake and settle benches of the README's run of record, on the
+*  extracted core, and `op` of reetia_analog on the circuits of commit 357140e for the operating points; at the
+*  corners, typ / slow_cold / slow_hot / fast_hot.)
 * The tail M7, M5 and the cascode bias MCB hang on vbs, not on the reference line vbp.  Their drains fall from vdd
 *   when their switches close at release (M5's by 0.7 to 0.9 V onto out's precharge), and the read step lifts M5's
 *   drain by 0.4 V; through Cgd that kicked the first cut's vbp by 28 to 47 mV, and its 2 uA diode took some 600 ns
 *   to bring it back (design note "The bias line's kick at release").  vbs has a diode of its own, MBS (80 um,
-*   58 uA, gm 0.8 to 0.97 mS over the corners) beside the 2.9 pF of gates on the line: the kick (60 to 81 mV
+*   58 uA, gm 0.8 to 0.97 mS over the corners) beside the 2.9 pF of gates on the line: the kick (63 to 82 mV
 *   at release, printed by the wake bench as vbs_kick_mv; 4 to 6 mV on the read step, settle bench) decays with
 *   3 ns, and vbp, which feeds only the chain's input MU, the start-up unit MST and the park, stays within 1.4 to
-*   2.8 mV (vbp_kick_mv).  vbs is back within 3 mV of its level 29 to 39 ns after bias_en rises (vbs_settle_ns:
+*   2.9 mV (vbp_kick_mv).  vbs is back within 3 mV of its level 16 to 38 ns after bias_en rises (vbs_settle_ns:
 *   the read step that follows cc_en kicks it again).
 * MBS's current comes from vbp by a chain with no loop back to vbs: MU (15 units of vbp, 28 uA) into a replica of
 *   the output stage (MRC over MR6, one narrow finger of M6C over M6, diode-connected: vxa), mirrored by MNS (two
@@ -233,7 +235,9 @@ XSST  vcn  chb  mst vdd sg13_lv_pmos w=1u l=0.13u ng=1
 *   hangs on vbs, it follows the release kick as M5 does, and X with it, so M6 matches M5 through the bias phase
 *   and out's precharge carries little (the first cut held X on the mirror's diode Y, 10 to 60 mV from where M6
 *   sinks I5: 150 to 330 uA through out's precharge and out 0.29 V from vcm at slow_cold).  Out at the end of the
-*   bias phase, out_pre_mv of the wake bench: within -15 to +7 mV of vcm over the corners.  vxr sits 2.3 to 4.8 mV
+*   bias phase, out_pre_mv of the wake bench: -42 to -3 mV from vcm over the corners (extracted; at slow_cold
+*   the cascode bias vcn is still rising when the phase ends: design note "The bias phase on the drawn core").
+*   vxr sits 2.3 to 4.8 mV
 *   under X's awake level; parked at vpx in power-down.
 XMU5  mu5d vbs  vdd vdd sg13_lv_pmos w=37.5u l=0.5u ng=4
 XSU5  vxr  be_b mu5d vdd sg13_lv_pmos w=2u l=0.13u ng=1
