@@ -7,7 +7,8 @@
 *   over the corners). Cf and Rf spread together over bcs and wcs (Rf Cf about 0.8 to 1.2 times typical): the
 *   phase margin is least at fast_hot (bcs, Rf Cf least) and the settling, some 7 Rf Cf, longest at slow_hot (wcs).
 *   Cf is set between the two (design note "Cf between phase margin and settling"): 0.45 pF left 0.8 deg over the
-*   phase-margin row at fast_hot and 8.6 ns under the settling row at slow_hot; 0.475 pF leaves 2.2 deg and 5.8 ns.
+*   phase-margin row at fast_hot and 8.6 ns under the settling row at slow_hot; 0.475 pF leaves 2.2 deg and 5.1 ns
+*   on the extracted core (the README's run of record).
 *   cap_cmim is 1.51 fF/um2 (simulated: 20 x 20 um gives 0.603 pF), so 17.74 x 17.74 um = 0.475 pF.
 .subckt reetia_fb inn out vss
 XRF  out inn vss rppd w=1u l=77.6u b=0
