@@ -32,9 +32,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-if len(sys.argv) > 3:
-    import klayout.db as db
-    view.zoom_box(db.DBox(*map(float, sys.argv[3].split(","))))
 box = view.active_cellview().cell.dbbox()
 view.save_image(PNG, WIDTH, int(WIDTH * box.height() / box.width()))
 print(f"{PNG}: reetia_core, {box.width():.1f} x {box.height():.1f} um")

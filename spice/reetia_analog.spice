@@ -14,10 +14,9 @@
 * 18.2 aF/um2 and 34.8 aF/um. A 0.5 um signal wire on Metal1 or Metal2 is 0.08 to 0.10 fF/um; with a neighbour at
 * the least spacing on one side (sidewall 29 to 41 aF/um) about 0.12 fF/um, the figure used here. A 2 um supply-
 * current strap on Metal2 (out, d5) is 0.036 + 0.070 + 0.041 = 0.15 fF/um.
-* Floorplan assumed (about 120 x 100 um for the four leaf cells): the bias cell (its 58 um vbp decap) at the left,
-* the park beside it; the first stage in the middle (pair above the mirror, Cc and Rz beside node X); M5 along the
-* top right (75 fingers, about 70 um), M6 and its cascode under it; the feedback network at the right edge beside
-* the out and iin pins; the switch drivers in a row along the bottom, nearest the sequencer's outputs.
+* Floorplan assumed: the drawn core (109 x 76 um, layout/reetia_core.py) with the bias cell (its 58 um vbp decap)
+* and the park at its left, the feedback network at its right edge beside the out and iin pins, and the
+* sequencer's outputs reaching the drivers along the core's bottom edge.
 * The core is drawn (layout/reetia_core.py): its inner nets carry no estimate here, since the benches of the whole
 * circuit simulate its extraction (signoff/reetia.toml), which has those wires; the configuration of the loop on the
 * schematic (signoff/reetia_schematic.toml) simulates the core's SPICE netlist with the nets between blocks loaded.
@@ -41,7 +40,7 @@ cw_vbp    vbp     vss 12f
 cw_vpx    vpx     vss 7f
 * iin: pin to the network and on to M1's gate, 80 um (the core's end of it is inn, tied to iin in the closed loop)
 cw_iin    iin     vss 10f
-* out: M5, M6's cascode and the out switches to the network and the pin, 60 um at 0.15 fF/um
+* out: the core's out pin to the network, the load and the pin, 60 um at 0.15 fF/um
 cw_out    out     vss 9f
 * vcm: pin to M2's gate and the parks and precharges of out, inn and Cc's out plate, 100 um
 cw_vcm    vcm     vss 12f
