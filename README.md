@@ -46,7 +46,7 @@ bias_en at the first clock edge that samples en: the amplifier runs with X and C
 of the output stage on M5's own line that sits where M6 sinks M5's current (R13), and out and iin precharged to vcm
 through transmission gates. One cycle later cc_en connects Cc with every node that it touches at its operating
 voltage, and the loop settles from there. ready follows READY_DELAY cycles later (default 10: the slowest wake figure
-of the first cut, about 93 ns, plus two cycles; the slowest now is 94.2 ns, and 98.5 ns in the modes bench, extracted).
+of the first cut, about 93 ns, plus two cycles; the slowest in the run of record is 94.2 ns, and 98.5 ns in the modes bench, extracted).
 
 
 ## First two commands
@@ -159,9 +159,9 @@ M5/S5 array at the top right. signoff/reetia_core.toml in the run of record: DRC
 
 - Supply 1.08 to 1.32 V, 0 to 100 C; vcm 0.4 V from a source of at most 100 ohm (the benches' stated source
   impedance) that sinks and sources up to about 0.15 mA averaged over the bias phase (one clock cycle after
-  enable), more in its first nanoseconds; ibias 2 uA into the bias mirror; clk 100 MHz.
+  enable; 0.10 mA at slow_hot in the run of record), more in its first nanoseconds; ibias 2 uA into the bias mirror; clk 100 MHz.
 - rst_n must stay low for at least 3 us after vdd has risen, while vbp settles (the powerup bench holds it within
-  1 mV by 2.81 us at the slowest corner, extracted). There is no hold-off after reset: wake-up is timed from en.
+  1 mV by 2.81 us at the slowest corner in the run of record, extracted). There is no hold-off after reset: wake-up is timed from en.
 - ready rises READY_DELAY cycles after cc_en (default 10); a read is good once ready is high. en low powers the
   amplifier down in the reverse order (ready and cc_en at the edge that samples en low, bias_en one cycle later);
   the core keeps its bias chain running for 25 to 55 ns more, then holds the sources' line on vbp. The clock of the
