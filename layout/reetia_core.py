@@ -18,13 +18,21 @@ labels.
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 KL = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [KL, KL + "/pycell4klayout-api/source/python"]
+# The kit's PCell library writes each preprocessed module to one fixed name in the temp folder and deletes it after
+# loading, so two runs at once (signoff builds its planted faults in parallel) take each other's file away: each run
+# gets a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="reetia_layout_")
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+shutil.rmtree(tempfile.tempdir)
+tempfile.tempdir = None
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
