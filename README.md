@@ -132,7 +132,7 @@ not caught on the extracted core (a listed miss on signoff/pending, design note 
 Not built yet, and on signoff/pending: the model of a burst and its row, the sequencer's own bench, reset test and
 flow with their rows, and the logic and model faults. The architecture's budgets that the design leaves (GBW, slew,
 the mirror pole at the hot corners, Cc and the pair's inversion, M6's density, vbs's settling) are listed there
-with their figures. The project's review table, docs/review.md, says how each fault of the plan's design reviews
+with their figures. The project's review table, doc/review.md, says how each fault of the plan's design reviews
 (R1 to R17) is covered.
 
 ![wake-up at typical](doc/wake_typ.png)
@@ -215,8 +215,7 @@ hand-made samples for `last_exit`, and on a real ngspice RC step.
 | signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia_schematic.toml (the loop on the schematic), reetia_core.toml (the drawn core, kind analog); the three locked limits files they include (the specification's limits, copies: not edited here); pending (what is not met yet) |
 | layout/ | reetia_core.py, the drawn core: one KLayout Python script from the kit's PCells (`make layout`) |
 | tests/ | test_measure.py and test_benches.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults (a slipped Cf, the bias-phase replica on the wrong line, X's bias-phase park on the wrong replica, the pair's drain bars swapped in the layout) |
-| docs/ | review.md, the project's review table (R1 to R17); notes/, one short note a design failure: what failed, its cause, its fix |
-| doc/ | design_review.rst (the cases of the second review of the plan), plot_wake.py and the wake-up plot it draws, wake_typ.png; plot_layout.py and the picture of the drawn core it draws, layout_core.png |
+| doc/ | every document: review.md, the project's review table (R1 to R17); design_review.rst (the cases of the second review of the plan); notes/, one short note a design failure: what failed, its cause, its fix; plot_wake.py and the wake-up plot it draws, wake_typ.png; plot_layout.py and the picture of the drawn core it draws, layout_core.png |
 | Makefile, requirements.txt, pytest.ini | build, Python packages, test settings |
 | .ci/run | CI: install, build, `make test`, print signoff/pending |
 
