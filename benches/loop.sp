@@ -7,6 +7,8 @@ reetia loop: loop gain of the closed transimpedance loop, by Tian's double injec
 * T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's general result as Tian et al. use it; checked on a loop with a known
 * gain to 1e-6).
 * Figures: pm_deg (the lower of idle and read), crossover_mhz (at that point), gm_db (gain margin, the lower).
+* The loop gain in dB and degrees against frequency goes to loop_idle.txt and loop_read.txt, in the run's
+* folder, for the datasheet's plot.
 .include ../spice/reetia_analog.spice
 .param icol=0
 vdd vdd 0 {vdd}
@@ -30,6 +32,8 @@ xb vdd vcm loopcopy vzac=0 izac=1
 * slow_cold came only from ngspice's transient fallback
 .nodeset v(xa.xdut.xcore.vcn)=0.75 v(xb.xdut.xcore.vcn)=0.75 v(xa.xdut.xcore.vxa)=0.42 v(xb.xdut.xcore.vxa)=0.42
 .control
+set wr_singlescale
+set wr_vecnames
 let pmv = vector(2)
 let fcv = vector(2)
 let gmv = vector(2)
@@ -43,6 +47,11 @@ foreach pt 0 20u
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+  if n = 0
+    wrdata loop_idle.txt tdb tph
+  else
+    wrdata loop_read.txt tdb tph
+  end
   meas ac fc when tdb=0 fall=1
   meas ac phc find tph at=fc
   meas ac f180 when tph=-180 fall=1

@@ -4,7 +4,8 @@ reetia noise: output noise of the awake amplifier in its loop, 1 kHz to 1 GHz
 * vout_rms_uv: output noise integrated from 1 kHz to 1 GHz. rf_noise_nv: the open-circuit noise density of a
 * lone 20 kohm rppd (reetia_fb's resistor body alone) at 10 kHz, which must read sqrt(4 k T R), 18.2 nV/sqrt(Hz) at
 * 27 C, or the resistor model makes no noise and vout_rms_uv reads low. ngspice reports densities in V/sqrt(Hz)
-* and the integrated total in V rms (sqrnoise unset).
+* and the integrated total in V rms (sqrnoise unset). The output density against frequency goes to noise.txt in the
+* run's folder, for the datasheet's plot.
 .include ../spice/reetia_analog.spice
 vdd vdd 0 {vdd}
 vcm vcm 0 dc 0.4 ac 1
@@ -19,6 +20,10 @@ xrl rn 0 0 rppd w=1u l=77.6u b=0
 irl 0 rn dc 0 ac 1
 .control
 noise v(out) vcm dec 20 1k 1g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise_spectrum
 setplot noise2
 let vrms = onoise_total*1e6
 echo "vout_rms_uv = $&vrms"

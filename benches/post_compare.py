@@ -1,0 +1,36 @@
+"""Post script of the comparison bench: the wake-up with and without the hold block (issue 7).
+
+Figures (ns from en's rise after 4000 ns, found in the waveform; the project's 0.1% settling, idle level from 500 to
+600 ns, V_final the mean of the window's last 100 ns):
+- wake_hold_ns: reetia's out (the hold block; the wake bench's circuit and figure, in this run);
+- wake_plain_ns: reetia_plain's out2 (the usual power-down). A wake-up that has not settled by the window's end gets
+  the window's length and a note, so the ratio is then a lower bound;
+- wake_ratio: wake_plain_ns / wake_hold_ns.
+"""
+import os
+from pathlib import Path
+
+from reetia import measure
+
+FILE = "compare.txt"
+EVENT_AFTER_NS = 4000.0
+IDLE = (500.0, 600.0)
+
+
+def main():
+    w = measure.load(Path(os.environ.get("SIGNOFF_DIR", ".")) / FILE)
+    t = w.time_ns
+    event = measure.find_event(t, w.column("v(en)"), EVENT_AFTER_NS, name="v(en)")
+    hold = measure.settle(t, w.column("v(out)"), event, IDLE)
+    plain = measure.settle(t, w.column("v(out2)"), event, IDLE)
+    for note in hold.notes:
+        print(f"note: with the hold block: {note}")
+    for note in plain.notes:
+        print(f"note: with the usual power-down: {note}")
+    print(f"wake_hold_ns = {hold.time_ns:.2f}")
+    print(f"wake_plain_ns = {plain.time_ns:.2f}")
+    print(f"wake_ratio = {plain.time_ns / hold.time_ns:.2f}")
+
+
+if __name__ == "__main__":
+    measure.run_post("post_compare", main)
