@@ -57,3 +57,10 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# The sequencer's self-checking bench and reset test in Icarus, by hand (logs in build/seq/); signoff runs the same
+# script as its benches seq_bench and seq_reset.
+.PHONY: seq
+seq:
+	bash benches/seq_sim.sh seq_tb failures
+	bash benches/seq_sim.sh seq_reset_tb unknown_outputs

@@ -25,7 +25,7 @@ for tool in iverilog vvp timeout; do
     command -v "$tool" >/dev/null 2>&1 || fail "$tool is not on PATH"
 done
 
-{ iverilog -V 2>&1 | head -n 1; } >"$out/$tb.compile.log"
+iverilog -V 2>&1 | sed -n 1p >"$out/$tb.compile.log"
 iverilog -g2012 -Wall -Wno-timescale -s "$tb" -o "$out/$tb.vvp" \
     "$root/rtl/reetia_seq_cg.sv" "$root/rtl/reetia_seq.sv" "$root/benches/$tb.sv" >>"$out/$tb.compile.log" 2>&1 ||
     fail "iverilog failed (log below)" "$out/$tb.compile.log"
