@@ -1,5 +1,6 @@
 # reetia: build, test and one bench at one corner.
-#   make wake              set up (venv, cosim library, the drawn core's GDS) and run the wake bench at typical
+#   make wake              set up (venv, cosim library, the drawn core's GDS, the sequencer's gate netlist) and run
+#                          the wake bench at typical
 #   make test              the measurement tests, then signoff run, whole, on each configuration in signoff/
 #   make sim BENCH=settle CORNER=slow_hot   one bench at one corner
 #   make layout            the drawn core's GDS, build/gds/reetia_core.gds, from layout/reetia_core.py
@@ -14,9 +15,13 @@ CORNER  ?= typ
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup cosim layout wake sim test pytest signoff clean
+# ---- the sequencer's flow (flow/): the kit's stock OpenROAD flow, with the ihp-sg13g2 platform ----
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
-all: setup cosim layout
+.PHONY: all setup cosim layout netlist flow-home wake sim test pytest signoff clean
+
+all: setup cosim layout netlist
 
 # Python environment for the measurement code, post scripts and tests.
 setup: $(VENV)/.done
@@ -36,21 +41,41 @@ build/cosim/reetia_seq_cosim.so: rtl/reetia_seq.sv rtl/reetia_seq_cg.sv rtl/reet
 	  || { cat vlnggen.log; echo "cosim: ngspice vlnggen failed" >&2; exit 1; }
 	@test -s $@ || { cat build/cosim/vlnggen.log; echo "cosim: vlnggen wrote no $@ (log above)" >&2; exit 1; }
 
+# The sequencer's gate netlist as a SPICE subcircuit on the kit's cells (reetia_seq_gates, for the supply and
+# power-down benches): the flow's own synthesis (flow/config.mk, `synth` alone) in build/seq_synth, then
+# flow/netlist_to_spice.py. Built from source; nothing here is committed.
+SEQ_SYNTH := build/seq_synth/results/ihp-sg13g2/reetia_seq/base/1_2_yosys.v
+netlist: build/spice/reetia_seq_gates.spice
+
+build/spice/reetia_seq_gates.spice: rtl/reetia_seq.sv rtl/reetia_seq_cg.sv flow/reetia_seq_cg_or2.sv flow/config.mk \
+		flow/constraint.sdc flow/netlist_to_spice.py
+	rm -rf build/seq_synth && mkdir -p build/seq_synth build/spice
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(ROOT)/flow/config.mk \
+	  WORK_HOME=$(ROOT)/build/seq_synth FLOW_HOME=$(FLOW_HOME) synth </dev/null >build/seq_synth/synth.log 2>&1 \
+	  || { tail -30 build/seq_synth/synth.log; echo "netlist: the flow's synthesis failed" >&2; exit 1; }
+	python3 flow/netlist_to_spice.py $(SEQ_SYNTH) \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice reetia_seq_gates >$@.tmp
+	mv $@.tmp $@
+
+# the flow's folder, for .ci/run's tool check
+flow-home:
+	@echo $(FLOW_HOME)
+
 # The drawn core (KLayout's Python with the kit's PCells), built from source on every call.
 layout:
 	$(PYTHON_EXE) layout/reetia_core.py
 
-wake: setup cosim layout
+wake: setup cosim layout netlist
 	signoff sim $(CONFIG) wake --corner typ
 
-sim: setup cosim layout
+sim: setup cosim layout netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 # each configuration runs whole even when one before it fails; the target fails if any did
-signoff: setup cosim layout
+signoff: setup cosim layout netlist
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
 test: pytest signoff

@@ -1,13 +1,17 @@
 reetia powerdown: supply current after a real power-down entry, column off, the whole circuit
-* Circuit as the wake bench, with the sequencer's stand-in load of kit cells clocked at 100 MHz all along (d_cosim
-* draws no current; issue 4 case 1). Reset until 95 ns, awake from 106 ns, en falls at 606 ns (power-down entry in
-* the sequencer's order) with the column off; the transient runs 3 us past that.
+* Circuit as the wake bench, with the sequencer's gate netlist beside it for its supply current (reetia_seq_gates:
+* the flow's synthesis of the sequencer, `make netlist`, on the kit's cells; d_cosim draws none), run from the same
+* clk (100 MHz all along), rst_n and en as the d_cosim sequencer, so ipd_ua holds the real logic's power-down
+* current: the clock gate's OR cell switching with clk, the rest held. Each of its outputs drives the input of the
+* output buffer that the flow puts at that port (a sg13g2_buf_1, as in the routed design); that buffer's own load is
+* carried by reetia's buffers behind the d_cosim bridges. Reset until 96 ns, awake from 106 ns, en falls at 606 ns
+* (power-down entry in the sequencer's order) with the column off; the transient runs 3 us past that.
 * Figures: ipd_ua = the mean of I(vdd) plus the magnitude of the current vcm sources, over the last 2 us
 * (1606 to 3606 ns); idd_pd_ua and ivcm_pd_ua, its two parts; plate_park_mv = v(P1) - v(vpx) at the end: Cc's X
 * plate held at the replica's voltage through 3 us of power-down (issue 4 case 3); plate_x_mv = v(P1) at the end
 * less node X's awake operating level (before power-down), what the bias phase has to correct.
 .include ../spice/reetia.spice
-.include ../spice/reetia_seq_load.spice
+.include $ROOT/build/spice/reetia_seq_gates.spice
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
 rvcm vcms vcm 100
@@ -20,8 +24,11 @@ ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
 xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
-* the sequencer's supply current in kit cells (d_cosim draws none), fed from vdd and clocked by clk
-xseqload vdd 0 clk reetia_seq_load
+* the sequencer's gate netlist, fed from vdd, on the bench's clk, rst_n and en; its outputs into the flow's buffers
+xseqgates vdd 0 clk rst_n en g_bias_en g_cc_en g_ready reetia_seq_gates
+xgob_bias g_bias_en_o g_bias_en vdd 0 sg13g2_buf_1
+xgob_cc   g_cc_en_o   g_cc_en   vdd 0 sg13g2_buf_1
+xgob_rdy  g_ready_o   g_ready   vdd 0 sg13g2_buf_1
 * save only what the figures use (a run with every node is slow and large)
 .save i(vdd) i(vcm) v(xdut.xana.xopen.xcore.x) v(xdut.xana.xopen.xcore.p1) v(xdut.xana.xopen.vpx)
 .control

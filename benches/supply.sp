@@ -1,13 +1,18 @@
 reetia supply: active supply current of the whole circuit, awake, at the idle and read levels
-* Circuit: reetia (analog blocks and the sequencer through d_cosim, with its stand-in load of kit cells), vcm
-* 0.4 V through 100 ohm as in the wake bench, clock
-* running; reset, then en; the column steps 0 -> 20 uA 600 ns later. idd_ma is the higher of the mean vdd current
-* over 100 ns windows at idle (awake, 400 to 500 ns) and read (1000 to 1100 ns); the 2 uA reference is counted
-* (it flows from vdd through the bias diode). The stand-in load holds the sequencer's power-down state (its gated
-* clock high), so the switching of its registers while awake is not in idd_ma: 7 flops at some 10 fF of clock load
-* each, C V f = 70 fF x 1.2 V x 100 MHz, about 8 uA, under 1% of the figure (an estimate, not simulated).
+* Circuit: reetia (analog blocks and the sequencer through d_cosim), with the sequencer's gate netlist beside it for
+* its supply current; vcm 0.4 V through 100 ohm as in the wake bench, clock running; reset, then en; the column steps
+* 0 -> 20 uA 600 ns later. idd_ma is the higher of the mean vdd current over 100 ns windows at idle (awake, 400 to
+* 500 ns) and read (1000 to 1100 ns); the 2 uA reference is counted (it flows from vdd through the bias diode).
+* The gate netlist (reetia_seq_gates: the flow's synthesis of the sequencer, `make netlist`, on the kit's cells)
+* runs from the same clk, rst_n and en as the d_cosim sequencer, which draws no current, so idd_ma holds the real
+* logic's current awake: its registers clocked at 100 MHz through the clock gate. Each of its outputs drives the
+* input of the output buffer that the flow puts at that port (a sg13g2_buf_1, as in the routed design); that
+* buffer's own load, the core's switch drivers, is carried by reetia's buffers behind the d_cosim bridges. The
+* routed design's clock tree (three sg13g2_buf_4 and a dummy load on the gated clock) and its input and hold buffers
+* are not in the synthesised netlist: some 60 fF more switched at 100 MHz, about 7 uA awake (C V f, an estimate, not
+* simulated).
 .include ../spice/reetia.spice
-.include ../spice/reetia_seq_load.spice
+.include $ROOT/build/spice/reetia_seq_gates.spice
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
 rvcm vcms vcm 100
@@ -20,8 +25,11 @@ ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
 xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
-* the sequencer's supply current in kit cells (d_cosim draws none), fed from vdd and clocked by clk
-xseqload vdd 0 clk reetia_seq_load
+* the sequencer's gate netlist, fed from vdd, on the bench's clk, rst_n and en; its outputs into the flow's buffers
+xseqgates vdd 0 clk rst_n en g_bias_en g_cc_en g_ready reetia_seq_gates
+xgob_bias g_bias_en_o g_bias_en vdd 0 sg13g2_buf_1
+xgob_cc   g_cc_en_o   g_cc_en   vdd 0 sg13g2_buf_1
+xgob_rdy  g_ready_o   g_ready   vdd 0 sg13g2_buf_1
 * save only what the figures use (a run with every node is slow and large)
 .save v(out) i(vdd)
 .control

@@ -4,9 +4,10 @@
 *   en: synchronous to clk (changed just after a rising edge); ready: logic level 0 / vdd.
 * The sequencer (rtl/reetia_seq.sv) runs in d_cosim from the Verilator library that `make cosim` builds;
 * $ROOT is the project's root. d_cosim draws no supply current: the benches that judge supply current
-* (supply, powerdown) add reetia_seq_load, kit cells clocked by clk that carry the sequencer's power-down current
-* (issue 4, case 1; they hold the power-down state, so the awake registers' switching is not in them). The other
-* benches leave those 330 transistors out: they would multiply their run time by five.
+* (supply, powerdown) add reetia_seq_gates beside this circuit, the sequencer's gate netlist from the flow's
+* synthesis on the kit's cells (`make netlist`), run from the same clk, rst_n and en, so that their figures hold the
+* real logic's current awake and powered down (issue 4, case 1). The other benches leave those 29 cells out: their
+* clocked registers slow a run by two to three times.
 .include reetia_analog.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
