@@ -13,7 +13,7 @@
 # seq_flow, or by hand); the flow works in $SIGNOFF_DIR/seq_flow under signoff, else in build/seq_flow.
 set -euo pipefail
 ROOT="$(cd "$(dirname "$0")/.." && pwd)"
-FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+[[ -n "${FLOW_HOME:-}" ]] || { echo "seq_flow: FLOW_HOME is not set (the Makefile sets it; make test runs this)" >&2; exit 1; }
 export FLOW_HOME
 WORK="${SIGNOFF_DIR:-$ROOT/build}/seq_flow"
 PLATFORM_DIR="$FLOW_HOME/platforms/ihp-sg13g2"
