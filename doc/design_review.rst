@@ -17,7 +17,9 @@ Change: the sequencer's clock gate is an OR of clk and not(en | busy), glitch-fr
 while clk is high; every register runs behind it. The kit cells that stand in for the sequencer's current
 (reetia_seq_load: the gate, 7 flops, 21 gates) sit in the supply and power-down benches with clk running from the
 first work item on. Figure: the power-down bench at fast_hot gives ipd_ua = 3.33 uA for the whole circuit
-(the whole `signoff run` of 2026-12-25 on the circuits of commit 43b536d), limit 5 uA.
+(the whole `signoff run` of 2026-12-25 on the circuits of commit 43b536d), limit 5 uA. Since issue 7 the
+sequencer's own synthesised gate netlist (the flow's synthesis, 29 kit cells with the OR gate sg13g2_or2_1 as the
+clock gate) stands in those benches in place of reetia_seq_load, driven by the same clk, rst_n and en.
 
 Case 2: a hold-off after every reset against the 200 ns wake-up
 ----------------------------------------------------------------

@@ -35,8 +35,8 @@ capacitor, then raises ready. The input common mode is a
 The leaf cells (one file each in spice/) are reetia_core, reetia_bias, reetia_park and reetia_fb;
 spice/reetia_analog.spice wires them and carries the estimated wire loads of the nets between blocks (design
 review R11; the core is drawn, layout/reetia_core.py, and its own wires come from its extraction), and spice/reetia.spice adds the sequencer through d_cosim with its bridges, a kit output buffer
-(sg13g2_buf_1) on each of its outputs (R16), and reetia_seq_load, kit cells that carry the sequencer's supply
-current (d_cosim draws none). Inside reetia_core, the tail, M5 and the cascode bias hang on the sources' line vbs,
+(sg13g2_buf_1) on each of its outputs (R16); the supply and power-down benches add the sequencer's synthesised gate
+netlist on the kit's cells, driven by the same clk, rst_n and en, for its supply current (d_cosim draws none). Inside reetia_core, the tail, M5 and the cascode bias hang on the sources' line vbs,
 whose diode is fed from vbp through a replica of the output stage (R5, R12).
 
 Phases (the architecture, section Power-down and wake-up): in power-down the tail and M5 are switched off at their
