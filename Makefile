@@ -57,3 +57,20 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# ---- the model of a burst (issue 7; not in CI) ----
+# make burst: the model bench's block runs at each corner (signoff sim, one corner at a time, into build/burst/C),
+# then the model over long duty-cycled bursts from the parameters each run wrote (reetia/burst.py), into
+# build/burst/report.md. Its results, failures too, are recorded in doc/burst.md with the run named.
+BURST_CORNERS := typ slow_cold slow_hot fast_hot
+
+.PHONY: burst
+burst: setup cosim layout
+	@for c in $(BURST_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$c -j 1 --out build/burst/$$c; \
+	  test -s build/burst/$$c/spec/model/$$c/model_params.json \
+	    || { echo "burst: the model bench wrote no parameters at $$c (build/burst/$$c)" >&2; exit 1; }; \
+	done
+	$(VENV)/bin/python -m reetia.burst $(foreach c,$(BURST_CORNERS),build/burst/$(c)/spec/model/$(c)/model_params.json) \
+	  > build/burst/report.md
+	cat build/burst/report.md

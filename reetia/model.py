@@ -197,7 +197,7 @@ def settled_state(i_col, amp: Amplifier, net: Network, vos=0.0):
     return np.concatenate((_chain(out, amp), [vi]))
 
 
-def solve(amp: Amplifier, net: Network, y0, t_stop, i_col, vos=0.0, t_eval=None):
+def solve(amp: Amplifier, net: Network, y0, t_stop, i_col, vos=0.0, t_eval=None, max_step=MAX_STEP_S):
     """solve_ivp of the loop from y0 over [0, t_stop] s with constant column current(s) and offset(s).
 
     y0 may be one read (a vector) or n reads side by side (states x n), all on the same time points; RK45 with the
@@ -208,7 +208,7 @@ def solve(amp: Amplifier, net: Network, y0, t_stop, i_col, vos=0.0, t_eval=None)
     def rhs(_t, flat):
         return _derivatives(amp, net, flat.reshape(shape), i_col, vos)[0].reshape(-1)
 
-    sol = solve_ivp(rhs, (0.0, t_stop), y0.reshape(-1), method="RK45", rtol=RTOL, atol=ATOL, max_step=MAX_STEP_S,
+    sol = solve_ivp(rhs, (0.0, t_stop), y0.reshape(-1), method="RK45", rtol=RTOL, atol=ATOL, max_step=max_step,
                     t_eval=t_eval)
     if not sol.success or not np.all(np.isfinite(sol.y)):
         raise RuntimeError(f"the model's solve_ivp failed: {sol.message}")
@@ -216,14 +216,14 @@ def solve(amp: Amplifier, net: Network, y0, t_stop, i_col, vos=0.0, t_eval=None)
 
 
 def step_settle(amp: Amplifier, net: Network, i_from=0.0, i_to=20e-6, window_ns=900.0, idle_ns=100.0,
-                dt_ns=0.02) -> tuple:
+                dt_ns=0.02, max_step=MAX_STEP_S) -> tuple:
     """The read step from rest at i_from to i_to, measured with reetia.measure's rule (0.1% of the step, the last
     exit from the band, V_final the mean of the window's last 100 ns) as the settle bench measures the transistors.
 
     Returns (Settling, t_ns, out) with the waveform from -idle_ns (at rest) to window_ns."""
     y0 = settled_state(i_from, amp, net)
     t_eval = np.arange(0.0, window_ns + dt_ns / 2, dt_ns) * 1e-9
-    t, y = solve(amp, net, y0, window_ns * 1e-9, i_to, t_eval=t_eval)
+    t, y = solve(amp, net, y0, window_ns * 1e-9, i_to, t_eval=t_eval, max_step=max_step)
     out = output(amp, net, y, i_to)
     rest = float(output(amp, net, y0, i_from))
     t_ns = np.concatenate(([-idle_ns, -dt_ns], t * 1e9))
