@@ -2,7 +2,7 @@
 
 **What failed.** The model bench's large-step run (the openloop bench's circuit, inn stepped 0.3 V down) stopped at
 0.1 ps: "Timestep too small ... trouble with node xdut.vbp", and the bench exited with no figure (typical, the
-circuits of commit fc2ed64).
+circuits of commit 56f0fd5).
 
 **Cause.** The openloop bench closes the loop at DC through a 1 GH inductor and drives inn through a 1 F capacitor.
 An AC analysis takes them as admittances and is happy; a transient integrates them, and their companion models at
