@@ -7,8 +7,11 @@ writes and runs its own ngspice decks, one at a time (batch, one thread):
   ol_ac     the openloop bench's circuit (core, bias, park, network with their wire loads, the column and the 1 pF
             load, the loop closed at DC only) at the read point (20 uA): A(s) = -v(out)/v(inn) from 1 Hz to 10 GHz,
             and the input admittance at inn
-  ol_slew   the same circuit at idle, the loop held at DC by a slow low-pass, inn stepped 0.3 V down: out slews
-            up; the slew rate is out's slope between 25% and 75% of its rise
+  ol_slew   the same circuit at idle, the loop held at DC by a slow low-pass, inn ramped 0.3 V down in 5 ns: out
+            slews up; the slew rate is out's mean slope from 0.1 to 0.3 V above its idle level (the middle of the
+            read step's 0.4 V). A faster edge at inn also empties the pair's common-source node through M1 and
+            lifts the slope above I_tail / Cc (a 0.1 ns step gave 114 V/us at typical, the 5 ns ramp 93 V/us,
+            I_tail / Cc by hand); the read step moves iin far slower than either
   ol_noise  the same circuit at the read point, .noise at out referred to the input: the OTA's input density
   offset    the offset bench's circuit (awake, column off), no seed: vos = v(iin) - v(vcm), and Rf from the DC currents
   fb_ac     reetia_fb alone: Rf and Cf from its admittance
@@ -112,8 +115,9 @@ cb inn ac 1
 vac ac 0 {source}
 """
 
-# the same circuit for a transient (LB and CB stall ngspice's time steps): inn follows fbn at DC through a 1 s
-# low-pass and a buffer, and steps 0.3 V down from there at 20 ns
+# the same circuit for a transient (LB and CB stall ngspice's time steps: design note "The model bench's slew run
+# stalled at its first step"): inn follows fbn at DC through a 1 s low-pass and a buffer, and ramps 0.3 V down from
+# there from 20 to 25 ns
 OPEN_STEP = """vcm vcm 0 0.4
 iref ibias 0 2u
 ven en 0 {vdd}
@@ -124,7 +128,7 @@ cl out 0 1p
 rlp fbn lp 1meg
 clp lp 0 1u
 elp held 0 lp 0 1
-vstep inn held pwl(0 0 20n 0 20.1n -0.3)
+vstep inn held pwl(0 0 20n 0 25n -0.3)
 """
 
 DECKS = {
@@ -220,17 +224,17 @@ def fit_amplifier(f, a):
     return amp_of(fit.x), rms_db, rms_deg
 
 
+SLEW_FROM_V, SLEW_TO_V = 0.1, 0.3
+
+
 def slew_rate(t_ns, out):
-    """out's slope between 25% and 75% of its rise from the step (20 ns) to its highest point, in V/s."""
+    """out's mean slope from SLEW_FROM_V to SLEW_TO_V above its level before the ramp (19 ns), in V/s."""
     v0 = float(np.interp(19.0, t_ns, out))
-    top = float(np.max(out))
-    if top - v0 < 0.2:
-        raise BenchError(f"out rose only {1e3 * (top - v0):.0f} mV on the large step")
-    lo = measure.rising_crossing(t_ns, out, v0 + 0.25 * (top - v0), 20.0)
-    hi = measure.rising_crossing(t_ns, out, v0 + 0.75 * (top - v0), 20.0)
+    lo = measure.rising_crossing(t_ns, out, v0 + SLEW_FROM_V, 20.0)
+    hi = measure.rising_crossing(t_ns, out, v0 + SLEW_TO_V, 20.0)
     if lo is None or hi is None or hi <= lo:
-        raise BenchError("no 25% or 75% crossing of out on the large step")
-    return 0.5 * (top - v0) / ((hi - lo) * 1e-9)
+        raise BenchError(f"out does not rise by {SLEW_FROM_V:g} and {SLEW_TO_V:g} V on the large step")
+    return (SLEW_TO_V - SLEW_FROM_V) / ((hi - lo) * 1e-9)
 
 
 def main() -> int:

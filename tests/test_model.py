@@ -71,3 +71,17 @@ def test_burst_refuses_missing_and_bad_files(tmp_path):
     bad = tmp_path / "bad.json"
     bad.write_text(json.dumps({"corner": "typ", "a0": float("nan")}))
     assert burst.main([str(bad)]) == 1
+
+
+def test_model_bench_open_loop_is_the_openloop_bench():
+    """The model bench's open-loop circuit (benches/model.py) is the openloop bench's, line for line."""
+    from pathlib import Path
+
+    from benches import model as bench
+
+    root = Path(__file__).resolve().parent.parent
+    openloop = {line.split()[0]: line.split() for line in (root / "benches/openloop.sp").read_text().splitlines()
+                if line and line.split()[0] in ("xdut", "ccol", "rcol", "cl", "lb", "cb", "vcm", "iref")}
+    ours = {line.split()[0]: line.split() for line in bench.OPEN.format(icol="0", source="0").splitlines() if line}
+    for name, words in openloop.items():
+        assert ours[name] == words, name
