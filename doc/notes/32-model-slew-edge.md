@@ -5,8 +5,9 @@
 (`make burst` on commit 75d9029). Out's slope was 160 V/us in the first nanosecond and fell as out neared vdd, where
 at typical the rise ended (1.199 V), so the 25% to 75% span lay mostly in the rail's tail.
 
-**Cause.** A 0.1 ns edge at inn pulls the pair's common-source node down by 0.25 V at once, and its 0.4 pF empties
-through M1 into the mirror: for a nanosecond the first stage gives far more than I_tail. And a span set by out's top
+**Cause.** A 0.1 ns edge at inn pulls the pair's common-source node down by 0.2 V within 0.5 ns (0.845 to 0.641 V
+at typical), and its 0.40 pF empties through M1 into the mirror: for about a nanosecond the first stage gives more
+than I_tail (out's slope of 160 V/us). And a span set by out's top
 measures the output stage leaving saturation, not the first stage's current. The read step moves iin in tens of
 nanoseconds, so neither is in it.
 
