@@ -25,8 +25,8 @@ from scipy.integrate import solve_ivp
 from reetia import measure
 
 K_BOLTZMANN = 1.380649e-23
-# solve_ivp's fixed tolerances: 1 nV absolute against a 0.4 mV band; one step at most 0.05 ns, under the fastest
-# pole's time constant (about 0.1 ns)
+# solve_ivp's fixed tolerances: 1 nV absolute against a 0.4 mV band; one step at most 0.05 ns, under a tenth of the
+# fastest time constant (the pair's 1/wn, 0.4 to 0.6 ns over the corners)
 RTOL = 1e-8
 ATOL = 1e-9
 MAX_STEP_S = 0.05e-9
@@ -46,7 +46,7 @@ class Amplifier:
       wn = inf: none.
     poles: further real poles (rad/s), e.g. the mirror pole at Y; z = inf: no zero.
     slew: the first stage's current saturates at +-I_tail, so the dominant pole's node moves at most I_tail / Cc
-    (Johns and Martin, Analog Integrated Circuit Design, chapter "Advanced Current Mirrors and Op Amps", the slew
+    (Johns and Martin, Analog Integrated Circuit Design, chapter "Basic Opamp Design and Compensation", the slew
     rate of the two-stage op amp).
     """
 
@@ -133,8 +133,8 @@ def two_pole_damping(a0: float, beta: float, p1: float, p2: float) -> float:
 def _derivatives(amp: Amplifier, net: Network, y, i_col, vos):
     x1, vi = y[0], y[-1]
     # first stage and Cc: dx1/dt = SR tanh(GBW e / SR) - p1 x1, e = v+ - v-, so a small e gives the linear
-    # a0 p1 / (s + p1) and a large one slews at SR (the tanh of a differential pair's current, Johns and Martin,
-    # chapter "Basic Current Mirrors and Single-Stage Amplifiers", the differential pair's large-signal current)
+    # a0 p1 / (s + p1) and a large one slews at SR (the pair's large-signal current saturates at +-I_tail: Razavi,
+    # chapter "Differential Amplifiers"; tanh is its law in weak inversion, near which reetia's pair runs, gm/ID 15)
     e = net.vcm + vos - vi
     dx1 = amp.slew * np.tanh(amp.gbw * e / amp.slew) - amp.p1 * x1
     d = [dx1]
