@@ -1,0 +1,135 @@
+"""Writes the results tables of README.md and doc/datasheet.md from one whole `signoff run` of each configuration.
+
+    python3 -m doc.results_table [RUN_FOLDER]      default build/signoff (the folders reetia, reetia_schematic and
+                                                   reetia_core that `make test` leaves)
+
+Each table lies between the lines <!-- results: begin --> and <!-- results: end --> of its file; this script writes
+those lines and everything between them, and nothing else (the rest of both files is written by hand). Its input is
+what signoff leaves in each configuration's folder: spec/values.csv (every row's figure at each corner or sample)
+and report.json (each row's verdict, and the pending reason of a row that failed). The row names, limits and
+definitions come from the configurations' own files. A row with no figure in the run, or a configuration with no
+report, stops the script: a table is never written from part of a run.
+"""
+
+import csv
+import json
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
+BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+
+# (configuration, what its benches simulate): the whole circuit on the drawn core's extraction, the loop on the
+# core's schematic, the drawn core alone.
+CONFIGS = (("reetia", "extracted"), ("reetia_schematic", "schematic"), ("reetia_core", "extracted"))
+
+# What a row's figure comes from where it is not the circuit's transistors.
+SOURCE = {
+    "model": "model vs extracted",
+    "seq_bench": "RTL (Icarus)",
+    "seq_reset": "RTL (Icarus)",
+    "seq_flow": "routed (OpenROAD)",
+}
+
+
+def rows_of(config: Path) -> list:
+    """The [[spec]] rows of a configuration and the files it includes, in order."""
+    data = tomllib.loads(config.read_text())
+    rows = []
+    for inc in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
+        rows += rows_of(Path(inc))
+    return rows + data.get("spec", [])
+
+
+def limit_text(row: dict) -> str:
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}{unit}")
+    text = " and ".join(parts)
+    if row.get("corners"):
+        text += " at " + ", ".join(row["corners"])
+    if row.get("samples"):
+        text += f", {row['samples']} seeds" + (f" ({row['statistic']})" if row.get("statistic") else " (each)")
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def number(value: float) -> str:
+    a = abs(value)
+    return f"{value:.0f}" if a >= 1000 else f"{value:.1f}" if a >= 100 else f"{value:.2f}" if a >= 1 else \
+        f"{value:.3f}" if a >= 0.01 or value == 0 else f"{value:.2g}"
+
+
+def table(run: Path, with_about: bool) -> list:
+    lines = []
+    head = "| row (bench) | " + ("definition | " if with_about else "") + "limit | source | " + \
+        " | ".join(CORNERS) + " | state |"
+    lines += [head, "|" + "---|" * (head.count("|") - 1)]
+    for name, source in CONFIGS:
+        folder = run / name
+        report = json.loads((folder / "report.json").read_text())
+        verdict = {i["name"]: i for i in report["checks"]["spec"]["items"]} if "spec" in report["checks"] else {}
+        values = {}
+        csv_path = folder / "spec" / "values.csv"
+        if csv_path.exists():
+            with open(csv_path) as f:
+                for rec in csv.DictReader(f):
+                    values.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
+        for row in rows_of(Path(f"signoff/{name}.toml")):
+            got = values.get(row["name"])
+            if not got or (row["name"] not in verdict and not row.get("stretch")):
+                raise SystemExit(f"results_table: {name} row {row['name']} has no figure or verdict in {folder}")
+            bench = row["figure"].split(".")[0]
+            cells = []
+            for corner in CORNERS:
+                at = [v for where, v in got if where == corner]
+                samples = [v for where, v in got if where.startswith(corner + " sample")]
+                if samples and row.get("statistic") == "sigma":
+                    cells.append(f"sigma {number(statistics.stdev(samples))} of {len(samples)}")
+                elif samples:
+                    cells.append(f"{number(min(samples))} to {number(max(samples))} ({len(samples)} seeds)")
+                else:
+                    cells.append(number(at[0]) if at else "")
+            if row.get("stretch"):
+                # a stretch row gates nothing, and the report gives it no verdict: every figure against its limits
+                met = all(row.get("min", -float("inf")) <= v <= row.get("max", float("inf")) for _, v in got)
+                item = {"status": "pass" if met else "fail"}
+            else:
+                item = verdict[row["name"]]
+            state = {"pass": "met", "fail": "**not met**"}.get(item["status"], item["status"])
+            if row.get("stretch"):
+                state += " (stretch)"
+            if item.get("pending"):
+                state += " (pending)"
+            label = ("project: " if row["about"].startswith("project row") else "") + f"{row['name']} ({bench})"
+            if name != "reetia":
+                label = f"{name}: {label}"
+            about = row["about"].removeprefix("project row: ")
+            lines.append(f"| {label} | " + (f"{about} | " if with_about else "") + f"{limit_text(row)} | "
+                         f"{SOURCE.get(bench, source)} | " + " | ".join(cells) + f" | {state} |")
+    return lines
+
+
+def write(path: Path, lines: list) -> None:
+    text = path.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        raise SystemExit(f"results_table: {path} needs one {BEGIN} line and one {END} line")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    path.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    print(f"wrote {len(lines) - 2} rows into {path}")
+
+
+def main(argv: list) -> int:
+    run = Path(argv[1]) if len(argv) > 1 else Path("build/signoff")
+    write(Path("README.md"), table(run, with_about=False))
+    write(Path("doc/datasheet.md"), table(run, with_about=True))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

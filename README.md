@@ -51,11 +51,13 @@ of the first cut, about 93 ns, plus two cycles; the slowest in the run of record
 
 ## First two commands
 
-    make wake      # set up (Python venv, the sequencer's cosim library, the drawn core's GDS) and run the main job: the wake bench at typical
+    make wake      # set up (Python venv, the sequencer's cosim library, the drawn core's GDS, the sequencer's gate netlist) and run the main job: the wake bench at typical
     make test      # the tests: pytest, then `signoff run`, whole, on each configuration
 
 `make sim BENCH=settle CORNER=slow_hot` runs one bench at one corner while designing; `make layout` draws the core
-(layout/reetia_core.py in KLayout's Python, $PYTHON_EXE) into build/gds/reetia_core.gds. The configurations in
+(layout/reetia_core.py in KLayout's Python, $PYTHON_EXE) into build/gds/reetia_core.gds; `make seq` runs the
+sequencer's bench and reset test by hand; `make burst` (not in CI, minutes) runs the model over long bursts at each
+corner (doc/burst.md). The configurations in
 signoff/ are reetia.toml (the whole circuit on the drawn and extracted core, every row of the specification and the
 project's own), reetia_schematic.toml (the loop's phase margin held on the schematic, with the wire loads between
 blocks) and reetia_core.toml (the drawn core alone, kind analog: DRC, LVS, capacitance extraction and the open-loop
@@ -65,82 +67,54 @@ The project needs `signoff`, the tool that judges it, on PATH (`signoff help` te
 prints a verdict as its last line, and only a last line of `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means that
 what failed is on the pending list, signoff/pending, and is not met.
 
-It also needs, on PATH: ngspice 45 (with XSPICE d_cosim and `ngspice vlnggen`), Verilator 5, GNU make, a C++
-compiler, and Python 3.11 (`make setup` makes a venv in .venv with numpy, scipy, matplotlib and pytest from
-requirements.txt); KLayout's Python module in $PYTHON_EXE (default /opt/eda/bin/python3); and the IHP SG13G2 kit
-under $PDK_ROOT (ihp-sg13g2). CI runs `.ci/run`, which installs from Debian whichever of make, g++, perl, patch,
-coreutils and python3-venv is missing, stops with a message if ngspice, Verilator, signoff, KLayout's Python or the
-kit is, builds from source (`make all`: the venv, the cosim library and the core's GDS), runs `make test` and prints
-signoff/pending.
+It also needs, on PATH: ngspice 45 (with XSPICE d_cosim and `ngspice vlnggen`), Verilator 5, Icarus Verilog 13
+(iverilog, vvp), Yosys, OpenROAD and KLayout, GNU make, a C++ compiler, and Python 3.11 (`make setup` makes a venv
+in .venv with numpy, scipy, matplotlib and pytest from requirements.txt); KLayout's Python module in $PYTHON_EXE
+(default /opt/eda/bin/python3); OpenROAD-flow-scripts with its ihp-sg13g2 platform in $FLOW_HOME (default
+/opt/orfs/flow); and the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2). CI runs `.ci/run`, which installs from Debian
+whichever of make, g++, perl, patch, coreutils and python3-venv is missing, stops with a message if ngspice,
+Verilator, Icarus, Yosys, OpenROAD, KLayout, signoff, KLayout's Python, the flow or the kit is, builds from source
+(`make all`: the venv, the cosim library, the core's GDS and the sequencer's gate netlist), runs `make test` and
+prints signoff/pending.
 
 ## Results
 
 <!-- lead: results -->
 
-Every figure below is from the whole `signoff run` of each configuration in signoff/ (`make test`) of 2026-12-25 on
-the circuits, layout, benches and sequencer of commit faf0876, the run of record. The whole circuit (reetia.toml)
-simulates the drawn core's extraction (capacitance only) with the other cells from their SPICE netlists and the
-estimated wire loads between blocks: its figures are **extracted**. reetia_schematic.toml holds the loop on the
-core's **schematic**; reetia_core.toml judges the drawn core alone (DRC, LVS, extraction, and the DC gain
-**extracted**). Last lines: signoff/reetia.toml `SIGNOFF OPEN` (what fails is on signoff/pending),
-signoff/reetia_schematic.toml `SIGNOFF PASS`, signoff/reetia_core.toml `SIGNOFF PASS`. Corners: typ (tt, 1.2 V,
-27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs, 1.32 V, 100 C).
+RESULTS_INTRO
 
-| row (bench) | limit | source | typ | slow_cold | slow_hot | fast_hot | state |
-|---|---|---|---|---|---|---|---|
-| wakeup, from en to 0.1% (wake) | <= 200 ns (stretch <= 100) | extracted | 77.01 | 92.56 | 94.20 | 84.17 | met, stretch met |
-| wakeup_typ (wake) | <= 200 ns at typ | extracted | 77.01 | | | | met |
-| settling of the 20 uA read step (settle) | <= 80 ns | extracted | 57.81 | 72.41 | 74.90 | 65.25 | met |
-| dc_gain, the lower of idle and read (openloop) | >= 60 dB | extracted | 70.49 | 66.04 | 61.40 | 70.32 | met |
-| phase_margin (loop) | >= 60 deg | extracted | 70.32 | 79.28 | 74.56 | 62.23 | met |
-| phase_margin (loop, reetia_schematic) | >= 60 deg | schematic | 70.48 | 79.54 | 74.85 | 62.38 | met |
-| offset sigma, 40 seeds (offset) | <= 2 mV at typ | extracted | 1.42 | | | | met |
-| active_current (supply) | <= 1.2 mA at typ | extracted | 0.804 | | | | met |
-| powerdown_current, vdd and vcm (powerdown) | <= 5 uA at fast_hot | extracted | | | | 3.42 | met |
-| noise, 1 kHz to 1 GHz at out (noise) | stretch <= 400 uV at typ | extracted | 330.6 | | | | stretch met |
-| reetia_core: dc_gain of the drawn core (openloop) | >= 60 dB | extracted | 70.49 | 66.04 | 61.40 | 70.32 | met |
-| project: ready_after_settled, ready less settled (wake) | >= 0 ns | extracted | 42.28 | 26.76 | 25.12 | 35.11 | met |
-| project: wake_mismatch, 10 seeds (wake) | <= 200 ns in each, typ | extracted | 76.54 to 77.49 | | | | met |
-| project: ready_mismatch, 10 seeds (wake) | >= 0 ns in each, typ | extracted | 41.81 (least) | | | | met |
-| project: p2_over_gbw (openloop) | >= 3 at typ | extracted | 2.23 | 0.81 | 1.25 | 2.26 | **not met** (pending) |
-| project: systematic_offset, no seed (offset) | within +-0.5 mV | extracted | 0.13 | 0.37 | -0.09 | -0.46 | met |
-| project: modes_wake, worst of 15 events (modes) | <= 200 ns | extracted | 80.04 | 93.22 | 98.51 | 85.67 | met |
-| project: modes_ready, worst of 15 events (modes) | >= 0 ns | extracted | 39.26 | 26.10 | 20.81 | 33.61 | met |
-| project: powerup_wake, first en after power-up (powerup) | <= 200 ns | extracted | 77.01 | 91.92 | 94.39 | 84.30 | met |
-| project: powerup_ready (powerup) | >= 0 ns | extracted | 42.30 | 27.41 | 24.94 | 34.99 | met |
-| project: powerup_bias_settled, vbp within 1 mV (powerup) | <= 2900 ns | extracted | 2672 | 2806 | 2811 | 2475 | met |
-| project: plate_hold, Cc's X plate less vpx after 3 us (powerdown) | within +-5 mV at fast_hot | extracted | | | | -0.08 | met |
-| project: vbp_kick_wake, vbp at release (wake) | <= 3 mV | extracted | 2.07 | 1.43 | 1.61 | 2.91 | met |
-| project: vbp_kick_read, vbp on the read step (settle) | <= 3 mV | extracted | 0.015 | 0.013 | 0.025 | 0.011 | met |
-| project: bias_phase_out, out less vcm as Cc is released (wake) | within +-50 mV | extracted | -2.92 | -41.94 | -18.25 | -5.32 | met |
+<!-- results: begin -->
+<!-- results: end -->
 
-The offset, active current and noise rows are the specification's schematic rows: this run takes them on the
-extracted core, which also holds the schematic's devices. The thinnest margins on the drawn core: vbp_kick_wake at
-fast_hot (2.91 of 3 mV), bias_phase_out at slow_cold (-41.9 of 50 mV; design note "The bias phase on the drawn
-core"), powerup_bias_settled at slow_hot (2811 of 2900 ns), dc_gain at slow_hot (1.4 dB; a capacitance-only
-extraction does not move it) and the phase margin at fast_hot (2.2 deg; design note "Cf between phase margin and
-settling").
+The table is written by doc/results_table.py from the run's own records (`python3 -m doc.results_table`; each
+configuration's spec/values.csv and report.json under build/signoff/), and is not edited by hand. Sources:
+**extracted**, the whole circuit on the drawn core's extraction (capacitance only) with the other cells from their
+netlists and the estimated wire loads between blocks; **schematic**, every cell from its netlist (reetia_schematic);
+**model vs extracted**, the model bench's comparison; **RTL (Icarus)**, the sequencer's own benches; **routed
+(OpenROAD)**, the sequencer after the kit's stock flow. The offset, active current and noise rows are the
+specification's schematic rows: this run takes them on the extracted core, which also holds the schematic's devices.
+The datasheet (doc/datasheet.md) gives the same rows with each one's definition, the pins, the operating conditions
+and the main curves.
 
-Printed by the wake bench and judged by no row (design review R5, R12, R13): out's largest error from 100 ns after
-en to the window's end, 0.012 / 0.016 / 0.040 / 0.018% of the step (the band is 0.1%); the sources' line vbs kicks by
-73 / 63 / 69 / 82 mV at release and is back within 3 mV 27 / 16 / 38 / 30 ns after bias_en, later than the
-architecture's 20 ns at three corners (budget:vbs_settle on signoff/pending); the current that vcm gives, averaged
-over the bias phase, -27 / -40 / 99 / 9 uA. Planted faults: the slipped Cf (phase_margin), X's bias-phase park on
-the wrong replica (bias_phase_out) and the pair's drain bars swapped in the layout (LVS) are caught; MU5 on vbp is
-not caught on the extracted core (a listed miss on signoff/pending, design note "The bias phase on the drawn core").
-
-Not built yet, and on signoff/pending: the model of a burst and its row, the sequencer's own bench, reset test and
-flow with their rows, and the logic and model faults. The architecture's budgets that the design leaves (GBW, slew,
-the mirror pole at the hot corners, Cc and the pair's inversion, M6's density, vbs's settling) are listed there
-with their figures. The project's review table, doc/review.md, says how each fault of the plan's design reviews
-(R1 to R17) is covered.
+RESULTS_NOTES
 
 ![wake-up at typical](doc/wake_typ.png)
 
-The wake-up at typical from the same run (the plot is drawn by doc/plot_wake.py from the wake bench's waveform and
-committed with it): en rises at 0; bias_en follows at the next clock edge, with out and iin precharged to vcm and the
-sources' line vbs kicked and restored by its diode; cc_en one cycle later; out settles into the 0.1% band (the dashed
-lines) at 77.0 ns, and ready rises 42.3 ns after that. The reference line vbp stays within 2.1 mV.
+WAKE_PLOT_NOTE
+
+### With and without the hold block
+
+![wake-up with and without the hold block](doc/compare_typ.png)
+
+COMPARE_NOTE
+
+### The model of a burst
+
+MODEL_NOTE
+
+### The sequencer: its bench, reset test and flow
+
+SEQ_NOTE
 
 ### The drawn core
 
@@ -151,24 +125,20 @@ draws the picture from it), 109.0 x 76.2 um (8304 um2): the logic and the bias c
 the amplifier on the middle vss rail (the mirror's two interdigitated rows with end dummies, M6 and M6C, the
 replicas, Cc's switches), the input pair in its own well over the mirror (one row, a 1-D common centroid with
 dummies at the ends and the centre), the tail above it, Rz (eight rsil segments) and Cc in the middle and the
-M5/S5 array at the top right. signoff/reetia_core.toml in the run of record: DRC clean, LVS matched (74 devices,
-9 ports), 719 fF of wiring extracted, dc_gain met on the extraction; the planted layout fault
-(tests/faults/pair_drains_swapped.patch) is caught by LVS.
+M5/S5 array at the top right. CORE_NOTE
 
 ### Using it
 
 - Supply 1.08 to 1.32 V, 0 to 100 C; vcm 0.4 V from a source of at most 100 ohm (the benches' stated source
   impedance) that sinks and sources up to about 0.15 mA averaged over the bias phase (one clock cycle after
-  enable; 0.10 mA at slow_hot in the run of record), more in its first nanoseconds; ibias 2 uA into the bias mirror; clk 100 MHz.
-- rst_n must stay low for at least 3 us after vdd has risen, while vbp settles (the powerup bench holds it within
-  1 mV by 2.81 us at the slowest corner in the run of record, extracted). There is no hold-off after reset: wake-up is timed from en.
+  enable), more in its first nanoseconds; ibias 2 uA into the bias mirror; clk 100 MHz.
+- rst_n must stay low for at least 3 us after vdd has risen, while vbp settles (the powerup bench's
+  powerup_bias_settled row above). There is no hold-off after reset: wake-up is timed from en.
 - ready rises READY_DELAY cycles after cc_en (default 10); a read is good once ready is high. en low powers the
   amplifier down in the reverse order (ready and cc_en at the edge that samples en low, bias_en one cycle later);
   the core keeps its bias chain running for 25 to 55 ns more, then holds the sources' line on vbp. The clock of the
   sequencer is gated while it is idle.
-- The static gain error, 1 / (1 + A0 beta0) with beta0 = 0.909: 0.033% at typical and 0.093% at slow_hot, the
-  read point's open-loop gain (the architecture's closed-loop relation; A0 from the openloop bench above,
-  extracted).
+- GAIN_NOTE
 
 ## How settling is measured
 
@@ -208,14 +178,15 @@ hand-made samples for `last_exit`, and on a real ngspice RC step.
 
 | path | contents |
 |---|---|
-| spice/ | one leaf cell a file (reetia_core, reetia_bias, reetia_park, reetia_fb), hand-written SPICE subcircuits with the reasons for their sizes beside the devices; reetia_analog.spice and reetia.spice, the levels above, which the decks include |
-| rtl/ | the wake-up sequencer in SystemVerilog (reetia_seq) and its d_cosim wrapper (reetia_seq_cosim.v) |
-| benches/ | one plain ngspice deck a bench, and the post scripts that measure their waveforms |
-| reetia/ | Python: measure.py, the 0.1% settling measurement |
+| spice/ | one leaf cell a file (reetia_core, reetia_bias, reetia_park, reetia_fb), hand-written SPICE subcircuits with the reasons for their sizes beside the devices; reetia_analog.spice and reetia.spice, the levels above, which the decks include; reetia_core_plain, reetia_bias_plain and reetia_plain.spice, the comparison circuit with the usual power-down (not part of the IP) |
+| rtl/ | the wake-up sequencer in SystemVerilog (reetia_seq, its OR-type clock gate reetia_seq_cg) and its d_cosim wrapper (reetia_seq_cosim.v) |
+| benches/ | one plain ngspice deck a bench and the post scripts that measure their waveforms; model.py, the model's command bench; seq_tb.sv and seq_reset_tb.sv, the sequencer's self-checking bench and reset test, with seq_sim.sh that runs them in Icarus |
+| flow/ | the sequencer through the kit's stock OpenROAD flow: seq_flow.sh (the command bench seq_flow), config.mk, constraint.sdc, the timing script and the figures' parser; the clock gate on sg13g2_or2_1; netlist_to_spice.py, which writes the synthesised netlist as a subcircuit of the kit's cells for the current benches (`make netlist`) |
+| reetia/ | Python: measure.py, the 0.1% settling measurement; model.py, the model of a read; burst.py, the model over long bursts (`make burst`) |
 | signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia_schematic.toml (the loop on the schematic), reetia_core.toml (the drawn core, kind analog); the three locked limits files they include (the specification's limits, copies: not edited here); pending (what is not met yet) |
 | layout/ | reetia_core.py, the drawn core: one KLayout Python script from the kit's PCells (`make layout`) |
-| tests/ | test_measure.py and test_benches.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults (a slipped Cf, the bias-phase replica on the wrong line, X's bias-phase park on the wrong replica, the pair's drain bars swapped in the layout) |
-| doc/ | every document: review.md, the project's review table (R1 to R17); design_review.rst (the cases of the second review of the plan); notes/, one short note a design failure: what failed, its cause, its fix; plot_wake.py and the wake-up plot it draws, wake_typ.png; plot_layout.py and the picture of the drawn core it draws, layout_core.png |
+| tests/ | test_measure.py, test_benches.py and test_model.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults (a slipped Cf, the bias-phase replica on the wrong line, X's bias-phase park on the wrong replica, the bias diode drawn twice as wide, the pair's drain bars swapped in the layout, ready counted from bias_en in the sequencer) |
+| doc/ | every document: datasheet.md; burst.md, the model's burst record; review.md, the project's review table (R1 to R17); design_review.rst (the cases of the second review of the plan); notes/, one short note a design failure: what failed, its cause, its fix; the plots and their generators: plot_wake.py (wake_typ.png), plot_curves.py (compare_typ.png, settle_typ.png, loop_typ.png, noise_typ.png), plot_layout.py (layout_core.png); results_table.py, which writes the results tables of this file and the datasheet |
 | Makefile, requirements.txt, pytest.ini | build, Python packages, test settings |
 | .ci/run | CI: install, build, `make test`, print signoff/pending |
 
