@@ -13,7 +13,6 @@ report, stops the script: a table is never written from part of a run.
 
 import csv
 import json
-import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -31,6 +30,7 @@ SOURCE = {
     "seq_bench": "RTL (Icarus)",
     "seq_reset": "RTL (Icarus)",
     "seq_flow": "routed (OpenROAD)",
+    "compare": "extracted vs plain schematic",
 }
 
 
@@ -59,6 +59,8 @@ def limit_text(row: dict) -> str:
 
 
 def number(value: float) -> str:
+    if value == int(value) and abs(value) < 1e6:
+        return f"{value:.0f}"
     a = abs(value)
     return f"{value:.0f}" if a >= 1000 else f"{value:.1f}" if a >= 100 else f"{value:.2f}" if a >= 1 else \
         f"{value:.3f}" if a >= 0.01 or value == 0 else f"{value:.2g}"
@@ -88,8 +90,11 @@ def table(run: Path, with_about: bool) -> list:
             for corner in CORNERS:
                 at = [v for where, v in got if where == corner]
                 samples = [v for where, v in got if where.startswith(corner + " sample")]
-                if samples and row.get("statistic") == "sigma":
-                    cells.append(f"sigma {number(statistics.stdev(samples))} of {len(samples)}")
+                # a row judged on a statistic of its samples: signoff records the statistic itself, its where
+                # naming it ("typ, sigma of 40 samples")
+                stat = [(where, v) for where, v in got if where.startswith(corner + ", ")]
+                if stat:
+                    cells.append(f"{number(stat[0][1])} ({stat[0][0].removeprefix(corner + ', ')})")
                 elif samples:
                     cells.append(f"{number(min(samples))} to {number(max(samples))} ({len(samples)} seeds)")
                 else:

@@ -81,40 +81,149 @@ prints signoff/pending.
 
 <!-- lead: results -->
 
-RESULTS_INTRO
+Every figure below is from the run of record: the whole `signoff run` of each configuration in signoff/ that
+.ci/run made on a clean clone of commit 79bf9e4 with an empty HOME on 2026-12-25 (`make test`). Last lines:
+signoff/reetia.toml `SIGNOFF OPEN` (what fails is on signoff/pending: p2_over_gbw and the listed fault miss
+replica_on_vbp), signoff/reetia_schematic.toml `SIGNOFF PASS`, signoff/reetia_core.toml `SIGNOFF PASS`. Corners:
+typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs,
+1.32 V, 100 C).
 
 <!-- results: begin -->
+| row (bench) | limit | source | typ | slow_cold | slow_hot | fast_hot | state |
+|---|---|---|---|---|---|---|---|
+| wakeup (wake) | <= 200 ns | extracted | 77.01 | 92.56 | 94.20 | 84.17 | met |
+| wakeup_fast (wake) | <= 100 ns (stretch) | extracted | 77.01 | 92.56 | 94.20 | 84.17 | met (stretch) |
+| wakeup_typ (wake) | <= 200 ns at typ | extracted | 77.01 |  |  |  | met |
+| settling (settle) | <= 80 ns | extracted | 57.81 | 72.41 | 74.90 | 65.25 | met |
+| dc_gain (openloop) | >= 60 dB | extracted | 70.49 | 66.04 | 61.40 | 70.32 | met |
+| phase_margin (loop) | >= 60 deg | extracted | 70.32 | 79.28 | 74.56 | 62.23 | met |
+| offset (offset) | <= 2 mV at typ, 40 seeds (sigma) | extracted | 1.42 (sigma of 40 samples) |  |  |  | met |
+| active_current (supply) | <= 1.2 mA at typ | extracted | 0.820 |  |  |  | met |
+| powerdown_current (powerdown) | <= 5 uA at fast_hot | extracted |  |  |  | 3.40 | met |
+| noise (noise) | <= 400 uV at typ (stretch) | extracted | 330.6 |  |  |  | met (stretch) |
+| model_settling (model) | <= 10 % at typ | model vs extracted | 0.697 |  |  |  | met |
+| sequencer_bench (seq_bench) | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
+| sequencer_reset (seq_reset) | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
+| sequencer_route (seq_flow) | <= 0 at typ | routed (OpenROAD) | 0 |  |  |  | met |
+| sequencer_setup_slow (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 1.86 |  |  |  | met |
+| sequencer_hold_slow (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 0.449 |  |  |  | met |
+| sequencer_setup_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 2.52 |  |  |  | met |
+| sequencer_hold_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 0.185 |  |  |  | met |
+| sequencer_derate (seq_flow) | >= 5 % at typ | routed (OpenROAD) | 5 |  |  |  | met |
+| project: ready_after_settled (wake) | >= 0 ns | extracted | 42.28 | 26.76 | 25.12 | 35.11 | met |
+| project: wake_mismatch (wake) | <= 200 ns at typ, 10 seeds (each) | extracted | 76.54 to 77.49 (10 seeds) |  |  |  | met |
+| project: ready_mismatch (wake) | >= 0 ns at typ, 10 seeds (each) | extracted | 41.81 to 42.75 (10 seeds) |  |  |  | met |
+| project: p2_over_gbw (openloop) | >= 3 at typ | extracted | 2.23 |  |  |  | **not met** (pending) |
+| project: systematic_offset (offset) | >= -0.5 mV and <= 0.5 mV | extracted | 0.130 | 0.370 | -0.092 | -0.459 | met |
+| project: modes_wake (modes) | <= 200 ns | extracted | 80.04 | 93.22 | 98.51 | 85.67 | met |
+| project: modes_ready (modes) | >= 0 ns | extracted | 39.26 | 26.10 | 20.81 | 33.61 | met |
+| project: powerup_wake (powerup) | <= 200 ns | extracted | 77.01 | 91.92 | 94.39 | 84.30 | met |
+| project: powerup_ready (powerup) | >= 0 ns | extracted | 42.30 | 27.41 | 24.94 | 34.99 | met |
+| project: powerup_bias_settled (powerup) | <= 2900 ns | extracted | 2672 | 2806 | 2811 | 2475 | met |
+| project: plate_hold (powerdown) | >= -5 mV and <= 5 mV at fast_hot | extracted |  |  |  | -0.078 | met |
+| project: vbp_kick_wake (wake) | <= 3 mV | extracted | 2.07 | 1.43 | 1.61 | 2.91 | met |
+| project: vbp_kick_read (settle) | <= 3 mV | extracted | 0.015 | 0.013 | 0.025 | 0.011 | met |
+| project: bias_phase_out (wake) | >= -50 mV and <= 50 mV | extracted | -2.92 | -41.94 | -18.25 | -5.32 | met |
+| project: hold_speedup (compare) | >= 5 | extracted vs plain schematic | 17.82 | 18.48 | 14.79 | 11.67 | met |
+| project: static_gain_error (gain) | <= 0.11 % | extracted | 0.032 | 0.033 | 0.048 | 0.043 | met |
+| reetia_schematic: phase_margin (loop) | >= 60 deg | schematic | 70.48 | 79.54 | 74.85 | 62.38 | met |
+| reetia_core: dc_gain (openloop) | >= 60 dB | extracted | 70.49 | 66.04 | 61.40 | 70.32 | met |
 <!-- results: end -->
 
 The table is written by doc/results_table.py from the run's own records (`python3 -m doc.results_table`; each
 configuration's spec/values.csv and report.json under build/signoff/), and is not edited by hand. Sources:
 **extracted**, the whole circuit on the drawn core's extraction (capacitance only) with the other cells from their
 netlists and the estimated wire loads between blocks; **schematic**, every cell from its netlist (reetia_schematic);
-**model vs extracted**, the model bench's comparison; **RTL (Icarus)**, the sequencer's own benches; **routed
+**model vs extracted**, the model bench's comparison; **extracted vs plain schematic**, the comparison bench's
+ratio (reetia beside the usual power-down's circuit, which is not drawn); **RTL (Icarus)**, the sequencer's own benches; **routed
 (OpenROAD)**, the sequencer after the kit's stock flow. The offset, active current and noise rows are the
 specification's schematic rows: this run takes them on the extracted core, which also holds the schematic's devices.
 The datasheet (doc/datasheet.md) gives the same rows with each one's definition, the pins, the operating conditions
 and the main curves.
 
-RESULTS_NOTES
+The thinnest margins: vbp_kick_wake at fast_hot (2.91 of 3 mV), bias_phase_out at slow_cold (-41.9 of 50 mV;
+design note "The bias phase on the drawn core"), powerup_bias_settled at slow_hot (2811 of 2900 ns), dc_gain at
+slow_hot (1.4 dB) and the phase margin at fast_hot (2.2 deg; design note "Cf between phase margin and settling").
+
+Printed by the wake bench and judged by no row (design review R5, R12, R13): out's largest error from 100 ns after
+en to the window's end, 0.012 / 0.016 / 0.040 / 0.018% of the step (the band is 0.1%); the sources' line vbs kicks by
+73 / 63 / 69 / 82 mV at release and is back within 3 mV 27 / 16 / 38 / 30 ns after bias_en, later than the
+architecture's 20 ns at three corners (budget:vbs_settle on signoff/pending); the current that vcm gives, averaged
+over the bias phase, -27 / -40 / 99 / 9 uA.
+
+Planted faults (each a [[fault]] that signoff plants in a copy and runs): the slipped Cf (caught by phase_margin), X's
+bias-phase park on the wrong replica (bias_phase_out), the bias diode drawn twice as wide (settling, 87.4 ns at typ;
+it moves the model's GBW from 106.9 to 67.5 MHz and its slew from 92.8 to 46.0 V/us: `signoff sim` of the settle
+and model benches at typ on a copy of commit 6862183 with the patch applied, 2026-12-25), ready counted from bias_en in the sequencer (sequencer_bench) and the pair's drain bars swapped in the layout
+(LVS, reetia_core) are caught; MU5 on vbp is not caught on the extracted core (a listed miss on signoff/pending,
+design note "The bias phase on the drawn core"). The project's review table, doc/review.md, says how each fault of
+the plan's design reviews (R1 to R17) is covered.
 
 ![wake-up at typical](doc/wake_typ.png)
 
-WAKE_PLOT_NOTE
+The wake-up at typical from the same run (the plot is drawn by doc/plot_wake.py from the wake bench's waveform and
+committed with it): en rises at 0; bias_en follows at the next clock edge, with out and iin precharged to vcm and the
+sources' line vbs kicked and restored by its diode; cc_en one cycle later; out settles into the 0.1% band (the dashed
+lines) at 77.0 ns, and ready rises 42.3 ns after that. The reference line vbp stays within 2.1 mV.
 
 ### With and without the hold block
 
 ![wake-up with and without the hold block](doc/compare_typ.png)
 
-COMPARE_NOTE
+The compare bench (benches/compare.sp) runs reetia beside reetia_plain (spice/reetia_plain.spice), the same amplifier,
+bias cell and feedback network with the usual power-down: the bias gates pulled to vdd, X and the cascode gate to
+vss, Cc left connected and discharged, no parks, no precharge. Both see the same column step and wake at the same
+clock edge. In the run of record:
+
+| | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| with the hold block, wake_hold_ns | 76.99 | 92.50 | 94.17 | 84.17 |
+| usual power-down, wake_plain_ns | 1372 | 1709 | 1393 | 982 |
+| ratio, wake_ratio (project row hold_speedup, >= 5) | 17.8 | 18.5 | 14.8 | 11.7 |
+
+With the usual power-down the 2 uA reference must pull the bias line and its 5 pF decoupling back from vdd, and
+the amplifier then slews out of its discharged state. (The plain circuit is simulated from its netlist and has no
+drain switches, both in its favour; each column sink's current fades near 0 V, as a transistor sink's does, so the
+plain circuit's column node stops near ground instead of being pulled to -0.5 V.)
 
 ### The model of a burst
 
-MODEL_NOTE
+reetia/model.py is the loop as equations, each with its source: the OTA as A(s) = a0 (1 + s/z) / ((1 + s/p1)(1 +
+2 zeta s/wn + s^2/wn^2)), its first stage slewing at I_tail / Cc through a tanh; the network Rf || Cf; the column
+(1 pF, 200 kohm) and the OTA's input capacitance on iin; the input offset; white and 1/f input noise with the
+resistors' thermal noise; the wake-up from the held state. Its command bench (benches/model.py, bench model) runs
+six block simulations at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the drawn core's extraction):
+open-loop AC at the read point (A(s) fitted to 0.20 dB and 1.2 deg rms), a large open-loop step (slew), .noise (the
+input density), the offset's operating point, the network alone, and the whole circuit's read step. In the run of
+record at typ: a0 70.49 dB, GBW 106.9 MHz, the pair at 368.7 MHz (zeta 0.46), the zero at 848 MHz, slew 92.8 V/us,
+en 11.9 nV/sqrt(Hz) white with a 487 kHz 1/f corner; the model settles in 58.19 ns against the transistors' 57.79
+ns: settle_error_pct 0.70 (row model_settling, at most 10%). `make burst` (not in CI) runs the bench at every corner
+and then the model over 10240 reads a corner in bursts (doc/burst.md, with its run): the read-out error is led by
+the untrimmed input offset (about 0.39% of full scale rms), then noise (0.07 to 0.10%) and the static gain error;
+settling leaves at most 0.018%. tests/test_model.py checks the equations on known answers.
 
 ### The sequencer: its bench, reset test and flow
 
-SEQ_NOTE
+- benches/seq_tb.sv (bench seq_bench, Icarus through benches/seq_sim.sh): reetia_seq on three parameter sets
+  against a cycle-level model of the specified behaviour, 20000 cycles of random en pulses and asynchronous resets
+  from fixed seeds, every output checked twice a cycle and as each reset acts: failures = 0 in the run of record.
+- benches/seq_reset_tb.sv (bench seq_reset, Icarus): 12 cases from unknown register state (clk running or stopped,
+  en 0, 1 or X through the reset), 5400 output samples after the reset acts: unknown_outputs = 0.
+- flow/seq_flow.sh (bench seq_flow): the kit's stock OpenROAD flow, CORNERS = slow fast (the kit's 1.08 V 125 C and
+  1.32 V -40 C Liberty), a 0.1 ns hold margin, timing repaired after the clock tree with the SDC read again, clock
+  tree leaves of at most 8, tracks on the cells' grid, fill without decaps; clk 100 MHz, en and rst_n's release 0
+  to 2 ns after a rising edge, outputs 0 to 2 ns into 70 fF, a 5% derate on cells and nets, early and late. The
+  clock gate is mapped to sg13g2_or2_1 (clk on A), proven equal to the RTL's gate by Yosys before each run, and
+  timed as a clock gate with its hold on the rising edge that ends the low phase (design note "The timer checked the
+  OR clock gate's hold one period too early"). Run of record: 0 routing violations; worst slack at slow setup
+  1.855 ns, hold 0.449 ns; at fast setup 2.522 ns, hold 0.185 ns; the clock gate's hold 0.887 / 0.380 ns; 5% derate
+  read back from the timer. `make seq` runs the two Icarus benches by hand.
+- `make netlist` (in `make all`) runs the flow's synthesis and flow/netlist_to_spice.py writes the 29 cells as a
+  subcircuit of the kit's cell netlists (build/spice/reetia_seq_gates.spice): the supply and power-down benches run
+  it beside the d_cosim sequencer, on the same clk, rst_n and en, so active_current and powerdown_current hold the
+  real logic's current (its outputs drive the flow's output buffers; the routed design's clock tree and hold
+  buffers, some 7 uA awake by C V f, are not in it). The planted logic fault (ready counted from bias_en) is caught
+  by sequencer_bench.
 
 ### The drawn core
 
@@ -125,7 +234,9 @@ draws the picture from it), 109.0 x 76.2 um (8304 um2): the logic and the bias c
 the amplifier on the middle vss rail (the mirror's two interdigitated rows with end dummies, M6 and M6C, the
 replicas, Cc's switches), the input pair in its own well over the mirror (one row, a 1-D common centroid with
 dummies at the ends and the centre), the tail above it, Rz (eight rsil segments) and Cc in the middle and the
-M5/S5 array at the top right. CORE_NOTE
+M5/S5 array at the top right. signoff/reetia_core.toml in the run of record: DRC clean, LVS matched (74 devices,
+9 ports), 719 fF of wiring extracted, dc_gain met on the extraction; the planted layout fault
+(tests/faults/pair_drains_swapped.patch) is caught by LVS.
 
 ### Using it
 
@@ -138,7 +249,11 @@ M5/S5 array at the top right. CORE_NOTE
   amplifier down in the reverse order (ready and cc_en at the edge that samples en low, bias_en one cycle later);
   the core keeps its bias chain running for 25 to 55 ns more, then holds the sources' line on vbp. The clock of the
   sequencer is gated while it is idle.
-- GAIN_NOTE
+- The static gain error of the 20 uA read step against an ideal amplifier with the same network at the same corner
+  (gain bench, project row static_gain_error): 0.032 / 0.033 / 0.048 / 0.043% at typ / slow_cold / slow_hot /
+  fast_hot; the architecture's 1 / (1 + A0 beta0) at the read point's gain alone gives up to 0.095% at slow_hot,
+  the step's secant gain includes the idle point's higher gain. Rf is 20.0 kohm at typ, 21.9 / 22.3 kohm at the slow
+  corners (wcs) and 18.3 kohm at fast_hot (bcs): the datasheet, doc/datasheet.md.
 
 ## How settling is measured
 

@@ -4,11 +4,13 @@ The design review of the plan (reetia plan: design review) found ten faults, R1 
 carries their fixes. Its second round, the review of the first whole circuit, found seven more, R11 to R17. This
 table names, for each, the bench, row or test that covers it and its figure now.
 
-Run of record: the whole `signoff run` of each configuration in signoff/ of 2026-12-25 on the circuits, layout,
-benches and sequencer of commit faf0876 (`make test`): signoff/reetia.toml ended `SIGNOFF OPEN`,
+Run of record: the whole `signoff run` of each configuration in signoff/ that .ci/run made on a clean clone of
+commit 79bf9e4 on 2026-12-25 (`make test`): signoff/reetia.toml ended `SIGNOFF OPEN`,
 signoff/reetia_schematic.toml `SIGNOFF PASS`, signoff/reetia_core.toml `SIGNOFF PASS`. The whole circuit simulates
 the drawn core's extraction (capacitance only; its figures are extracted), with the other cells from their SPICE
 netlists and the estimated wire loads between blocks; reetia_schematic holds the loop on the core's schematic.
+The circuits' figures are the same as in the previous run of record (commit faf0876) but for the supply and
+power-down benches, which now run the sequencer's synthesised gate netlist.
 Per-corner bench figures are the `name = number` lines that run printed in build/signoff/NAME/spec/BENCH/CORNER/;
 corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot
 (ff, bcs, 1.32 V, 100 C). A figure listed as "met" is a signoff row that passed in that run; "printed" means the
@@ -22,9 +24,9 @@ bench prints it and no row judges it.
 | R4 | openloop (row dc_gain, the lower of idle and read point, >= 60 dB, in reetia and in reetia_core; prints M5's saturation margin m5_margin_mv from a twin of M5 at its operating point) | dc_gain 70.49 / 66.04 / 61.40 / 70.32 dB; m5_margin_mv 209 / 59 / 12.4 / 340 mV | met; M5 has 12 mV of margin at slow_hot (a wider S5 was tried: design note "Cf between phase margin and settling") |
 | R5 | wake and settle print vbp_kick_mv (project rows vbp_kick_wake and vbp_kick_read, <= 3 mV) and vbs_kick_mv; wake prints vbs_settle_ns | vbp at release 2.07 / 1.43 / 1.61 / 2.91 mV, on the read step 0.015 / 0.013 / 0.025 / 0.011 mV; the sources' line vbs 73 / 63 / 69 / 82 mV at release, 4.8 / 4.1 / 5.3 / 5.7 mV on the read step, back within 3 mV 26.6 / 15.9 / 38.3 / 30.4 ns after bias_en | vbp met (0.09 mV to spare at fast_hot); vbs settles later than the budget's 20 ns at three corners (budget:vbs_settle on the pending list) |
 | R6 | powerup: project rows powerup_wake (<= 200 ns), powerup_ready (>= 0 ns) and powerup_bias_settled (vbp within 1 mV of its final value before rst_n rises at 3 us: <= 2900 ns) | powerup_wake 77.01 / 91.92 / 94.39 / 84.30 ns; powerup_ready 42.30 / 27.41 / 24.94 / 34.99 ns; vbp settled at 2672 / 2806 / 2811 / 2475 ns | met; the powerup bench starts every node at 0 V, so it also shows the sources' line and its chain starting up |
-| R7 | powerdown (row powerdown_current: I(vdd) plus what vcm sources, at fast_hot, <= 5 uA); wake prints iin_min_v | ipd_ua 3.42 uA at fast_hot (vdd 3.41, vcm 0.013); iin_min_v -0.131 / -0.137 / -0.128 / -0.076 V | met; iin dips about 0.1 V below vss for a few ns when the column steps with en before bias_en |
+| R7 | powerdown (row powerdown_current: I(vdd) plus what vcm sources, at fast_hot, <= 5 uA); wake prints iin_min_v | ipd_ua 3.40 uA at fast_hot, with the sequencer's synthesised gate netlist clocked at 100 MHz; iin_min_v -0.131 / -0.137 / -0.128 / -0.076 V | met; iin dips about 0.1 V below vss for a few ns when the column steps with en before bias_en |
 | R8 | modes: short en, re-enable after 1, 10 and 30 cycles, back-to-back bursts, rst_n in mid-read (15 events a corner); project rows modes_wake (<= 200 ns) and modes_ready (>= 0 ns) | worst wake 80.04 / 93.22 / 98.51 / 85.67 ns; worst ready margin 39.26 / 26.10 / 20.81 / 33.61 ns | met |
-| R9 | offset with no seed (project row systematic_offset, within +-0.5 mV at every corner); R13's row bias_phase_out | systematic offset 0.13 / 0.37 / -0.09 / -0.46 mV | met; M6 is not at M4's density (budget:m6_density): the bias phase balances M5 and M6 by a replica instead (R13) |
+| R9 | offset with no seed (project row systematic_offset, within +-0.5 mV at every corner); R13's row bias_phase_out | systematic offset 0.13 / 0.37 / -0.09 / -0.46 mV | met; M6 is not at M4's density (0.9 uA per square at L = 0.2 um against the mirror's 0.75 um): the bias phase balances M5 and M6 by a replica of the output stage instead, the second of the means that R13's fix names, so the architecture's density line is replaced, not pending |
 | R10 | noise (stretch row noise, <= 400 uV, 1 kHz to 1 GHz at typ); it prints a lone rppd's density rf_noise_nv | 330.6 uV at typ; rf_noise_nv 18.21 nV/sqrt(Hz) (the kit's rppd makes thermal noise) | stretch row met |
 | R11 | wire loads at the level above (spice/reetia_analog.spice: each net between blocks, its length on the floorplan times 0.12 fF/um, from the kit's Magic extraction rules); the core's inner nets from its extraction (layout/reetia_core.py, 719 fF of wiring), its estimates removed; reetia_schematic holds phase_margin on the core's schematic with the loads between blocks | phase margin at fast_hot 62.23 deg extracted, 62.38 deg schematic; the drawn wiring is 3 to 7 times the estimates at x (29 fF), y (34 fF), cs (26 fF) and vcn (40 fF) | met on the schematic and on the extraction; extraction moved the phase margin by 0.15 deg and bias_phase_out at slow_cold by 27 mV (R13) |
 | R12 | one of R5's means: the switched sources on their own line vbs, with its own diode fed from vbp (design note "The bias line's kick at release"); project row vbp_kick_wake (<= 3 mV at every corner); wake prints out_err_pct, out's largest error from 100 ns after en to the window's end, in % of the step | vbp_kick_mv as R5; out_err_pct 0.012 / 0.016 / 0.040 / 0.018 % (the band is 0.1%) | met |

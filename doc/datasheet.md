@@ -1,0 +1,252 @@
+# reetia datasheet
+
+Transimpedance amplifier IP for one column of an analog in-memory-compute accelerator, on IHP SG13G2 lv devices.
+Power-gated between inference bursts; reads to 0.1% within 200 ns of enable at every corner.
+
+## 1. What it is
+
+reetia turns a column's current (a sink of 0 to 20 uA on a node of 1 pF and 200 kohm) into a voltage on a 1 pF
+load: out = vcm (1 + Rf / Rcol) + I_col Rf (1 - e_g), with Rf = 20 kohm, vcm = 0.4 V and e_g the static gain error
+(section 5). At typical the output is 0.44 V with the column off and 0.84 V at 20 uA.
+
+It is a two-stage Miller OTA (PMOS pair, NMOS mirror load, common-source NMOS second stage with a cascode, cap_cmim
+Miller capacitor with an rsil nulling resistor), a 20 kohm rppd feedback resistor with a cap_cmim shunt, a PMOS bias
+mirror fed by a 2 uA reference, a hold block and a 100 MHz wake-up sequencer. The hold block is what makes it fast
+to wake: in power-down it opens switches at both plates of the Miller capacitor and parks them at their operating
+voltages, keeps the bias mirror's gate line where it runs, and switches the current sources at their drains. At
+enable the amplifier first runs for one clock cycle with its output and input held at vcm (the bias phase), then the
+Miller capacitor is connected with every node it touches already at its operating voltage, so that the wake-up is a
+small-signal settling, not a slew-limited recovery (section 6.1: about 18 times faster than the same amplifier with
+the usual power-down).
+
+Deliverables: hand-written SPICE of each block (spice/), the drawn amplifier core (layout/reetia_core.py, KLayout
+Python on the kit's PCells), the sequencer in SystemVerilog (rtl/), a Python model of errors and noise
+(reetia/model.py).
+
+## 2. Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | analog and logic supply |
+| vss | supply | 0 V | ground |
+| iin | input | vcm while awake | the column node: the OTA's inverting input and the feedback network's input end |
+| out | output | 0.44 to 0.89 V | the read-out voltage; drives up to 1 pF |
+| vcm | input | 0.4 V | common-mode reference: the OTA's non-inverting input, and the level that out and iin are held at through the bias phase |
+| ibias | input | about 0.44 V | a 2.0 uA reference current sunk from this pin at all times (the accelerator's shared bias) |
+| clk | input | logic 0 / vdd | 100 MHz clock of the sequencer |
+| rst_n | input | logic, active low | asynchronous reset: bias, Miller capacitor and ready all off at once |
+| en | input | logic, synchronous to clk | enable: high to wake and read, low to power down; change it just after a rising edge of clk |
+| ready | output | logic 0 / vdd | high once the read is good: READY_DELAY cycles after the Miller capacitor is connected |
+
+## 3. Operating conditions
+
+| quantity | condition |
+|---|---|
+| vdd | 1.08 to 1.32 V |
+| temperature | 0 to 100 C |
+| process corners | tt; ss with wcs resistors and capacitors; ff with bcs |
+| vcm | 0.4 V from a source of at most 100 ohm; it sinks and sources up to about 0.15 mA averaged over the bias phase (one clock cycle after enable), more in its first nanoseconds |
+| ibias | 2.0 uA sunk at all times, also in power-down |
+| column | current sink of 0 to 20 uA with 1 pF and 200 kohm to vss; off in power-down; it may step with en |
+| load on out | 1 pF |
+| clk | 100 MHz, rail to rail |
+| rst_n after power-up | held low for at least 3 us after vdd has risen (the bias line's 5 pF decoupling charges from the 2 uA reference) |
+| en | synchronous to clk; the sequence aborts in power-down order if en falls before ready |
+
+## 4. Results
+
+Every figure below is from the run of record, the one .ci/run made on a clean clone of commit 79bf9e4 on 2026-12-25 (`make test`): the whole `signoff run` of each configuration (signoff/reetia.toml, the whole
+circuit on the drawn core's extraction; reetia_schematic.toml, the loop on the schematic; reetia_core.toml, the drawn
+core alone). Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C),
+fast_hot (ff, bcs, 1.32 V, 100 C). Sources: **extracted**, the whole circuit at transistor level on the drawn core's
+capacitance extraction, the other cells from their netlists with estimated wire loads between them; **schematic**,
+every cell from its netlist; **model vs extracted**, the model's 0.1% settling time against the transistors' in one
+bench; **extracted vs plain schematic**, the wake-up ratio of section 6.1; **RTL (Icarus)**, the sequencer's own benches; **routed (OpenROAD)**, the sequencer after the kit's stock
+flow. Rows marked "project" are the project's own (the design reviews R1 to R17 and the architecture's phases); the
+others are the specification's.
+
+Definitions that the rows share:
+- **wake-up**: from en's rising edge to the last exit of out from the 0.1% band about its final level, on the 20 uA
+  column step that comes with en after 3 us of power-down (column: current sink, 1 pF and 200 kohm on iin; load 1 pF
+  on out; vcm through 100 ohm); the band is 0.1% of |V_final - V_idle|, V_final the mean of the window's last 100 ns,
+  V_idle the awake idle level (the README, "How settling is measured").
+- **settling**: the same measurement from the 0 -> 20 uA column step, awake and ready.
+- **ready margin**: ready's rise less the time out settled (ready must not rise before the read is good).
+- **open-loop DC gain**: the OTA with its network, column and load, the loop closed at DC only, the lower of the idle
+  (0 uA) and read (20 uA) points. **phase margin**: the loop gain by Tian's double injection at the OTA's output,
+  the lower of idle and read.
+- **power-down current**: I(vdd) plus what vcm sources, after a real power-down entry, column off, with the
+  sequencer's synthesised gate netlist clocked at 100 MHz, averaged over 2 us.
+
+<!-- results: begin -->
+| row (bench) | definition | limit | source | typ | slow_cold | slow_hot | fast_hot | state |
+|---|---|---|---|---|---|---|---|---|
+| wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable | <= 200 ns | extracted | 77.01 | 92.56 | 94.20 | 84.17 | met |
+| wakeup_fast (wake) | wake-up within 100 ns at the worst corner | <= 100 ns (stretch) | extracted | 77.01 | 92.56 | 94.20 | 84.17 | met (stretch) |
+| wakeup_typ (wake) | wake-up to 0.1% on the 20 uA column step, the typical corner alone | <= 200 ns at typ | extracted | 77.01 |  |  |  | met |
+| settling (settle) | 0.1% settling of a 0-to-20 uA column step, awake | <= 80 ns | extracted | 57.81 | 72.41 | 74.90 | 65.25 | met |
+| dc_gain (openloop) | open-loop DC gain, the lower of the idle and read points | >= 60 dB | extracted | 70.49 | 66.04 | 61.40 | 70.32 | met |
+| phase_margin (loop) | loop phase margin with the feedback network, the column and the load | >= 60 deg | extracted | 70.32 | 79.28 | 74.56 | 62.23 | met |
+| offset (offset) | input offset sigma over 40 mismatch runs, no trim | <= 2 mV at typ, 40 seeds (sigma) | extracted | 1.42 (sigma of 40 samples) |  |  |  | met |
+| active_current (supply) | active supply current, the higher of idle and read | <= 1.2 mA at typ | extracted | 0.820 |  |  |  | met |
+| powerdown_current (powerdown) | power-down supply current with the column off, whole circuit | <= 5 uA at fast_hot | extracted |  |  |  | 3.40 | met |
+| noise (noise) | output noise, 1 kHz to 1 GHz | <= 400 uV at typ (stretch) | extracted | 330.6 |  |  |  | met (stretch) |
+| model_settling (model) | model's 0.1% settling time against the transistors | <= 10 % at typ | model vs extracted | 0.697 |  |  |  | met |
+| sequencer_bench (seq_bench) | failures of the sequencer's self-checking bench | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
+| sequencer_reset (seq_reset) | outputs unknown after reset, in Icarus | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
+| sequencer_route (seq_flow) | routing violations after the stock OpenROAD flow | <= 0 at typ | routed (OpenROAD) | 0 |  |  |  | met |
+| sequencer_setup_slow (seq_flow) | setup slack at the slow corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 1.86 |  |  |  | met |
+| sequencer_hold_slow (seq_flow) | hold slack at the slow corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 0.449 |  |  |  | met |
+| sequencer_setup_fast (seq_flow) | setup slack at the fast corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 2.52 |  |  |  | met |
+| sequencer_hold_fast (seq_flow) | hold slack at the fast corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 0.185 |  |  |  | met |
+| sequencer_derate (seq_flow) | derate applied to cells and nets, early and late | >= 5 % at typ | routed (OpenROAD) | 5 |  |  |  | met |
+| project: ready_after_settled (wake) | ready rises only after the output has settled | >= 0 ns | extracted | 42.28 | 26.76 | 25.12 | 35.11 | met |
+| project: wake_mismatch (wake) | wake-up within 200 ns in each of 10 mismatch samples (replica, M6 against M4, the pair: R15) | <= 200 ns at typ, 10 seeds (each) | extracted | 76.54 to 77.49 (10 seeds) |  |  |  | met |
+| project: ready_mismatch (wake) | ready after the output has settled in each of 10 mismatch samples (R15) | >= 0 ns at typ, 10 seeds (each) | extracted | 41.81 to 42.75 (10 seeds) |  |  |  | met |
+| project: p2_over_gbw (openloop) | non-dominant pole at least three times GBW (design review R2) | >= 3 at typ | extracted | 2.23 |  |  |  | **not met** (pending) |
+| project: systematic_offset (offset) | input offset with no mismatch seed (design review R9) | >= -0.5 mV and <= 0.5 mV | extracted | 0.130 | 0.370 | -0.092 | -0.459 | met |
+| project: modes_wake (modes) | worst wake-up after short enables, quick re-enables, back-to-back bursts, reset in mid-read (R8) | <= 200 ns | extracted | 80.04 | 93.22 | 98.51 | 85.67 | met |
+| project: modes_ready (modes) | ready after the output has settled in every mode of the modes bench (R8) | >= 0 ns | extracted | 39.26 | 26.10 | 20.81 | 33.61 | met |
+| project: powerup_wake (powerup) | first wake-up after power-up, rst_n released at the datasheet's least time (R6) | <= 200 ns | extracted | 77.01 | 91.92 | 94.39 | 84.30 | met |
+| project: powerup_ready (powerup) | ready after the output has settled on the first wake-up after power-up (R6) | >= 0 ns | extracted | 42.30 | 27.41 | 24.94 | 34.99 | met |
+| project: powerup_bias_settled (powerup) | vbp within 1 mV before rst_n rises at the datasheet's least time of 3 us (issue 4 case 2) | <= 2900 ns | extracted | 2672 | 2806 | 2811 | 2475 | met |
+| project: plate_hold (powerdown) | Cc's X plate held at the replica's voltage after 3 us of power-down (issue 4 case 3) | >= -5 mV and <= 5 mV at fast_hot | extracted |  |  |  | -0.078 | met |
+| project: vbp_kick_wake (wake) | the reference line vbp within 3 mV at the wake-up's release (the architecture's budget, R5, R12) | <= 3 mV | extracted | 2.07 | 1.43 | 1.61 | 2.91 | met |
+| project: vbp_kick_read (settle) | the reference line vbp within 3 mV on the read step, awake (R5) | <= 3 mV | extracted | 0.015 | 0.013 | 0.025 | 0.011 | met |
+| project: bias_phase_out (wake) | out within 50 mV of vcm's 0.4 V at the end of the bias phase, where Cc is released (R13) | >= -50 mV and <= 50 mV | extracted | -2.92 | -41.94 | -18.25 | -5.32 | met |
+| project: hold_speedup (compare) | the hold block wakes at least five times faster than the usual power-down of the same amplifier (the specification's brief) | >= 5 | extracted vs plain schematic | 17.82 | 18.48 | 14.79 | 11.67 | met |
+| project: static_gain_error (gain) | static gain error against an ideal amplifier with the same Rf, the specification's about 0.11% (use case 4) | <= 0.11 % | extracted | 0.032 | 0.033 | 0.048 | 0.043 | met |
+| reetia_schematic: phase_margin (loop) | loop phase margin with the feedback network, the column and the load, on the schematic | >= 60 deg | schematic | 70.48 | 79.54 | 74.85 | 62.38 | met |
+| reetia_core: dc_gain (openloop) | open-loop DC gain of the drawn core with its feedback network, column and load, the lower of the idle and read points | >= 60 dB | extracted | 70.49 | 66.04 | 61.40 | 70.32 | met |
+<!-- results: end -->
+
+The table is written by doc/results_table.py from that run's records (spec/values.csv and report.json of each
+configuration) and is not edited by hand.
+
+## 5. Static gain error
+
+The transimpedance of the 20 uA read step, zt = (out at 20 uA - out at 0) / 20 uA, against that of an ideal
+amplifier with the same feedback network (a second reetia_fb at the same corner round an amplifier of gain 1e9, its
+own column beside it; gain bench, DC): gain_error_pct = 100 (1 - zt / zt_ideal).
+
+| corner | zt (kohm) | zt ideal (kohm) | gain_error_pct | out at 0 / 20 uA (V) |
+|---|---|---|---|---|
+| typ | 20.001 | 20.007 | 0.032 | 0.4402 / 0.8402 |
+| slow_cold | 21.901 | 21.908 | 0.033 | 0.4442 / 0.8822 |
+| slow_hot | 22.304 | 22.315 | 0.048 | 0.4445 / 0.8906 |
+| fast_hot | 18.261 | 18.269 | 0.043 | 0.4360 / 0.8013 |
+
+(gain bench, the run of record.)
+
+The specification's "about 0.11%" is 1 / (1 + A0 beta0) at A0 = 60 dB, beta0 = 0.909. reetia's open-loop gain is
+higher over most of the output range (the dc_gain row gives the lower of the idle and read points), so the secant
+gain of the whole 0 -> 20 uA step errs by less; the project row static_gain_error holds it within 0.11% at every
+corner. Rf itself is an rppd resistor: 20.0 kohm at typical, 18.3 kohm at bcs and 22.3 kohm at wcs and 100 C (the
+ideal amplifier's zt above), so the absolute transimpedance follows the process's resistor corner; calibrate it in
+the system if it matters.
+
+## 6. Curves
+
+Drawn by doc/plot_curves.py (and doc/plot_wake.py, doc/plot_layout.py) from the run named in section 4, at
+typical; generated, not edited by hand.
+
+### 6.1 Wake-up with and without the hold block
+
+![wake-up with and without the hold block](compare_typ.png)
+
+The compare bench puts reetia beside reetia_plain, the same amplifier, bias cell and feedback network with the usual
+power-down: the bias gates pulled to vdd, node X and the cascode gate to vss, the Miller capacitor left connected and
+discharged, no parks and no precharge (spice/reetia_plain.spice; it is simulated from its netlist while reetia's core
+is extracted, and has no drain switches, both in its favour). Both get the same column step and are enabled at the
+same clock edge (the plain circuit by the sequencer's bias_en). Each column sink's current fades near 0 V, as a
+transistor sink's does.
+
+| | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| with the hold block (ns) | 76.99 | 92.50 | 94.17 | 84.17 |
+| usual power-down (ns) | 1372 | 1709 | 1393 | 982 |
+| ratio (project row hold_speedup, at least 5) | 17.8 | 18.5 | 14.8 | 11.7 |
+
+(compare bench, the run of record.)
+
+With the usual power-down the 2 uA reference must pull the bias line and its decoupling (some 8 pF) back from vdd,
+and the amplifier then slews out of its discharged state: the output sits near ground with the column node until
+the bias line has come down, then rises, overshoots and rings into the band, over a microsecond and more.
+
+### 6.2 Wake-up at typical
+
+![wake-up at typical](wake_typ.png)
+
+### 6.3 Settling of the read step
+
+![settling at typical](settle_typ.png)
+
+### 6.4 Loop gain and phase
+
+![loop gain at typical](loop_typ.png)
+
+### 6.5 Output noise density
+
+![output noise at typical](noise_typ.png)
+
+### 6.6 Layout of the core
+
+![layout of reetia_core](layout_core.png)
+
+reetia_core, 109.0 x 76.2 um, drawn by layout/reetia_core.py: the input pair as a 1-D common centroid with dummies,
+the mirror interdigitated with end dummies; DRC clean and LVS matched in the run of section 4.
+
+## 7. The model of a burst
+
+reetia/model.py is the loop as equations: the OTA as A(s) = a0 (1 + s/z) / ((1 + s/p1)(1 + 2 zeta s/wn + s^2/wn^2))
+with its first stage slewing at I_tail / Cc, the feedback network Rf || Cf, the column (1 pF, 200 kohm) and the
+OTA's input capacitance on iin, the input offset, white and 1/f input noise with the resistors' thermal noise, and
+the wake-up from the held state (out and iin at vcm as Cc is released). Its parameters come from block simulations
+that its own bench (model) runs at the same corner on the same netlists (open-loop AC for gain, poles and zero, a
+large step for slew, an operating point for offset, .noise for the input density); the bench also runs the whole
+circuit's read step, and compares the model's 0.1% settling time with the transistors' (row model_settling, at most
+10% at typical).
+
+| figure (model bench, typ, the run of record) | value |
+|---|---|
+| a0 (open-loop DC gain at the read point) | 70.49 dB |
+| GBW = a0 p1 | 106.9 MHz |
+| non-dominant pair wn, zeta | 368.7 MHz, 0.46 |
+| zero z | 848 MHz |
+| fit of A(s), 10 Hz to 1 GHz | 0.20 dB, 1.2 deg rms |
+| slew rate | 92.8 V/us |
+| input offset, no seed | 0.13 mV |
+| Rf, Cf, OTA input capacitance | 20.01 kohm, 0.475 pF, 0.160 pF |
+| input noise: white, 1/f corner | 11.9 nV/sqrt(Hz), 487 kHz |
+| model's output noise, 1 kHz to 1 GHz | 304 uV (the noise bench: 331 uV; the model leaves out the input noise's rise above 10 MHz) |
+| static gain error 1 / (1 + a0 beta0) | 0.033% |
+| 0.1% settling of the read step: model, transistors | 58.19 ns, 57.79 ns |
+| settle_error_pct (row model_settling, at most 10%) | 0.70% |
+
+At the other corners (`make burst`, doc/burst.md) the model's settling is within 0.4 to 5.5% of the transistors'.
+
+Over long duty-cycled bursts (`make burst`, doc/burst.md: 10240 reads a corner at currents drawn from a fixed seed,
+one every 80 ns after ready, a burst every 20 us) the read-out error is led by the input offset, which reetia does
+not trim (sigma 1.42 mV at typical, about 0.39% of full scale at the output); noise adds about 0.07 to 0.10% rms and
+the static gain error 0.05 to 0.14% of full scale (on the whole output level); settling leaves at most 0.018%.
+
+## 8. The sequencer
+
+rtl/reetia_seq.sv: bias_en rises at the first rising edge of clk that samples en = 1; cc_en CC_DELAY cycles later
+(default 1); ready READY_DELAY cycles after cc_en (default 10). An edge that samples en = 0 drops ready and cc_en;
+bias_en falls one cycle later. A re-enable restarts the counts. rst_n (asynchronous) drops all three at once. Every
+register runs behind an OR-type clock gate (gclk = clk | ~(en | busy)), so in power-down only that gate sees clk.
+
+- Self-checking bench (benches/seq_tb.sv, Icarus): 20000 cycles of random en pulses and asynchronous resets from
+  fixed seeds on three parameter sets, every output checked against a cycle-level model of the behaviour above
+  twice a cycle and as each reset acts: failures = 0 (row sequencer_bench).
+- Reset test (benches/seq_reset_tb.sv, Icarus): 12 cases from unknown register state (clk running or stopped, en
+  0, 1 or X through the reset), every output sample after the reset acts, through its release and a wake-up:
+  unknown_outputs = 0 of 5400 samples (row sequencer_reset).
+- The kit's stock OpenROAD flow (flow/seq_flow.sh): CORNERS = slow fast (the kit's 1.08 V 125 C and 1.32 V -40 C
+  Liberty), 5% derate on cells and nets, early and late; the clock gate on sg13g2_or2_1, proven equal to the RTL's
+  gate and timed as a clock gate. In the run of record: 0 routing violations; worst slack with
+  one corner's Liberty loaded at a time, the routed parasitics and the derate: slow setup 1.855 ns, hold 0.449 ns;
+  fast setup 2.522 ns, hold 0.185 ns; the clock gate's own checks: setup 1.855 / 2.522 ns, hold 0.887 / 0.380 ns.
+- Supply current: the synthesised netlist (29 kit cells) runs beside the sequencer in the supply and power-down
+  benches, on the same clk, rst_n and en; its current is in active_current and powerdown_current above.
