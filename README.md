@@ -148,7 +148,8 @@ slow_hot (1.4 dB) and the phase margin at fast_hot (2.2 deg; design note "Cf bet
 Printed by the wake bench and judged by no row (design review R5, R12, R13): out's largest error from 100 ns after
 en to the window's end, 0.012 / 0.016 / 0.040 / 0.018% of the step (the band is 0.1%); the sources' line vbs kicks by
 73 / 63 / 69 / 82 mV at release and is back within 3 mV 27 / 16 / 38 / 30 ns after bias_en, later than the
-architecture's 20 ns at three corners (budget:vbs_settle on signoff/pending); the current that vcm gives, averaged
+architecture's 20 ns at three corners (budget:vbs_settle on signoff/pending, out of reach: design note "The sources'
+line vbs on the read step: a stronger diode"); the current that vcm gives, averaged
 over the bias phase, -27 / -40 / 99 / 9 uA.
 
 Planted faults (each a [[fault]] that signoff plants in a copy and runs): the slipped Cf (caught by phase_margin), X's

@@ -61,7 +61,8 @@ the Rz zero, which sits under the non-dominant poles (design note "p2 over GBW: 
   measures the -135 deg point over a unity gain that the zero lifts; the specification's two-pole rule by hand,
   p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)) over gm1 / (2 pi Cc), gives about 4. The measure is not changed here.
 - R5: the reference line vbp holds its budget; the sources' line vbs takes the kicks and is back within 3 mV in
-  16 to 38 ns, not 20 at three corners (budget:vbs_settle). Its charge leaves in 3 ns; what lasts is the read step, which moves M5's
+  16 to 38 ns, not 20 at three corners (budget:vbs_settle; attempts with a stronger diode in design note "The sources'
+  line vbs on the read step: a stronger diode": twice the diode reaches 25 ns at fast_hot, for 58 uA). Its charge leaves in 3 ns; what lasts is the read step, which moves M5's
   drain again as out rises after cc_en.
 - The settling's last exit is decided by the second lobe of the read step's ring, close to the 0.1% band at
   slow_hot (the note of attempt 4); on the extraction it is 74.9 ns there, against 80.
