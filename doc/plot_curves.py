@@ -21,11 +21,20 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from doc.plot_wake import band_panel  # noqa: E402
 from reetia.measure import find_event, load, settle  # noqa: E402
 
 DEFAULT_RUN = Path("build/signoff/reetia/spec")
 DOC = Path("doc")
 DPI = 90
+
+
+def save(fig, name: str) -> Path:
+    """Writes the figure into doc/ and returns its path."""
+    fig.tight_layout()
+    png = DOC / name
+    fig.savefig(png, dpi=DPI)
+    return png
 
 
 def table(path: Path) -> tuple:
@@ -61,10 +70,7 @@ def plot_compare(run: Path) -> str:
     ax_err.set_ylabel("error (% of the step)")
     ax_err.set_xlabel("time from en (ns)")
     ax_err.set_xlim(-20.0, 2000.0)
-    fig.tight_layout()
-    png = DOC / "compare_typ.png"
-    fig.savefig(png, dpi=DPI)
-    return f"{png}: wake with hold {figures[0]:.2f} ns, plain {figures[1]:.2f} ns"
+    return f"{save(fig, 'compare_typ.png')}: wake with hold {figures[0]:.2f} ns, plain {figures[1]:.2f} ns"
 
 
 def plot_settle(run: Path) -> str:
@@ -79,19 +85,9 @@ def plot_settle(run: Path) -> str:
     ax.set_ylabel("V")
     ax.legend(fontsize=8, loc="center right")
     ax.set_title(f"0 -> 20 uA read step, awake, at typical (settle bench): 0.1% in {s.time_ns:.1f} ns", fontsize=10)
-    err = 1e3 * (out - s.v_final)
-    ax_err.plot(t - event, err, lw=1.0)
-    for sign in (1, -1):
-        ax_err.axhline(sign * 1e3 * s.band, color="r", lw=0.8, ls="--")
-    ax_err.axvline(s.time_ns, color="k", ls=":", lw=0.8)
-    ax_err.set_ylim(-8.0 * 1e3 * s.band, 8.0 * 1e3 * s.band)
-    ax_err.set_ylabel("out - V_final (mV)")
-    ax_err.set_xlabel("time from the step (ns)")
+    band_panel(ax_err, t - event, out, s, "time from the step (ns)")
     ax_err.set_xlim(-10.0, 200.0)
-    fig.tight_layout()
-    png = DOC / "settle_typ.png"
-    fig.savefig(png, dpi=DPI)
-    return f"{png}: settle {s.time_ns:.2f} ns"
+    return f"{save(fig, 'settle_typ.png')}: settle {s.time_ns:.2f} ns"
 
 
 def plot_loop(run: Path) -> str:
@@ -114,10 +110,7 @@ def plot_loop(run: Path) -> str:
     ax_ph.set_ylabel("phase (deg)")
     ax_ph.set_xlabel("frequency (Hz)")
     ax_ph.set_ylim(-270.0, 0.0)
-    fig.tight_layout()
-    png = DOC / "loop_typ.png"
-    fig.savefig(png, dpi=DPI)
-    return f"{png}: " + "; ".join(notes)
+    return f"{save(fig, 'loop_typ.png')}: " + "; ".join(notes)
 
 
 def plot_noise(run: Path) -> str:
@@ -131,10 +124,7 @@ def plot_noise(run: Path) -> str:
     ax.set_title(f"output noise density at the read level, typical (noise bench): {1e6 * total:.0f} uV rms, "
                  "1 kHz to 1 GHz", fontsize=10)
     ax.grid(True, which="both", lw=0.3)
-    fig.tight_layout()
-    png = DOC / "noise_typ.png"
-    fig.savefig(png, dpi=DPI)
-    return f"{png}: {1e6 * total:.1f} uV rms by the trapezoid rule"
+    return f"{save(fig, 'noise_typ.png')}: {1e6 * total:.1f} uV rms by the trapezoid rule"
 
 
 def main(argv: list) -> int:

@@ -23,6 +23,17 @@ DEFAULT_WAVE = Path("build/signoff/reetia.sim.wake/spec/wake/typ/wake.txt")
 DEFAULT_PNG = Path("doc/wake_typ.png")
 
 
+def band_panel(ax, x, out, s, xlabel: str) -> None:
+    """out less V_final in mV against x, with the 0.1% band (dashed) and the settled time (dotted)."""
+    ax.plot(x, 1e3 * (out - s.v_final), lw=1.0)
+    for sign in (1, -1):
+        ax.axhline(sign * 1e3 * s.band, color="r", lw=0.8, ls="--")
+    ax.axvline(s.time_ns, color="k", ls=":", lw=0.8)
+    ax.set_ylim(-8.0 * 1e3 * s.band, 8.0 * 1e3 * s.band)
+    ax.set_ylabel("out - V_final (mV)")
+    ax.set_xlabel(xlabel)
+
+
 def main(argv: list) -> int:
     wave = Path(argv[1]) if len(argv) > 1 else DEFAULT_WAVE
     png = Path(argv[2]) if len(argv) > 2 else DEFAULT_PNG
@@ -54,14 +65,7 @@ def main(argv: list) -> int:
     ax_out.set_ylabel("V")
     ax_out.legend(fontsize=8, loc="center right")
 
-    err = 1e3 * (out - s.v_final)
-    ax_err.plot(t - event, err, lw=1.0)
-    for sign in (1, -1):
-        ax_err.axhline(sign * 1e3 * s.band, color="r", lw=0.8, ls="--")
-    ax_err.axvline(s.time_ns, color="k", ls=":", lw=0.8)
-    ax_err.set_ylim(-8.0 * 1e3 * s.band, 8.0 * 1e3 * s.band)
-    ax_err.set_ylabel("out - V_final (mV)")
-    ax_err.set_xlabel("time from en (ns)")
+    band_panel(ax_err, t - event, out, s, "time from en (ns)")
     ax_err.set_xlim(t0 - event, t1 - event)
     fig.tight_layout()
     fig.savefig(png, dpi=90)
