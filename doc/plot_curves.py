@@ -21,6 +21,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from benches.model import table  # noqa: E402  (the model bench's reader of a wrdata table by its names)
 from doc.plot_wake import band_panel  # noqa: E402
 from reetia.measure import find_event, load, settle  # noqa: E402
 
@@ -35,16 +36,6 @@ def save(fig, name: str) -> Path:
     png = DOC / name
     fig.savefig(png, dpi=DPI)
     return png
-
-
-def table(path: Path) -> tuple:
-    """An ngspice wrdata file with wr_singlescale and wr_vecnames: the names and the columns."""
-    with open(path) as f:
-        names = f.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(names):
-        raise SystemExit(f"{path}: {len(names)} names but {data.shape[1]} columns")
-    return names, data
 
 
 def plot_compare(run: Path) -> str:
