@@ -242,7 +242,8 @@ M5/S5 array at the top right. signoff/reetia_core.toml in the run of record: DRC
 ### Using it
 
 - Supply 1.08 to 1.32 V, 0 to 100 C; vcm 0.4 V from a source of at most 100 ohm (the benches' stated source
-  impedance) that sinks and sources up to about 0.15 mA averaged over the bias phase (one clock cycle after
+  impedance) that sinks and sources up to 0.1 mA averaged over the bias phase (99 uA at slow_hot, the wake bench's ivcm_bias_ua
+  in the run of record; the bias phase is one clock cycle after
   enable), more in its first nanoseconds; ibias 2 uA into the bias mirror; clk 100 MHz.
 - rst_n must stay low for at least 3 us after vdd has risen, while vbp settles (the powerup bench's
   powerup_bias_settled row above). There is no hold-off after reset: wake-up is timed from en.

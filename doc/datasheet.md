@@ -7,7 +7,8 @@ Power-gated between inference bursts; reads to 0.1% within 200 ns of enable at e
 
 reetia turns a column's current (a sink of 0 to 20 uA on a node of 1 pF and 200 kohm) into a voltage on a 1 pF
 load: out = vcm (1 + Rf / Rcol) + I_col Rf (1 - e_g), with Rf = 20 kohm, vcm = 0.4 V and e_g the static gain error
-(section 5). At typical the output is 0.44 V with the column off and 0.84 V at 20 uA.
+(section 5). At typical the output is 0.44 V with the column off and 0.84 V at 20 uA (gain bench, the run of
+record named in section 4).
 
 It is a two-stage Miller OTA (PMOS pair, NMOS mirror load, common-source NMOS second stage with a cascode, cap_cmim
 Miller capacitor with an rsil nulling resistor), a 20 kohm rppd feedback resistor with a cap_cmim shunt, a PMOS bias
@@ -30,9 +31,9 @@ Python on the kit's PCells), the sequencer in SystemVerilog (rtl/), a Python mod
 | vdd | supply | 1.08 to 1.32 V | analog and logic supply |
 | vss | supply | 0 V | ground |
 | iin | input | vcm while awake | the column node: the OTA's inverting input and the feedback network's input end |
-| out | output | 0.44 to 0.89 V | the read-out voltage; drives up to 1 pF |
+| out | output | 0.44 to 0.89 V over the corners (section 5) | the read-out voltage; drives up to 1 pF |
 | vcm | input | 0.4 V | common-mode reference: the OTA's non-inverting input, and the level that out and iin are held at through the bias phase |
-| ibias | input | about 0.44 V | a 2.0 uA reference current sunk from this pin at all times (the accelerator's shared bias) |
+| ibias | input | about 0.44 V at typical (the bias diode's V_SG, reetia_bias) | a 2.0 uA reference current sunk from this pin at all times (the accelerator's shared bias) |
 | clk | input | logic 0 / vdd | 100 MHz clock of the sequencer |
 | rst_n | input | logic, active low | asynchronous reset: bias, Miller capacitor and ready all off at once |
 | en | input | logic, synchronous to clk | enable: high to wake and read, low to power down; change it just after a rising edge of clk |
@@ -45,12 +46,12 @@ Python on the kit's PCells), the sequencer in SystemVerilog (rtl/), a Python mod
 | vdd | 1.08 to 1.32 V |
 | temperature | 0 to 100 C |
 | process corners | tt; ss with wcs resistors and capacitors; ff with bcs |
-| vcm | 0.4 V from a source of at most 100 ohm; it sinks and sources up to about 0.15 mA averaged over the bias phase (one clock cycle after enable), more in its first nanoseconds |
+| vcm | 0.4 V from a source of at most 100 ohm; it sinks and sources up to 0.1 mA averaged over the bias phase (one clock cycle after enable; 99 uA at slow_hot, the wake bench's ivcm_bias_ua in the run of section 4), more in its first nanoseconds |
 | ibias | 2.0 uA sunk at all times, also in power-down |
 | column | current sink of 0 to 20 uA with 1 pF and 200 kohm to vss; off in power-down; it may step with en |
 | load on out | 1 pF |
 | clk | 100 MHz, rail to rail |
-| rst_n after power-up | held low for at least 3 us after vdd has risen (the bias line's 5 pF decoupling charges from the 2 uA reference) |
+| rst_n after power-up | held low for at least 3 us after vdd has risen (the bias line's 5 pF decoupling charges from the 2 uA reference: vbp within 1 mV by 2811 ns at the slowest corner, row powerup_bias_settled in section 4) |
 | en | synchronous to clk; the sequence aborts in power-down order if en falls before ready |
 
 ## 4. Results
