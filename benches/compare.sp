@@ -21,13 +21,14 @@ ven en 0 pwl(0 0 106n 0 106.1n {vdd} 1206n {vdd} 1206.1n 0 4206n 0 4206.1n {vdd}
 * with the hold block
 vcm vcms 0 0.4
 rvcm vcms vcm 100
+rvpc vcms vpc 100
 iref ibias 0 2u
 vci ci 0 pwl(0 0 606n 0 606.1n 20u 1206n 20u 1206.1n 0 4206n 0 4206.1n 20u)
 bcol iin 0 i = v(ci)*tanh(max(v(iin), 0)/0.05)
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
-xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
+xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready reetia
 * with the usual power-down, enabled by the sequencer's bias_en
 vcm2 vcms2 0 0.4
 rvcm2 vcms2 vcm2 100

@@ -8,11 +8,13 @@ reetia gain: the static gain error, the transimpedance against an ideal amplifie
 * the static gain error (the architecture's 1 / (1 + A0 beta0), about 0.11% at A0 = 60 dB), and the read levels.
 .include ../spice/reetia_analog.spice
 vdd vdd 0 {vdd}
-vcm vcm 0 0.4
+vcm vcms 0 0.4
+rvcm vcms vcm 100
+rvpc vcms vpc 100
 iref ibias 0 2u
 vctl ctl 0 0
 * reetia, awake
-xdut vdd 0 iin out vcm ibias vdd vdd reetia_analog
+xdut vdd 0 iin out vcm vpc ibias vdd vdd reetia_analog
 gcol iin 0 ctl 0 1
 ccol iin 0 1p
 rcol iin 0 200k

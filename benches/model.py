@@ -102,10 +102,12 @@ def deck(title, body, control):
 
 
 # the openloop bench's circuit: the loop closed at DC through LB, driven for AC and steps through CB
-OPEN = """vcm vcm 0 0.4
+OPEN = """vcm vcms 0 0.4
+rvcm vcms vcm 100
+rvpc vcms vpc 100
 iref ibias 0 2u
 ven en 0 {{vdd}}
-xdut vdd 0 fbn inn out out vcm ibias en en reetia_analog_open
+xdut vdd 0 fbn inn out out vcm vpc ibias en en reetia_analog_open
 icol fbn 0 {icol}
 ccol fbn 0 1p
 rcol fbn 0 200k
@@ -118,10 +120,12 @@ vac ac 0 {source}
 # the same circuit for a transient (LB and CB stall ngspice's time steps: design note "The model bench's slew run
 # stalled at its first step"): inn follows fbn at DC through a 1 s low-pass and a buffer, and ramps 0.3 V down from
 # there from 20 to 25 ns
-OPEN_STEP = """vcm vcm 0 0.4
+OPEN_STEP = """vcm vcms 0 0.4
+rvcm vcms vcm 100
+rvpc vcms vpc 100
 iref ibias 0 2u
 ven en 0 {vdd}
-xdut vdd 0 fbn inn out out vcm ibias en en reetia_analog_open
+xdut vdd 0 fbn inn out out vcm vpc ibias en en reetia_analog_open
 ccol fbn 0 1p
 rcol fbn 0 200k
 cl out 0 1p
@@ -142,17 +146,17 @@ DECKS = {
                  OPEN.format(icol="20u", source="dc 0 ac 1"),
                  "noise v(out) vac dec 10 100 100e6\nsetplot noise1\nwrdata ol_noise.txt inoise_spectrum"),
     "offset": ("the offset bench's circuit, no seed",
-               "vcm vcm 0 0.4\niref ibias 0 2u\nxdut vdd 0 iin out vcm ibias vdd vdd reetia_analog\n"
+               "vcm vcms 0 0.4\nrvcm vcms vcm 100\nrvpc vcms vpc 100\niref ibias 0 2u\nxdut vdd 0 iin out vcm vpc ibias vdd vdd reetia_analog\n"
                "ccol iin 0 1p\nrcol iin 0 200k\ncl out 0 1p",
                "op\nprint v(iin) v(vcm) v(out) > offset.txt"),
     "fb_ac": ("reetia_fb alone",
               "xfb n a 0 reetia_fb\nvm n 0 dc 0\nvac a 0 dc 0 ac 1",
               "ac dec 1 1e3 1e6\nlet y = i(vm)/v(a)\nwrdata fb_ac.txt y"),
     "step": ("the transistors' read step, awake",
-             "vcm vcms 0 0.4\nrvcm vcms vcm 100\niref ibias 0 2u\n"
+             "vcm vcms 0 0.4\nrvcm vcms vcm 100\nrvpc vcms vpc 100\niref ibias 0 2u\n"
              f"icol iin 0 pwl(0 0 {STEP_AT_NS:g}n 0 {STEP_AT_NS + 0.1:g}n 20u)\n"
              "ccol iin 0 1p\nrcol iin 0 200k\ncl out 0 1p\n"
-             "xdut vdd 0 iin out vcm ibias vdd vdd reetia_analog\n.save v(out)",
+             "xdut vdd 0 iin out vcm vpc ibias vdd vdd reetia_analog\n.save v(out)",
              f"tran 0.5n {STEP_AT_NS + 900:g}n\nwrdata step.txt v(out)"),
 }
 

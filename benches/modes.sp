@@ -12,6 +12,7 @@ reetia modes: wake-up after short enables, quick re-enables, back-to-back bursts
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
 rvcm vcms vcm 100
+rvpc vcms vpc 100
 iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 96n 0 96.1n {vdd} 20486n {vdd} 20486.1n 0 20506n 0 20506.1n {vdd})
@@ -35,7 +36,7 @@ bcol iin 0 i = v(en) > 0.5*{vdd} && time > 900n ? 20u : 0
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
-xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
+xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready reetia
 * save only what the figures use (a run with every node is slow and large)
 .save v(out) v(en) v(rst_n) v(ready)
 .control

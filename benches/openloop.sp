@@ -9,11 +9,13 @@ reetia openloop: open-loop gain of the OTA with its feedback network, column and
 .include ../spice/reetia_analog.spice
 .param icol=0
 vdd vdd 0 {vdd}
-vcm vcm 0 0.4
+vcm vcms 0 0.4
+rvcm vcms vcm 100
+rvpc vcms vpc 100
 iref ibias 0 2u
 ven en 0 {vdd}
 * reetia_analog_open with its wire loads: the network's node fbn, the core's inverting input inn, out tied to out
-xdut vdd 0 fbn inn out out vcm ibias en en reetia_analog_open
+xdut vdd 0 fbn inn out out vcm vpc ibias en en reetia_analog_open
 * column: current sink, 1 pF and 200 kohm to ground
 icol fbn 0 {icol}
 ccol fbn 0 1p

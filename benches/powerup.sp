@@ -11,6 +11,7 @@ reetia powerup: first wake-up after power-up (vdd ramp, uic), rst_n held low for
 vdd vdd 0 pwl(0 0 200n {vdd})
 vcm vcms 0 pwl(0 0 200n 0.4)
 rvcm vcms vcm 100
+rvpc vcms vpc 100
 iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 2996n 0 2996.1n {vdd})
@@ -19,7 +20,7 @@ icol iin 0 pwl(0 0 3006n 0 3006.1n 20u 3906n 20u 3906.1n 0)
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
-xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
+xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready reetia
 * save only what the figures use (a run with every node is slow and large)
 .save v(out) v(en) v(ready) v(xdut.xana.xopen.vbp)
 .control

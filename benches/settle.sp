@@ -9,6 +9,7 @@ reetia settle: 0.1% settling of a 0-to-20 uA column step, awake and ready, the w
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
 rvcm vcms vcm 100
+rvpc vcms vpc 100
 iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 96n 0 96.1n {vdd})
@@ -17,7 +18,7 @@ icol iin 0 pwl(0 0 1006n 0 1006.1n 20u)
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
-xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
+xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready reetia
 * save only what the figures use (a run with every node is slow and large)
 .save v(out) v(iin) v(xdut.xana.xopen.vbp) v(xdut.xana.xopen.xcore.vbs)
 .control

@@ -16,6 +16,7 @@ reetia supply: active supply current of the whole circuit, awake, at the idle an
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
 rvcm vcms vcm 100
+rvpc vcms vpc 100
 iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 95n 0 95.1n {vdd})
@@ -24,7 +25,7 @@ icol iin 0 pwl(0 0 805n 0 806n 20u)
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
-xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
+xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready reetia
 * the sequencer's gate netlist, fed from vdd, on the bench's clk, rst_n and en; its outputs into the flow's buffers
 xseqgates vdd 0 clk rst_n en g_bias_en g_cc_en g_ready reetia_seq_gates
 xgob_bias g_bias_en_o g_bias_en vdd 0 sg13g2_buf_1

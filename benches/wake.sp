@@ -13,6 +13,7 @@ reetia wake: wake-up from power-down on the 20 uA column step, the whole circuit
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
 rvcm vcms vcm 100
+rvpc vcms vpc 100
 iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 96n 0 96.1n {vdd})
@@ -21,7 +22,7 @@ icol iin 0 pwl(0 0 606n 0 606.1n 20u 1206n 20u 1206.1n 0 4206n 0 4206.1n 20u)
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
-xdut vdd 0 iin out vcm ibias clk rst_n en ready reetia
+xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready reetia
 * save only what the figures use (a run with every node is slow and large)
 .save v(out) v(en) v(ready) v(iin) v(xdut.xana.xopen.vbp) v(xdut.bias_en) v(xdut.cc_en) i(vcm) v(xdut.xana.xopen.xcore.vbs)
 .control

@@ -1,18 +1,18 @@
 * reetia: the whole IP, reetia_analog with the wake-up sequencer (a level above the leaf cells, not a cell).
-* Pins: vdd vss iin out vcm ibias clk rst_n en ready
+* Pins: vdd vss iin out vcm vpc ibias clk rst_n en ready
 *   clk: 100 MHz; rst_n: asynchronous, active low, held low after vdd rises until the bias has settled;
 *   en: synchronous to clk (changed just after a rising edge); ready: logic level 0 / vdd.
 * The sequencer (rtl/reetia_seq.sv) runs in d_cosim from the Verilator library that `make cosim` builds;
 * $ROOT is the project's root. d_cosim draws no supply current: the benches that judge supply current
 * (supply, powerdown) add reetia_seq_gates beside this circuit, the sequencer's gate netlist from the flow's
 * synthesis on the kit's cells (`make netlist`), run from the same clk, rst_n and en, so that their figures hold the
-* real logic's current awake and powered down (issue 4, case 1). The other benches leave those 29 cells out: their
-* clocked registers slow a run by two to three times.
+* real logic's current awake and powered down. The other benches leave those cells out: their clocked registers slow
+* a run by two to three times.
 .include reetia_analog.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.subckt reetia vdd vss iin out vcm ibias clk rst_n en ready
-xana vdd vss iin out vcm ibias bias_en cc_en reetia_analog
+.subckt reetia vdd vss iin out vcm vpc ibias clk rst_n en ready
+xana vdd vss iin out vcm vpc ibias bias_en cc_en reetia_analog
 
 * pins to logic: one threshold at vdd/2 (the bench drives rail to rail); 100 ps delays, not the 1 ns default
 aseq_in [clk rst_n en] [d_clk d_rst_n d_en] reetia_seq_adc

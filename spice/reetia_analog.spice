@@ -1,6 +1,7 @@
 * reetia_analog: the analog blocks of reetia wired together (a level above the leaf cells, not a cell).
-* Pins: vdd vss iin out vcm ibias bias_en cc_en
-*   iin: the column node and the OTA's inverting input; vcm: the bench's 0.4 V input common mode;
+* Pins: vdd vss iin out vcm vpc ibias bias_en cc_en
+*   iin: the column node and the OTA's inverting input; vcm: the 0.4 V input common mode, to M2's gate alone;
+*   vpc: the precharge and park voltage (vcm's level, a pin of its own: design review R28);
 *   ibias: the 2.0 uA reference, sunk by the bench at all times; bias_en, cc_en: logic levels from the sequencer.
 *
 * reetia_analog_open is the same circuit with its loop brought out at two places, for the benches that open it
@@ -26,10 +27,10 @@
 .include reetia_park.spice
 .include reetia_fb.spice
 
-.subckt reetia_analog_open vdd vss iin inn out q vcm ibias bias_en cc_en
+.subckt reetia_analog_open vdd vss iin inn out q vcm vpc ibias bias_en cc_en
 xbias vdd vss ibias vbp reetia_bias
 xpark vdd vss vbp vpx reetia_park
-xcore vdd vss vcm inn q vbp vpx bias_en cc_en reetia_core
+xcore vdd vss vcm inn q vpc vbp vpx bias_en cc_en reetia_core
 xfb   iin out vss reetia_fb
 
 * ---- nets between blocks (length on the floorplan, 0.12 fF/um unless named) ----
@@ -42,8 +43,10 @@ cw_vpx    vpx     vss 7f
 cw_iin    iin     vss 10f
 * out: the core's out pin to the network, the load and the pin, 60 um at 0.15 fF/um
 cw_out    out     vss 9f
-* vcm: pin to M2's gate and the parks and precharges of out, inn and Cc's out plate, 100 um
-cw_vcm    vcm     vss 12f
+* vcm: pin to M2's gate, 60 um
+cw_vcm    vcm     vss 7f
+* vpc: pin to the parks and precharges of out, inn and Cc's out plate, 100 um
+cw_vpc    vpc     vss 12f
 * ibias: pin to the bias diode, 30 um
 cw_ibias  ibias   vss 4f
 * bias_en, cc_en: from the sequencer's outputs to the drivers along the core's bottom edge, 100 um each
@@ -52,6 +55,6 @@ cw_cen    cc_en   vss 12f
 
 .ends reetia_analog_open
 
-.subckt reetia_analog vdd vss iin out vcm ibias bias_en cc_en
-xopen vdd vss iin iin out out vcm ibias bias_en cc_en reetia_analog_open
+.subckt reetia_analog vdd vss iin out vcm vpc ibias bias_en cc_en
+xopen vdd vss iin iin out out vcm vpc ibias bias_en cc_en reetia_analog_open
 .ends reetia_analog

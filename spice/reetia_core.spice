@@ -1,7 +1,8 @@
 * reetia_core: two-stage Miller OTA with every hold switch and its driver.
-* Ports: vdd vss inp inn out vbp vpx bias_en cc_en
-*   inp: the non-inverting input, tied to the bench's vcm (0.4 V) one level up; also the park voltage of Cc's out
-*        plate and the precharge voltage of out and inn.
+* Ports: vdd vss inp inn out vpc vbp vpx bias_en cc_en
+*   inp: the non-inverting input, tied to the bench's vcm (0.4 V) one level up; it feeds M2's gate and nothing else.
+*   vpc: the precharge and park voltage (vcm's level, from a pin of its own): Cc's out plate is parked on it, and out
+*        and inn are precharged to it in the bias phase (design review R28).
 *   inn: the inverting input (the column node iin).  vbp: the bias mirror's reference line (reetia_bias); the core's
 *        switched sources hang on a line of their own, vbs, kept at vbp's level (section "the sources' line vbs").
 *   vpx: park voltage of Cc's X plate and of the core's replica nodes in power-down (reetia_park).
@@ -38,17 +39,17 @@
 * Phases (architecture, section Power-down and wake-up):
 *   power-down  bias_en=0 cc_en=0: tail, M5 and cascode-bias drain switches open; vbs held on vbp; X clamped to vss
 *               (M6 off), vcn clamped to vss (M6C and the replicas' cascodes off); Cc's X plate P1 and the replica
-*               nodes vxa, vxr at vpx, out plate P2 at inp (vcm); out and inn float.  The chain that keeps vbs
+*               nodes vxa, vxr at vpx, out plate P2 at vpc; out and inn float.  The chain that keeps vbs
 *               and vcn stops 25 to 55 ns after bias_en falls (the delayed enable below).
 *   bias phase  bias_en=1 cc_en=0: tail, M5, the cascode bias and the chain on; X and P1 held at vxr, where M6 sinks
-*               I5; out and inn precharged to inp through transmission gates; P2 still at inp.
+*               I5; out and inn precharged to vpc through transmission gates; P2 still at vpc.
 *   Cc released bias_en=1 cc_en=1: Cc connected between X (through Rz) and out; every park and precharge open.
 * Cc's switches conduct only while bias_en AND cc_en (R8): the gating is here, not in the sequencer.
 * Leakage (ff, 100 C, simulated): an off lv NMOS leaks about 0.4 nA per square at L = 0.13 um but 6 nA at 0.3 um
 * and 24 nA at 1 um (the halo raises V_T at minimum length); an off lv PMOS about 0.5 nA per square at 0.13 um.
 * So every switch and every driver is at minimum length.
 
-.subckt reetia_core vdd vss inp inn out vbp vpx bias_en cc_en
+.subckt reetia_core vdd vss inp inn out vpc vbp vpx bias_en cc_en
 
 * ---- first stage ----
 * Every PMOS source (MB0 on vbp; M7, M5, MCB and MU5 on vbs; the chain's MU and MST and the park's replica on vbp)
@@ -144,21 +145,21 @@ XPP1 p1  cc_on_b vpx vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 *   of the park cell; R13: at the voltage where M6 sinks I5).
 XXY  x   pre vxr vss sg13_lv_nmos w=4u l=0.13u ng=1
 XPY1 p1  pre vxr vss sg13_lv_nmos w=2u l=0.13u ng=1
-* P2 to vcm (inp) whenever Cc is not connected.
-XPP2 p2  cc_on_b inp vss sg13_lv_nmos w=1u l=0.13u ng=1
+* P2 to vpc whenever Cc is not connected.
+XPP2 p2  cc_on_b vpc vss sg13_lv_nmos w=1u l=0.13u ng=1
 * Power-down: X to vss, so M6 is off (parked at vpx instead, X let the mirror's leakage, a 0.75 um NMOS at
 *   ff, 100 C, pull vpx 78 mV low: design note "Out was not parked at vcm through the bias phase").
 XCLX x   be_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* Bias phase: out to vcm through a transmission gate (the architecture's rule for output-side switches: the NMOS
+* Bias phase: out to vpc through a transmission gate (the architecture's rule for output-side switches: the NMOS
 *   alone has 0.2 V of drive at slow_cold with out above vcm, and let out stand 0.17 to 0.35 V off).  It carries
 *   what M5 and M6 still differ by while vbs recovers from the release kick.
-XPO  out pre inp vss sg13_lv_nmos w=20u l=0.13u ng=4
-XPOP out pre_b inp vdd sg13_lv_pmos w=40u l=0.13u ng=8
-* Bias phase: inn to vcm; it carries the column's 20 uA, and what it drops is an input to the pair, which pulls X
+XPO  out pre vpc vss sg13_lv_nmos w=20u l=0.13u ng=4
+XPOP out pre_b vpc vdd sg13_lv_pmos w=40u l=0.13u ng=8
+* Bias phase: inn to vpc; it carries the column's 20 uA, and what it drops is an input to the pair, which pulls X
 *   off vxr (14 mV through a 6 um gate at slow_cold gave out 0.23 V off vcm).  30 + 30 um: 2.5 to 5 mV at
 *   slow_cold late in the bias phase (wake bench, scratch probe of iin less the vcm pin).
-XPI  inn pre inp vss sg13_lv_nmos w=30u l=0.13u ng=6
-XPIP inn pre_b inp vdd sg13_lv_pmos w=30u l=0.13u ng=6
+XPI  inn pre vpc vss sg13_lv_nmos w=30u l=0.13u ng=6
+XPIP inn pre_b vpc vdd sg13_lv_pmos w=30u l=0.13u ng=6
 
 * ---- drivers (minimum length: low leakage at ff, 100 C) ----
 * be_b = !bias_en drives ST and S5 (about 0.5 pF of gate): a strong inverter.
