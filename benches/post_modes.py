@@ -3,8 +3,8 @@
 Events are found in the waveforms themselves: every rising edge of en after which en stays high for at least the
 shortest settling window (800 ns), and every rising edge of rst_n after the first (a reset in mid-read, en high).
 Each is settled by the project's measurement (reetia.measure) in the window that ends where en next falls, with the
-idle level of the first awake span (500 to 600 ns). Prints one wake figure an event, then worst_wake_ns and
-worst_ready_margin_ns.
+idle level of the first awake span (500 to 600 ns). Prints one wake figure an event, then worst_wake_ns,
+worst_ready_margin_ns, and late_step_margin_ns: ready's margin on the read whose column steps 30 ns after en.
 """
 import math
 import os
@@ -14,6 +14,8 @@ from reetia import measure
 
 IDLE = (500.0, 600.0)
 FILE = "modes.txt"
+# en's rise of the read whose column steps 30 ns after en (the deck's schedule)
+LATE_STEP_EN_NS = 21766.0
 
 
 def main():
@@ -44,6 +46,7 @@ def main():
     if not events:
         raise measure.MeasureError("modes: no event found")
     worst_wake, worst_margin = -math.inf, math.inf
+    late_margin = None
     for name, event, end in sorted(events, key=lambda e: e[1]):
         s = measure.settle(t, out, event, IDLE, end=end)
         m = measure.ready_margin(t, ready, s)
@@ -53,9 +56,14 @@ def main():
         print(f"margin_{name} = {m.margin_ns:.2f}")
         worst_wake = max(worst_wake, s.time_ns)
         worst_margin = min(worst_margin, m.margin_ns)
+        if abs(event - LATE_STEP_EN_NS) < 2.0:
+            late_margin = m.margin_ns
+    if late_margin is None:
+        raise measure.MeasureError(f"modes: no event at the late step's en ({LATE_STEP_EN_NS:g} ns)")
     print(f"events = {len(events)}")
     print(f"worst_wake_ns = {worst_wake:.2f}")
     print(f"worst_ready_margin_ns = {worst_margin:.2f}")
+    print(f"late_step_margin_ns = {late_margin:.2f}")
 
 
 if __name__ == "__main__":

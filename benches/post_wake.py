@@ -7,7 +7,11 @@ Figures (times in ns from the named edge; the event is en's rise after 4000 ns, 
   |V_final - V_idle| (design review R12: what is left of the wake-up's recovery after 100 ns; the band is 0.1%).
 - out_pre_mv: out less the 0.4 V of the vcm source, 0.5 ns before cc_en rises: where Cc's out plate meets out at
   its release, the end of the bias phase (R13).
-- ivcm_bias_ua: the current that the vcm source gives, averaged from bias_en's rise to cc_en's (R9, R13).
+- qvcm_entry_pc, qvcm_wake_pc: the charge that vcm delivers (+) or takes (-) at power-down entry (en's fall at
+  1206 ns to 200 ns later) and over the wake's bias phase (bias_en's rise to cc_en's); design review R18, R28.
+- qvpc_entry_pc, ipk_vpc_entry_ma, qvpc_wake_pc, ipk_vpc_wake_ma: the same for vpc, with its largest current
+  either way; the wake's span runs from bias_en's rise to 10 ns after cc_en's (Cc's out plate is released there).
+- ivpc_bias_ua: vpc's current averaged from bias_en's rise to cc_en's (R9, R13).
 - vbs_kick_mv: the sources' line vbs (the gates of the tail, M5 and the cascode bias; design review R12) at its
   farthest from its final level (the mean of the window's last 100 ns) after bias_en rises.
 - vbs_settle_ns: from bias_en's rise to vbs's last exit from 3 mV about its final level (the budget of R5).
@@ -26,6 +30,19 @@ VCM_V = 0.4
 RECOVERY_FROM_NS = 100.0
 PRE_BEFORE_CC_NS = 0.5
 VBS_TOL_V = 3e-3
+ENTRY_NS = (1206.0, 1406.0)
+AFTER_CC_NS = 10.0
+
+
+def charge_pc(t, i, start, stop):
+    """The integral of i (A) over start to stop (ns), in pC."""
+    times, values = measure.piece(t, i, start, stop)
+    return 1e3 * float(np.trapezoid(values, times))
+
+
+def peak_ma(t, i, start, stop):
+    """The largest |i| (A) over start to stop (ns), in mA."""
+    return 1e3 * float(np.max(np.abs(measure.piece(t, i, start, stop)[1])))
 
 
 def main():
@@ -33,7 +50,8 @@ def main():
     t = w.time_ns
     out, en, ready = w.column("v(out)"), w.column("v(en)"), w.column("v(ready)")
     bias_en, cc_en = w.column("v(xdut.bias_en)"), w.column("v(xdut.cc_en)")
-    vbs, ivcm = w.column("v(xdut.xana.xopen.xcore.vbs)"), w.column("i(vcm)")
+    vbs = w.column("v(xdut.xana.xopen.xcore.vbs)")
+    ivcm, ivpc = w.column("i(vmcm)"), w.column("i(vmpc)")
 
     event = measure.find_event(t, en, EVENT_AFTER_NS, name="v(en)")
     s = measure.settle(t, out, event, IDLE)
@@ -46,7 +64,8 @@ def main():
     times, values = measure.piece(t, out, event + RECOVERY_FROM_NS, s.end_ns)
     out_err = 100.0 * float(np.max(np.abs(values - s.v_final))) / abs(s.v_final - s.v_idle)
     out_pre = 1e3 * (float(np.interp(t_cc - PRE_BEFORE_CC_NS, t, out)) - VCM_V)
-    ivcm_bias = -1e6 * measure.span_mean(t, ivcm, t_bias, t_cc)
+    ivpc_bias = 1e6 * measure.span_mean(t, ivpc, t_bias, t_cc)
+    wake_span = (t_bias, t_cc + AFTER_CC_NS)
 
     vbs_final = measure.span_mean(t, vbs, s.end_ns - measure.FINAL_NS, s.end_ns)
     times, values = measure.piece(t, vbs, t_bias, s.end_ns)
@@ -63,7 +82,13 @@ def main():
     print(f"ready_margin_ns = {m.margin_ns:.2f}")
     print(f"out_err_pct = {out_err:.4f}")
     print(f"out_pre_mv = {out_pre:.2f}")
-    print(f"ivcm_bias_ua = {ivcm_bias:.2f}")
+    print(f"ivpc_bias_ua = {ivpc_bias:.2f}")
+    print(f"qvcm_entry_pc = {charge_pc(t, ivcm, *ENTRY_NS):.4f}")
+    print(f"qvcm_wake_pc = {charge_pc(t, ivcm, t_bias, t_cc):.4f}")
+    print(f"qvpc_entry_pc = {charge_pc(t, ivpc, *ENTRY_NS):.3f}")
+    print(f"ipk_vpc_entry_ma = {peak_ma(t, ivpc, *ENTRY_NS):.3f}")
+    print(f"qvpc_wake_pc = {charge_pc(t, ivpc, *wake_span):.3f}")
+    print(f"ipk_vpc_wake_ma = {peak_ma(t, ivpc, *wake_span):.3f}")
     print(f"vbs_kick_mv = {vbs_kick:.2f}")
     print(f"vbs_settle_ns = {vbs_settle:.2f}")
 

@@ -6,16 +6,19 @@ reetia powerdown: supply current after a real power-down entry, column off, the 
 * output buffer that the flow puts at that port (a sg13g2_buf_1, as in the routed design); that buffer's own load is
 * carried by reetia's buffers behind the d_cosim bridges. Reset until 96 ns, awake from 106 ns, en falls at 606 ns
 * (power-down entry in the sequencer's order) with the column off; the transient runs 3 us past that.
-* Figures: ipd_ua = the mean of I(vdd) plus the magnitude of the current vcm sources, over the last 2 us
-* (1606 to 3606 ns); idd_pd_ua and ivcm_pd_ua, its two parts; plate_park_mv = v(P1) - v(vpx) at the end: Cc's X
-* plate held at the replica's voltage through 3 us of power-down (issue 4 case 3); plate_x_mv = v(P1) at the end
-* less node X's awake operating level (before power-down), what the bias phase has to correct.
+* Figures: ipd_ua = the mean of I(vdd) plus the magnitudes of the currents that vcm and vpc source, over the last
+* 2 us (1606 to 3606 ns); idd_pd_ua, ivcm_pd_ua and ivpc_pd_ua, its three parts; plate_x_mv = v(P1) at the end
+* less node X's awake operating level (before power-down): Cc's X plate after 3 us of power-down, what the bias
+* phase has to correct (design review R19; the hold bench wakes from farther off).
 .include ../spice/reetia.spice
 .include $ROOT/build/spice/reetia_seq_gates.spice
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
-rvcm vcms vcm 100
-rvpc vcms vpc 100
+* vcm and vpc from one 0.4 V source, each through its own 100 ohm; vmcm and vmpc read their currents
+vmcm vcms vcmr 0
+rvcm vcmr vcm 100
+vmpc vcms vpcr 0
+rvpc vpcr vpc 100
 iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 96n 0 96.1n {vdd})
@@ -31,23 +34,23 @@ xgob_bias g_bias_en_o g_bias_en vdd 0 sg13g2_buf_1
 xgob_cc   g_cc_en_o   g_cc_en   vdd 0 sg13g2_buf_1
 xgob_rdy  g_ready_o   g_ready   vdd 0 sg13g2_buf_1
 * save only what the figures use (a run with every node is slow and large)
-.save i(vdd) i(vcm) v(xdut.xana.xopen.xcore.x) v(xdut.xana.xopen.xcore.p1) v(xdut.xana.xopen.vpx)
+.save i(vdd) i(vmcm) i(vmpc) v(xdut.xana.xopen.xcore.x) v(xdut.xana.xopen.xcore.p1)
 .control
 tran 0.5n 3606n
 meas tran idd avg i(vdd) from=1606n to=3606n
-meas tran ivc avg i(vcm) from=1606n to=3606n
+meas tran ivc avg i(vmcm) from=1606n to=3606n
+meas tran ivp avg i(vmpc) from=1606n to=3606n
 meas tran xop avg v(xdut.xana.xopen.xcore.x) from=500n to=600n
 meas tran p1end avg v(xdut.xana.xopen.xcore.p1) from=3506n to=3606n
-meas tran vpxend avg v(xdut.xana.xopen.vpx) from=3506n to=3606n
 let iddu = -idd*1e6
 let ivcu = abs(ivc)*1e6
-let ipd = iddu + ivcu
-let ppark = (p1end - vpxend)*1000
+let ivpu = abs(ivp)*1e6
+let ipd = iddu + ivcu + ivpu
 let px = (p1end - xop)*1000
 echo "idd_pd_ua = $&iddu"
 echo "ivcm_pd_ua = $&ivcu"
+echo "ivpc_pd_ua = $&ivpu"
 echo "ipd_ua = $&ipd"
-echo "plate_park_mv = $&ppark"
 echo "plate_x_mv = $&px"
 .endc
 .end

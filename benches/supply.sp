@@ -2,7 +2,8 @@ reetia supply: active supply current of the whole circuit, awake, at the idle an
 * Circuit: reetia (analog blocks and the sequencer through d_cosim), with the sequencer's gate netlist beside it for
 * its supply current; vcm 0.4 V through 100 ohm as in the wake bench, clock running; reset, then en; the column steps
 * 0 -> 20 uA 600 ns later. idd_ma is the higher of the mean vdd current over 100 ns windows at idle (awake, 400 to
-* 500 ns) and read (1000 to 1100 ns); the 2 uA reference is counted (it flows from vdd through the bias diode).
+* 500 ns) and read (1000 to 1100 ns), with the magnitudes of what vcm and vpc source in the same windows; the 2 uA
+* reference is counted (it flows from vdd through the bias diode).
 * The gate netlist (reetia_seq_gates: the flow's synthesis of the sequencer, `make netlist`, on the kit's cells)
 * runs from the same clk, rst_n and en as the d_cosim sequencer, which draws no current, so idd_ma holds the real
 * logic's current awake: its registers clocked at 100 MHz through the clock gate. Each of its outputs drives the
@@ -15,8 +16,11 @@ reetia supply: active supply current of the whole circuit, awake, at the idle an
 .include $ROOT/build/spice/reetia_seq_gates.spice
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
-rvcm vcms vcm 100
-rvpc vcms vpc 100
+* vcm and vpc from one 0.4 V source, each through its own 100 ohm; vmcm and vmpc read their currents
+vmcm vcms vcmr 0
+rvcm vcmr vcm 100
+vmpc vcms vpcr 0
+rvpc vpcr vpc 100
 iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 95n 0 95.1n {vdd})
@@ -32,13 +36,17 @@ xgob_bias g_bias_en_o g_bias_en vdd 0 sg13g2_buf_1
 xgob_cc   g_cc_en_o   g_cc_en   vdd 0 sg13g2_buf_1
 xgob_rdy  g_ready_o   g_ready   vdd 0 sg13g2_buf_1
 * save only what the figures use (a run with every node is slow and large)
-.save v(out) i(vdd)
+.save v(out) i(vdd) i(vmcm) i(vmpc)
 .control
 tran 0.5n 1100n
 meas tran iidle avg i(vdd) from=400n to=500n
 meas tran iread avg i(vdd) from=1000n to=1100n
-let ii = -iidle*1000
-let ir = -iread*1000
+meas tran cidle avg i(vmcm) from=400n to=500n
+meas tran cread avg i(vmcm) from=1000n to=1100n
+meas tran pidle avg i(vmpc) from=400n to=500n
+meas tran pread avg i(vmpc) from=1000n to=1100n
+let ii = -iidle*1000 + abs(cidle)*1000 + abs(pidle)*1000
+let ir = -iread*1000 + abs(cread)*1000 + abs(pread)*1000
 let idd = ii
 if ir > ii
   let idd = ir

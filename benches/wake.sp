@@ -1,19 +1,23 @@
 reetia wake: wake-up from power-down on the 20 uA column step, the whole circuit with its sequencer
 * Circuit: reetia (analog blocks as transistors, the sequencer through d_cosim),
-* the column (current sink 0 / 20 uA, 1 pF, 200 kohm) on iin, CL = 1 pF, vcm 0.4 V through 100 ohm (the stated
-* source impedance of the common-mode reference, design review R13), the 2 uA reference, a 100 MHz clock (rising
+* the column (current sink 0 / 20 uA, 1 pF, 200 kohm) on iin, CL = 1 pF, vcm and vpc from one 0.4 V source through
+* 100 ohm each (the stated source impedance of the common-mode reference, design review R13), the 2 uA reference, a 100 MHz clock (rising
 * edges at 5 ns + k 10 ns). Every change of en or the column comes 1 ns after a rising edge.
 * Phases: reset until 95 ns; awake from 106 ns (idle); read (column 20 uA) from 606 ns; power-down from 1206 ns
 * (en low, column off) for 3 us; en and the column step together at 4206 ns; run to 5106 ns (a 900 ns window).
 * Figures (post script benches/post_wake.py, on the project's settling measurement): wake_ns, ready_margin_ns,
-* out_err_pct, out_pre_mv, ivcm_bias_ua, vbs_kick_mv and vbs_settle_ns (the script says what each is). From the
+* out_err_pct, out_pre_mv, vbs_kick_mv, vbs_settle_ns, and the charge and peak current of vcm and vpc at power-down
+* entry and at the wake (the script says what each is). From the
 * deck: vbp_kick_mv (largest excursion of the reference line vbp within 200 ns of en, R5, R12), iin_min_v (the
 * column node's lowest level after en: it must not sag, R7), idle_v and read_v.
 .include ../spice/reetia.spice
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
-rvcm vcms vcm 100
-rvpc vcms vpc 100
+* vcm and vpc from one 0.4 V source, each through its own 100 ohm; vmcm and vmpc read their currents
+vmcm vcms vcmr 0
+rvcm vcmr vcm 100
+vmpc vcms vpcr 0
+rvpc vpcr vpc 100
 iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 96n 0 96.1n {vdd})
@@ -24,7 +28,7 @@ rcol iin 0 200k
 cl out 0 1p
 xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready reetia
 * save only what the figures use (a run with every node is slow and large)
-.save v(out) v(en) v(ready) v(iin) v(xdut.xana.xopen.vbp) v(xdut.bias_en) v(xdut.cc_en) i(vcm) v(xdut.xana.xopen.xcore.vbs)
+.save v(out) v(en) v(ready) v(iin) v(xdut.xana.xopen.vbp) v(xdut.bias_en) v(xdut.cc_en) i(vmcm) i(vmpc) v(xdut.xana.xopen.xcore.vbs)
 .control
 tran 0.5n 5106n
 meas tran idle_v avg v(out) from=500n to=600n
@@ -41,6 +45,6 @@ end
 echo "vbp_kick_mv = $&kick"
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(out) v(en) v(ready) v(iin) v(xdut.xana.xopen.vbp) v(xdut.bias_en) v(xdut.cc_en) i(vcm) v(xdut.xana.xopen.xcore.vbs)
+wrdata wake.txt v(out) v(en) v(ready) v(iin) v(xdut.xana.xopen.vbp) v(xdut.bias_en) v(xdut.cc_en) i(vmcm) i(vmpc) v(xdut.xana.xopen.xcore.vbs)
 .endc
 .end
