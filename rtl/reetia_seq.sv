@@ -1,18 +1,19 @@
 // reetia_seq: wake-up sequencer of reetia.
 //
-// The architecture, section Power-down and wake-up, as amended by issue 4 (cases 1 and 2):
+// The architecture, sections Power-down and wake-up and Beyond the specification (power-down entry):
 //   - bias_en rises at the first rising edge of clk that samples en = 1; cc_en CC_DELAY cycles later;
 //     ready READY_DELAY cycles after cc_en.
-//   - ready and cc_en fall at the first edge that samples en = 0, bias_en one cycle later. An en
-//     pulse shorter than the sequence aborts it in that same order. A re-enable, after any number of
-//     cycles of en low, restarts the sequence from the edge that samples en = 1 again: cc_en and
-//     ready follow that edge by the same counts as from power-down (bias_en, if still high, stays).
+//   - ready, cc_en and bias_en fall together at the first edge that samples en = 0, the path that rst_n
+//     takes, so entry never turns on the core's precharge (bias_en high, cc_en low). An en pulse shorter
+//     than the sequence aborts it there. A re-enable, after any number of cycles of en low (one
+//     included), runs the whole sequence again from the edge that samples en = 1: a full bias phase.
 //   - rst_n (asynchronous, active low) forces bias_en, cc_en and ready low at once. There is no
 //     power-on hold-off: rst_n is held low after vdd rises until the bias has settled.
 //   - cc_en is never high while bias_en is low: cc_q implies bias_q in every reachable state, and the
 //     output is ANDed with bias_q as well (the core gates it once more).
-// Clock gating (issue 4, case 1): every register runs on gclk, gated by an OR-type clock gate
-// (reetia_seq_cg) with enable en | busy. In power-down (outputs low, en low) only that gate sees clk;
+// Clock gating (the architecture's supply-current rows): every register runs on gclk, gated by an
+// OR-type clock gate (reetia_seq_cg) with enable en | busy. In power-down (outputs low, en low) only
+// that gate sees clk; the edge that samples en = 0 clears every register, so busy falls with it.
 // en is synchronous to clk, so the wake path needs no flop of its own. en set just after a rising
 // edge is stable through the next low phase, and the next rising edge of clk, the one that samples
 // en, is a rising edge of gclk.
@@ -56,9 +57,9 @@ module reetia_seq #(
       cc_q    <= 1'b0;
       ready_q <= 1'b0;
     end else if (!en) begin
-      // Power-down order: ready and cc_en now, bias_en at the next edge.
+      // Power-down entry: all three at once, as rst_n.
       cnt     <= '0;
-      bias_q  <= (cnt != '0);
+      bias_q  <= 1'b0;
       cc_q    <= 1'b0;
       ready_q <= 1'b0;
     end else begin
