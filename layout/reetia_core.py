@@ -85,7 +85,7 @@ assert len(re.findall(r"^X", _spice, re.M)) == len(DEV) + 3, "a device of the sc
 LAY = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
        1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0),          # metals by level
        "V1": (19, 0), "V2": (29, 0), "V3": (49, 0), "V4": (66, 0), "V5": (125, 0)}       # cut above each level
-LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 6: (126, 25)}
+LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 6: (126, 25)}
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -217,7 +217,7 @@ def column(x, p, n=None, dp=None, sp=None, dn=None, sn=None, low_n=0.0):
     return pins
 
 
-# Wiring helpers.  A net that crosses the middle band has a Metal4 line there (BUS); one of the logic band has a
+# Wiring.  A net that crosses the middle band has a Metal4 line there (BUS); one of the logic band has a
 # Metal2 track in its channel (CH).  Pins reach them by Metal3 (drop; a gate in the channel by Metal1), and each line
 # or track is drawn at the end from its first tap to its last (TAPS).
 TAPS = {"bus": {}, "ch": {}}
@@ -263,7 +263,7 @@ PR = 1.8                  # PMOS channels of the logic row start here, over the 
 CH = {net: 12.2 + 0.65 * k for k, net in enumerate(   # the logic channel's Metal2 tracks
     "vbp vbs chb chn2 vxa vcn vxr bias_en cc_en be_b cc_on_b cc_on cc_b pre_b pre dl chn vpx".split())}
 BUS = {net: YV + 1.6 + 0.75 * k for k, net in enumerate(  # Metal4 lines over the middle band (out 1.2 um wide)
-    "vbs vcn vxr vxa inp pre cc_on cc_on_b be_b chn2 vpx p2 p1".split())}
+    "vbs vcn vxr vxa vpc pre cc_on cc_on_b be_b chn2 vpx p2 p1".split())}
 BUS |= {"out": YV + 11.7, "pre_b": YV + 12.8, "inn": YV + 13.55}
 
 # ---- rails and their ties ----
@@ -460,9 +460,9 @@ drop("p2", 61.3, YN + 1.5, 2)
 rect(1, po["g"].right - 0.1, po["g"].bottom, pi["g"].left + 0.1, po["g"].top)    # pre: PO and PI gates
 drop("pre", 65.6, yc(po["g"]), 1)
 drop("out", 63.46, YN + 3.5, 2)
-drop("inp", 64.0, YN + 1.5, 2)
+drop("vpc", 64.0, YN + 1.5, 2)
 drop("inn", 66.86, YN + 3.5, 2)
-drop("inp", 67.4, YN + 1.5, 2)
+drop("vpc", 67.4, YN + 1.5, 2)
 drop("p1", 75.26, YN + 1.5, 2)                                            # PY1
 wire(2, (73.9, YN + 0.5), (74.75, YN + 0.5), w=0.4)
 drop("vxr", 74.0, YN + 0.5, 2)
@@ -474,16 +474,16 @@ rect(1, pp1["g"].right - 0.1, pp1["g"].bottom, pp2["g"].left + 0.1, pp1["g"].top
 drop("cc_on_b", 78.5, yc(pp1["g"]), 1)
 drop("p2", 80.26, YN + 0.8, 2)                                            # PP2
 wire(1, (79.1, YN - 0.15), (79.75, YN - 0.15), w=0.4)
-drop("inp", 79.1, YN - 0.15, 1)
+drop("vpc", 79.1, YN - 0.15, 1)
 drop("out", 83.26, YN + 4.5, 2)                                           # SOP
 drop("p2", 83.8, YN + 1.5, 2)
 drop("cc_on_b", sop["g"].left + 0.2, yc(sop["g"]), 1)
 drop("out", 85.26, YN + 3.5, 2)                                           # POP and PIP
-drop("inp", 85.8, YN + 1.5, 2)
+drop("vpc", 85.8, YN + 1.5, 2)
 rect(1, pop["g"].right - 0.1, pop["g"].bottom, pip["g"].left + 0.1, pop["g"].top)
 drop("pre_b", 86.8, yc(pop["g"]), 1)
 drop("inn", 90.66, YN + 3.5, 2)
-drop("inp", 91.2, YN + 1.5, 2)
+drop("vpc", 91.2, YN + 1.5, 2)
 
 # ---- the pair: gates to their Metal2 straps, the bars of cs, x and y across the row, cs to the well tie and ST ----
 A = [i for i, k in enumerate("dABBAAdBBABAd") if k == "A"]
@@ -497,7 +497,6 @@ via(0.9, PY + 5.0, 1, 2)
 via(pair[12]["box"].right + 1.2, PY + 5.0, 1, 2)
 for y0 in (PY + 2.5, PY + 7.5):                                            # y and x, the same length over the row
     wire(2, (pair[A[0]]["d"].left, y0), (pair[A[-1]]["d"].right, y0), w=0.4)
-drop("inp", 8.0, PY - 0.33, 2)
 drop("inn", 20.0, PY + 10.33, 2)
 
 # ---- the tail ----
@@ -605,6 +604,7 @@ for net, xs in TAPS["ch"].items():
 # Labels: the ports on their metal, and the inner nets that the extraction should name
 for net, m, x0, y0 in (
         ("vdd", 1, 1.0, 0.5), ("vdd", 1, 20.0, YT + 0.5), ("vss", 1, 1.0, YV + 0.5), ("out", 3, 76.5, BUS["out"] + 2.0),
+        ("vpc", 4, 88.0, BUS["vpc"]),
         ("inp", 2, pair[B[0]]["g"].center().x, PY - 0.33), ("inn", 2, pair[A[0]]["g"].center().x, PY + 10.33),
         ("vbp", 2, min(TAPS["ch"]["vbp"]), CH["vbp"]), ("vpx", 2, min(TAPS["ch"]["vpx"]), CH["vpx"]),
         ("bias_en", 2, min(TAPS["ch"]["bias_en"]), CH["bias_en"]), ("cc_en", 2, min(TAPS["ch"]["cc_en"]), CH["cc_en"]),
