@@ -5,7 +5,8 @@ reetia openloop: open-loop gain of the OTA with its feedback network, column and
 * (column off) and read (20 uA).
 * Figures: a0_db (the lower of the two points), gbw_mhz (unity-gain frequency, the lower), p2_over_gbw (the
 * frequency where the phase reaches -135 deg, over the GBW: the second pole for a two-pole amplifier, the lower),
-* m5_margin_mv (V_SD of M5 less its V_DSsat at the read point, R4), a0_idle_db, a0_read_db.
+* m5_margin_mv (V_SD of M5 less its V_DSsat and less the vdd rail's drop at the read point, R4 and R22),
+* a0_idle_db, a0_read_db.
 .include ../spice/reetia_analog.spice
 .param icol=0
 vdd vdd 0 {vdd}
@@ -30,9 +31,15 @@ vac ac 0 dc 0 ac 1
 * operating point and loads nothing. The core itself may be the extracted netlist, whose devices carry the
 * extractor's names, not XM5; its nets keep the schematic's names.
 etg m5tg 0 xdut.xcore.vbs 0 1
-etd m5td 0 xdut.xcore.d5 0 1
+etd m5tdd 0 xdut.xcore.d5 0 1
+vm5twin m5tdd m5td 0
 xm5twin m5td m5tg vdd vdd sg13_lv_pmos w=750u l=0.5u ng=75
+* vdd rail to M5's sources, an estimate from the drawn rails (the extraction holds no resistance): 72 um of the top
+* rail (Metal1, 1.35 um wide) from the core's vdd label to the M5 rows, 53 squares at the kit's 0.135 ohm/sq (its
+* high end), 7.2 ohm, plus the A and B rows' two Metal3 straps (0.8 x 23 um, 0.103 ohm/sq) for two thirds of I5,
+* 1.0 ohm more: 8.2 ohm at M5's whole current (rrail)
 .control
+let rrail = 8.2
 let a0v = vector(2)
 let fuv = vector(2)
 let rv = vector(2)
@@ -42,7 +49,7 @@ foreach pt 0 20u
   alterparam icol=$pt
   reset
   op
-  let m5v[n] = (v(vdd) - v(xdut.xcore.d5) - abs(@n.xm5twin.nsg13_lv_pmos[vdss]))*1000
+  let m5v[n] = (v(vdd) - v(xdut.xcore.d5) - abs(@n.xm5twin.nsg13_lv_pmos[vdss]) - abs(i(vm5twin))*rrail)*1000
   ac dec 50 1 10e9
   let a = -v(out)
   let adb = db(a)

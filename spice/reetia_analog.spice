@@ -53,6 +53,13 @@ cw_ibias  ibias   vss 4f
 cw_ben    bias_en vss 12f
 cw_cen    cc_en   vss 12f
 
+* ---- what the core's extraction leaves out (design review R22) ----
+* The pair's n-well, tied to cs, against the substrate: the drawn well, 27.86 x 10.62 um (296 um2 and 77 um of edge,
+* layout/reetia_core.py), as the kit's n-well diode ddnwpsub, bias-dependent: about 41 fF at cs = 0.9 V (12.5 fF of
+* area, 28 fF of edge). An estimate: the extraction holds capacitance alone, and the schematic no well. It reaches
+* the core's inner node cs by its flattened name, here and on the extracted core alike.
+xnwell xcore.cs vss ddnwpsub w=27.86u l=10.62u
+
 .ends reetia_analog_open
 
 .subckt reetia_analog vdd vss iin out vcm vpc ibias bias_en cc_en
