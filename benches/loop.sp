@@ -12,11 +12,13 @@ reetia loop: loop gain of the closed transimpedance loop, by Tian's double injec
 .include ../spice/reetia_analog.spice
 .param icol=0
 vdd vdd 0 {vdd}
+* one copy of the loop for each injection, so that both runs are in one AC analysis; each copy has its own 0.4 V
+* source for vcm and vpc (through 100 ohm each, as every bench), since a source shared through 100 ohm would carry
+* one copy's injection into the other's non-inverting input
+.subckt loopcopy vdd vzac=0 izac=0
 vcm vcms 0 0.4
 rvcm vcms vcm 100
 rvpc vcms vpc 100
-* one copy of the loop for each injection, so that both runs are in one AC analysis
-.subckt loopcopy vdd vcm vpc vzac=0 izac=0
 iref ibias 0 2u
 * reetia_analog_open with its wire loads: the core drives q, the network and the load hang on out
 xdut vdd 0 iin iin out q vcm vpc ibias vdd vdd reetia_analog_open
@@ -27,8 +29,8 @@ ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
 .ends loopcopy
-xa vdd vcm vpc loopcopy vzac=1 izac=0
-xb vdd vcm vpc loopcopy vzac=0 izac=1
+xa vdd loopcopy vzac=1 izac=0
+xb vdd loopcopy vzac=0 izac=1
 * starting guesses for the operating point (not forced): the cascode bias and the chain's replica node near their
 * levels (0.66 to 0.81 V and 0.30 to 0.47 V over the corners); without them the two copies' operating point at
 * slow_cold came only from ngspice's transient fallback
