@@ -11,6 +11,7 @@ Figures (times in ns from the named edge; the event is en's rise after 4000 ns, 
   1206 ns to 200 ns later) and over the wake's bias phase (bias_en's rise to cc_en's); design review R18, R28.
 - qvpc_entry_pc, ipk_vpc_entry_ma, qvpc_wake_pc, ipk_vpc_wake_ma: the same for vpc, with its largest current
   either way; the wake's span runs from bias_en's rise to 10 ns after cc_en's (Cc's out plate is released there).
+- qvpc_wake_swing_pc: vpc's largest running charge over the wake's span, either way (what its decoupling holds).
 - ivpc_bias_ua: vpc's current averaged from bias_en's rise to cc_en's (R9, R13).
 - vbs_kick_mv: the sources' line vbs (the gates of the tail, M5 and the cascode bias; design review R12) at its
   farthest from its final level (the mean of the window's last 100 ns) after bias_en rises.
@@ -38,6 +39,13 @@ def charge_pc(t, i, start, stop):
     """The integral of i (A) over start to stop (ns), in pC."""
     times, values = measure.piece(t, i, start, stop)
     return 1e3 * float(np.trapezoid(values, times))
+
+
+def swing_pc(t, i, start, stop):
+    """The largest |running integral| of i (A) from start over start to stop (ns), in pC."""
+    times, values = measure.piece(t, i, start, stop)
+    running = np.concatenate(([0.0], np.cumsum(np.diff(times) * 0.5 * (values[1:] + values[:-1]))))
+    return 1e3 * float(np.max(np.abs(running)))
 
 
 def peak_ma(t, i, start, stop):
@@ -89,6 +97,7 @@ def main():
     print(f"ipk_vpc_entry_ma = {peak_ma(t, ivpc, *ENTRY_NS):.3f}")
     print(f"qvpc_wake_pc = {charge_pc(t, ivpc, *wake_span):.3f}")
     print(f"ipk_vpc_wake_ma = {peak_ma(t, ivpc, *wake_span):.3f}")
+    print(f"qvpc_wake_swing_pc = {swing_pc(t, ivpc, *wake_span):.3f}")
     print(f"vbs_kick_mv = {vbs_kick:.2f}")
     print(f"vbs_settle_ns = {vbs_settle:.2f}")
 
