@@ -71,6 +71,12 @@ wake: setup cosim layout netlist
 sim: setup cosim layout netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# The wake, settle, loop, openloop and powerdown benches at the specification's crossings (not in CI, long), into
+# build/crossings/ and doc/crossings.md; CROSSINGS_ARGS="--only ff_1v32_0c --benches openloop" runs a part.
+.PHONY: crossings
+crossings: setup cosim layout netlist
+	$(VENV)/bin/python -m reetia.crossings $(CROSSINGS_ARGS)
+
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
@@ -90,7 +96,7 @@ seq:
 	bash benches/seq_sim.sh seq_tb failures
 	bash benches/seq_sim.sh seq_reset_tb unknown_outputs
 
-# ---- the model of a burst (issue 7; not in CI) ----
+# ---- the model of a burst (not in CI) ----
 # make burst: the model bench's block runs at each corner (signoff sim, one corner at a time, into build/burst/C),
 # then the model over long duty-cycled bursts from the parameters each run wrote (reetia/burst.py), into
 # build/burst/report.md. Its results, failures too, are recorded in doc/burst.md with the run named.
