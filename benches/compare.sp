@@ -1,4 +1,4 @@
-reetia compare: the wake-up with and without the hold block, side by side (issue 7, the datasheet's main curve)
+reetia compare: the wake-up with and without the hold block, side by side (the datasheet's main curve)
 * Circuits: reetia (as in the wake bench: the drawn core, the hold block, the sequencer through d_cosim) and
 * reetia_plain (the same amplifier, bias and feedback network with the usual power-down: Cc left connected and
 * discharged, the bias gates pulled to the rail, no parks; spice/reetia_plain.spice), each with its own column

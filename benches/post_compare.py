@@ -1,4 +1,4 @@
-"""Post script of the comparison bench: the wake-up with and without the hold block (issue 7).
+"""Post script of the comparison bench: the wake-up with and without the hold block.
 
 Figures (ns from en's rise after 4000 ns, found in the waveform; the project's 0.1% settling, idle level from 500 to
 600 ns, V_final the mean of the window's last 100 ns):

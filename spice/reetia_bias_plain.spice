@@ -1,4 +1,4 @@
-* reetia_bias_plain: reetia_bias with the usual power-down, for the comparison bench (issue 7; not part of the IP).
+* reetia_bias_plain: reetia_bias with the usual power-down, for the comparison bench (not part of the IP).
 * Ports: vdd vss ibias vbp en
 *   The diode MB0, RB and the decoupling CBP are reetia_bias's (reasons beside them there).  While en is low a PMOS
 *   pulls the gate line vbp to vdd ("bias gates pulled to the rail"): every source on it is off.  The 2 uA reference

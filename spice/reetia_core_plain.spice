@@ -1,12 +1,12 @@
 * reetia_core_plain: reetia_core's amplifier with the usual power-down and no hold block, for the comparison bench
-* (issue 7, the datasheet's wake-up with and without the hold block). Not part of the IP: a variant with a name of
+* (the datasheet's wake-up with and without the hold block). Not part of the IP: a variant with a name of
 * its own, since signoff puts a listed cell's own file in place of any subcircuit that bears its name.
 * Ports: vdd vss inp inn out vbp en
 *   en: logic level (0 / vdd); the comparison bench drives it from the sequencer's bias_en, so both circuits wake at
 *       the same clock edge.  vbp: from reetia_bias_plain, which pulls it to vdd while en is low.
 * The amplifier's devices are reetia_core's, at its sizes (the reasons are beside them there): the pair, the split-
 * length mirror, the tail, M5, M6 with its cascode and cascode bias, Rz and Cc.  What differs is the usual way of
-* powering it down (the specification's brief: "Power-down discharges its compensation capacitor and bias gates"):
+* powering it down (the specification, first section: "Power-down discharges its compensation capacitor and bias gates"):
 *   - every PMOS source (tail, M5, the cascode bias) sits on vbp itself, which the bias cell pulls to vdd: all off;
 *   - node X and the cascode gate vcn are clamped to vss: M6 and M6C off;
 *   - Cc stays connected, X - Rz - Cc - out, and discharges with X at vss and out falling with the column node;

@@ -1,4 +1,4 @@
-* reetia_plain: the comparison circuit of issue 7, reetia_analog's amplifier, bias and feedback network with the
+* reetia_plain: the comparison bench's circuit, reetia_analog's amplifier, bias and feedback network with the
 * usual power-down and no hold block (a level above the variant cells, not a cell, and not part of the IP).
 * Pins: vdd vss iin out vcm ibias en
 *   en: the one enable of the usual design (logic level); the comparison bench ties it to the sequencer's bias_en.

@@ -238,7 +238,7 @@ def test_last_exit_not_first_entry():
     assert abs(figures["s_ns"] - expected) <= DT, (figures["s_ns"], expected)
 
 
-def test_last_exit_helper():
+def test_last_exit():
     """last_exit on hand-made samples: the exit is interpolated on the straight line after the last sample
     outside; no sample outside gives None; a last sample outside has no exit and is refused."""
     times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])

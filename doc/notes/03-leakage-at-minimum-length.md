@@ -1,7 +1,7 @@
 # The plan's leakage figure holds for long NMOS, not for minimum-length switches
 
-**What was wrong.** The architecture budgets an off lv NMOS at 10 to 40 nA per square at ff and 100 C, and issue 4
-(case 3) concluded from it that Cc's open X-side switch would leak all of the replica's 0.2 uA.
+**What was wrong.** The architecture budgets an off lv NMOS at 10 to 40 nA per square at ff and 100 C, and the
+third case of the plan's second review concluded from it that Cc's open X-side switch would leak all of the replica's 0.2 uA.
 
 **Cause.** The kit's lv NMOS has a halo that raises V_T at minimum length. Simulated off-state leakage per square at
 ff, 100 C (ngspice, V_GS = 0): 0.42 nA at L = 0.13 um (V_DS = 0.5 V), 2.1 nA at 0.2 um, 5.8 nA at 0.3 um, 24 nA at

@@ -16,5 +16,5 @@ most 33 to 34 dB with a plain mirror, and stage 2 at the slow_hot read level abo
 drain still; the mirror's V_A rises from about 4 V to 6.6 V and stage 1 to 35 to 36 dB. Still one mirror with one
 diode node, so the specification's topology stands. Stage 2 needs its own boost: attempt 3.
 
-This note was written after the fact from the design comments in reetia_core; the helper's own record of the
+This note was written after the fact from the design comments in reetia_core; the run's own record of the
 intermediate simulated figure was lost with its run folder, so no figure of attempt 2 alone is quoted here.

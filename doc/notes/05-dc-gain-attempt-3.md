@@ -11,7 +11,7 @@ about 11. Its gate vcn comes from one unit of the vbp sources (MCB, 16 uA) throu
 tail in power-down, into a minimum-length diode MCN, so vcn - V_GS6C tracks M6's V_DS over corners. M5 became
 750 / 0.5 um, Cc 0.87 pF, Rz 1 x 180 um of rsil, and the X-side switch SX 18 / 0.13 um (the 6 um switch put the
 zero near 100 MHz at slow_cold, where the larger gm1 lifted the loop gain above 0 dB again, 32 deg of phase
-margin). The helper's corner runs of this core gave an open-loop gain of at least 61.3 dB (slow_hot, read level)
+margin). The corner runs made while sizing this core gave an open-loop gain of at least 61.3 dB (slow_hot, read level)
 and a phase margin of at least 61.8 deg (fast_hot); the figures of record are those of the whole `signoff run`
 named in the README.
 

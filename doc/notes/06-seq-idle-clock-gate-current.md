@@ -3,7 +3,7 @@
 **What failed.** The sequencer's stand-in load (reetia_seq_load: the kit's clock gate sg13g2_slgcp_1 clocked at
 100 MHz with its enable low, and the 7 flops and 21 gates of the sequencer's synthesis held in their power-down
 state) draws 1.79 uA from vdd at fast_hot (ff, 1.32 V, 100 C), against the 1.5 uA that the architecture's table of
-budgets leaves for the sequencer (issue 4, case 1). Measured in a scratch ngspice deck: the average of I(vdd) from
+budgets leaves for the sequencer (the first case of the plan's second review). Measured in a scratch ngspice deck: the average of I(vdd) from
 200 ns to 1.2 us, clk running, the load alone.
 
 **Cause.** Split by supply (same deck, one source per group, 200 to 400 ns): the clock gate 1.43 uA, of which

@@ -2,7 +2,7 @@
 
 **What failed.** After attempt 3 (design note "p2 over GBW: attempt 3"), the mirror got back the area that the
 offset needs, and the rest was sized around it. Every row holds; p2_over_gbw reads 2.15 at typical against 3.
-This is the fourth recorded attempt at the row, the last of the brief; the core stays at these sizes.
+This is the fourth recorded attempt at the row, the last that the row's limit allows before it is declared out of reach; the core stays at these sizes.
 
 Sizes (commit b8acb97 -> now): pair M1/M2 120 / 0.6 -> 50 / 0.6 um; mirror lower parts M3/M4
 9 / 1 -> 9 / 0.75 um, upper parts M3U/M4U 36 / 0.5 -> 52 / 0.6 um; M6 100 / 0.2 -> 125 / 0.2 um (X back on V_GS3
@@ -58,7 +58,7 @@ at 276 MHz.
 So at typical the -135 deg point is about 0.28 GHz and the unity gain at least about 0.12 GHz: 2.2 to 2.3 with the
 phase margin at fast_hot above 60.5 deg. Three needs the output pair and the mirror about 1.4 times higher: less of
 C2 at out (M5 and S5), more I5, a mirror whose matching comes from elsewhere, or the loop's speed held by something
-other than gm1 / Cc; none is among the devices of this brief. A stiff cascode gate (vcn AC-grounded in a scratch
+other than gm1 / Cc; none is among the devices changed in these attempts. A stiff cascode gate (vcn AC-grounded in a scratch
 run) adds 7% (2.30); a decoupling capacitor there would slow the 10 ns bias phase, and a stiffer MCN costs current.
 
 **Where the plan's budgets are left.** gm1 / (2 pi Cc) is 110 MHz at typical (plan 150; 135 before), the settling
@@ -70,4 +70,4 @@ V_SD,sat there; Cc 0.80 pF (plan 0.6); offset sigma 1.46 mV (plan 1.1 to 1.3, li
 (wake, budget:m6_density) is now -49 / -308 / -130 / +412 uA (typ, slow_cold, slow_hot, fast_hot; -189 / -339 /
 -318 / +253 before).
 
-**Fix.** None within this brief; the row stays on the pending list at 2.15.
+**Fix.** None within the four attempts; the row stays on the pending list at 2.15.

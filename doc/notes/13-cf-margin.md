@@ -2,7 +2,7 @@
 
 **What failed.** The whole circuit met every row on the schematic, but the phase margin at fast_hot was 60.79 deg
 against the row's 60 (whole signoff run of commit b7980ad): 0.8 deg, less than drawing the core was expected to
-take, and the issue asked the margin designed in before drawing.
+take, and the margin had to be designed in before drawing.
 
 **Cause.** The least phase margin and the longest settling sit at opposite corners, both set by the feedback
 network's time constant Rf Cf. The feedback zero 1/(2 pi Rf Cf) gives the loop its lead at the crossover (27 to
