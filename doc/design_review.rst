@@ -1,43 +1,373 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review
+=============
 
-The second review read the plan and the specification and simulated nothing. Each case below held for the plan;
-each entry says, in the project's own words, what the case was, what the simulation showed, and what changed. The
-third case of that review did not hold (see the end).
+reetia was reviewed before any design work and again as it was built. Each review worked concrete cases through
+the design and kept only the faults that it could show. The table below holds every such case with its fix and the
+bench, row or test that shows the fix holding. Before you change a circuit that a case names, look up the bench that
+covers it, and rerun that bench after the change.
 
-Case 1: the clocked sequencer against the power-down limit
------------------------------------------------------------
+The cases come from these reviews:
 
-The plan counted only the sequencer's leakage, and only once synthesised, while its clock must run in power-down so
-that en can be sampled. With the kit's latch clock gate (sg13g2_slgcp_1) clocked at 100 MHz and the 30 cells of a
-quick synthesis held in their power-down state, the sequencer alone drew 1.79 uA at fast_hot (ff, 1.32 V, 100 C),
-1.39 uA of it switching inside the clock gate, against the 1.5 uA that the budget leaves it.
+- R1 to R10, the plan's design review, held on the first plan.
+- R11 to R17, the design review of the plan, section "Review of the first whole circuit".
+- R18 to R23, the design review of the plan, third section (the review of the whole circuit as built).
+- R24 to R28, the design review of the plan, section "Review of the plan's section beyond the specification".
+- S1 to S3, the second review of the plan, which read the plan and the specification and simulated nothing. Its
+  third case did not hold.
 
-Change: the sequencer's clock gate is an OR of clk and not(en | busy), glitch-free because its enable changes only
-while clk is high; every register runs behind it. The kit cells that stand in for the sequencer's current
-(reetia_seq_load: the gate, 7 flops, 21 gates) sit in the supply and power-down benches with clk running from the
-first work item on. Figure: the power-down bench at fast_hot gives ipd_ua = 3.33 uA for the whole circuit
-(the whole `signoff run` of 2026-12-25 on the circuits of commit 43b536d), limit 5 uA. Since issue 7 the
-sequencer's own synthesised gate netlist (the flow's synthesis, 29 kit cells with the OR gate sg13g2_or2_1 as the
-clock gate) stands in those benches in place of reetia_seq_load, driven by the same clk, rst_n and en.
+Each failing case is given in short, with the figures of the review that found it. The second review simulated
+nothing, so its figures are those of the runs that its design notes name. The reviews give the full working.
 
-Case 2: a hold-off after every reset against the 200 ns wake-up
-----------------------------------------------------------------
+Severity is graded by the effect of the case on the specification's rows. A case is high when a binding row fails,
+or a read is not good while ready is high, at some corner or in some sequence. It is medium when the binding rows
+hold but a project row, a stretch row or a budget of the architecture is missed, or when a check could not have
+caught a failure. It is low when no figure moves.
 
-A hold-off counter started by every rise of rst_n would have delayed a wake-up right after a short reset by the
-time vbp needs after power-up (about half a microsecond or more), though vbp had not moved, and the user had no
-signal for its end.
+The figures in the state column come from the run of record, the whole ``signoff run`` of each configuration that
+CI made (``make test``) on a clean clone of commit 79bf9e4 on 2026-12-25. The configuration reetia ended SIGNOFF
+OPEN, and reetia_schematic and reetia_core ended SIGNOFF PASS. In reetia the whole circuit simulates the drawn
+core's extraction (capacitance only, so its figures are extracted), with the other cells from their netlists and
+the estimated wire loads between blocks. reetia_schematic holds the loop on the core's schematic. The circuits'
+figures are the same as in the previous run of record (commit faf0876) except for the supply and power-down
+benches, which now run the sequencer's synthesised gate netlist. Each figure is a ``name = number`` line that a
+bench printed at a corner in that run. Figures are given as typ / slow_cold / slow_hot / fast_hot unless a corner is
+named. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C)
+and fast_hot (ff, bcs, 1.32 V, 100 C). A case is met when its rows passed in that run. A figure marked printed is
+printed by its bench and judged by no row.
 
-Change: the sequencer has no hold-off; wake-up is always timed from en. rst_n must stay low after vdd has risen
-until vbp has settled; the powerup bench releases rst_n at 3 us, the datasheet's least time, and holds vbp within
-1 mV of its final value before that (project row powerup_bias_settled). The modes bench measures a reset in
-mid-read, timed from rst_n's rise.
+The benches and rows added for R18 to R28 were not in the run of record, and the powerup bench has changed since
+(R20). Those cases carry no figures here until the next run of record.
 
-Case 3 (did not hold)
----------------------
+In the run of record every case of R1 to R17, S1 and S2 is met except p2_over_gbw (R2, R14), which
+stays printed as unmet with its best figure. Five budgets of the architecture's first cut that no row judges are out
+of reach by their recorded attempts and stand on the pending list (gbw, slew, mirror_pole, cc_pair and
+vbs_settle). They are named in the rows of R1, R3 and R5.
 
-The case assumed 10 to 40 nA a square of NMOS leakage; at the minimum length used for every switch the kit's lv
-NMOS leaks about 0.4 nA a square at ff and 100 C, so the open X-side switch (18 / 0.13 um, widened since for the
-phase margin at slow_cold) leaks about 60 nA against the replica's 0.2 uA. The powerdown bench at fast_hot holds
-Cc's X plate within 0.10 mV of vpx after 3 us (-0.10 mV; project row plate_hold, within 5 mV), in the whole
-`signoff run` of 2026-12-25 on the circuits of commit 43b536d.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 25 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+     - state
+   * - R1
+     - GBW 100 MHz with Cf 0.3 pF gave 53 deg of phase margin and 0.1% settling in 83 ns with 13% overshoot, with
+       the feedback zero (23 MHz) under the crossover. The budget box of GBW and Cf was never checked at each
+       corner's Rf and Cf.
+     - high
+     - Cf is 0.475 pF, set between the phase margin, least at fast_hot, and the settling, longest at slow_hot,
+       which Rf Cf moves in opposite directions (design note "Cf between phase margin and settling").
+     - loop (row phase_margin, at least 60 deg, on the extraction in reetia and on the schematic in
+       reetia_schematic) and settle (row settling, at most 80 ns)
+     - Met. Phase margin 70.32 / 79.28 / 74.56 / 62.23 deg extracted and 70.48 / 79.54 / 74.85 / 62.38 deg
+       schematic, least at fast_hot where Cf is smallest. Gain margin 22.47 / 12.27 / 17.88 / 27.60 dB, loop
+       crossover 33.6 / 32.2 / 26.8 / 32.7 MHz, OTA unity gain 123.8 / 163.7 / 104.5 / 108.4 MHz (printed).
+       Settling 57.81 / 72.41 / 74.90 / 65.25 ns. At slow_hot the last exit is set by the second lobe of the read
+       step's ring, close to the band. The architecture's GBW budget (150 MHz at typ, 120 MHz at slow_hot) is not
+       met and stands on the pending list as budget:gbw.
+   * - R2
+     - With gm6 at 3 to 4.5 mS, p2 sat at 1.4 to 1.75 times GBW, not 3, for about 52 deg of phase margin at typ.
+       The estimate p2 = gm6 / C2 dropped C1 and the C1 C2 / Cc term.
+     - high
+     - gm6 is sized from p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)) with M5's drain and the switches in C2. The ratio
+       of three is not reached after four recorded attempts (R14).
+     - openloop (project row p2_over_gbw, at least 3 at typ) and loop (row phase_margin)
+     - **Not met**: p2_over_gbw 2.23 at typ (0.81 / 1.25 / 2.26 printed at slow_cold, slow_hot and fast_hot), on
+       the pending list. The phase margin is met (R1).
+   * - R3
+     - A pair of 8 square microns left 0.7 mV of offset for the mirror. Meeting it put the mirror pole near 80 MHz
+       (0.6 GBW), which cost 11 deg of phase margin.
+     - high
+     - The pair and the mirror are sized together for the offset and the mirror pole. The plan's gm1 of 0.6 mS,
+       Cc of 0.6 pF and pair at gm/ID 18 to 22 were given up to hold the phase margin and the settling (Cc is
+       0.80 pF and the pair runs at gm/ID 15, design note "p2 over GBW: attempt 4").
+     - offset (row offset, 40 seeds at typ, sigma at most 2 mV) and loop (row phase_margin)
+     - Met. Offset sigma 1.42 mV (40 seeds at typ). The mirror pole is 250 MHz at typ and 205 MHz at the hot
+       corners. The budgets budget:mirror_pole, budget:cc_pair and budget:slew (I_tail / Cc = 93 V/us at typ
+       against 120 V/us) are not met and stand on the pending list.
+   * - R4
+     - At wcs and 100 C, Rf of 22.3 kohm put the read level at 0.89 V and left 0.19 V at 1.08 V. M5 left
+       saturation and the DC gain at the read point fell under 60 dB.
+     - high
+     - The output branch is budgeted at 0.19 V at the read level with a PMOS-only drain switch S5 of at most
+       10 mV drop, and most of the gain comes from the first stage. M6 is cascoded (design note "Open-loop DC
+       gain: attempt 3, a cascoded second stage, meets 60 dB; p2 over GBW then misses").
+     - openloop (row dc_gain, the lower of the idle and read points, at least 60 dB, in reetia and reetia_core).
+       The bench prints M5's saturation margin m5_margin_mv from a twin of M5 at its operating point, judged by
+       the row m5_margin since R22.
+     - Met. DC gain 70.49 / 66.04 / 61.40 / 70.32 dB. m5_margin_mv 209 / 59 / 12.4 / 340 mV (printed). A wider S5
+       was tried for more margin at slow_hot (design note "Cf between phase margin and settling").
+   * - R5
+     - Closing M5's drain switch and the 0.4 V read step kicked vbp by about 35 mV through Cgd5. I5 moved by 40 to
+       60% and recovered in about 60 ns, so the last exit from the 0.1% band came late.
+     - high
+     - The budget is vbp within 3 mV and settled in 20 ns. The switched sources hang on their own line vbs with its
+       own diode fed from vbp (design note "The bias line's kick at release").
+     - wake and settle print vbp_kick_mv (project rows vbp_kick_wake and vbp_kick_read, at most 3 mV) and
+       vbs_kick_mv. wake prints vbs_settle_ns.
+     - vbp met: 2.07 / 1.43 / 1.61 / 2.91 mV at release and 0.015 / 0.013 / 0.025 / 0.011 mV on the read step. vbs
+       moves 73 / 63 / 69 / 82 mV at release and 4.8 / 4.1 / 5.3 / 5.7 mV on the read step, and is back within
+       3 mV 26.6 / 15.9 / 38.3 / 30.4 ns after bias_en (printed). That misses the 20 ns budget at three corners,
+       so budget:vbs_settle stands on the pending list (design note "The sources' line vbs on the read step: a
+       stronger diode"). At power-down entry vbp moves by about 2 mV and returns over some 1 us. A re-enable in
+       that time starts from there, and the modes bench's re-enables pass.
+   * - R6
+     - After power-up vbp rides up with vdd, and the 2 uA reference needs about 1 us to pull it down by 0.5 V. The
+       first burst got a false ready.
+     - high
+     - The plan's hold-off after rst_n was dropped (S2). rst_n must stay low after vdd rises until vbp has settled,
+       for the reset time that the datasheet states.
+     - powerup (project rows powerup_wake, at most 200 ns, powerup_ready, at least 0 ns, and
+       powerup_bias_settled)
+     - Met on the bench as it was then (an exact 2 uA from the start, rst_n released at 3 us, row
+       powerup_bias_settled at most 2900 ns). Wake 77.01 / 91.92 / 94.39 / 84.30 ns, ready margin 42.30 / 27.41 /
+       24.94 / 34.99 ns, vbp settled at 2672 / 2806 / 2811 / 2475 ns. The bench and its limit have changed since
+       (R20).
+   * - R7
+     - The power-down bench judged I(vdd) alone, while out's park drew 1.8 uA from vcm and M6 leaked 0.9 to
+       3.6 uA at fast_hot, for 5.4 to 8 uA in all.
+     - high
+     - The power-down current counts I(vdd) and what vcm (now vcm and vpc) sources. out and iin float in
+       power-down and are precharged only in the bias phase, through low-resistance gates (from vpc since R18).
+     - powerdown (row powerdown_current, at most 5 uA at fast_hot). wake prints iin_min_v.
+     - Met. 3.40 uA at fast_hot, with the sequencer's synthesised gate netlist clocked at 100 MHz. iin_min_v
+       -0.131 / -0.137 / -0.128 / -0.076 V (printed), since iin dips about 0.1 V below vss for a few ns when the
+       column steps with en before bias_en.
+   * - R8
+     - An en shorter than the read, rst_n in mid-read or a cold start left Cc's X plate near 0 V. The 0.5 uA
+       replica needed 200 to 350 ns to restore it, and the release then dumped up to 0.14 pC onto X.
+     - high
+     - Cc's switches are gated by bias_en in the core, so the state with the bias off and Cc connected cannot
+       occur. The bias phase re-parks the X plate from a low-impedance node (a replica of the output stage since
+       R13).
+     - modes (short en of 1, 2, 3 and 5 cycles, re-enable after 1, 10 and 30 cycles, back-to-back reads, rst_n in
+       mid-read), project rows modes_wake (at most 200 ns) and modes_ready (at least 0 ns)
+     - Met over 15 events a corner. Worst wake 80.04 / 93.22 / 98.51 / 85.67 ns, worst ready margin 39.26 /
+       26.10 / 20.81 / 33.61 ns.
+   * - R9
+     - With X held at V_GS3 in the bias phase, M6 sized at gm/ID 10 to 12 sank about 700 uA against I5 of 350 uA
+       into out's park. Cc was parked 70 to 80 mV off, for 1 to 2 mV of systematic offset.
+     - medium
+     - M6 is not at M4's density (0.9 uA per square at L = 0.2 um against the mirror's 0.75 um). The bias phase
+       balances M5 and M6 with a replica of the output stage instead, the second means that R13 names, so the
+       architecture's density line is replaced rather than pending.
+     - offset with no seed (project row systematic_offset, within 0.5 mV either way at every corner) and R13's
+       row bias_phase_out
+     - Met. Systematic offset 0.13 / 0.37 / -0.09 / -0.46 mV.
+   * - R10
+     - At gm1 of 0.33 mS the pair and mirror gave 10.4 nV/sqrt(Hz). With a noise gain of 4.3 above 23 MHz that is
+       313 uV at the output before the other sources.
+     - medium
+     - gm1 is raised with R3, for a design target of 330 uV.
+     - noise (stretch row noise, at most 400 uV from 1 kHz to 1 GHz at typ). The bench prints rf_noise_nv, a lone
+       rppd's density, to show that the kit's resistor makes thermal noise.
+     - Stretch row met. 330.6 uV at typ. rf_noise_nv 18.21 nV/sqrt(Hz) (printed).
+   * - R11
+     - Every figure came from schematics with no wiring, so the thinnest rows (61.8 deg of phase margin at
+       fast_hot, 61.3 dB at slow_hot) would move once wires were added.
+     - medium
+     - Each net between blocks carries a wire load at the analog level above the core, its length on the floorplan
+       times 0.12 fF/um from the kit's Magic extraction rules. The core's inner nets come from its extraction
+       (719 fF of wiring) and their estimates were removed. R22 adds the pair's well junction.
+     - reetia_schematic's row phase_margin with the loads between blocks, and every row of reetia on the
+       extraction
+     - Met. Phase margin at fast_hot 62.23 deg extracted and 62.38 deg schematic. The drawn wiring is 3 to 7 times
+       the estimates at x (29 fF), y (34 fF), cs (26 fF) and vcn (40 fF). The extraction moved the phase margin by
+       0.15 deg and bias_phase_out at slow_cold by 27 mV (R13).
+   * - R12
+     - At release vbp dropped 28 to 47 mV and recovered over about 600 ns. Out's error 100 ns after en was 0.084%
+       of the step at typ and 0.092% at fast_hot, against a band of 0.1%.
+     - medium
+     - R5's own line vbs for the switched sources (design note "The bias line's kick at release").
+     - project row vbp_kick_wake (at most 3 mV at every corner). wake prints out_err_pct, out's largest error from
+       100 ns after en to the end of the window, in % of the step.
+     - Met. vbp as in R5. out_err_pct 0.012 / 0.016 / 0.040 / 0.018 % (printed).
+   * - R13
+     - Through the bias phase out was not parked at vcm. It ended the phase at 0.69 V at slow_cold while vcm
+       carried 150 to 330 uA, so Cc was released against an output far from its level.
+     - medium
+     - The bias phase holds X and Cc's X plate on a replica of the output stage that follows M5's line. The
+       precharges of out and inn are transmission gates. Every transient bench feeds vcm (and now vpc) through
+       100 ohm (design note "Out was not parked at vcm through the bias phase").
+     - project row bias_phase_out (out less vcm's 0.4 V, 0.5 ns before cc_en rises, within 50 mV either way).
+       wake printed vcm's current in the bias phase, ivcm_bias_ua (ivpc_bias_ua since vpc). Planted faults
+       replica_on_vbp and x_park_on_vxa, each in the schematic and the layout.
+     - Met, with 8 mV to spare at slow_cold. out_pre_mv -2.92 / -41.94 / -18.25 / -5.32 mV, ivcm_bias_ua -27 /
+       -40 / 99 / 9 uA (printed). On the drawn core out ends the phase on the slope of its recovery at slow_cold,
+       because vcn is clamped in power-down and its drawn wiring slows its rise (design note "The bias phase on the
+       drawn core"). x_park_on_vxa is caught. replica_on_vbp moves out_pre_mv to +27 to +34 mV on the extracted
+       core and is not caught, a listed miss on the pending list.
+   * - R14
+     - The non-dominant poles sat about twice gm1 / (2 pi Cc) up, p2_over_gbw 1.46 at typ against the
+       specification's rule of three.
+     - medium
+     - None within the binding rows. Three more attempts are recorded (design notes "p2 over GBW: attempt 2" to
+       "attempt 4"). The output stage's pair cannot pass gm6 / (2 pi (C1 + C2)) at the read level, the mirror pole
+       is set by the area its matching needs, the phase margin at fast_hot needs the Rz zero under p2, and the
+       settling needs gm1 / Cc where it is. The row measures the -135 deg point over a unity gain that the zero
+       lifts, while the two-pole rule by hand gives about 4. The row keeps its limit and stays printed as unmet,
+       with out_of_reach proposed on the four attempts' records.
+     - openloop (project row p2_over_gbw)
+     - **Not met**: 2.23 at typ, on the pending list.
+   * - R15
+     - Only the offset was run with mismatch seeds, though the replica against X, M6 against M4 and the pair all
+       set the wake-up's starting point.
+     - medium
+     - A short fixed-seed mismatch run of the wake bench.
+     - wake with 10 fixed seeds at typ (project rows wake_mismatch, at most 200 ns in each, and ready_mismatch,
+       at least 0 ns in each)
+     - Met. Wake 76.54 to 77.49 ns, ready margin at least 41.81 ns.
+   * - R16
+     - bias_en and cc_en reached the core's drivers straight from ideal bridges, with 100 ps edges and no output
+       resistance.
+     - medium
+     - The whole circuit's netlist puts a kit sg13g2_buf_1 (the flow's port buffer, the platform's MIN_BUF_CELL)
+       between each d_cosim bridge and its load.
+     - every bench of the whole circuit (wake, settle, modes, powerup, supply, powerdown, hold, compare)
+     - Met. bias_en's edge at the core's drivers takes 0.36 ns from 10 to 90% (wake bench at typ on the schematic
+       core of commit b7980ad, not the run of record).
+   * - R17
+     - Comments beside devices stated figures that the runs contradicted (the pair's current density, the
+       output and input parks' errors).
+     - low
+     - Every figure beside a device is recomputed from the final sizes and names its run. The core's Miller
+       network, the line vbs and the bias-phase park cite the run of record. The first stage cites the runs of
+       design note "p2 over GBW: attempt 4", reetia_fb those of "Cf between phase margin and settling", and
+       reetia_bias and reetia_park commit 357140e.
+     - reading each comment against the run that it names
+     - Met, by reading. No row judges it.
+   * - R18
+     - At power-down entry vcm carried a large current for some 10 ns, because the precharge was also on for the
+       cycle between cc_en and bias_en falling. At wake the precharge drew its charge from vcm. Four columns on one
+       vcm would move every reading column's non-inverting input.
+     - medium
+     - At power-down entry the sequencer drops cc_en, bias_en and ready at one edge, as rst_n does, so nothing is
+       precharged at entry. A new pin vpc precharges and parks out, inn and Cc's out plate, and vcm feeds the
+       pair's gate alone.
+     - wake (project rows vcm_charge_entry and vcm_charge_wake, within 0.1 pC either way). wake prints vpc's charge
+       and peak current at entry and at wake, for rows being set (vpc_charge_entry, vpc_charge_wake,
+       vpc_peak_entry, vpc_peak_wake).
+     - Open, being built. No figures until the next run of record.
+   * - R19
+     - The row plate_hold could not fail, since it read Cc's X plate against vpx across the closed park switch.
+       The figure that matters, the plate against X's awake level, was only printed.
+     - medium
+     - The plate is judged against X's awake level after 3 us of power-down. A hold bench wakes from the plate
+       60 mV off X's awake level, either way. The review's second corner, fs at 1.32 V and 100 C, is not among
+       the row's corners.
+     - powerdown (project row plate_x, within 50 mV either way at fast_hot). hold (project rows hold_offset, at
+       least 50 mV shown absorbed, hold_wake, at most 200 ns, and hold_ready, at least 0 ns).
+     - Open, no figures until the next run of record.
+   * - R20
+     - The datasheet's 3 us of reset after power-up had 3% of margin with an exact 2 uA present from the first
+       instant, and vbp's settling was measured against its own mean, so a line still moving read as settled.
+     - medium
+     - The powerup bench runs two cases, the nominal 2 uA and the reference 10% low starting 0.5 us after vdd. It
+       measures vbp against its level at the end of a longer run. The datasheet's reset time is 6 us.
+     - powerup (project rows powerup_bias_settled, at most 4615 ns, which is 6000 ns / 1.3, powerup_wake and
+       powerup_ready)
+     - Open, no figures until the next run of record.
+   * - R21
+     - ready rises about 119 ns after en, so a column that steps more than 44 to 61 ns after en is not settled when
+       ready rises. No bench stepped the column later than en.
+     - high
+     - The datasheet states when a read is good for a column that steps after en. That is at ready for a step up
+       to 30 ns after en, and otherwise the settling time after the step.
+     - modes, a read whose column steps 30 ns after en (project row late_step_ready, at least 0 ns)
+     - Open, no figures until the next run of record.
+   * - R22
+     - The pair's n-well junction to the substrate was in neither the schematic nor the extraction, on a node that
+       sets a non-dominant pole. No wire resistance was extracted while M5's margin at the read level was about
+       12 mV at slow_hot.
+     - medium
+     - The well's junction is added as an estimate from the kit's junction data at the analog level above the
+       core, on the flattened node. M5's margin is judged with the supply rail's drop estimated from the drawn
+       rails.
+     - loop (row phase_margin) and openloop (row dc_gain) with the well's capacitance. openloop (project row
+       m5_margin, m5_margin_mv at least 0).
+     - Open, no figures until the next run of record.
+   * - R23
+     - The margins at the specification's crossings were thin (DC gain, phase margin and M5's margin at ff and fs
+       at 1.08 V and 100 C), and the crossings had never been run or recorded by the project.
+     - medium
+     - ``make crossings`` runs wake, settle, loop, openloop and powerdown at eight crossings and writes their record
+       to the documentation, failures too.
+     - ``make crossings`` and its record
+     - Open, no figures until the next run.
+   * - R24
+     - With Rf Cf held, the 40 kohm range's crossover falls on its own feedback zero. Phase margin about 52 deg at
+       fast_hot, settling about 110 ns, and ready before the read is good.
+     - high
+     - None built. The plan gives each range its own Cf and moves the amplifier's unity gain against the feedback
+       factor to hold the crossover near 33 MHz. A range that still misses 80 ns gets its own ready delay and a
+       stated settling.
+     - phase margin per range at fast_hot, settling and ready margin per range at slow_hot (no bench yet)
+     - Open, not built yet. The programmable feedback range is not on the pending list.
+   * - R25
+     - A q-side range switch of 1 kohm makes a pole with o_k's load near 105 to 120 MHz (phase margin about 47 deg
+       at fast_hot), and its drop exceeds M5's margin at slow_hot.
+     - high
+     - None built. The plan asks for under about 80 ohm at every level and corner, its drop inside M5's margin,
+       and the three switches' junctions counted in p2.
+     - phase margin per range, m5_margin_mv per range at slow_hot (no bench yet)
+     - Open, not built yet. Not on the pending list.
+   * - R26
+     - In the 40 kohm range at 10 uA the read level at slow_hot puts M5 in triode and the DC gain under 60 dB,
+       since the idle level vcm Rf / Rcol doubles with Rf.
+     - high
+     - None built. The plan sets the 40 kohm range's full scale to 9 uA, so that the read level stays at or under
+       0.89 V.
+     - dc_gain and m5_margin_mv at each range's read point at slow_hot (no bench yet)
+     - Open, not built yet. Not on the pending list.
+   * - R27
+     - Stopping the precharge at entry would leave the loop uncompensated for a cycle (cc_en low, bias on, X held by
+       nothing). An en low for one cycle mid-read keeps bias_en high, so the loop runs uncompensated for 20 ns.
+     - high
+     - R18's sequencer change: cc_en and bias_en fall at one edge, the path that rst_n already takes, so a
+       re-enable after one cycle gets a full bias phase.
+     - modes, with en low for one cycle mid-read. seq_bench (the sequencer's self-checking bench), whose coverage
+       counts a re-enable after one low cycle through a full bias phase.
+     - Open, no figures until the next run of record.
+   * - R28
+     - With vcm as every column's precharge source, a neighbour's wake draws its precharge from the shared vcm and
+       moves a reading column's non-inverting input, out of its band with ready high.
+     - high
+     - Precharge and parks from their own pin vpc, as in R18, so vcm feeds gates only.
+     - vpc's charge and peak current in wake, as in R18. The array bench, a column reading while its neighbour
+       wakes and powers down, is not built yet.
+     - Open. vpc as in R18. The array bench is not built yet.
+   * - S1
+     - The plan counted only the sequencer's leakage, while its clock must run in power-down so that en can be
+       sampled. With the kit's latch clock gate (sg13g2_slgcp_1) at 100 MHz, the sequencer alone drew 1.79 uA at
+       fast_hot, 1.39 uA of it switching inside the clock gate, against the 1.5 uA that the budget leaves it.
+     - medium
+     - The clock gate is an OR of clk and not(en or busy), glitch-free because its enable changes only while clk is
+       high, and every register runs behind it (design note "The kit's clock gate alone takes most of the
+       sequencer's power-down budget"). Since the sequencer's gate netlist was synthesised (29 kit cells with
+       sg13g2_or2_1 as the clock gate), it stands in the supply and power-down benches, driven by the same clk,
+       rst_n and en.
+     - powerdown (row powerdown_current, at most 5 uA at fast_hot)
+     - Met. 3.40 uA at fast_hot for the whole circuit (R7).
+   * - S2
+     - A hold-off counter started by every rise of rst_n would delay a wake-up right after a short reset by the
+       time that vbp needs after power-up (about 0.5 us or more), though vbp had not moved, and the user had no
+       signal for its end.
+     - high
+     - No hold-off. Wake-up is always timed from en, and rst_n must stay low after vdd has risen until vbp has
+       settled, for the datasheet's reset time (R6, R20).
+     - powerup (project rows powerup_bias_settled, powerup_wake, powerup_ready). modes, a reset in mid-read timed
+       from rst_n's rise (project rows modes_wake and modes_ready).
+     - Met in the run of record, figures in R6 and R8.
+   * - S3
+     - The case assumed 10 to 40 nA a square of NMOS leakage, so that Cc's open X-side switch would leak all of the
+       replica's 0.2 uA.
+     - low
+     - None needed, the case did not hold. At the minimum length of every switch the kit's lv NMOS leaks about
+       0.4 nA a square at ff and 100 C, so the open X-side switch (138 squares) leaks about 60 nA (design note
+       "The plan's leakage figure holds for long NMOS, not for minimum-length switches").
+     - powerdown (row plate_hold in the run of record, since replaced by plate_x, R19)
+     - Did not hold. plate_hold -0.078 mV at fast_hot, a figure that R19 showed could not fail. The plate against
+       X's awake level comes from the next run of record (R19).

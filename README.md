@@ -157,8 +157,8 @@ bias-phase park on the wrong replica (bias_phase_out), the bias diode drawn twic
 it moves the model's GBW from 106.9 to 67.5 MHz and its slew from 92.8 to 46.0 V/us: `signoff sim` of the settle
 and model benches at typ on a copy of commit 6862183 with the patch applied, 2026-12-25), ready counted from bias_en in the sequencer (sequencer_bench) and the pair's drain bars swapped in the layout
 (LVS, reetia_core) are caught; MU5 on vbp is not caught on the extracted core (a listed miss on signoff/pending,
-design note "The bias phase on the drawn core"). The project's review table, doc/review.md, says how each fault of
-the plan's design reviews (R1 to R17) is covered.
+design note "The bias phase on the drawn core"). The project's review table, doc/design_review.rst, says how each fault of
+the plan's design reviews (R1 to R28, and the three cases of its second review) is covered.
 
 ![wake-up at typical](doc/wake_typ.png)
 
@@ -303,7 +303,7 @@ hand-made samples for `last_exit`, and on a real ngspice RC step.
 | signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia_schematic.toml (the loop on the schematic), reetia_core.toml (the drawn core, kind analog); the three locked limits files they include (the specification's limits, copies: not edited here); pending (what is not met yet) |
 | layout/ | reetia_core.py, the drawn core: one KLayout Python script from the kit's PCells (`make layout`) |
 | tests/ | test_measure.py, test_benches.py and test_model.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults (a slipped Cf, the bias-phase replica on the wrong line, X's bias-phase park on the wrong replica, the bias diode drawn twice as wide, the pair's drain bars swapped in the layout, ready counted from bias_en in the sequencer) |
-| doc/ | every document: datasheet.md; burst.md, the model's burst record; review.md, the project's review table (R1 to R17); design_review.rst (the cases of the second review of the plan); notes/, one short note a design failure: what failed, its cause, its fix; the plots and their generators: plot_wake.py (wake_typ.png), plot_curves.py (compare_typ.png, settle_typ.png, loop_typ.png, noise_typ.png), plot_layout.py (layout_core.png); results_table.py, which writes the results tables of this file and the datasheet |
+| doc/ | every document: datasheet.md; burst.md, the model's burst record; design_review.rst, the project's one review table (R1 to R28 and the second review's cases); crossings.md, the benches at the crossings (written by `make crossings`); notes/, one short note a design failure: what failed, its cause, its fix; the plots and their generators: plot_wake.py (wake_typ.png), plot_curves.py (compare_typ.png, settle_typ.png, loop_typ.png, noise_typ.png), plot_layout.py (layout_core.png); results_table.py, which writes the results tables of this file and the datasheet |
 | Makefile, requirements.txt, pytest.ini | build, Python packages, test settings |
 | .ci/run | CI: install, build, `make test`, print signoff/pending |
 

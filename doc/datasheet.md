@@ -15,7 +15,7 @@ Miller capacitor with an rsil nulling resistor), a 20 kohm rppd feedback resisto
 mirror fed by a 2 uA reference, a hold block and a 100 MHz wake-up sequencer. The hold block is what makes it fast
 to wake: in power-down it opens switches at both plates of the Miller capacitor and parks them at their operating
 voltages, keeps the bias mirror's gate line where it runs, and switches the current sources at their drains. At
-enable the amplifier first runs for one clock cycle with its output and input held at vcm (the bias phase), then the
+enable the amplifier first runs for one clock cycle with its output and input held at vpc (the bias phase), then the
 Miller capacitor is connected with every node it touches already at its operating voltage, so that the wake-up is a
 small-signal settling, not a slew-limited recovery (section 6.1: about 18 times faster than the same amplifier with
 the usual power-down).
@@ -32,7 +32,8 @@ Python on the kit's PCells), the sequencer in SystemVerilog (rtl/), a Python mod
 | vss | supply | 0 V | ground |
 | iin | input | vcm while awake | the column node: the OTA's inverting input and the feedback network's input end |
 | out | output | 0.44 to 0.89 V over the corners (section 5) | the read-out voltage; drives up to 1 pF |
-| vcm | input | 0.4 V | common-mode reference: the OTA's non-inverting input, and the level that out and iin are held at through the bias phase |
+| vcm | input | 0.4 V | common-mode reference: the OTA's non-inverting input (the pair's gate) and nothing else |
+| vpc | input | 0.4 V (vcm's level) | precharge and park level: out, iin and the Miller capacitor's out plate are held at it through the bias phase, and out and iin are parked at it in power-down |
 | ibias | input | about 0.44 V at typical (the bias diode's V_SG, reetia_bias) | a 2.0 uA reference current sunk from this pin at all times (the accelerator's shared bias) |
 | clk | input | logic 0 / vdd | 100 MHz clock of the sequencer |
 | rst_n | input | logic, active low | asynchronous reset: bias, Miller capacitor and ready all off at once |
@@ -46,13 +47,53 @@ Python on the kit's PCells), the sequencer in SystemVerilog (rtl/), a Python mod
 | vdd | 1.08 to 1.32 V |
 | temperature | 0 to 100 C |
 | process corners | tt; ss with wcs resistors and capacitors; ff with bcs |
-| vcm | 0.4 V from a source of at most 100 ohm; it sinks and sources up to 0.1 mA averaged over the bias phase (one clock cycle after enable; 99 uA at slow_hot, the wake bench's ivcm_bias_ua in the run of section 4), more in its first nanoseconds |
+| vcm | 0.4 V from a source of at most 100 ohm; it feeds a gate alone: under 0.1 pC at power-down entry and over the wake's bias phase (rows vcm_charge_entry and vcm_charge_wake, section 4) |
+| vpc | 0.4 V from a source of at most 100 ohm a column (the benches feed vcm and vpc from one 0.4 V source, each through its own 100 ohm); what one column draws is in section 3.1 |
 | ibias | 2.0 uA sunk at all times, also in power-down |
 | column | current sink of 0 to 20 uA with 1 pF and 200 kohm to vss; off in power-down; it may step with en |
 | load on out | 1 pF |
 | clk | 100 MHz, rail to rail |
-| rst_n after power-up | held low for at least 3 us after vdd has risen (the bias line's 5 pF decoupling charges from the 2 uA reference: vbp within 1 mV by 2811 ns at the slowest corner, row powerup_bias_settled in section 4) |
-| en | synchronous to clk; the sequence aborts in power-down order if en falls before ready |
+| rst_n after power-up | held low for at least 6 us, counted from the start of vdd's rise; the reference may be up to 10% low and start up to 0.5 us after vdd (the bias line's 5 pF decoupling charges from it: section 3.2) |
+| en | synchronous to clk; an edge that samples en low powers the amplifier down at once, as rst_n does, also in the middle of a wake-up |
+| column step | with en or up to 30 ns after it, for ready to mark a good read (section 3.3) |
+
+### 3.1 What vpc draws
+
+vpc precharges out, iin and the Miller capacitor's out plate for one clock cycle at enable; at power-down entry the
+switches that park out and iin close. Per column, in the wake bench (one column, vpc through 100 ohm), the run of
+record:
+
+| figure (wake bench) | typ | slow_cold | slow_hot | fast_hot | row and limit |
+|---|---|---|---|---|---|
+| charge at power-down entry (pC, + given by vpc) | -0.029 | -0.032 | -0.039 | -0.022 | vpc_charge_entry, within 0.1 |
+| largest current at entry (mA) | 0.029 | 0.010 | 0.015 | 0.033 | vpc_peak_entry, at most 0.1 |
+| charge from bias_en's rise to 10 ns after cc_en's (pC) | -0.076 | 0.390 | 0.551 | 0.158 | vpc_charge_wake, within 1 |
+| largest running charge over that span (pC) | 0.996 | 1.191 | 0.793 | 0.637 | vpc_swing_wake, at most 2.5 |
+| largest current over that span (mA) | 2.27 | 1.82 | 1.68 | 2.07 | vpc_peak_wake, at most 4.5 |
+| mean current over the bias phase (uA) | -8.3 | 48.6 | 58.1 | 15.1 | printed (ivpc_bias_ua) |
+
+The peak lasts about a nanosecond at bias_en's rise. Through its own 100 ohm a column's vpc dips by up to 0.23 V
+for that nanosecond, and every wake-up figure of section 4 includes it. If you feed four columns from one vpc and
+they can wake at one edge, size the reference for four times these figures (9.1 mA peak, 4.8 pC of running charge):
+from arithmetic on the table, not a simulation, a decoupling capacitor C at the shared pin holds vpc within
+4.8 pC / C of its level (1 nF: 4.8 mV), and the level at the end of the bias phase moves out's start by as much
+(row bias_phase_out allows 50 mV; 43.8 mV at slow_cold in section 4). vcm, which reaches a gate alone, needs no
+more than a clean 0.4 V.
+
+### 3.2 Reset after power-up
+
+The sequencer has no hold-off after reset: keep rst_n low while the bias line settles. The powerup bench starts every
+node at 0 V, ramps vdd in 200 ns and releases rst_n at 6 us, in two cases: the 2 uA reference present from the
+start, and the reference 10% low (1.8 uA) and starting 0.5 us after vdd. vbp's settling is its last exit from 1 mV
+about its level at the end of the run, 1.4 us after release. The later of the two cases, at the slowest corner, must
+come at least 30% before 6 us (row powerup_bias_settled, at most 4615 ns). The figures are in section 4.
+
+### 3.3 When a read is good
+
+ready rises a fixed count of cycles after enable (about 119 ns) and marks a good read for a column that steps with en
+or up to 30 ns after it: the modes bench steps its column 30 ns after en and ready still follows the settled output
+at every corner (row late_step_ready). A column that steps later than that is good one settling time after its own
+step (at most 80 ns, row settling), whatever ready says.
 
 ## 4. Results
 
@@ -123,6 +164,20 @@ Definitions that the rows share:
 
 The table is written by doc/results_table.py from that run's records (spec/values.csv and report.json of each
 configuration) and is not edited by hand.
+
+### 4.1 The second pole, two ways
+
+The project row p2_over_gbw (design review R2) asks the non-dominant pole at least three times the unity-gain
+frequency, at typical. Two figures answer it, and only the second is judged:
+
+| figure (typical, read level) | p2 | GBW | ratio |
+|---|---|---|---|
+| the Miller relations by hand: p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)), GBW = gm1 / (2 pi Cc) (reetia_core's sizing comments) | 0.44 GHz | 110 MHz | about 4.0 |
+| simulated: the open loop's -135 deg point over its unity gain (openloop bench, the run of record) | 0.27 GHz | 125 MHz | 2.14 |
+
+The simulated point sits lower because the mirror pole at Y (0.25 GHz) and 1/(Rz C1) lie beside p2, and the Rz
+zero lifts the unity gain. The row stays unmet, out of reach after four recorded attempts (signoff/pending); the
+phase-margin and settling rows, which the loop's speed answers to, hold at every corner.
 
 ## 5. Static gain error
 
@@ -234,8 +289,9 @@ the static gain error 0.05 to 0.14% of full scale (on the whole output level); s
 ## 8. The sequencer
 
 rtl/reetia_seq.sv: bias_en rises at the first rising edge of clk that samples en = 1; cc_en CC_DELAY cycles later
-(default 1); ready READY_DELAY cycles after cc_en (default 10). An edge that samples en = 0 drops ready and cc_en;
-bias_en falls one cycle later. A re-enable restarts the counts. rst_n (asynchronous) drops all three at once. Every
+(default 1); ready READY_DELAY cycles after cc_en (default 10). An edge that samples en = 0 drops ready, cc_en and
+bias_en together, the path that rst_n (asynchronous) takes, so that entry never runs the amplifier with its
+precharge on. A re-enable, after one cycle of en low or more, runs the whole sequence again, bias phase first. Every
 register runs behind an OR-type clock gate (gclk = clk | ~(en | busy)), so in power-down only that gate sees clk.
 
 - Self-checking bench (benches/seq_tb.sv, Icarus): 20000 cycles of random en pulses and asynchronous resets from
