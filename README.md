@@ -9,8 +9,8 @@ runs, so that waking up is a small-signal settling rather than a slew-limited, r
 current sources hang on a gate line of their own with its own diode, kept at the mirror's level, so that the
 charge their drains throw at release and on the read step leaves in nanoseconds without touching the reference.
 A SystemVerilog sequencer, simulated in ngspice through d_cosim and Verilator, releases the bias, then the Miller
-capacitor, then raises ready. The input common mode is a
-0.4 V bench voltage; the column is a current sink of 0 or 20 uA with 1 pF and 200 kohm, so the output steps from
+capacitor, then raises ready. The input common mode vcm and the precharge level vpc are
+0.4 V bench voltages; the column is a current sink of 0 or 20 uA with 1 pF and 200 kohm, so the output steps from
 0.44 V to 0.84 V at typical; supply 1.08 to 1.32 V, 0 to 100 C.
 
 ## Block diagram
@@ -21,6 +21,7 @@ capacitor, then raises ready. The input common mode is a
                                          v                              v
                                +--------------------------------------------+
     vcm (0.4 V) -------------->| inp            reetia_core                 |
+    vpc (0.4 V) -------------->| vpc  (precharges and parks)                |
                                |  two-stage Miller OTA (M1..M7, Cc, Rz)     |
     iin (column) --+---------->| inn            and its hold switches   out |--+--> out (CL 1 pF)
                    |           |  bias_en    cc_en                          |  |
@@ -41,10 +42,10 @@ whose diode is fed from vbp through a replica of the output stage (R5, R12).
 
 Phases (the architecture, section Power-down and wake-up): in power-down the tail and M5 are switched off at their
 drains (their gates on vbs, which is held on vbp, so neither moves), node X is clamped low, Cc's plates are open and
-parked at vpx (the park replica's copy of X's level) and vcm, and out and iin float. At enable the sequencer raises
+parked at vpx (the park replica's copy of X's level) and vpc, and out and iin float. At enable the sequencer raises
 bias_en at the first clock edge that samples en: the amplifier runs with X and Cc's X plate held at vxr, a replica
-of the output stage on M5's own line that sits where M6 sinks M5's current (R13), and out and iin precharged to vcm
-through transmission gates. One cycle later cc_en connects Cc with every node that it touches at its operating
+of the output stage on M5's own line that sits where M6 sinks M5's current (R13), and out and iin precharged to vpc
+through transmission gates; vcm reaches M2's gate alone (R18, R28). One cycle later cc_en connects Cc with every node that it touches at its operating
 voltage, and the loop settles from there. ready follows READY_DELAY cycles later (default 10: the slowest wake figure
 of the first cut, about 93 ns, plus two cycles; the slowest in the run of record is 94.2 ns, and 98.5 ns in the modes bench, extracted).
 
@@ -78,8 +79,6 @@ Verilator, Icarus, Yosys, OpenROAD, KLayout, signoff, KLayout's Python, the flow
 prints signoff/pending.
 
 ## Results
-
-<!-- lead: results -->
 
 Every figure below is from the run of record: the whole `signoff run` of each configuration in signoff/ that
 .ci/run made on a clean clone of commit 79bf9e4 with an empty HOME on 2026-12-25 (`make test`). Last lines:
@@ -239,18 +238,28 @@ M5/S5 array at the top right. signoff/reetia_core.toml in the run of record: DRC
 9 ports), 719 fF of wiring extracted, dc_gain met on the extraction; the planted layout fault
 (tests/faults/pair_drains_swapped.patch) is caught by LVS.
 
+A check not written: the specification asks, on IHP, that two of the kit's rules be measured by a script of the
+project's own as well, the latch-up tie distance (every N+ area outside a well within 20 um of a substrate tie,
+LU.b) and the spacing beside wide metal (M1.e, M1.f, M2.e, M2.f and their like on Metal3 to TopMetal2). The project
+has no such script. signoff's DRC, which the project may not copy, runs the kit's own deck on the core, and that
+run's logs (build/signoff/reetia_core/drc/) list LU.b, M1.e, M1.f, M2.e, M2.f, M3.e, M3.f, M4.e and M5.e among the
+rules executed; the core's DRC is clean in the run of record. You rely on signoff's DRC for both rules.
+
 ### Using it
 
-- Supply 1.08 to 1.32 V, 0 to 100 C; vcm 0.4 V from a source of at most 100 ohm (the benches' stated source
-  impedance) that sinks and sources up to 0.1 mA averaged over the bias phase (99 uA at slow_hot, the wake bench's ivcm_bias_ua
-  in the run of record; the bias phase is one clock cycle after
-  enable), more in its first nanoseconds; ibias 2 uA into the bias mirror; clk 100 MHz.
-- rst_n must stay low for at least 3 us after vdd has risen, while vbp settles (the powerup bench's
-  powerup_bias_settled row above). There is no hold-off after reset: wake-up is timed from en.
-- ready rises READY_DELAY cycles after cc_en (default 10); a read is good once ready is high. en low powers the
-  amplifier down in the reverse order (ready and cc_en at the edge that samples en low, bias_en one cycle later);
-  the core keeps its bias chain running for 25 to 55 ns more, then holds the sources' line on vbp. The clock of the
-  sequencer is gated while it is idle.
+- Supply 1.08 to 1.32 V, 0 to 100 C; vcm and vpc 0.4 V, each from a source of at most 100 ohm (the benches feed
+  both from one 0.4 V source, each through its own 100 ohm); vcm feeds a gate alone, and what vpc draws at wake and
+  entry, with the decoupling that four columns on one vpc need, is in the datasheet, section "What vpc draws";
+  ibias 2 uA into the bias mirror; clk 100 MHz.
+- rst_n must stay low for at least 6 us, counted from the start of vdd's rise, while vbp settles; the reference may
+  be 10% low and start 0.5 us late (the datasheet, section "Reset after power-up"). There is no hold-off after
+  reset: wake-up is timed from en.
+- ready rises READY_DELAY cycles after cc_en (default 10). A read is good once ready is high if the column stepped
+  with en or up to 30 ns after it; a column that steps later is good one settling time (80 ns) after its own step
+  (the datasheet, section "When a read is good"). The edge that samples en low drops ready, cc_en and bias_en
+  together, as rst_n does; the core keeps its bias chain running for 25 to 55 ns more, then holds the sources' line
+  on vbp. A re-enable after one cycle of en low or more runs the whole sequence again. The clock of the sequencer
+  is gated while it is idle.
 - The static gain error of the 20 uA read step against an ideal amplifier with the same network at the same corner
   (gain bench, project row static_gain_error): 0.032 / 0.033 / 0.048 / 0.043% at typ / slow_cold / slow_hot /
   fast_hot; the architecture's 1 / (1 + A0 beta0) at the read point's gain alone gives up to 0.095% at slow_hot,

@@ -33,7 +33,7 @@ Python on the kit's PCells), the sequencer in SystemVerilog (rtl/), a Python mod
 | iin | input | vcm while awake | the column node: the OTA's inverting input and the feedback network's input end |
 | out | output | 0.44 to 0.89 V over the corners (section 5) | the read-out voltage; drives up to 1 pF |
 | vcm | input | 0.4 V | common-mode reference: the OTA's non-inverting input (the pair's gate) and nothing else |
-| vpc | input | 0.4 V (vcm's level) | precharge and park level: out, iin and the Miller capacitor's out plate are held at it through the bias phase, and out and iin are parked at it in power-down |
+| vpc | input | 0.4 V (vcm's level) | precharge and park level: out, iin and the Miller capacitor's out plate are held at it through the bias phase, and that plate is parked at it in power-down |
 | ibias | input | about 0.44 V at typical (the bias diode's V_SG, reetia_bias) | a 2.0 uA reference current sunk from this pin at all times (the accelerator's shared bias) |
 | clk | input | logic 0 / vdd | 100 MHz clock of the sequencer |
 | rst_n | input | logic, active low | asynchronous reset: bias, Miller capacitor and ready all off at once |
@@ -60,7 +60,7 @@ Python on the kit's PCells), the sequencer in SystemVerilog (rtl/), a Python mod
 ### 3.1 What vpc draws
 
 vpc precharges out, iin and the Miller capacitor's out plate for one clock cycle at enable; at power-down entry the
-switches that park out and iin close. Per column, in the wake bench (one column, vpc through 100 ohm), the run of
+switch that parks that plate closes. Per column, in the wake bench (one column, vpc through 100 ohm), the run of
 record:
 
 | figure (wake bench) | typ | slow_cold | slow_hot | fast_hot | row and limit |
