@@ -12,7 +12,8 @@ allow (the specification, section on corners: run once, outside CI, before the c
 Exits 1 if a run gave no figure for a row; a missed limit is in the table and counted, and exits 0.
 
 Usage (`make crossings CROSSINGS_ARGS="..."`): python3 -m reetia.crossings [--only C,...] [--benches B,...]
-    [--schematic] [--jobs N]
+    [--schematic] [--reuse] [--jobs N]
+--reuse reads again the runs that build/crossings/runs already holds: only while the circuits are those of the runs.
 """
 
 from __future__ import annotations
@@ -43,6 +44,7 @@ CROSSINGS = [
     ("sf_1v32_0c", "sf", 1.32, 0, "bcs"),
     ("fs_1v08_100c", "fs", 1.08, 100, "wcs"),
     ("fs_1v32_0c", "fs", 1.32, 0, "bcs"),
+    ("fs_1v32_100c", "fs", 1.32, 100, "bcs"),  # the plate's leakage, design review R19
 ]
 JOBS = 2  # runs at once, each one ngspice thread (at most 3; 2 on a shared machine)
 
@@ -65,10 +67,14 @@ def rows(benches) -> list[dict]:
     return [row for row in found if row["figure"].split(".")[0] in benches]
 
 
-def run(corner: str, bench: str, schematic: bool) -> tuple[int, str]:
-    """One signoff sim; its output in build/crossings/runs/CORNER/BENCH.log."""
+def run(corner: str, bench: str, schematic: bool, reuse: bool) -> tuple[int, str]:
+    """One signoff sim; its output in build/crossings/runs/CORNER/BENCH.log (with --reuse, a run that left its
+    figures there is read again, not repeated)."""
     folder = OUT / "runs" / corner
     folder.mkdir(parents=True, exist_ok=True)
+    if reuse and (folder / bench / "spec" / "values.csv").is_file() and (folder / f"{bench}.log").is_file():
+        print(f"{corner} {bench}: reused", flush=True)
+        return 0, (folder / f"{bench}.log").read_text()
     command = ["signoff", "sim", str(GENERATED), bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(folder / bench)] + ["--schematic"] * schematic
     done = subprocess.run(command, capture_output=True, text=True)
@@ -130,6 +136,8 @@ def main(argv=None) -> int:
     parser.add_argument("--benches", help="these benches, with commas between them (default: all five)")
     parser.add_argument("--schematic", action="store_true",
                         help="every cell from its netlist, the drawn core's too (while its layout lags)")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read again the runs that build/crossings/runs already holds, run only the others")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"runs at once (default {JOBS}, at most 3)")
     argv = sys.argv[1:] if argv is None else argv
     args = parser.parse_args(argv)
@@ -143,7 +151,7 @@ def main(argv=None) -> int:
     write_config()
     cases = [(c[0], b) for c in crossings for b in benches]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        outputs = dict(zip(cases, pool.map(lambda case: run(*case, args.schematic), cases)))
+        outputs = dict(zip(cases, pool.map(lambda case: run(*case, args.schematic, args.reuse), cases)))
     found = {case: results(*case, outputs[case][1]) for case in cases}
 
     table = ["| row | figure | limit | " + " | ".join(c[0] for c in crossings) + " |",

@@ -7,7 +7,7 @@ take, and the margin had to be designed in before drawing.
 **Cause.** The least phase margin and the longest settling sit at opposite corners, both set by the feedback
 network's time constant Rf Cf. The feedback zero 1/(2 pi Rf Cf) gives the loop its lead at the crossover (27 to
 34 MHz); at fast_hot both the rppd and the MIM are at bcs, so the zero is highest (about 22 MHz against 17.7 at
-typical) and the lead least: 8 deg less than at typical at almost the same crossover. The settling of the read
+typical) and the phase lead least: 8 deg less than at typical at almost the same crossover. The settling of the read
 step is some 7 Rf Cf (0.1% is 6.9 time constants), so it is longest at slow_hot, where both are at wcs. Rf Cf
 spreads by about 1.5 between bcs and wcs; no size of the OTA moves that.
 
