@@ -74,7 +74,7 @@ def run(corner: str, bench: str, schematic: bool, reuse: bool) -> tuple[int, str
     folder.mkdir(parents=True, exist_ok=True)
     if reuse and (folder / bench / "spec" / "values.csv").is_file() and (folder / f"{bench}.log").is_file():
         print(f"{corner} {bench}: reused", flush=True)
-        return 0, (folder / f"{bench}.log").read_text()
+        return 0, "(reused)\n" + (folder / f"{bench}.log").read_text()
     command = ["signoff", "sim", str(GENERATED), bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(folder / bench)] + ["--schematic"] * schematic
     done = subprocess.run(command, capture_output=True, text=True)
@@ -110,7 +110,7 @@ def limit(row: dict) -> str:
     return " and ".join(words) + at
 
 
-def describe(commit: str, crossings, benches, schematic: bool, given: str) -> str:
+def describe(commit: str, crossings, benches, schematic: bool, given: str, reused: int, cases: int) -> str:
     netlists = ("every cell from its netlist (`--schematic`: the drawn core's schematic, not its extraction)"
                 if schematic else "the whole circuit on the drawn core's extraction (capacitance only) and the "
                 "other cells' netlists")
@@ -126,7 +126,10 @@ def describe(commit: str, crossings, benches, schematic: bool, given: str) -> st
             f"crossing, also those that the specification sets at fewer corners (named beside the limit). FAIL marks "
             f"a missed limit, or a run that gave no figure; a stretch row gates nothing. Values in the row's unit."
             f"\n\n**Run.** `{made}` on commit {commit}, {datetime.date.today().isoformat()}; each run's log in "
-            f"build/crossings/runs/C/BENCH.log.\n")
+            f"build/crossings/runs/C/BENCH.log."
+            + (f" With --reuse, {reused} of the {cases} runs were read back from build/crossings/runs as an earlier "
+               f"invocation made them; the script does not check that their circuits are this commit's."
+               if reused else "") + "\n")
 
 
 def main(argv=None) -> int:
@@ -181,7 +184,9 @@ def main(argv=None) -> int:
     summary += f" Mismatch rows left out: {', '.join(left_out)}." if left_out else ""
     commit = git("rev-parse", "--short", "HEAD") + (" with uncommitted changes" if git("status", "--porcelain") else "")
     body = "\n".join(table) + "\n\n" + summary + "".join("\n" + note for note in notes)
-    DOC.write_text(describe(commit, crossings, benches, args.schematic, " ".join(argv)) + "\n" + body + "\n")
+    reused = sum(outputs[case][1].startswith("(reused)") for case in cases)
+    DOC.write_text(describe(commit, crossings, benches, args.schematic, " ".join(argv), reused, len(cases)) + "\n"
+                   + body + "\n")
     print(body)
     return 1 if failed else 0
 
