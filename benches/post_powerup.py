@@ -3,9 +3,9 @@
 The runs have no awake idle span before their first en, so the idle level of the band is taken after the read, from
 the last 100 ns of the span where the column is off and en still high (7306 to 7406 ns). The window of the wake-up
 runs from en's rise to the column's turn-off at 6906 ns. vbp_settle_ns is the time, counted from the start of the
-run, of vbp's last exit before rst_n rises from 1 mV about its level at the end of the run (its mean over the same
-last 100 ns, awake and idle), interpolated by reetia.measure's last_exit; vbp still farther than that when rst_n
-rises gives the time of rst_n's rise, 6000 ns.
+run, of vbp's last exit before rst_n rises from 1 mV about its level at the end of the run (its mean over the last
+100 ns, 1.5 us into the power-down that en's fall at 7406 ns starts: the state vbp had before rst_n rose), interpolated
+by reetia.measure's last_exit; vbp still farther than that when rst_n rises gives the time of rst_n's rise, 6000 ns.
 """
 import os
 from pathlib import Path
@@ -15,6 +15,7 @@ from reetia import measure
 RUNS = ("nom", "late")
 COLUMN_OFF_NS = 6906.0
 IDLE_SPAN = (7306.0, 7406.0)
+FINAL_SPAN = (8806.0, 8906.0)
 RST_NS = 6000.0
 VBP_TOL_V = 1e-3
 
@@ -29,7 +30,7 @@ def one(name):
     m = measure.ready_margin(t, ready, s)
     for note in s.notes + m.notes:
         print(f"note: {name}: {note}")
-    vref = measure.span_mean(t, vbp, *IDLE_SPAN)
+    vref = measure.span_mean(t, vbp, *FINAL_SPAN)
     times, values = measure.piece(t, vbp, float(t[0]), RST_NS)
     error = values - vref
     if abs(error[-1]) > VBP_TOL_V:  # still farther than 1 mV when rst_n rises

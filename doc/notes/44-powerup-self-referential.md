@@ -14,3 +14,10 @@ slow_hot on the schematic, with rst_n at 5 us (`signoff sim signoff/reetia.toml 
 --schematic`, the circuits of commit 936cf22): 3491 ns nominal, 4426 ns late and low. The reference's current
 charges the 5 pF line, so 10% less current and a late start add about 0.9 us. The datasheet's reset time became 6 us,
 and the row powerup_bias_settled asks the slower case within 6000 / 1.3 = 4615 ns at every corner.
+
+**A second miss.** The first whole run with that bench (.ci/run on a clean clone of commit 9fcc097) gave 6000 ns at
+fast_hot: vbp never within 1 mV of its level at the end of the run. That level was taken awake, and awake the bias
+chain loads vbp: 975.3 mV against 976.6 mV in power-down at fast_hot, 1.3 mV apart. The run now ends 1.5 us into a
+power-down after the read, the state vbp was in before rst_n rose, and its level there is the reference: 3449 ns at
+fast_hot, 4261 ns at slow_hot (the late, low case; `signoff sim signoff/reetia.toml powerup --corner C`).
+
