@@ -24,24 +24,21 @@ hold but a project row, a stretch row or a budget of the architecture is missed,
 caught a failure. It is low when no figure moves.
 
 The figures in the state column come from the run of record, the whole ``signoff run`` of each configuration that
-CI made (``make test``) on a clean clone of commit 79bf9e4 on 2026-12-25. The configuration reetia ended SIGNOFF
-OPEN, and reetia_schematic and reetia_core ended SIGNOFF PASS. In reetia the whole circuit simulates the drawn
-core's extraction (capacitance only, so its figures are extracted), with the other cells from their netlists and
-the estimated wire loads between blocks. reetia_schematic holds the loop on the core's schematic. The circuits'
-figures are the same as in the previous run of record (commit faf0876) except for the supply and power-down
-benches, which now run the sequencer's synthesised gate netlist. Each figure is a ``name = number`` line that a
-bench printed at a corner in that run. Figures are given as typ / slow_cold / slow_hot / fast_hot unless a corner is
-named. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C)
-and fast_hot (ff, bcs, 1.32 V, 100 C). A case is met when its rows passed in that run. A figure marked printed is
-printed by its bench and judged by no row.
+CI made (``make test``) on a clean clone of commit 9a72073 on 2026-12-25. The configuration reetia ended SIGNOFF
+OPEN (p2_over_gbw alone, out of reach), and reetia_schematic and reetia_core ended SIGNOFF PASS. In reetia the whole
+circuit simulates the drawn core's extraction (capacitance only, so its figures are extracted), with the other cells
+from their netlists, the estimated wire loads between blocks and the pair's well junction (R22). reetia_schematic
+holds the loop on the core's schematic. Each figure is a ``name = number`` line that a bench printed at a corner in
+that run. Figures are given as typ / slow_cold / slow_hot / fast_hot unless a corner is named. The corners are typ
+(tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C) and fast_hot (ff, bcs, 1.32 V,
+100 C). A case is met when its rows passed in that run. A figure marked printed is printed by its bench and judged
+by no row. The crossings' figures are those of doc/crossings.md (``make crossings``, on the same circuits).
 
-The benches and rows added for R18 to R28 were not in the run of record, and the powerup bench has changed since
-(R20). Those cases carry no figures here until the next run of record.
-
-In the run of record every case of R1 to R17, S1 and S2 is met except p2_over_gbw (R2, R14), which
-stays printed as unmet with its best figure. Five budgets of the architecture's first cut that no row judges are out
-of reach by their recorded attempts and stand on the pending list (gbw, slew, mirror_pole, cc_pair and
-vbs_settle). They are named in the rows of R1, R3 and R5.
+In the run of record every case of R1 to R23, R27, S1 and S2 is met except p2_over_gbw (R2, R14), which stays
+printed as unmet with its best figure, out of reach after four recorded attempts. R24 to R26 and R28's array test
+wait on parts not built yet (the programmable range and the four-column array, both on the pending list). Five
+budgets of the architecture's first cut that no row judges are out of reach by their recorded attempts and stand on
+the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are named in the rows of R1, R3 and R5.
 
 .. list-table::
    :header-rows: 1
@@ -62,10 +59,11 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
        which Rf Cf moves in opposite directions (design note "Cf between phase margin and settling").
      - loop (row phase_margin, at least 60 deg, on the extraction in reetia and on the schematic in
        reetia_schematic) and settle (row settling, at most 80 ns)
-     - Met. Phase margin 70.32 / 79.28 / 74.56 / 62.23 deg extracted and 70.48 / 79.54 / 74.85 / 62.38 deg
-       schematic, least at fast_hot where Cf is smallest. Gain margin 22.47 / 12.27 / 17.88 / 27.60 dB, loop
-       crossover 33.6 / 32.2 / 26.8 / 32.7 MHz, OTA unity gain 123.8 / 163.7 / 104.5 / 108.4 MHz (printed).
-       Settling 57.81 / 72.41 / 74.90 / 65.25 ns. At slow_hot the last exit is set by the second lobe of the read
+     - Met. Phase margin 70.12 / 79.11 / 74.40 / 62.02 deg extracted and 70.27 / 79.35 / 74.68 / 62.16 deg
+       schematic, least at fast_hot where Cf is smallest. Gain margin 20.93 / 11.33 / 16.56 / 25.36 dB, loop
+       crossover 33.6 / 32.2 / 26.8 / 32.7 MHz, OTA unity gain 124.8 / 166.0 / 105.5 / 109.2 MHz (printed).
+       Settling 57.81 / 72.42 / 74.91 / 65.24 ns. At the crossings: 61.03 deg at ff, 1.08 V, 100 C, bcs, and
+       73.39 ns at fs, 1.08 V, 100 C. At slow_hot the last exit is set by the second lobe of the read
        step's ring, close to the band. The architecture's GBW budget (150 MHz at typ, 120 MHz at slow_hot) is not
        met and stands on the pending list as budget:gbw.
    * - R2
@@ -75,8 +73,8 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
      - gm6 is sized from p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)) with M5's drain and the switches in C2. The ratio
        of three is not reached after four recorded attempts (R14).
      - openloop (project row p2_over_gbw, at least 3 at typ) and loop (row phase_margin)
-     - **Not met**: p2_over_gbw 2.23 at typ (0.81 / 1.25 / 2.26 printed at slow_cold, slow_hot and fast_hot), on
-       the pending list. The phase margin is met (R1).
+     - **Not met**: p2_over_gbw 2.14 at typ (0.79 / 1.17 / 2.14 printed at slow_cold, slow_hot and fast_hot; 2.23
+       at typ before the well junction, R22), out of reach, on the pending list. The phase margin is met (R1).
    * - R3
      - A pair of 8 square microns left 0.7 mV of offset for the mirror. Meeting it put the mirror pole near 80 MHz
        (0.6 GBW), which cost 11 deg of phase margin.
@@ -98,8 +96,9 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
      - openloop (row dc_gain, the lower of the idle and read points, at least 60 dB, in reetia and reetia_core).
        The bench prints M5's saturation margin m5_margin_mv from a twin of M5 at its operating point, judged by
        the row m5_margin since R22.
-     - Met. DC gain 70.49 / 66.04 / 61.40 / 70.32 dB. m5_margin_mv 209 / 59 / 12.4 / 340 mV (printed). A wider S5
-       was tried for more margin at slow_hot (design note "Cf between phase margin and settling").
+     - Met. DC gain 70.49 / 66.04 / 61.40 / 70.32 dB, 60.53 dB at the crossing ff, 1.08 V, 100 C, wcs. M5's
+       margin 204 / 54.4 / 8.0 / 335 mV less the rail's drop (row m5_margin since R22). A wider S5 was tried for
+       more margin at slow_hot (design note "Cf between phase margin and settling").
    * - R5
      - Closing M5's drain switch and the 0.4 V read step kicked vbp by about 35 mV through Cgd5. I5 moved by 40 to
        60% and recovered in about 60 ns, so the last exit from the 0.1% band came late.
@@ -108,9 +107,9 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
        own diode fed from vbp (design note "The bias line's kick at release").
      - wake and settle print vbp_kick_mv (project rows vbp_kick_wake and vbp_kick_read, at most 3 mV) and
        vbs_kick_mv. wake prints vbs_settle_ns.
-     - vbp met: 2.07 / 1.43 / 1.61 / 2.91 mV at release and 0.015 / 0.013 / 0.025 / 0.011 mV on the read step. vbs
+     - vbp met: 2.06 / 1.43 / 1.61 / 2.91 mV at release and 0.015 / 0.013 / 0.025 / 0.011 mV on the read step. vbs
        moves 73 / 63 / 69 / 82 mV at release and 4.8 / 4.1 / 5.3 / 5.7 mV on the read step, and is back within
-       3 mV 26.6 / 15.9 / 38.3 / 30.4 ns after bias_en (printed). That misses the 20 ns budget at three corners,
+       3 mV 26.5 / 15.8 / 38.3 / 30.4 ns after bias_en (printed). That misses the 20 ns budget at three corners,
        so budget:vbs_settle stands on the pending list (design note "The sources' line vbs on the read step: a
        stronger diode"). At power-down entry vbp moves by about 2 mV and returns over some 1 us. A re-enable in
        that time starts from there, and the modes bench's re-enables pass.
@@ -122,10 +121,7 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
        for the reset time that the datasheet states.
      - powerup (project rows powerup_wake, at most 200 ns, powerup_ready, at least 0 ns, and
        powerup_bias_settled)
-     - Met on the bench as it was then (an exact 2 uA from the start, rst_n released at 3 us, row
-       powerup_bias_settled at most 2900 ns). Wake 77.01 / 91.92 / 94.39 / 84.30 ns, ready margin 42.30 / 27.41 /
-       24.94 / 34.99 ns, vbp settled at 2672 / 2806 / 2811 / 2475 ns. The bench and its limit have changed since
-       (R20).
+     - Met. Wake 77.18 / 92.65 / 94.57 / 86.55 ns, ready margin 42.12 / 26.67 / 24.75 / 32.73 ns on the first wake-up after 6 us of reset (R20's bench).
    * - R7
      - The power-down bench judged I(vdd) alone, while out's park drew 1.8 uA from vcm and M6 leaked 0.9 to
        3.6 uA at fast_hot, for 5.4 to 8 uA in all.
@@ -133,8 +129,8 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
      - The power-down current counts I(vdd) and what vcm (now vcm and vpc) sources. out and iin float in
        power-down and are precharged only in the bias phase, through low-resistance gates (from vpc since R18).
      - powerdown (row powerdown_current, at most 5 uA at fast_hot). wake prints iin_min_v.
-     - Met. 3.40 uA at fast_hot, with the sequencer's synthesised gate netlist clocked at 100 MHz. iin_min_v
-       -0.131 / -0.137 / -0.128 / -0.076 V (printed), since iin dips about 0.1 V below vss for a few ns when the
+     - Met. 3.37 uA at fast_hot, with the sequencer's synthesised gate netlist clocked at 100 MHz. iin_min_v
+       -0.130 / -0.136 / -0.127 / -0.075 V (printed), since iin dips about 0.1 V below vss for a few ns when the
        column steps with en before bias_en.
    * - R8
      - An en shorter than the read, rst_n in mid-read or a cold start left Cc's X plate near 0 V. The 0.5 uA
@@ -145,8 +141,8 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
        R13).
      - modes (short en of 1, 2, 3 and 5 cycles, re-enable after 1, 10 and 30 cycles, back-to-back reads, rst_n in
        mid-read), project rows modes_wake (at most 200 ns) and modes_ready (at least 0 ns)
-     - Met over 15 events a corner. Worst wake 80.04 / 93.22 / 98.51 / 85.67 ns, worst ready margin 39.26 /
-       26.10 / 20.81 / 33.61 ns.
+     - Met over 16 events a corner (R21's late step among them). Worst wake 87.56 / 103.24 / 105.67 / 94.59 ns
+       (the late step's, counted from en), worst ready margin 31.74 / 16.08 / 13.65 / 24.68 ns.
    * - R9
      - With X held at V_GS3 in the bias phase, M6 sized at gm/ID 10 to 12 sank about 700 uA against I5 of 350 uA
        into out's park. Cc was parked 70 to 80 mV off, for 1 to 2 mV of systematic offset.
@@ -164,7 +160,7 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
      - gm1 is raised with R3, for a design target of 330 uV.
      - noise (stretch row noise, at most 400 uV from 1 kHz to 1 GHz at typ). The bench prints rf_noise_nv, a lone
        rppd's density, to show that the kit's resistor makes thermal noise.
-     - Stretch row met. 330.6 uV at typ. rf_noise_nv 18.21 nV/sqrt(Hz) (printed).
+     - Stretch row met. 332.6 uV at typ. rf_noise_nv 18.21 nV/sqrt(Hz) (printed).
    * - R11
      - Every figure came from schematics with no wiring, so the thinnest rows (61.8 deg of phase margin at
        fast_hot, 61.3 dB at slow_hot) would move once wires were added.
@@ -174,9 +170,9 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
        (719 fF of wiring) and their estimates were removed. R22 adds the pair's well junction.
      - reetia_schematic's row phase_margin with the loads between blocks, and every row of reetia on the
        extraction
-     - Met. Phase margin at fast_hot 62.23 deg extracted and 62.38 deg schematic. The drawn wiring is 3 to 7 times
-       the estimates at x (29 fF), y (34 fF), cs (26 fF) and vcn (40 fF). The extraction moved the phase margin by
-       0.15 deg and bias_phase_out at slow_cold by 27 mV (R13).
+     - Met. Phase margin at fast_hot 62.02 deg extracted and 62.16 deg schematic. The drawn wiring (710 fF) is 3
+       to 7 times the estimates at x (29 fF), y (34 fF), cs (26 fF) and vcn (40 fF) (extraction of commit 79bf9e4).
+       The extraction moves the phase margin by 0.14 deg.
    * - R12
      - At release vbp dropped 28 to 47 mV and recovered over about 600 ns. Out's error 100 ns after en was 0.084%
        of the step at typ and 0.092% at fast_hot, against a band of 0.1%.
@@ -184,7 +180,7 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
      - R5's own line vbs for the switched sources (design note "The bias line's kick at release").
      - project row vbp_kick_wake (at most 3 mV at every corner). wake prints out_err_pct, out's largest error from
        100 ns after en to the end of the window, in % of the step.
-     - Met. vbp as in R5. out_err_pct 0.012 / 0.016 / 0.040 / 0.018 % (printed).
+     - Met. vbp as in R5. out_err_pct 0.012 / 0.011 / 0.038 / 0.018 % (printed).
    * - R13
      - Through the bias phase out was not parked at vcm. It ended the phase at 0.69 V at slow_cold while vcm
        carried 150 to 330 uA, so Cc was released against an output far from its level.
@@ -195,11 +191,11 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
      - project row bias_phase_out (out less vcm's 0.4 V, 0.5 ns before cc_en rises, within 50 mV either way).
        wake printed vcm's current in the bias phase, ivcm_bias_ua (ivpc_bias_ua since vpc). Planted faults
        replica_on_vbp and x_park_on_vxa, each in the schematic and the layout.
-     - Met, with 8 mV to spare at slow_cold. out_pre_mv -2.92 / -41.94 / -18.25 / -5.32 mV, ivcm_bias_ua -27 /
-       -40 / 99 / 9 uA (printed). On the drawn core out ends the phase on the slope of its recovery at slow_cold,
-       because vcn is clamped in power-down and its drawn wiring slows its rise (design note "The bias phase on the
-       drawn core"). x_park_on_vxa is caught. replica_on_vbp moves out_pre_mv to +27 to +34 mV on the extracted
-       core and is not caught, a listed miss on the pending list.
+     - Met, with 6 mV to spare at slow_cold. out_pre_mv -0.27 / 43.78 / 32.67 / -0.83 mV, ivpc_bias_ua -8.3 /
+       48.6 / 58.1 / 15.1 uA (printed). On the drawn core out ends the phase on the slope of its recovery at
+       slow_cold, because vcn is clamped in power-down and its drawn wiring slows its rise (design note "The bias
+       phase on the drawn core"). Both planted faults are caught: replica_on_vbp at 55.3 mV at slow_cold (with
+       out's precharge on vpc; a listed miss before it).
    * - R14
      - The non-dominant poles sat about twice gm1 / (2 pi Cc) up, p2_over_gbw 1.46 at typ against the
        specification's rule of three.
@@ -209,9 +205,10 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
        is set by the area its matching needs, the phase margin at fast_hot needs the Rz zero under p2, and the
        settling needs gm1 / Cc where it is. The row measures the -135 deg point over a unity gain that the zero
        lifts, while the two-pole rule by hand gives about 4. The row keeps its limit and stays printed as unmet,
-       with out_of_reach proposed on the four attempts' records.
+       with out_of_reach on the four attempts' records.
      - openloop (project row p2_over_gbw)
-     - **Not met**: 2.23 at typ, on the pending list.
+     - **Not met**: 2.14 at typ, out of reach (out_of_reach on the row, with the four attempts' records), on the
+       pending list.
    * - R15
      - Only the offset was run with mismatch seeds, though the replica against X, M6 against M4 and the pair all
        set the wake-up's starting point.
@@ -219,7 +216,7 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
      - A short fixed-seed mismatch run of the wake bench.
      - wake with 10 fixed seeds at typ (project rows wake_mismatch, at most 200 ns in each, and ready_mismatch,
        at least 0 ns in each)
-     - Met. Wake 76.54 to 77.49 ns, ready margin at least 41.81 ns.
+     - Met. Wake 76.74 to 77.51 ns, ready margin at least 41.78 ns.
    * - R16
      - bias_en and cc_en reached the core's drivers straight from ideal bridges, with 100 ps edges and no output
        resistance.
@@ -247,20 +244,28 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
      - At power-down entry the sequencer drops cc_en, bias_en and ready at one edge, as rst_n does, so nothing is
        precharged at entry. A new pin vpc precharges and parks out, inn and Cc's out plate, and vcm feeds the
        pair's gate alone.
-     - wake (project rows vcm_charge_entry and vcm_charge_wake, within 0.1 pC either way). wake prints vpc's charge
-       and peak current at entry and at wake, for rows being set (vpc_charge_entry, vpc_charge_wake,
-       vpc_peak_entry, vpc_peak_wake).
-     - Open, being built. No figures until the next run of record.
+     - wake (project rows vcm_charge_entry and vcm_charge_wake, within 0.1 pC either way; vpc_charge_entry within
+       0.1 pC, vpc_peak_entry at most 0.1 mA, vpc_charge_wake within 1 pC, vpc_swing_wake at most 2.5 pC and
+       vpc_peak_wake at most 4.5 mA, about twice the worst corner). seq_bench for the sequencer's order.
+     - Met. vcm 0.044 / 0.043 / 0.049 / 0.048 pC at entry and -0.083 / -0.079 / -0.090 / -0.081 pC over the bias
+       phase (M2's gate charge; 10% to spare at slow_hot, -0.090 pC at ss, 1.08 V, 100 C, bcs too). vpc at entry
+       -0.029 / -0.032 / -0.039 / -0.022 pC, at most 0.033 mA; at wake 2.27 / 1.82 / 1.68 / 2.07 mA for about a
+       nanosecond, a running charge of at most 1.19 pC (1.55 pC at the crossing sf, 1.32 V, 0 C) (design note
+       "Power-down entry ran the precharge on vcm").
    * - R19
      - The row plate_hold could not fail, since it read Cc's X plate against vpx across the closed park switch.
        The figure that matters, the plate against X's awake level, was only printed.
      - medium
      - The plate is judged against X's awake level after 3 us of power-down. A hold bench wakes from the plate
-       60 mV off X's awake level, either way. The review's second corner, fs at 1.32 V and 100 C, is not among
-       the row's corners.
+       60 mV off X's awake level, either way. The review's second corner, fs at 1.32 V and 100 C, is one of the
+       crossings.
      - powerdown (project row plate_x, within 50 mV either way at fast_hot). hold (project rows hold_offset, at
-       least 50 mV shown absorbed, hold_wake, at most 200 ns, and hold_ready, at least 0 ns).
-     - Open, no figures until the next run of record.
+       least 50 mV shown absorbed, hold_wake, at most 200 ns, and hold_ready, at least 0 ns). make crossings
+       (plate_x at every crossing).
+     - Met. plate_x -17.8 mV at fast_hot; at the crossings -36.7 to +48.9 mV, the largest at sf, 1.08 V, 100 C,
+       inside the hold bench's offsets. The hold bench starts 54.9 / 55.5 / 55.6 / 53.8 mV off (the lesser side)
+       and wakes in 77.2 / 91.6 / 94.7 / 84.3 ns, ready 42.1 / 27.8 / 24.6 / 35.0 ns after the output settled
+       (design note "The plate row read across a closed switch").
    * - R20
      - The datasheet's 3 us of reset after power-up had 3% of margin with an exact 2 uA present from the first
        instant, and vbp's settling was measured against its own mean, so a line still moving read as settled.
@@ -269,7 +274,8 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
        measures vbp against its level at the end of a longer run. The datasheet's reset time is 6 us.
      - powerup (project rows powerup_bias_settled, at most 4615 ns, which is 6000 ns / 1.3, powerup_wake and
        powerup_ready)
-     - Open, no figures until the next run of record.
+     - Met. vbp settled at 3770 / 4204 / 4261 / 3449 ns (the late, low case); wake and ready as in R6 (design note "The powerup
+       bench judged vbp against itself").
    * - R21
      - ready rises about 119 ns after en, so a column that steps more than 44 to 61 ns after en is not settled when
        ready rises. No bench stepped the column later than en.
@@ -277,7 +283,7 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
      - The datasheet states when a read is good for a column that steps after en. That is at ready for a step up
        to 30 ns after en, and otherwise the settling time after the step.
      - modes, a read whose column steps 30 ns after en (project row late_step_ready, at least 0 ns)
-     - Open, no figures until the next run of record.
+     - Met. Ready 31.74 / 16.08 / 13.65 / 24.68 ns after the output settled on the late step.
    * - R22
      - The pair's n-well junction to the substrate was in neither the schematic nor the extraction, on a node that
        sets a non-dominant pole. No wire resistance was extracted while M5's margin at the read level was about
@@ -288,15 +294,19 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
        rails.
      - loop (row phase_margin) and openloop (row dc_gain) with the well's capacitance. openloop (project row
        m5_margin, m5_margin_mv at least 0).
-     - Open, no figures until the next run of record.
+     - Met. The well (about 41 fF at 0.9 V) moved p2_over_gbw from 2.23 to 2.14 at typ and the phase margin at
+       fast_hot from 62.2 to 62.0 deg; M5's margin less the rail's 8.2 ohm is 8.0 mV at slow_hot and 8.0 mV at
+       the crossing fs, 1.08 V, 100 C (design note "The pair's well junction was in no netlist").
    * - R23
      - The margins at the specification's crossings were thin (DC gain, phase margin and M5's margin at ff and fs
        at 1.08 V and 100 C), and the crossings had never been run or recorded by the project.
      - medium
      - ``make crossings`` runs wake, settle, loop, openloop and powerdown at eight crossings and writes their record
        to the documentation, failures too.
-     - ``make crossings`` and its record
-     - Open, no figures until the next run.
+     - ``make crossings`` and its record (doc/crossings.md), also at fs, 1.32 V, 100 C for R19
+     - Met at every crossing but p2_over_gbw (out of reach). Worst: DC gain 60.53 dB (ff, 1.08 V, 100 C, wcs), phase
+       margin 61.03 deg (ff, 1.08 V, 100 C, bcs), settling 73.39 ns and wake-up 93.02 ns and M5's margin 8.02 mV
+       (fs, 1.08 V, 100 C), plate_x 48.87 mV (sf, 1.08 V, 100 C).
    * - R24
      - With Rf Cf held, the 40 kohm range's crossover falls on its own feedback zero. Phase margin about 52 deg at
        fast_hot, settling about 110 ns, and ready before the read is good.
@@ -305,7 +315,7 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
        factor to hold the crossover near 33 MHz. A range that still misses 80 ns gets its own ready delay and a
        stated settling.
      - phase margin per range at fast_hot, settling and ready margin per range at slow_hot (no bench yet)
-     - Open, not built yet. The programmable feedback range is not on the pending list.
+     - Open, not built yet: the programmable feedback range stands on the pending list (range).
    * - R25
      - A q-side range switch of 1 kohm makes a pole with o_k's load near 105 to 120 MHz (phase margin about 47 deg
        at fast_hot), and its drop exceeds M5's margin at slow_hot.
@@ -313,7 +323,7 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
      - None built. The plan asks for under about 80 ohm at every level and corner, its drop inside M5's margin,
        and the three switches' junctions counted in p2.
      - phase margin per range, m5_margin_mv per range at slow_hot (no bench yet)
-     - Open, not built yet. Not on the pending list.
+     - Open, not built yet (pending: range).
    * - R26
      - In the 40 kohm range at 10 uA the read level at slow_hot puts M5 in triode and the DC gain under 60 dB,
        since the idle level vcm Rf / Rcol doubles with Rf.
@@ -321,7 +331,7 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
      - None built. The plan sets the 40 kohm range's full scale to 9 uA, so that the read level stays at or under
        0.89 V.
      - dc_gain and m5_margin_mv at each range's read point at slow_hot (no bench yet)
-     - Open, not built yet. Not on the pending list.
+     - Open, not built yet (pending: range).
    * - R27
      - Stopping the precharge at entry would leave the loop uncompensated for a cycle (cc_en low, bias on, X held by
        nothing). An en low for one cycle mid-read keeps bias_en high, so the loop runs uncompensated for 20 ns.
@@ -330,7 +340,8 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
        re-enable after one cycle gets a full bias phase.
      - modes, with en low for one cycle mid-read. seq_bench (the sequencer's self-checking bench), whose coverage
        counts a re-enable after one low cycle through a full bias phase.
-     - Open, no figures until the next run of record.
+     - Met. seq_bench: 0 failures, 37 to 71 such re-enables from ready through a full bias phase to ready again
+       in each parameter set; modes, the one-cycle-low case among its 16 events (R8).
    * - R28
      - With vcm as every column's precharge source, a neighbour's wake draws its precharge from the shared vcm and
        moves a reading column's non-inverting input, out of its band with ready high.
@@ -338,7 +349,7 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
      - Precharge and parks from their own pin vpc, as in R18, so vcm feeds gates only.
      - vpc's charge and peak current in wake, as in R18. The array bench, a column reading while its neighbour
        wakes and powers down, is not built yet.
-     - Open. vpc as in R18. The array bench is not built yet.
+     - vpc met as in R18. The array bench is not built yet (pending: array).
    * - S1
      - The plan counted only the sequencer's leakage, while its clock must run in power-down so that en can be
        sampled. With the kit's latch clock gate (sg13g2_slgcp_1) at 100 MHz, the sequencer alone drew 1.79 uA at
@@ -350,7 +361,7 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
        sg13g2_or2_1 as the clock gate), it stands in the supply and power-down benches, driven by the same clk,
        rst_n and en.
      - powerdown (row powerdown_current, at most 5 uA at fast_hot)
-     - Met. 3.40 uA at fast_hot for the whole circuit (R7).
+     - Met. 3.37 uA at fast_hot for the whole circuit (R7).
    * - S2
      - A hold-off counter started by every rise of rst_n would delay a wake-up right after a short reset by the
        time that vbp needs after power-up (about 0.5 us or more), though vbp had not moved, and the user had no
@@ -368,6 +379,5 @@ vbs_settle). They are named in the rows of R1, R3 and R5.
      - None needed, the case did not hold. At the minimum length of every switch the kit's lv NMOS leaks about
        0.4 nA a square at ff and 100 C, so the open X-side switch (138 squares) leaks about 60 nA (design note
        "The plan's leakage figure holds for long NMOS, not for minimum-length switches").
-     - powerdown (row plate_hold in the run of record, since replaced by plate_x, R19)
-     - Did not hold. plate_hold -0.078 mV at fast_hot, a figure that R19 showed could not fail. The plate against
-       X's awake level comes from the next run of record (R19).
+     - powerdown (project row plate_x, R19)
+     - Did not hold. The plate against X's awake level is -17.8 mV at fast_hot (row plate_x, R19).

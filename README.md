@@ -47,7 +47,8 @@ bias_en at the first clock edge that samples en: the amplifier runs with X and C
 of the output stage on M5's own line that sits where M6 sinks M5's current (R13), and out and iin precharged to vpc
 through transmission gates; vcm reaches M2's gate alone (R18, R28). One cycle later cc_en connects Cc with every node that it touches at its operating
 voltage, and the loop settles from there. ready follows READY_DELAY cycles later (default 10: the slowest wake figure
-of the first cut, about 93 ns, plus two cycles; the slowest in the run of record is 94.2 ns, and 98.5 ns in the modes bench, extracted).
+of the first cut, about 93 ns, plus two cycles; the slowest in the run of record is 94.4 ns, and 105.7 ns in the
+modes bench for a column that steps 30 ns after en, extracted).
 
 
 ## First two commands
@@ -58,7 +59,9 @@ of the first cut, about 93 ns, plus two cycles; the slowest in the run of record
 `make sim BENCH=settle CORNER=slow_hot` runs one bench at one corner while designing; `make layout` draws the core
 (layout/reetia_core.py in KLayout's Python, $PYTHON_EXE) into build/gds/reetia_core.gds; `make seq` runs the
 sequencer's bench and reset test by hand; `make burst` (not in CI, minutes) runs the model over long bursts at each
-corner (doc/burst.md). The configurations in
+corner (doc/burst.md); `make crossings` (not in CI, about 40 minutes at three runs at once) runs the wake, settle,
+loop, openloop and powerdown benches at nine crossings of process, supply, temperature and passives and writes
+doc/crossings.md. The configurations in
 signoff/ are reetia.toml (the whole circuit on the drawn and extracted core, every row of the specification and the
 project's own), reetia_schematic.toml (the loop's phase margin held on the schematic, with the wire loads between
 blocks) and reetia_core.toml (the drawn core alone, kind analog: DRC, LVS, capacitance extraction and the open-loop
@@ -81,51 +84,67 @@ prints signoff/pending.
 ## Results
 
 Every figure below is from the run of record: the whole `signoff run` of each configuration in signoff/ that
-.ci/run made on a clean clone of commit 79bf9e4 with an empty HOME on 2026-12-25 (`make test`). Last lines:
-signoff/reetia.toml `SIGNOFF OPEN` (what fails is on signoff/pending: p2_over_gbw and the listed fault miss
-replica_on_vbp), signoff/reetia_schematic.toml `SIGNOFF PASS`, signoff/reetia_core.toml `SIGNOFF PASS`. Corners:
-typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs,
-1.32 V, 100 C).
+.ci/run made on a clean clone of commit 9a72073 with an empty HOME on 2026-12-25 (`make test`). Last lines:
+signoff/reetia.toml `SIGNOFF OPEN` (what fails is on signoff/pending: p2_over_gbw, out of reach),
+signoff/reetia_schematic.toml `SIGNOFF PASS`, signoff/reetia_core.toml `SIGNOFF PASS`. Corners: typ (tt, 1.2 V,
+27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs, 1.32 V, 100 C). The
+benches at the specification's crossings are in doc/crossings.md (`make crossings`, outside CI).
 
 <!-- results: begin -->
 | row (bench) | limit | source | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|---|
-| wakeup (wake) | <= 200 ns | extracted | 77.01 | 92.56 | 94.20 | 84.17 | met |
-| wakeup_fast (wake) | <= 100 ns (stretch) | extracted | 77.01 | 92.56 | 94.20 | 84.17 | met (stretch) |
-| wakeup_typ (wake) | <= 200 ns at typ | extracted | 77.01 |  |  |  | met |
-| settling (settle) | <= 80 ns | extracted | 57.81 | 72.41 | 74.90 | 65.25 | met |
+| wakeup (wake) | <= 200 ns | extracted | 77.09 | 91.90 | 94.37 | 84.27 | met |
+| wakeup_fast (wake) | <= 100 ns (stretch) | extracted | 77.09 | 91.90 | 94.37 | 84.27 | met (stretch) |
+| wakeup_typ (wake) | <= 200 ns at typ | extracted | 77.09 |  |  |  | met |
+| settling (settle) | <= 80 ns | extracted | 57.81 | 72.42 | 74.91 | 65.24 | met |
 | dc_gain (openloop) | >= 60 dB | extracted | 70.49 | 66.04 | 61.40 | 70.32 | met |
-| phase_margin (loop) | >= 60 deg | extracted | 70.32 | 79.28 | 74.56 | 62.23 | met |
+| phase_margin (loop) | >= 60 deg | extracted | 70.12 | 79.11 | 74.40 | 62.02 | met |
 | offset (offset) | <= 2 mV at typ, 40 seeds (sigma) | extracted | 1.42 (sigma of 40 samples) |  |  |  | met |
 | active_current (supply) | <= 1.2 mA at typ | extracted | 0.820 |  |  |  | met |
-| powerdown_current (powerdown) | <= 5 uA at fast_hot | extracted |  |  |  | 3.40 | met |
-| noise (noise) | <= 400 uV at typ (stretch) | extracted | 330.6 |  |  |  | met (stretch) |
-| model_settling (model) | <= 10 % at typ | model vs extracted | 0.697 |  |  |  | met |
+| powerdown_current (powerdown) | <= 5 uA at fast_hot | extracted |  |  |  | 3.37 | met |
+| noise (noise) | <= 400 uV at typ (stretch) | extracted | 332.6 |  |  |  | met (stretch) |
+| model_settling (model) | <= 10 % at typ | model vs extracted | 0.088 |  |  |  | met |
 | sequencer_bench (seq_bench) | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
 | sequencer_reset (seq_reset) | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
 | sequencer_route (seq_flow) | <= 0 at typ | routed (OpenROAD) | 0 |  |  |  | met |
-| sequencer_setup_slow (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 1.86 |  |  |  | met |
-| sequencer_hold_slow (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 0.449 |  |  |  | met |
-| sequencer_setup_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 2.52 |  |  |  | met |
-| sequencer_hold_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 0.185 |  |  |  | met |
+| sequencer_setup_slow (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 1.71 |  |  |  | met |
+| sequencer_hold_slow (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 0.405 |  |  |  | met |
+| sequencer_setup_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 2.47 |  |  |  | met |
+| sequencer_hold_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 0.163 |  |  |  | met |
 | sequencer_derate (seq_flow) | >= 5 % at typ | routed (OpenROAD) | 5 |  |  |  | met |
-| project: ready_after_settled (wake) | >= 0 ns | extracted | 42.28 | 26.76 | 25.12 | 35.11 | met |
-| project: wake_mismatch (wake) | <= 200 ns at typ, 10 seeds (each) | extracted | 76.54 to 77.49 (10 seeds) |  |  |  | met |
-| project: ready_mismatch (wake) | >= 0 ns at typ, 10 seeds (each) | extracted | 41.81 to 42.75 (10 seeds) |  |  |  | met |
-| project: p2_over_gbw (openloop) | >= 3 at typ | extracted | 2.23 |  |  |  | **not met** (pending) |
+| project: ready_after_settled (wake) | >= 0 ns | extracted | 42.20 | 27.42 | 24.95 | 35 | met |
+| project: wake_mismatch (wake) | <= 200 ns at typ, 10 seeds (each) | extracted | 76.74 to 77.51 (10 seeds) |  |  |  | met |
+| project: ready_mismatch (wake) | >= 0 ns at typ, 10 seeds (each) | extracted | 41.78 to 42.56 (10 seeds) |  |  |  | met |
+| project: p2_over_gbw (openloop) | >= 3 at typ | extracted | 2.14 |  |  |  | **not met** (pending) |
 | project: systematic_offset (offset) | >= -0.5 mV and <= 0.5 mV | extracted | 0.130 | 0.370 | -0.092 | -0.459 | met |
-| project: modes_wake (modes) | <= 200 ns | extracted | 80.04 | 93.22 | 98.51 | 85.67 | met |
-| project: modes_ready (modes) | >= 0 ns | extracted | 39.26 | 26.10 | 20.81 | 33.61 | met |
-| project: powerup_wake (powerup) | <= 200 ns | extracted | 77.01 | 91.92 | 94.39 | 84.30 | met |
-| project: powerup_ready (powerup) | >= 0 ns | extracted | 42.30 | 27.41 | 24.94 | 34.99 | met |
-| project: powerup_bias_settled (powerup) | <= 2900 ns | extracted | 2672 | 2806 | 2811 | 2475 | met |
-| project: plate_hold (powerdown) | >= -5 mV and <= 5 mV at fast_hot | extracted |  |  |  | -0.078 | met |
-| project: vbp_kick_wake (wake) | <= 3 mV | extracted | 2.07 | 1.43 | 1.61 | 2.91 | met |
+| project: modes_wake (modes) | <= 200 ns | extracted | 87.56 | 103.2 | 105.7 | 94.59 | met |
+| project: modes_ready (modes) | >= 0 ns | extracted | 31.74 | 16.08 | 13.65 | 24.68 | met |
+| project: powerup_wake (powerup) | <= 200 ns | extracted | 77.18 | 92.65 | 94.57 | 86.55 | met |
+| project: powerup_ready (powerup) | >= 0 ns | extracted | 42.12 | 26.67 | 24.75 | 32.73 | met |
+| project: powerup_bias_settled (powerup) | <= 4615 ns | extracted | 3770 | 4204 | 4261 | 3449 | met |
+| project: plate_x (powerdown) | >= -50 mV and <= 50 mV at fast_hot | extracted |  |  |  | -17.84 | met |
+| project: hold_offset (hold) | >= 50 mV | extracted | 54.95 | 55.48 | 55.55 | 53.79 | met |
+| project: hold_wake (hold) | <= 200 ns | extracted | 77.23 | 91.57 | 94.68 | 84.29 | met |
+| project: hold_ready (hold) | >= 0 ns | extracted | 42.06 | 27.75 | 24.64 | 34.99 | met |
+| project: vbp_kick_wake (wake) | <= 3 mV | extracted | 2.06 | 1.43 | 1.61 | 2.91 | met |
 | project: vbp_kick_read (settle) | <= 3 mV | extracted | 0.015 | 0.013 | 0.025 | 0.011 | met |
-| project: bias_phase_out (wake) | >= -50 mV and <= 50 mV | extracted | -2.92 | -41.94 | -18.25 | -5.32 | met |
-| project: hold_speedup (compare) | >= 5 | extracted vs plain schematic | 17.82 | 18.48 | 14.79 | 11.67 | met |
+| project: bias_phase_out (wake) | >= -50 mV and <= 50 mV | extracted | -0.270 | 43.78 | 32.67 | -0.830 | met |
+| project: late_step_ready (modes) | >= 0 ns | extracted | 31.74 | 16.08 | 13.65 | 24.68 | met |
+| project: vcm_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | extracted | 0.043 | 0.043 | 0.049 | 0.048 | met |
+| project: vcm_charge_wake (wake) | >= -0.1 pC and <= 0.1 pC | extracted | -0.083 | -0.079 | -0.090 | -0.081 | met |
+| project: vpc_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | extracted | -0.029 | -0.032 | -0.039 | -0.022 | met |
+| project: vpc_peak_entry (wake) | <= 0.1 mA | extracted | 0.029 | 0.010 | 0.015 | 0.033 | met |
+| project: vpc_charge_wake (wake) | >= -1 pC and <= 1 pC | extracted | -0.076 | 0.390 | 0.551 | 0.158 | met |
+| project: vpc_swing_wake (wake) | <= 2.5 pC | extracted | 0.996 | 1.19 | 0.793 | 0.637 | met |
+| project: vpc_peak_wake (wake) | <= 4.5 mA | extracted | 2.27 | 1.82 | 1.68 | 2.07 | met |
+| project: m5_margin (openloop) | >= 0 mV | extracted | 204.1 | 54.43 | 8.00 | 334.9 | met |
+| project: hold_speedup (compare) | >= 5 | extracted vs plain schematic | 17.80 | 18.55 | 14.76 | 11.65 | met |
 | project: static_gain_error (gain) | <= 0.11 % | extracted | 0.032 | 0.033 | 0.048 | 0.043 | met |
-| reetia_schematic: phase_margin (loop) | >= 60 deg | schematic | 70.48 | 79.54 | 74.85 | 62.38 | met |
+| dc_gain_goal (openloop) | >= 63 dB (stretch) | extracted | 70.49 | 66.04 | 61.40 | 70.32 | **not met** (stretch) |
+| phase_margin_goal (loop) | >= 65 deg (stretch) | extracted | 70.12 | 79.11 | 74.40 | 62.02 | **not met** (stretch) |
+| settling_goal (settle) | <= 70 ns (stretch) | extracted | 57.81 | 72.42 | 74.91 | 65.24 | **not met** (stretch) |
+| m5_margin_goal (openloop) | >= 40 mV (stretch) | extracted | 204.1 | 54.43 | 8.00 | 334.9 | **not met** (stretch) |
+| reetia_schematic: phase_margin (loop) | >= 60 deg | schematic | 70.27 | 79.35 | 74.68 | 62.16 | met |
 | reetia_core: dc_gain (openloop) | >= 60 dB | extracted | 70.49 | 66.04 | 61.40 | 70.32 | met |
 <!-- results: end -->
 
@@ -140,31 +159,43 @@ specification's schematic rows: this run takes them on the extracted core, which
 The datasheet (doc/datasheet.md) gives the same rows with each one's definition, the pins, the operating conditions
 and the main curves.
 
-The thinnest margins: vbp_kick_wake at fast_hot (2.91 of 3 mV), bias_phase_out at slow_cold (-41.9 of 50 mV;
-design note "The bias phase on the drawn core"), powerup_bias_settled at slow_hot (2811 of 2900 ns), dc_gain at
-slow_hot (1.4 dB) and the phase margin at fast_hot (2.2 deg; design note "Cf between phase margin and settling").
+The thinnest margins:
 
-Printed by the wake bench and judged by no row (design review R5, R12, R13): out's largest error from 100 ns after
-en to the window's end, 0.012 / 0.016 / 0.040 / 0.018% of the step (the band is 0.1%); the sources' line vbs kicks by
-73 / 63 / 69 / 82 mV at release and is back within 3 mV 27 / 16 / 38 / 30 ns after bias_en, later than the
-architecture's 20 ns at three corners (budget:vbs_settle on signoff/pending, out of reach: design note "The sources'
-line vbs on the read step: a stronger diode"); the current that vcm gives, averaged
-over the bias phase, -27 / -40 / 99 / 9 uA.
+| row | corner | figure | limit |
+|---|---|---|---|
+| vbp_kick_wake | fast_hot | 2.91 mV | at most 3 mV |
+| vcm_charge_wake | slow_hot | -0.090 pC | within 0.1 pC |
+| bias_phase_out | slow_cold | 43.8 mV | within 50 mV (design note "The bias phase on the drawn core") |
+| phase_margin | fast_hot | 62.0 deg | at least 60 deg (design note "Cf between phase margin and settling") |
+| dc_gain | slow_hot | 61.40 dB | at least 60 dB |
+| m5_margin | slow_hot | 8.0 mV | at least 0 mV (design note "The pair's well junction was in no netlist") |
+| powerup_bias_settled | slow_hot | 4261 ns | at most 4615 ns |
+| late_step_ready | slow_hot | 13.65 ns | at least 0 ns |
+
+Printed by the wake bench and judged by no row (design review R5, R12, R13), typ / slow_cold / slow_hot / fast_hot:
+
+| figure | values |
+|---|---|
+| out's largest error from 100 ns after en, % of the step (the band is 0.1%) | 0.012 / 0.011 / 0.038 / 0.018 |
+| the sources' line vbs at release, mV | 73 / 63 / 69 / 82 |
+| vbs back within 3 mV after bias_en, ns (the architecture's 20 ns: budget:vbs_settle on signoff/pending, out of reach, design note "The sources' line vbs on the read step: a stronger diode") | 27 / 16 / 38 / 30 |
+| vpc's current averaged over the bias phase, uA | -8.3 / 48.6 / 58.1 / 15.1 |
 
 Planted faults (each a [[fault]] that signoff plants in a copy and runs): the slipped Cf (caught by phase_margin), X's
 bias-phase park on the wrong replica (bias_phase_out), the bias diode drawn twice as wide (settling, 87.4 ns at typ;
 it moves the model's GBW from 106.9 to 67.5 MHz and its slew from 92.8 to 46.0 V/us: `signoff sim` of the settle
-and model benches at typ on a copy of commit 6862183 with the patch applied, 2026-12-25), ready counted from bias_en in the sequencer (sequencer_bench) and the pair's drain bars swapped in the layout
-(LVS, reetia_core) are caught; MU5 on vbp is not caught on the extracted core (a listed miss on signoff/pending,
-design note "The bias phase on the drawn core"). The project's review table, doc/design_review.rst, says how each fault of
+and model benches at typ on a copy of commit 6862183 with the patch applied, 2026-12-25), ready counted from bias_en in the sequencer (sequencer_bench), the pair's drain bars swapped in the layout
+(LVS, reetia_core) and MU5 on vbp (bias_phase_out, 55.3 mV at slow_cold; with out's precharge on vpc it is caught
+on the extracted core again) are caught. The project's review table, doc/design_review.rst, says how each fault of
 the plan's design reviews (R1 to R28, and the three cases of its second review) is covered.
 
 ![wake-up at typical](doc/wake_typ.png)
 
-The wake-up at typical from the same run (the plot is drawn by doc/plot_wake.py from the wake bench's waveform and
-committed with it): en rises at 0; bias_en follows at the next clock edge, with out and iin precharged to vcm and the
+The wake-up at typical (the plot is drawn by doc/plot_wake.py from the wake bench's waveform and committed with it;
+the waveform is that of `signoff sim signoff/reetia.toml wake --corner typ` on the circuits of the run of record,
+whose wake_ns and ready_margin_ns equal that run's, since the run of record keeps no waveform of the wake bench): en rises at 0; bias_en follows at the next clock edge, with out and iin precharged to vpc and the
 sources' line vbs kicked and restored by its diode; cc_en one cycle later; out settles into the 0.1% band (the dashed
-lines) at 77.0 ns, and ready rises 42.3 ns after that. The reference line vbp stays within 2.1 mV.
+lines) at 77.1 ns, and ready rises 42.2 ns after that. The reference line vbp stays within 2.1 mV.
 
 ### With and without the hold block
 
@@ -193,12 +224,13 @@ reetia/model.py is the loop as equations, each with its source: the OTA as A(s) 
 (1 pF, 200 kohm) and the OTA's input capacitance on iin; the input offset; white and 1/f input noise with the
 resistors' thermal noise; the wake-up from the held state. Its command bench (benches/model.py, bench model) runs
 six block simulations at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the drawn core's extraction):
-open-loop AC at the read point (A(s) fitted to 0.20 dB and 1.2 deg rms), a large open-loop step (slew), .noise (the
+open-loop AC at the read point (A(s) fitted to 0.25 dB and 1.5 deg rms), a large open-loop step (slew), .noise (the
 input density), the offset's operating point, the network alone, and the whole circuit's read step. In the run of
-record at typ: a0 70.49 dB, GBW 106.9 MHz, the pair at 368.7 MHz (zeta 0.46), the zero at 848 MHz, slew 92.8 V/us,
-en 11.9 nV/sqrt(Hz) white with a 487 kHz 1/f corner; the model settles in 58.19 ns against the transistors' 57.79
-ns: settle_error_pct 0.70 (row model_settling, at most 10%). `make burst` (not in CI) runs the bench at every corner
-and then the model over 10240 reads a corner in bursts (doc/burst.md, with its run): the read-out error is led by
+record at typ: a0 70.49 dB, GBW 107.3 MHz, the pair at 398.4 MHz (zeta 0.45), the zero at 1831 MHz, slew 94.6 V/us,
+en 12.0 nV/sqrt(Hz) white with a 481 kHz 1/f corner; the model settles in 57.85 ns against the transistors' 57.80
+ns: settle_error_pct 0.09 (row model_settling, at most 10%). `make burst` (not in CI) runs the bench at every corner
+and then the model over 10240 reads a corner in bursts (doc/burst.md, with its run, on the circuits before the vpc
+pin and the pair's well junction): the read-out error is led by
 the untrimmed input offset (about 0.39% of full scale rms), then noise (0.07 to 0.10%) and the static gain error;
 settling leaves at most 0.018%. tests/test_model.py checks the equations on known answers.
 
@@ -216,7 +248,7 @@ settling leaves at most 0.018%. tests/test_model.py checks the equations on know
   clock gate is mapped to sg13g2_or2_1 (clk on A), proven equal to the RTL's gate by Yosys before each run, and
   timed as a clock gate with its hold on the rising edge that ends the low phase (design note "The timer checked the
   OR clock gate's hold one period too early"). Run of record: 0 routing violations; worst slack at slow setup
-  1.855 ns, hold 0.449 ns; at fast setup 2.522 ns, hold 0.185 ns; the clock gate's hold 0.887 / 0.380 ns; 5% derate
+  1.709 ns, hold 0.405 ns; at fast setup 2.468 ns, hold 0.163 ns; the clock gate's hold 0.933 / 0.395 ns; 5% derate
   read back from the timer. `make seq` runs the two Icarus benches by hand.
 - `make netlist` (in `make all`) runs the flow's synthesis and flow/netlist_to_spice.py writes the 29 cells as a
   subcircuit of the kit's cell netlists (build/spice/reetia_seq_gates.spice): the supply and power-down benches run
@@ -235,7 +267,7 @@ the amplifier on the middle vss rail (the mirror's two interdigitated rows with 
 replicas, Cc's switches), the input pair in its own well over the mirror (one row, a 1-D common centroid with
 dummies at the ends and the centre), the tail above it, Rz (eight rsil segments) and Cc in the middle and the
 M5/S5 array at the top right. signoff/reetia_core.toml in the run of record: DRC clean, LVS matched (74 devices,
-9 ports), 719 fF of wiring extracted, dc_gain met on the extraction; the planted layout fault
+10 ports, vpc the tenth), 710 fF of wiring extracted, dc_gain met on the extraction; the planted layout fault
 (tests/faults/pair_drains_swapped.patch) is caught by LVS.
 
 A check not written: the specification asks, on IHP, that two of the kit's rules be measured by a script of the

@@ -97,15 +97,16 @@ step (at most 80 ns, row settling), whatever ready says.
 
 ## 4. Results
 
-Every figure below is from the run of record, the one .ci/run made on a clean clone of commit 79bf9e4 on 2026-12-25 (`make test`): the whole `signoff run` of each configuration (signoff/reetia.toml, the whole
+Every figure below is from the run of record, the one .ci/run made on a clean clone of commit 9a72073 on 2026-12-25 (`make test`): the whole `signoff run` of each configuration (signoff/reetia.toml, the whole
 circuit on the drawn core's extraction; reetia_schematic.toml, the loop on the schematic; reetia_core.toml, the drawn
 core alone). Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C),
 fast_hot (ff, bcs, 1.32 V, 100 C). Sources: **extracted**, the whole circuit at transistor level on the drawn core's
 capacitance extraction, the other cells from their netlists with estimated wire loads between them; **schematic**,
 every cell from its netlist; **model vs extracted**, the model's 0.1% settling time against the transistors' in one
 bench; **extracted vs plain schematic**, the wake-up ratio of section 6.1; **RTL (Icarus)**, the sequencer's own benches; **routed (OpenROAD)**, the sequencer after the kit's stock
-flow. Rows marked "project" are the project's own (the design reviews R1 to R17 and the architecture's phases); the
-others are the specification's.
+flow. Rows marked "project" are the project's own (the design reviews R1 to R28 and the architecture's phases); the
+others are the specification's. The benches at the specification's crossings of process, supply, temperature and
+passives are in doc/crossings.md.
 
 Definitions that the rows share:
 - **wake-up**: from en's rising edge to the last exit of out from the 0.1% band about its final level, on the 20 uA
@@ -117,48 +118,64 @@ Definitions that the rows share:
 - **open-loop DC gain**: the OTA with its network, column and load, the loop closed at DC only, the lower of the idle
   (0 uA) and read (20 uA) points. **phase margin**: the loop gain by Tian's double injection at the OTA's output,
   the lower of idle and read.
-- **power-down current**: I(vdd) plus what vcm sources, after a real power-down entry, column off, with the
+- **power-down current**: I(vdd) plus what vcm and vpc source, after a real power-down entry, column off, with the
   sequencer's synthesised gate netlist clocked at 100 MHz, averaged over 2 us.
 
 <!-- results: begin -->
 | row (bench) | definition | limit | source | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|---|---|
-| wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable | <= 200 ns | extracted | 77.01 | 92.56 | 94.20 | 84.17 | met |
-| wakeup_fast (wake) | wake-up within 100 ns at the worst corner | <= 100 ns (stretch) | extracted | 77.01 | 92.56 | 94.20 | 84.17 | met (stretch) |
-| wakeup_typ (wake) | wake-up to 0.1% on the 20 uA column step, the typical corner alone | <= 200 ns at typ | extracted | 77.01 |  |  |  | met |
-| settling (settle) | 0.1% settling of a 0-to-20 uA column step, awake | <= 80 ns | extracted | 57.81 | 72.41 | 74.90 | 65.25 | met |
+| wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable | <= 200 ns | extracted | 77.09 | 91.90 | 94.37 | 84.27 | met |
+| wakeup_fast (wake) | wake-up within 100 ns at the worst corner | <= 100 ns (stretch) | extracted | 77.09 | 91.90 | 94.37 | 84.27 | met (stretch) |
+| wakeup_typ (wake) | wake-up to 0.1% on the 20 uA column step, the typical corner alone | <= 200 ns at typ | extracted | 77.09 |  |  |  | met |
+| settling (settle) | 0.1% settling of a 0-to-20 uA column step, awake | <= 80 ns | extracted | 57.81 | 72.42 | 74.91 | 65.24 | met |
 | dc_gain (openloop) | open-loop DC gain, the lower of the idle and read points | >= 60 dB | extracted | 70.49 | 66.04 | 61.40 | 70.32 | met |
-| phase_margin (loop) | loop phase margin with the feedback network, the column and the load | >= 60 deg | extracted | 70.32 | 79.28 | 74.56 | 62.23 | met |
+| phase_margin (loop) | loop phase margin with the feedback network, the column and the load | >= 60 deg | extracted | 70.12 | 79.11 | 74.40 | 62.02 | met |
 | offset (offset) | input offset sigma over 40 mismatch runs, no trim | <= 2 mV at typ, 40 seeds (sigma) | extracted | 1.42 (sigma of 40 samples) |  |  |  | met |
 | active_current (supply) | active supply current, the higher of idle and read | <= 1.2 mA at typ | extracted | 0.820 |  |  |  | met |
-| powerdown_current (powerdown) | power-down supply current with the column off, whole circuit | <= 5 uA at fast_hot | extracted |  |  |  | 3.40 | met |
-| noise (noise) | output noise, 1 kHz to 1 GHz | <= 400 uV at typ (stretch) | extracted | 330.6 |  |  |  | met (stretch) |
-| model_settling (model) | model's 0.1% settling time against the transistors | <= 10 % at typ | model vs extracted | 0.697 |  |  |  | met |
+| powerdown_current (powerdown) | power-down supply current with the column off, whole circuit | <= 5 uA at fast_hot | extracted |  |  |  | 3.37 | met |
+| noise (noise) | output noise, 1 kHz to 1 GHz | <= 400 uV at typ (stretch) | extracted | 332.6 |  |  |  | met (stretch) |
+| model_settling (model) | model's 0.1% settling time against the transistors | <= 10 % at typ | model vs extracted | 0.088 |  |  |  | met |
 | sequencer_bench (seq_bench) | failures of the sequencer's self-checking bench | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
 | sequencer_reset (seq_reset) | outputs unknown after reset, in Icarus | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
 | sequencer_route (seq_flow) | routing violations after the stock OpenROAD flow | <= 0 at typ | routed (OpenROAD) | 0 |  |  |  | met |
-| sequencer_setup_slow (seq_flow) | setup slack at the slow corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 1.86 |  |  |  | met |
-| sequencer_hold_slow (seq_flow) | hold slack at the slow corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 0.449 |  |  |  | met |
-| sequencer_setup_fast (seq_flow) | setup slack at the fast corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 2.52 |  |  |  | met |
-| sequencer_hold_fast (seq_flow) | hold slack at the fast corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 0.185 |  |  |  | met |
+| sequencer_setup_slow (seq_flow) | setup slack at the slow corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 1.71 |  |  |  | met |
+| sequencer_hold_slow (seq_flow) | hold slack at the slow corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 0.405 |  |  |  | met |
+| sequencer_setup_fast (seq_flow) | setup slack at the fast corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 2.47 |  |  |  | met |
+| sequencer_hold_fast (seq_flow) | hold slack at the fast corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 0.163 |  |  |  | met |
 | sequencer_derate (seq_flow) | derate applied to cells and nets, early and late | >= 5 % at typ | routed (OpenROAD) | 5 |  |  |  | met |
-| project: ready_after_settled (wake) | ready rises only after the output has settled | >= 0 ns | extracted | 42.28 | 26.76 | 25.12 | 35.11 | met |
-| project: wake_mismatch (wake) | wake-up within 200 ns in each of 10 mismatch samples (replica, M6 against M4, the pair: R15) | <= 200 ns at typ, 10 seeds (each) | extracted | 76.54 to 77.49 (10 seeds) |  |  |  | met |
-| project: ready_mismatch (wake) | ready after the output has settled in each of 10 mismatch samples (R15) | >= 0 ns at typ, 10 seeds (each) | extracted | 41.81 to 42.75 (10 seeds) |  |  |  | met |
-| project: p2_over_gbw (openloop) | non-dominant pole at least three times GBW (design review R2) | >= 3 at typ | extracted | 2.23 |  |  |  | **not met** (pending) |
+| project: ready_after_settled (wake) | ready rises only after the output has settled | >= 0 ns | extracted | 42.20 | 27.42 | 24.95 | 35 | met |
+| project: wake_mismatch (wake) | wake-up within 200 ns in each of 10 mismatch samples (replica, M6 against M4, the pair: R15) | <= 200 ns at typ, 10 seeds (each) | extracted | 76.74 to 77.51 (10 seeds) |  |  |  | met |
+| project: ready_mismatch (wake) | ready after the output has settled in each of 10 mismatch samples (R15) | >= 0 ns at typ, 10 seeds (each) | extracted | 41.78 to 42.56 (10 seeds) |  |  |  | met |
+| project: p2_over_gbw (openloop) | non-dominant pole at least three times GBW (design review R2) | >= 3 at typ | extracted | 2.14 |  |  |  | **not met** (pending) |
 | project: systematic_offset (offset) | input offset with no mismatch seed (design review R9) | >= -0.5 mV and <= 0.5 mV | extracted | 0.130 | 0.370 | -0.092 | -0.459 | met |
-| project: modes_wake (modes) | worst wake-up after short enables, quick re-enables, back-to-back bursts, reset in mid-read (R8) | <= 200 ns | extracted | 80.04 | 93.22 | 98.51 | 85.67 | met |
-| project: modes_ready (modes) | ready after the output has settled in every mode of the modes bench (R8) | >= 0 ns | extracted | 39.26 | 26.10 | 20.81 | 33.61 | met |
-| project: powerup_wake (powerup) | first wake-up after power-up, rst_n released at the datasheet's least time (R6) | <= 200 ns | extracted | 77.01 | 91.92 | 94.39 | 84.30 | met |
-| project: powerup_ready (powerup) | ready after the output has settled on the first wake-up after power-up (R6) | >= 0 ns | extracted | 42.30 | 27.41 | 24.94 | 34.99 | met |
-| project: powerup_bias_settled (powerup) | vbp within 1 mV before rst_n rises at the datasheet's least time of 3 us (issue 4 case 2) | <= 2900 ns | extracted | 2672 | 2806 | 2811 | 2475 | met |
-| project: plate_hold (powerdown) | Cc's X plate held at the replica's voltage after 3 us of power-down (issue 4 case 3) | >= -5 mV and <= 5 mV at fast_hot | extracted |  |  |  | -0.078 | met |
-| project: vbp_kick_wake (wake) | the reference line vbp within 3 mV at the wake-up's release (the architecture's budget, R5, R12) | <= 3 mV | extracted | 2.07 | 1.43 | 1.61 | 2.91 | met |
+| project: modes_wake (modes) | worst wake-up after short enables, quick re-enables (one cycle of en low among them), back-to-back bursts, reset in mid-read and a column stepping 30 ns after en (R8, R21, R27) | <= 200 ns | extracted | 87.56 | 103.2 | 105.7 | 94.59 | met |
+| project: modes_ready (modes) | ready after the output has settled in every mode of the modes bench (R8) | >= 0 ns | extracted | 31.74 | 16.08 | 13.65 | 24.68 | met |
+| project: powerup_wake (powerup) | first wake-up after power-up, rst_n released at the datasheet's least time (R6) | <= 200 ns | extracted | 77.18 | 92.65 | 94.57 | 86.55 | met |
+| project: powerup_ready (powerup) | ready after the output has settled on the first wake-up after power-up (R6) | >= 0 ns | extracted | 42.12 | 26.67 | 24.75 | 32.73 | met |
+| project: powerup_bias_settled (powerup) | vbp within 1 mV of its final level 30% before the datasheet's 6 us of rst_n low, the 2 uA reference exact or 10% low and 0.5 us late (R6, R20) | <= 4615 ns | extracted | 3770 | 4204 | 4261 | 3449 | met |
+| project: plate_x (powerdown) | Cc's X plate within 50 mV of X's awake level after 3 us of power-down (R19) | >= -50 mV and <= 50 mV at fast_hot | extracted |  |  |  | -17.84 | met |
+| project: hold_offset (hold) | the hold bench's wake starts with Cc's X plate at least plate_x's 50 mV off X's awake level (R19) | >= 50 mV | extracted | 54.95 | 55.48 | 55.55 | 53.79 | met |
+| project: hold_wake (hold) | wake-up within 200 ns from Cc's X plate 50 mV or more off X's awake level, either way (R19) | <= 200 ns | extracted | 77.23 | 91.57 | 94.68 | 84.29 | met |
+| project: hold_ready (hold) | ready after the output has settled on the wake-up from the plate off its level (R19) | >= 0 ns | extracted | 42.06 | 27.75 | 24.64 | 34.99 | met |
+| project: vbp_kick_wake (wake) | the reference line vbp within 3 mV at the wake-up's release (the architecture's budget, R5, R12) | <= 3 mV | extracted | 2.06 | 1.43 | 1.61 | 2.91 | met |
 | project: vbp_kick_read (settle) | the reference line vbp within 3 mV on the read step, awake (R5) | <= 3 mV | extracted | 0.015 | 0.013 | 0.025 | 0.011 | met |
-| project: bias_phase_out (wake) | out within 50 mV of vcm's 0.4 V at the end of the bias phase, where Cc is released (R13) | >= -50 mV and <= 50 mV | extracted | -2.92 | -41.94 | -18.25 | -5.32 | met |
-| project: hold_speedup (compare) | the hold block wakes at least five times faster than the usual power-down of the same amplifier (the specification's brief) | >= 5 | extracted vs plain schematic | 17.82 | 18.48 | 14.79 | 11.67 | met |
+| project: bias_phase_out (wake) | out within 50 mV of vcm's 0.4 V at the end of the bias phase, where Cc is released (R13) | >= -50 mV and <= 50 mV | extracted | -0.270 | 43.78 | 32.67 | -0.830 | met |
+| project: late_step_ready (modes) | ready after the output has settled when the column steps 30 ns after en, the latest that the datasheet allows (R21) | >= 0 ns | extracted | 31.74 | 16.08 | 13.65 | 24.68 | met |
+| project: vcm_charge_entry (wake) | the charge that vcm gives or takes at power-down entry, gate current only (R18) | >= -0.1 pC and <= 0.1 pC | extracted | 0.043 | 0.043 | 0.049 | 0.048 | met |
+| project: vcm_charge_wake (wake) | the charge that vcm gives or takes over the wake's bias phase, gate current only (R18, R28) | >= -0.1 pC and <= 0.1 pC | extracted | -0.083 | -0.079 | -0.090 | -0.081 | met |
+| project: vpc_charge_entry (wake) | the charge that vpc gives or takes at power-down entry (R18) | >= -0.1 pC and <= 0.1 pC | extracted | -0.029 | -0.032 | -0.039 | -0.022 | met |
+| project: vpc_peak_entry (wake) | vpc's largest current at power-down entry (R18) | <= 0.1 mA | extracted | 0.029 | 0.010 | 0.015 | 0.033 | met |
+| project: vpc_charge_wake (wake) | the charge that vpc gives or takes from bias_en's rise to 10 ns after cc_en's (R18, R28) | >= -1 pC and <= 1 pC | extracted | -0.076 | 0.390 | 0.551 | 0.158 | met |
+| project: vpc_swing_wake (wake) | vpc's largest running charge over the wake, what its decoupling must hold (R28) | <= 2.5 pC | extracted | 0.996 | 1.19 | 0.793 | 0.637 | met |
+| project: vpc_peak_wake (wake) | vpc's largest current over the wake (R18, R28) | <= 4.5 mA | extracted | 2.27 | 1.82 | 1.68 | 2.07 | met |
+| project: m5_margin (openloop) | M5 in saturation at the read level, its V_SD less V_DSsat less the drawn vdd rail's drop (R4, R22) | >= 0 mV | extracted | 204.1 | 54.43 | 8.00 | 334.9 | met |
+| project: hold_speedup (compare) | the hold block wakes at least five times faster than the usual power-down of the same amplifier (the specification, first section) | >= 5 | extracted vs plain schematic | 17.80 | 18.55 | 14.76 | 11.65 | met |
 | project: static_gain_error (gain) | static gain error against an ideal amplifier with the same Rf, the specification's about 0.11% (use case 4) | <= 0.11 % | extracted | 0.032 | 0.033 | 0.048 | 0.043 | met |
-| reetia_schematic: phase_margin (loop) | loop phase margin with the feedback network, the column and the load, on the schematic | >= 60 deg | schematic | 70.48 | 79.54 | 74.85 | 62.38 | met |
+| dc_gain_goal (openloop) | goal: open-loop DC gain at least 63 dB, 3 dB over the specification's row | >= 63 dB (stretch) | extracted | 70.49 | 66.04 | 61.40 | 70.32 | **not met** (stretch) |
+| phase_margin_goal (loop) | goal: phase margin at least 65 deg | >= 65 deg (stretch) | extracted | 70.12 | 79.11 | 74.40 | 62.02 | **not met** (stretch) |
+| settling_goal (settle) | goal: 0.1% settling within 70 ns | <= 70 ns (stretch) | extracted | 57.81 | 72.42 | 74.91 | 65.24 | **not met** (stretch) |
+| m5_margin_goal (openloop) | goal: M5's saturation margin at the read level at least 40 mV | >= 40 mV (stretch) | extracted | 204.1 | 54.43 | 8.00 | 334.9 | **not met** (stretch) |
+| reetia_schematic: phase_margin (loop) | loop phase margin with the feedback network, the column and the load, on the schematic | >= 60 deg | schematic | 70.27 | 79.35 | 74.68 | 62.16 | met |
 | reetia_core: dc_gain (openloop) | open-loop DC gain of the drawn core with its feedback network, column and load, the lower of the idle and read points | >= 60 dB | extracted | 70.49 | 66.04 | 61.40 | 70.32 | met |
 <!-- results: end -->
 
@@ -203,8 +220,9 @@ the system if it matters.
 
 ## 6. Curves
 
-Drawn by doc/plot_curves.py (and doc/plot_wake.py, doc/plot_layout.py) from the run named in section 4, at
-typical; generated, not edited by hand.
+Drawn by doc/plot_curves.py from the run named in section 4, at typical (the wake-up by doc/plot_wake.py from a
+`signoff sim` of the wake bench at typical on the same circuits, with the same figures; the layout by
+doc/plot_layout.py from the GDS); generated, not edited by hand.
 
 ### 6.1 Wake-up with and without the hold block
 
@@ -219,9 +237,9 @@ transistor sink's does.
 
 | | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| with the hold block (ns) | 76.99 | 92.50 | 94.17 | 84.17 |
+| with the hold block (ns) | 77.07 | 92.17 | 94.35 | 84.27 |
 | usual power-down (ns) | 1372 | 1709 | 1393 | 982 |
-| ratio (project row hold_speedup, at least 5) | 17.8 | 18.5 | 14.8 | 11.7 |
+| ratio (project row hold_speedup, at least 5) | 17.8 | 18.6 | 14.8 | 11.7 |
 
 (compare bench, the run of record.)
 
@@ -266,22 +284,23 @@ circuit's read step, and compares the model's 0.1% settling time with the transi
 | figure (model bench, typ, the run of record) | value |
 |---|---|
 | a0 (open-loop DC gain at the read point) | 70.49 dB |
-| GBW = a0 p1 | 106.9 MHz |
-| non-dominant pair wn, zeta | 368.7 MHz, 0.46 |
-| zero z | 848 MHz |
-| fit of A(s), 10 Hz to 1 GHz | 0.20 dB, 1.2 deg rms |
-| slew rate | 92.8 V/us |
+| GBW = a0 p1 | 107.3 MHz |
+| non-dominant pair wn, zeta | 398.4 MHz, 0.45 |
+| zero z | 1831 MHz |
+| fit of A(s), 10 Hz to 1 GHz | 0.25 dB, 1.5 deg rms |
+| slew rate | 94.6 V/us |
 | input offset, no seed | 0.13 mV |
 | Rf, Cf, OTA input capacitance | 20.01 kohm, 0.475 pF, 0.160 pF |
-| input noise: white, 1/f corner | 11.9 nV/sqrt(Hz), 487 kHz |
-| model's output noise, 1 kHz to 1 GHz | 304 uV (the noise bench: 331 uV; the model leaves out the input noise's rise above 10 MHz) |
+| input noise: white, 1/f corner | 12.0 nV/sqrt(Hz), 481 kHz |
+| model's output noise, 1 kHz to 1 GHz | 307 uV (the noise bench: 333 uV; the model leaves out the input noise's rise above 10 MHz) |
 | static gain error 1 / (1 + a0 beta0) | 0.033% |
-| 0.1% settling of the read step: model, transistors | 58.19 ns, 57.79 ns |
-| settle_error_pct (row model_settling, at most 10%) | 0.70% |
+| 0.1% settling of the read step: model, transistors | 57.85 ns, 57.80 ns |
+| settle_error_pct (row model_settling, at most 10%) | 0.09% |
 
-At the other corners (`make burst`, doc/burst.md) the model's settling is within 0.4 to 5.5% of the transistors'.
+At the other corners (`make burst`, doc/burst.md, on the circuits of commit b1afa65, before the vpc pin and the
+pair's well junction; not run again since) the model's settling was within 0.4 to 5.5% of the transistors'.
 
-Over long duty-cycled bursts (`make burst`, doc/burst.md: 10240 reads a corner at currents drawn from a fixed seed,
+Over long duty-cycled bursts (`make burst`, doc/burst.md, the same run: 10240 reads a corner at currents drawn from a fixed seed,
 one every 80 ns after ready, a burst every 20 us) the read-out error is led by the input offset, which reetia does
 not trim (sigma 1.42 mV at typical, about 0.39% of full scale at the output); noise adds about 0.07 to 0.10% rms and
 the static gain error 0.05 to 0.14% of full scale (on the whole output level); settling leaves at most 0.018%.
@@ -303,7 +322,7 @@ register runs behind an OR-type clock gate (gclk = clk | ~(en | busy)), so in po
 - The kit's stock OpenROAD flow (flow/seq_flow.sh): CORNERS = slow fast (the kit's 1.08 V 125 C and 1.32 V -40 C
   Liberty), 5% derate on cells and nets, early and late; the clock gate on sg13g2_or2_1, proven equal to the RTL's
   gate and timed as a clock gate. In the run of record: 0 routing violations; worst slack with
-  one corner's Liberty loaded at a time, the routed parasitics and the derate: slow setup 1.855 ns, hold 0.449 ns;
-  fast setup 2.522 ns, hold 0.185 ns; the clock gate's own checks: setup 1.855 / 2.522 ns, hold 0.887 / 0.380 ns.
+  one corner's Liberty loaded at a time, the routed parasitics and the derate: slow setup 1.709 ns, hold 0.405 ns;
+  fast setup 2.468 ns, hold 0.163 ns; the clock gate's own checks: setup 1.709 / 2.468 ns, hold 0.933 / 0.395 ns.
 - Supply current: the synthesised netlist (29 kit cells) runs beside the sequencer in the supply and power-down
   benches, on the same clk, rst_n and en; its current is in active_current and powerdown_current above.
