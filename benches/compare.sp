@@ -2,7 +2,7 @@ reetia compare: the wake-up with and without the hold block, side by side (the d
 * Circuits: reetia (as in the wake bench: the drawn core, the hold block, the sequencer through d_cosim) and
 * reetia_plain (the same amplifier, bias and feedback network with the usual power-down: Cc left connected and
 * discharged, the bias gates pulled to the rail, no parks; spice/reetia_plain.spice), each with its own column
-* (current sink 0 / 20 uA, 1 pF, 200 kohm), CL = 1 pF, vcm 0.4 V through 100 ohm and 2 uA reference.  The plain
+* (current sink 0 / 20 uA, 1 pF, 200 kohm), CL = 1 pF, vcm and vpc 0.4 V through 100 ohm and 2 uA reference.  The plain
 * circuit's one enable is the sequencer's bias_en, so both wake at the same clock edge.
 * Phases (the wake bench's): reset until 95 ns; awake from 106 ns; read from 606 ns; power-down from 1206 ns for
 * 3 us; en and the column step together at 4206 ns; run to 7206 ns (3 us, for the plain circuit's recovery).

@@ -15,8 +15,8 @@ writes and runs its own ngspice decks, one at a time (batch, one thread):
   ol_noise  the same circuit at the read point, .noise at out referred to the input: the OTA's input density
   offset    the offset bench's circuit (awake, column off), no seed: vos = v(iin) - v(vcm), and Rf from the DC currents
   fb_ac     reetia_fb alone: Rf and Cf from its admittance
-  step      the transistors: reetia_analog awake (bias_en = cc_en = vdd), vcm through 100 ohm, the column stepping
-            0 -> 20 uA at 206 ns, as the settle bench's read step, measured with reetia.measure as that bench is
+  step      the transistors: reetia_analog awake (bias_en = cc_en = vdd), vcm and vpc through 100 ohm, the column
+            stepping 0 -> 20 uA at 206 ns, as the settle bench's read step, measured with reetia.measure as that bench is
 
 It then fits A(s) = a0 (1 + s/z) / ((1 + s/p1)(1 + 2 zeta s/wn + s^2/wn^2)) to ol_ac (a least-squares fit of log A,
 10 Hz to 1 GHz; the pair wn, zeta is the output pole and the Rz pole), takes the input capacitance at inn at 30 MHz

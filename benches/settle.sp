@@ -1,6 +1,6 @@
 reetia settle: 0.1% settling of a 0-to-20 uA column step, awake and ready, the whole circuit
-* Circuit as the wake bench (vcm 0.4 V through 100 ohm). Reset until 95 ns, en from 106 ns; the column steps
-* 0 -> 20 uA at 1006 ns, long after ready; run to 1906 ns (a 900 ns window).
+* Circuit as the wake bench (vcm and vpc 0.4 V, each through 100 ohm). Reset until 95 ns, en from 106 ns; the column
+* steps 0 -> 20 uA at 1006 ns, long after ready; run to 1906 ns (a 900 ns window).
 * Figures: settle_ns (post script: from the step to the last exit from the 0.1% band, band from the idle level of
 * 900 to 1000 ns), vbp_kick_mv (largest excursion of the reference line vbp within 200 ns of the step, R5),
 * vbs_kick_mv (the same of the sources' line vbs, the gates of the tail, M5 and the cascode bias: the read step

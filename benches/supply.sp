@@ -1,9 +1,9 @@
 reetia supply: active supply current of the whole circuit, awake, at the idle and read levels
 * Circuit: reetia (analog blocks and the sequencer through d_cosim), with the sequencer's gate netlist beside it for
-* its supply current; vcm 0.4 V through 100 ohm as in the wake bench, clock running; reset, then en; the column steps
-* 0 -> 20 uA 600 ns later. idd_ma is the higher of the mean vdd current over 100 ns windows at idle (awake, 400 to
-* 500 ns) and read (1000 to 1100 ns), with the magnitudes of what vcm and vpc source in the same windows; the 2 uA
-* reference is counted (it flows from vdd through the bias diode).
+* its supply current; vcm and vpc at 0.4 V, each through 100 ohm as in the wake bench, clock running; reset, then
+* en; the column steps 0 -> 20 uA 600 ns later. idd_ma is the higher of the mean vdd current over 100 ns windows at
+* idle (awake, 400 to 500 ns) and read (1000 to 1100 ns), with the magnitudes of what vcm and vpc source in the same
+* windows; the 2 uA reference is counted (it flows from vdd through the bias diode).
 * The gate netlist (reetia_seq_gates: the flow's synthesis of the sequencer, `make netlist`, on the kit's cells)
 * runs from the same clk, rst_n and en as the d_cosim sequencer, which draws no current, so idd_ma holds the real
 * logic's current awake: its registers clocked at 100 MHz through the clock gate. Each of its outputs drives the

@@ -111,7 +111,7 @@ passives are in doc/crossings.md.
 Definitions that the rows share:
 - **wake-up**: from en's rising edge to the last exit of out from the 0.1% band about its final level, on the 20 uA
   column step that comes with en after 3 us of power-down (column: current sink, 1 pF and 200 kohm on iin; load 1 pF
-  on out; vcm through 100 ohm); the band is 0.1% of |V_final - V_idle|, V_final the mean of the window's last 100 ns,
+  on out; vcm and vpc through 100 ohm each); the band is 0.1% of |V_final - V_idle|, V_final the mean of the window's last 100 ns,
   V_idle the awake idle level (the README, "How settling is measured").
 - **settling**: the same measurement from the 0 -> 20 uA column step, awake and ready.
 - **ready margin**: ready's rise less the time out settled (ready must not rise before the read is good).
