@@ -72,8 +72,9 @@ record:
 | largest current over that span (mA) | 2.27 | 1.82 | 1.68 | 2.07 | vpc_peak_wake, at most 4.5 |
 | mean current over the bias phase (uA) | -8.3 | 48.6 | 58.1 | 15.1 | printed (ivpc_bias_ua) |
 
-The peak lasts about a nanosecond at bias_en's rise. Through its own 100 ohm a column's vpc dips by up to 0.23 V
-for that nanosecond, and every wake-up figure of section 4 includes it. If you feed four columns from one vpc and
+The peak comes within half a nanosecond of bias_en's rise and stays above half its height for about 0.15 ns; the
+current is under 0.2 mA about 5 ns after bias_en (wake bench at typical). Through its own 100 ohm a column's vpc dips
+by up to 0.23 V for that moment, and every wake-up figure of section 4 includes it. If you feed four columns from one vpc and
 they can wake at one edge, size the reference for four times these figures (9.1 mA peak, 4.8 pC of running charge):
 from arithmetic on the table, not a simulation, a decoupling capacitor C at the shared pin holds vpc within
 4.8 pC / C of its level (1 nF: 4.8 mV), and the level at the end of the bias phase moves out's start by as much
@@ -85,8 +86,9 @@ more than a clean 0.4 V.
 The sequencer has no hold-off after reset: keep rst_n low while the bias line settles. The powerup bench starts every
 node at 0 V, ramps vdd in 200 ns and releases rst_n at 6 us, in two cases: the 2 uA reference present from the
 start, and the reference 10% low (1.8 uA) and starting 0.5 us after vdd. vbp's settling is its last exit from 1 mV
-about its level at the end of the run, 1.4 us after release. The later of the two cases, at the slowest corner, must
-come at least 30% before 6 us (row powerup_bias_settled, at most 4615 ns). The figures are in section 4.
+about its level at the end of the run, 1.5 us into a power-down after the first read: the state vbp is in before
+rst_n rises. The later of the two cases must settle with 30% to spare before 6 us at every corner (row
+powerup_bias_settled, at most 4615 ns): 4261 ns at slow_hot, the slowest, in section 4.
 
 ### 3.3 When a read is good
 
