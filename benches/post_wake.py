@@ -35,17 +35,20 @@ ENTRY_NS = (1206.0, 1406.0)
 AFTER_CC_NS = 10.0
 
 
+def running_pc(t, i, start, stop):
+    """The running integral of i (A) from start over start to stop (ns), in pC, by the trapezoid rule."""
+    times, values = measure.piece(t, i, start, stop)
+    return 1e3 * np.concatenate(([0.0], np.cumsum(np.diff(times) * 0.5 * (values[1:] + values[:-1]))))
+
+
 def charge_pc(t, i, start, stop):
     """The integral of i (A) over start to stop (ns), in pC."""
-    times, values = measure.piece(t, i, start, stop)
-    return 1e3 * float(np.trapezoid(values, times))
+    return float(running_pc(t, i, start, stop)[-1])
 
 
 def swing_pc(t, i, start, stop):
-    """The largest |running integral| of i (A) from start over start to stop (ns), in pC."""
-    times, values = measure.piece(t, i, start, stop)
-    running = np.concatenate(([0.0], np.cumsum(np.diff(times) * 0.5 * (values[1:] + values[:-1]))))
-    return 1e3 * float(np.max(np.abs(running)))
+    """The largest |running integral| of i (A) over start to stop (ns), in pC."""
+    return float(np.max(np.abs(running_pc(t, i, start, stop))))
 
 
 def peak_ma(t, i, start, stop):

@@ -14,8 +14,9 @@ report, stops the script: a table is never written from part of a run.
 import csv
 import json
 import sys
-import tomllib
 from pathlib import Path
+
+from reetia.rows import limit_text, rows_of
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
@@ -32,30 +33,6 @@ SOURCE = {
     "seq_flow": "routed (OpenROAD)",
     "compare": "extracted vs plain schematic",
 }
-
-
-def rows_of(config: Path) -> list:
-    """The [[spec]] rows of a configuration and the files it includes, in order."""
-    data = tomllib.loads(config.read_text())
-    rows = []
-    for inc in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
-        rows += rows_of(Path(inc))
-    return rows + data.get("spec", [])
-
-
-def limit_text(row: dict) -> str:
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    parts = []
-    if "min" in row:
-        parts.append(f">= {row['min']:g}{unit}")
-    if "max" in row:
-        parts.append(f"<= {row['max']:g}{unit}")
-    text = " and ".join(parts)
-    if row.get("corners"):
-        text += " at " + ", ".join(row["corners"])
-    if row.get("samples"):
-        text += f", {row['samples']} seeds" + (f" ({row['statistic']})" if row.get("statistic") else " (each)")
-    return text + (" (stretch)" if row.get("stretch") else "")
 
 
 def number(value: float) -> str:

@@ -24,9 +24,10 @@ import datetime
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from reetia.rows import limit_text, rows_of
 
 CONFIG = Path("signoff/reetia.toml")
 OUT = Path("build/crossings")
@@ -58,13 +59,6 @@ def write_config() -> None:
                   *(f'{part} = "{passives}"' for part in ("res", "cap", "hbt")), ""]
     GENERATED.parent.mkdir(parents=True, exist_ok=True)
     GENERATED.write_text("\n".join(lines))
-
-
-def rows(benches) -> list[dict]:
-    """The [[spec]] rows of the limits file, then of signoff/reetia.toml, whose figures come from these benches."""
-    top = tomllib.loads(CONFIG.read_text())
-    found = tomllib.loads(Path(top["include"]).read_text()).get("spec", []) + top.get("spec", [])
-    return [row for row in found if row["figure"].split(".")[0] in benches]
 
 
 def run(corner: str, bench: str, schematic: bool, reuse: bool) -> tuple[int, str]:
@@ -103,13 +97,6 @@ def last_line(output: str) -> str:
     return ([line.strip() for line in output.splitlines() if line.strip()] or ["no output"])[-1]
 
 
-def limit(row: dict) -> str:
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    words = [f"{sign} {row[key]:g}{unit}" for key, sign in (("min", ">="), ("max", "<=")) if key in row]
-    at = f" (spec at {', '.join(row['corners'])})" if row.get("corners") else ""
-    return " and ".join(words) + at
-
-
 def describe(commit: str, crossings, benches, schematic: bool, given: str, reused: int, cases: int) -> str:
     netlists = ("every cell from its netlist (`--schematic`: the drawn core's schematic, not its extraction)"
                 if schematic else "the whole circuit on the drawn core's extraction (capacitance only) and the "
@@ -123,7 +110,7 @@ def describe(commit: str, crossings, benches, schematic: bool, given: str, reuse
             f"(signoff/reetia.toml with these corners added) with `--corner C --samples 0 -j 1`"
             f"{' --schematic' * schematic}: {netlists}, with the wire loads between blocks, as signoff/reetia.toml "
             f"simulates it, with no mismatch (the rows with samples are left out). Every row is judged at every "
-            f"crossing, also those that the specification sets at fewer corners (named beside the limit). FAIL marks "
+            f"crossing, also those that the specification sets at fewer corners (named in the limit). FAIL marks "
             f"a missed limit, or a run that gave no figure; a stretch row gates nothing. Values in the row's unit."
             f"\n\n**Run.** `{made}` on commit {commit}, {datetime.date.today().isoformat()}; each run's log in "
             f"build/crossings/runs/C/BENCH.log."
@@ -160,7 +147,7 @@ def main(argv=None) -> int:
     table = ["| row | figure | limit | " + " | ".join(c[0] for c in crossings) + " |",
              "|---|---|---|" + "---|" * len(crossings)]
     missed, failed, left_out = set(), {}, []  # rows that miss; {(crossing, bench): why}; mismatch rows
-    for row in rows(benches):
+    for row in (r for r in rows_of(CONFIG) if r["figure"].split(".")[0] in benches):
         name, bench, stretch = row["name"], row["figure"].split(".")[0], row.get("stretch", False)
         if row.get("samples"):
             left_out.append(name)  # --samples 0 leaves it out
@@ -175,7 +162,7 @@ def main(argv=None) -> int:
                 ok = status.startswith("met")
                 cells.append(f"{value:.4g}" + ("" if ok else " missed (stretch)" if stretch else " **FAIL**"))
                 missed |= set() if ok or stretch else {name}
-        table.append(f"| {name}{' (stretch)' * stretch} | {row['figure']} | {limit(row)} | " + " | ".join(cells) + " |")
+        table.append(f"| {name} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells) + " |")
 
     notes = [f"- run {b} at {c} gave no figure (exit {outputs[(c, b)][0]}): {'; '.join(why)}; log "
              f"build/crossings/runs/{c}/{b}.log" for (c, b), why in sorted(failed.items())]
