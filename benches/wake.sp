@@ -1,8 +1,8 @@
 reetia wake: wake-up from power-down on the 20 uA column step, the whole circuit with its sequencer
 * Circuit: reetia (analog blocks as transistors, the sequencer through d_cosim),
 * the column (current sink 0 / 20 uA, 1 pF, 200 kohm) on iin, CL = 1 pF, vcm and vpc from one 0.4 V source through
-* 100 ohm each (the stated source impedance of the common-mode reference, design review R13), the 2 uA reference, a 100 MHz clock (rising
-* edges at 5 ns + k 10 ns). Every change of en or the column comes 1 ns after a rising edge.
+* 100 ohm each (the stated source impedance of the common-mode reference, design review R13), the 2 uA reference,
+* a 100 MHz clock (rising edges at 5 ns + k 10 ns). Every change of en or the column comes 1 ns after a rising edge.
 * Phases: reset until 95 ns; awake from 106 ns (idle); read (column 20 uA) from 606 ns; power-down from 1206 ns
 * (en low, column off) for 3 us; en and the column step together at 4206 ns; run to 5106 ns (a 900 ns window).
 * Figures (post script benches/post_wake.py, on the project's settling measurement): wake_ns, ready_margin_ns,
