@@ -8,8 +8,10 @@ ROOT    := $(CURDIR)
 VENV    := $(ROOT)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 CONFIG  := signoff/reetia.toml
-# every configuration in signoff/: the whole circuit, the loop on the schematic, the drawn core
-CONFIGS := signoff/reetia.toml signoff/reetia_schematic.toml signoff/reetia_core.toml
+# every configuration in signoff/: the whole circuit and its feedback ranges (side by side, cores split 5 and 3), then
+# the loop on the schematic and the drawn core
+PAIR    := signoff/reetia.toml signoff/reetia_ranges.toml
+CONFIGS := signoff/reetia_schematic.toml signoff/reetia_core.toml
 BENCH   ?= wake
 CORNER  ?= typ
 
@@ -80,9 +82,17 @@ crossings: setup cosim layout netlist
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-# each configuration runs whole even when one before it fails; the target fails if any did
+# each configuration runs whole even when one before it fails; the target fails if any did. The pair runs side by
+# side, each into its log in build/, printed when both are done.
 signoff: setup cosim layout netlist
-	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
+	@status=0; mkdir -p build; \
+	echo "== signoff run $(word 1,$(PAIR)) -j 5 and $(word 2,$(PAIR)) -j 3, side by side"; \
+	signoff run $(word 1,$(PAIR)) -j 5 >build/signoff_pair_1.log 2>&1 & p1=$$!; \
+	signoff run $(word 2,$(PAIR)) -j 3 >build/signoff_pair_2.log 2>&1 & p2=$$!; \
+	wait $$p1 || status=1; wait $$p2 || status=1; \
+	echo "== signoff run $(word 1,$(PAIR))"; cat build/signoff_pair_1.log; \
+	echo "== signoff run $(word 2,$(PAIR))"; cat build/signoff_pair_2.log; \
+	for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
 test: pytest signoff
 

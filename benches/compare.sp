@@ -13,6 +13,7 @@ reetia compare: the wake-up with and without the hold block, side by side (the d
 * Figures (post script benches/post_compare.py, the project's settling measurement): wake_hold_ns, wake_plain_ns
 * and wake_ratio = wake_plain_ns / wake_hold_ns.
 .include ../spice/reetia.spice
+.include range.inc
 .include ../spice/reetia_plain.spice
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
@@ -28,7 +29,7 @@ bcol iin 0 i = v(ci)*tanh(max(v(iin), 0)/0.05)
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
-xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready reetia
+xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready range0 range1 reetia
 * with the usual power-down, enabled by the sequencer's bias_en
 vcm2 vcms2 0 0.4
 rvcm2 vcms2 vcm2 100

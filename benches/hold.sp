@@ -9,6 +9,7 @@ reetia hold: a wake-up from Cc's X plate parked off X's awake level, both ways (
 * Figures (post script benches/post_hold.py): hold_offset_mv, the smaller |P1 - X awake| of the two runs as bias_en
 * rises (the offset that the wake started from), and hold_wake_ns, hold_ready_margin_ns, the worse of the two.
 .include ../spice/reetia.spice
+.include range.inc
 .param p1ic=0.4 tcol=10u
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
@@ -22,7 +23,7 @@ icol iin 0 pwl(0 0 {tcol} 0 {tcol+0.1n} 20u)
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
-xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready reetia
+xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready range0 range1 reetia
 .ic v(xdut.xana.xopen.xcore.p1)={p1ic}
 .save v(out) v(en) v(ready) v(xdut.bias_en) v(xdut.xana.xopen.xcore.p1) v(xdut.xana.xopen.xcore.x)
 .control

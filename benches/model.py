@@ -107,11 +107,13 @@ rvcm vcms vcm 100
 rvpc vcms vpc 100
 iref ibias 0 2u
 ven en 0 {{vdd}}
-xdut vdd 0 fbn inn out out vcm vpc ibias en en reetia_analog_open
+vrng0 range0 0 0
+vrng1 range1 0 0
+xdut vdd 0 fbn inn out out pout vcm vpc ibias en en range0 range1 reetia_analog_open
 icol fbn 0 {icol}
 ccol fbn 0 1p
 rcol fbn 0 200k
-cl out 0 1p
+cl pout 0 1p
 lb fbn inn 1e9
 cb inn ac 1
 vac ac 0 {source}
@@ -125,10 +127,12 @@ rvcm vcms vcm 100
 rvpc vcms vpc 100
 iref ibias 0 2u
 ven en 0 {vdd}
-xdut vdd 0 fbn inn out out vcm vpc ibias en en reetia_analog_open
+vrng0 range0 0 0
+vrng1 range1 0 0
+xdut vdd 0 fbn inn out out pout vcm vpc ibias en en range0 range1 reetia_analog_open
 ccol fbn 0 1p
 rcol fbn 0 200k
-cl out 0 1p
+cl pout 0 1p
 rlp fbn lp 1meg
 clp lp 0 1u
 elp held 0 lp 0 1
@@ -146,17 +150,21 @@ DECKS = {
                  OPEN.format(icol="20u", source="dc 0 ac 1"),
                  "noise v(out) vac dec 10 100 100e6\nsetplot noise1\nwrdata ol_noise.txt inoise_spectrum"),
     "offset": ("the offset bench's circuit, no seed",
-               "vcm vcms 0 0.4\nrvcm vcms vcm 100\nrvpc vcms vpc 100\niref ibias 0 2u\nxdut vdd 0 iin out vcm vpc ibias vdd vdd reetia_analog\n"
+               "vcm vcms 0 0.4\nrvcm vcms vcm 100\nrvpc vcms vpc 100\niref ibias 0 2u\n"
+               "vrng0 range0 0 0\nvrng1 range1 0 0\n"
+               "xdut vdd 0 iin out vcm vpc ibias vdd vdd range0 range1 reetia_analog\n"
                "ccol iin 0 1p\nrcol iin 0 200k\ncl out 0 1p",
                "op\nprint v(iin) v(vcm) v(out) > offset.txt"),
     "fb_ac": ("reetia_fb alone",
-              "xfb n a 0 reetia_fb\nvm n 0 dc 0\nvac a 0 dc 0 ac 1",
+              "vrng0 range0 0 0\nvrng1 range1 0 0\n"
+              "xfb vdd 0 n a a range0 range1 cca reetia_fb\nvm n 0 dc 0\nvac a 0 dc 0 ac 1",
               "ac dec 1 1e3 1e6\nlet y = i(vm)/v(a)\nwrdata fb_ac.txt y"),
     "step": ("the transistors' read step, awake",
              "vcm vcms 0 0.4\nrvcm vcms vcm 100\nrvpc vcms vpc 100\niref ibias 0 2u\n"
              f"icol iin 0 pwl(0 0 {STEP_AT_NS:g}n 0 {STEP_AT_NS + 0.1:g}n 20u)\n"
              "ccol iin 0 1p\nrcol iin 0 200k\ncl out 0 1p\n"
-             "xdut vdd 0 iin out vcm vpc ibias vdd vdd reetia_analog\n.save v(out)",
+             "vrng0 range0 0 0\nvrng1 range1 0 0\n"
+             "xdut vdd 0 iin out vcm vpc ibias vdd vdd range0 range1 reetia_analog\n.save v(out)",
              f"tran 0.5n {STEP_AT_NS + 900:g}n\nwrdata step.txt v(out)"),
 }
 

@@ -7,12 +7,13 @@ reetia noise: output noise of the awake amplifier in its loop, 1 kHz to 1 GHz
 * and the integrated total in V rms (sqrnoise unset). The output density against frequency goes to noise.txt in the
 * run's folder, for the datasheet's plot.
 .include ../spice/reetia_analog.spice
+.include range.inc
 vdd vdd 0 {vdd}
 vcm vcms 0 dc 0.4 ac 1
 rvcm vcms vcm 100
 rvpc vcms vpc 100
 iref ibias 0 2u
-xdut vdd 0 iin out vcm vpc ibias vdd vdd reetia_analog
+xdut vdd 0 iin out vcm vpc ibias vdd vdd range0 range1 reetia_analog
 icol iin 0 20u
 ccol iin 0 1p
 rcol iin 0 200k

@@ -1,13 +1,14 @@
 reetia openloop: open-loop gain of the OTA with its feedback network, column and load; loop closed at DC only
 * Circuit: core, bias, park and fb with their wire loads (reetia_analog_open), awake (bias_en = cc_en = 1), the
-* column (1 pF, 200 kohm) on the network's node fbn, CL = 1 pF on out. The loop is closed at DC through LB (1 GH)
-* from fbn to the OTA's inn, and opened above about 1 Hz by CB (1 F) from the AC source to inn. Two points: idle
-* (column off) and read (20 uA).
+* column (1 pF, 200 kohm) on the network's node fbn, CL = 1 pF on the pin (pout, behind the load switch). The loop
+* is closed at DC through LB (1 GH) from fbn to the OTA's inn, and opened above about 1 Hz by CB (1 F) from the AC
+* source to inn. Two points: idle (column off) and read (the range's full scale, benches/range.inc).
 * Figures: a0_db (the lower of the two points), gbw_mhz (unity-gain frequency, the lower), p2_over_gbw (the
 * frequency where the phase reaches -135 deg, over the GBW: the second pole for a two-pole amplifier, the lower),
 * m5_margin_mv (V_SD of M5 less its V_DSsat and less the vdd rail's drop at the read point, R4 and R22),
 * a0_idle_db, a0_read_db.
 .include ../spice/reetia_analog.spice
+.include range.inc
 .param icol=0
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
@@ -16,12 +17,12 @@ rvpc vcms vpc 100
 iref ibias 0 2u
 ven en 0 {vdd}
 * reetia_analog_open with its wire loads: the network's node fbn, the core's inverting input inn, out tied to out
-xdut vdd 0 fbn inn out out vcm vpc ibias en en reetia_analog_open
+xdut vdd 0 fbn inn out out pout vcm vpc ibias en en range0 range1 reetia_analog_open
 * column: current sink, 1 pF and 200 kohm to ground
-icol fbn 0 {icol}
+icol fbn 0 {icol*ifs}
 ccol fbn 0 1p
 rcol fbn 0 200k
-cl out 0 1p
+cl pout 0 1p
 * loop broken for AC: DC through LB, AC drive through CB
 lb fbn inn 1e9
 cb inn ac 1
@@ -45,7 +46,7 @@ let fuv = vector(2)
 let rv = vector(2)
 let m5v = vector(2)
 let n = 0
-foreach pt 0 20u
+foreach pt 0 1
   alterparam icol=$pt
   reset
   op

@@ -5,8 +5,9 @@ Figures (times in ns from the named edge; the event is en's rise after 4000 ns, 
   rise less the settled time (as `python3 -m reetia.measure` gives them).
 - out_err_pct: out's largest distance from V_final from 100 ns after en to the window's end, in % of the step
   |V_final - V_idle| (design review R12: what is left of the wake-up's recovery after 100 ns; the band is 0.1%).
-- out_pre_mv: out less the 0.4 V of the vcm source, 0.5 ns before cc_en rises: where Cc's out plate meets out at
-  its release, the end of the bias phase (R13).
+- out_pre_mv: the amplifier's output q (reetia_analog's node between the core and the network's loop switches)
+  less the 0.4 V of the vcm source, 0.5 ns before cc_en rises: where Cc's out plate meets it at its release, the end
+  of the bias phase (R13). out_pre_pin_mv: the same of the pin out, behind the load switch.
 - qvcm_entry_pc, qvcm_wake_pc: the charge that vcm delivers (+) or takes (-) at power-down entry (en's fall at
   1206 ns to 200 ns later) and over the wake's bias phase (bias_en's rise to cc_en's); design review R18, R28.
 - qvpc_entry_pc, ipk_vpc_entry_ma, qvpc_wake_pc, ipk_vpc_wake_ma: the same for vpc, with its largest current
@@ -60,6 +61,7 @@ def main():
     w = measure.load(Path(os.environ.get("SIGNOFF_DIR", ".")) / FILE)
     t = w.time_ns
     out, en, ready = w.column("v(out)"), w.column("v(en)"), w.column("v(ready)")
+    q = w.column("v(xdut.xana.q)")
     bias_en, cc_en = w.column("v(xdut.bias_en)"), w.column("v(xdut.cc_en)")
     vbs = w.column("v(xdut.xana.xopen.xcore.vbs)")
     ivcm, ivpc = w.column("i(vmcm)"), w.column("i(vmpc)")
@@ -74,7 +76,8 @@ def main():
 
     times, values = measure.piece(t, out, event + RECOVERY_FROM_NS, s.end_ns)
     out_err = 100.0 * float(np.max(np.abs(values - s.v_final))) / abs(s.v_final - s.v_idle)
-    out_pre = 1e3 * (float(np.interp(t_cc - PRE_BEFORE_CC_NS, t, out)) - VCM_V)
+    out_pre = 1e3 * (float(np.interp(t_cc - PRE_BEFORE_CC_NS, t, q)) - VCM_V)
+    out_pre_pin = 1e3 * (float(np.interp(t_cc - PRE_BEFORE_CC_NS, t, out)) - VCM_V)
     ivpc_bias = 1e6 * measure.span_mean(t, ivpc, t_bias, t_cc)
     wake_span = (t_bias, t_cc + AFTER_CC_NS)
 
@@ -93,6 +96,7 @@ def main():
     print(f"ready_margin_ns = {m.margin_ns:.2f}")
     print(f"out_err_pct = {out_err:.4f}")
     print(f"out_pre_mv = {out_pre:.2f}")
+    print(f"out_pre_pin_mv = {out_pre_pin:.2f}")
     print(f"ivpc_bias_ua = {ivpc_bias:.2f}")
     print(f"qvcm_entry_pc = {charge_pc(t, ivcm, *ENTRY_NS):.4f}")
     print(f"qvcm_wake_pc = {charge_pc(t, ivcm, t_bias, t_cc):.4f}")

@@ -11,6 +11,7 @@ reetia powerdown: supply current after a real power-down entry, column off, the 
 * less node X's awake operating level (before power-down): Cc's X plate after 3 us of power-down, what the bias
 * phase has to correct (design review R19; the hold bench wakes from farther off).
 .include ../spice/reetia.spice
+.include range.inc
 .include $ROOT/build/spice/reetia_seq_gates.spice
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
@@ -27,7 +28,7 @@ icol iin 0 0
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
-xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready reetia
+xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready range0 range1 reetia
 * the sequencer's gate netlist, fed from vdd, on the bench's clk, rst_n and en; its outputs into the flow's buffers
 xseqgates vdd 0 clk rst_n en g_bias_en g_cc_en g_ready reetia_seq_gates
 xgob_bias g_bias_en_o g_bias_en vdd 0 sg13g2_buf_1

@@ -13,6 +13,7 @@ reetia powerup: first wake-up after power-up (vdd ramp, uic), rst_n held low for
 * the later of the two runs' vbp settling times (vbp's last exit from 1 mV about its level at the end of the run, its
 * mean over the last 100 ns, in power-down), counted from the start of the run; and each run's own.
 .include ../spice/reetia.spice
+.include range.inc
 .param iref=2u tref=1n
 vdd vdd 0 pwl(0 0 200n {vdd})
 vcm vcms 0 pwl(0 0 200n 0.4)
@@ -26,7 +27,7 @@ icol iin 0 pwl(0 0 6006n 0 6006.1n 20u 6906n 20u 6906.1n 0)
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
-xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready reetia
+xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready range0 range1 reetia
 * save only what the figures use (a run with every node is slow and large)
 .save v(out) v(en) v(ready) v(xdut.xana.xopen.vbp)
 .control

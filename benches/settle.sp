@@ -6,6 +6,7 @@ reetia settle: 0.1% settling of a 0-to-20 uA column step, awake and ready, the w
 * vbs_kick_mv (the same of the sources' line vbs, the gates of the tail, M5 and the cascode bias: the read step
 * kicks it through M5's drain).
 .include ../spice/reetia.spice
+.include range.inc
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
 rvcm vcms vcm 100
@@ -14,11 +15,11 @@ iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 96n 0 96.1n {vdd})
 ven en 0 pwl(0 0 106n 0 106.1n {vdd})
-icol iin 0 pwl(0 0 1006n 0 1006.1n 20u)
+icol iin 0 pwl(0 0 1006n 0 1006.1n {ifs})
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
-xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready reetia
+xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready range0 range1 reetia
 * save only what the figures use (a run with every node is slow and large)
 .save v(out) v(iin) v(xdut.xana.xopen.vbp) v(xdut.xana.xopen.xcore.vbs)
 .control

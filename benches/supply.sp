@@ -13,6 +13,7 @@ reetia supply: active supply current of the whole circuit, awake, at the idle an
 * are not in the synthesised netlist: some 60 fF more switched at 100 MHz, about 7 uA awake (C V f, an estimate, not
 * simulated).
 .include ../spice/reetia.spice
+.include range.inc
 .include $ROOT/build/spice/reetia_seq_gates.spice
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
@@ -29,7 +30,7 @@ icol iin 0 pwl(0 0 805n 0 806n 20u)
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
-xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready reetia
+xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready range0 range1 reetia
 * the sequencer's gate netlist, fed from vdd, on the bench's clk, rst_n and en; its outputs into the flow's buffers
 xseqgates vdd 0 clk rst_n en g_bias_en g_cc_en g_ready reetia_seq_gates
 xgob_bias g_bias_en_o g_bias_en vdd 0 sg13g2_buf_1

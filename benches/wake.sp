@@ -11,6 +11,7 @@ reetia wake: wake-up from power-down on the 20 uA column step, the whole circuit
 * deck: vbp_kick_mv (largest excursion of the reference line vbp within 200 ns of en, R5, R12), iin_min_v (the
 * column node's lowest level after en: it must not sag, R7), idle_v and read_v.
 .include ../spice/reetia.spice
+.include range.inc
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
 * vcm and vpc from one 0.4 V source, each through its own 100 ohm; vmcm and vmpc read their currents
@@ -22,13 +23,13 @@ iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 96n 0 96.1n {vdd})
 ven en 0 pwl(0 0 106n 0 106.1n {vdd} 1206n {vdd} 1206.1n 0 4206n 0 4206.1n {vdd})
-icol iin 0 pwl(0 0 606n 0 606.1n 20u 1206n 20u 1206.1n 0 4206n 0 4206.1n 20u)
+icol iin 0 pwl(0 0 606n 0 606.1n {ifs} 1206n {ifs} 1206.1n 0 4206n 0 4206.1n {ifs})
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
-xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready reetia
+xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready range0 range1 reetia
 * save only what the figures use (a run with every node is slow and large)
-.save v(out) v(en) v(ready) v(iin) v(xdut.xana.xopen.vbp) v(xdut.bias_en) v(xdut.cc_en) i(vmcm) i(vmpc) v(xdut.xana.xopen.xcore.vbs)
+.save v(out) v(xdut.xana.q) v(en) v(ready) v(iin) v(xdut.xana.xopen.vbp) v(xdut.bias_en) v(xdut.cc_en) i(vmcm) i(vmpc) v(xdut.xana.xopen.xcore.vbs)
 .control
 tran 0.5n 5106n
 meas tran idle_v avg v(out) from=500n to=600n
@@ -45,6 +46,6 @@ end
 echo "vbp_kick_mv = $&kick"
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(out) v(en) v(ready) v(iin) v(xdut.xana.xopen.vbp) v(xdut.bias_en) v(xdut.cc_en) i(vmcm) i(vmpc) v(xdut.xana.xopen.xcore.vbs)
+wrdata wake.txt v(out) v(xdut.xana.q) v(en) v(ready) v(iin) v(xdut.xana.xopen.vbp) v(xdut.bias_en) v(xdut.cc_en) i(vmcm) i(vmpc) v(xdut.xana.xopen.xcore.vbs)
 .endc
 .end

@@ -311,27 +311,30 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - With Rf Cf held, the 40 kohm range's crossover falls on its own feedback zero. Phase margin about 52 deg at
        fast_hot, settling about 110 ns, and ready before the read is good.
      - high
-     - None built. The plan gives each range its own Cf and moves the amplifier's unity gain against the feedback
-       factor to hold the crossover near 33 MHz. A range that still misses 80 ns gets its own ready delay and a
-       stated settling.
-     - phase margin per range at fast_hot, settling and ready margin per range at slow_hot (no bench yet)
-     - Open, not built yet: the programmable feedback range stands on the pending list (range).
+     - Each range takes its Cf from its own loop: 0.95, 0.475 and 0.347 pF. The Miller capacitor is split, and its
+       0.265 pF segment is off in 40 kohm, so the unity gain rises there (design note "The 40 kohm range: its Cf and
+       the amplifier's unity gain"). No range misses 80 ns, so ready keeps one delay.
+     - loop, settle and wake in each range, every corner (rows phase_margin_r10 and _r40, settling_r10 and _r40,
+       ready_r10 and _r40), and the modes bench's wake after a change of range (range_change_ready)
+     - STATE_R24
    * - R25
      - A q-side range switch of 1 kohm makes a pole with o_k's load near 105 to 120 MHz (phase margin about 47 deg
        at fast_hot), and its drop exceeds M5's margin at slow_hot.
      - high
-     - None built. The plan asks for under about 80 ohm at every level and corner, its drop inside M5's margin,
-       and the three switches' junctions counted in p2.
-     - phase margin per range, m5_margin_mv per range at slow_hot (no bench yet)
-     - Open, not built yet (pending: range).
+     - Each branch's loop switch (40 / 80 um) is sized where the phase margin binds, at most 40 ohm at fast_hot,
+       and Rz grows from 160 to 200 um to pay for it. Under 80 ohm at every level is not reached: 863 ohm in
+       mid-swing at slow_cold, 54 ohm at the read level (design note "The range switches: at the output, sized at
+       fast_hot"; pending: range_switch_ohm).
+     - phase margin and m5_margin_mv in each range (rows phase_margin, m5_margin and their _r10 and _r40 rows); the
+       switch bench (rows loop_switch_read and its _r10 and _r40 rows)
+     - STATE_R25
    * - R26
      - In the 40 kohm range at 10 uA the read level at slow_hot puts M5 in triode and the DC gain under 60 dB,
        since the idle level vcm Rf / Rcol doubles with Rf.
      - high
-     - None built. The plan sets the 40 kohm range's full scale to 9 uA, so that the read level stays at or under
-       0.89 V.
-     - dc_gain and m5_margin_mv at each range's read point at slow_hot (no bench yet)
-     - Open, not built yet (pending: range).
+     - The 40 kohm range's full scale is 9 uA, so that the read level stays at or under 0.89 V.
+     - dc_gain and m5_margin_mv at each range's read point (rows dc_gain_r40, m5_margin_r40), every corner
+     - STATE_R26
    * - R27
      - Stopping the precharge at entry would leave the loop uncompensated for a cycle (cc_en low, bias on, X held by
        nothing). An en low for one cycle mid-read keeps bias_en high, so the loop runs uncompensated for 20 ns.

@@ -3,7 +3,8 @@
     python3 -m doc.results_table [RUN_FOLDER]      default build/signoff (the folders reetia, reetia_schematic and
                                                    reetia_core that `make test` leaves)
 
-Each table lies between the lines <!-- results: begin --> and <!-- results: end --> of its file; this script writes
+Each table lies between the lines <!-- results: begin --> and <!-- results: end --> of its file (the datasheet's
+table of the feedback ranges between <!-- ranges: begin --> and <!-- ranges: end -->); this script writes
 those lines and everything between them, and nothing else (the rest of both files is written by hand). Its input is
 what signoff leaves in each configuration's folder: spec/values.csv (every row's figure at each corner or sample)
 and report.json (each row's verdict, and the pending reason of a row that failed). The row names, limits and
@@ -43,6 +44,64 @@ def number(value: float) -> str:
         f"{value:.3f}" if a >= 0.01 or value == 0 else f"{value:.2g}"
 
 
+def at_point(where: str, corner: str, at: dict | None) -> bool:
+    """Whether a values.csv place ("fast_hot", or "fast_hot rng=1.0" for a row with at) is the row's at this corner."""
+    first, *pairs = where.split(" ")
+    if first != corner:
+        return False
+    got = dict(pair.split("=", 1) for pair in pairs if "=" in pair)
+    want = at or {}
+    return set(got) == set(want) and all(float(got[k]) == float(v) for k, v in want.items())
+
+
+def values_of(folder: Path) -> dict:
+    values = {}
+    csv_path = folder / "spec" / "values.csv"
+    if csv_path.exists():
+        with open(csv_path) as f:
+            for rec in csv.DictReader(f):
+                values.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
+    return values
+
+
+# the feedback ranges: the deck parameter rng of each, and the name of its rows' suffix
+RANGES = (("20 kohm", None, ""), ("10 kohm", 1, "_r10"), ("40 kohm", 2, "_r40"))
+
+
+def ranges_table(run: Path) -> list:
+    """Each range's rows side by side (signoff/reetia.toml's default range, signoff/reetia_ranges.toml's _r10 and _r40
+    rows): the worst figure over the four corners, its corner, and the verdict."""
+    rows, values, verdict = [], {}, {}
+    for name in ("reetia", "reetia_ranges"):
+        rows += rows_of(Path(f"signoff/{name}.toml"))
+        values |= values_of(run / name)
+        report = json.loads((run / name / "report.json").read_text())
+        verdict |= {i["name"]: i for i in report["checks"]["spec"]["items"]}
+    lines = ["| figure (bench) | limit | " + " | ".join(r[0] for r in RANGES) + " |", "|---|---|---|---|---|"]
+    for row10 in [r for r in rows if r["name"].endswith("_r10")]:
+        base = row10["name"].removesuffix("_r10")
+        cells = []
+        for _, code, suffix in RANGES:
+            if code is None:
+                same = [r for r in rows if r["figure"] == row10["figure"] and not r.get("at") and not
+                        r.get("samples") and not r.get("corners") and not r.get("stretch")]
+                if not same:
+                    raise SystemExit(f"results_table: no default-range row for {row10['figure']}")
+                row = same[0]
+            else:
+                row = next(r for r in rows if r["name"] == base + suffix)
+            got = values.get(row["name"], [])
+            found = [(v, c) for c in CORNERS for where, v in got if at_point(where, c, row.get("at"))]
+            if len(found) != len(CORNERS) or row["name"] not in verdict:
+                raise SystemExit(f"results_table: row {row['name']} lacks a figure or verdict in {run}")
+            worst = min(found) if "min" in row else max(found)
+            state = {"pass": "", "fail": ", **not met**"}.get(verdict[row["name"]]["status"], ", ?")
+            cells.append(f"{number(worst[0])} ({worst[1]}{state})")
+        lines.append(f"| {row10['figure'].split('.')[1]} ({row10['figure'].split('.')[0]}) | {limit_text(row10)} | "
+                     + " | ".join(cells) + " |")
+    return lines
+
+
 def table(run: Path, with_about: bool) -> list:
     lines = []
     head = "| row (bench) | " + ("definition | " if with_about else "") + "limit | source | " + \
@@ -52,12 +111,7 @@ def table(run: Path, with_about: bool) -> list:
         folder = run / name
         report = json.loads((folder / "report.json").read_text())
         verdict = {i["name"]: i for i in report["checks"]["spec"]["items"]} if "spec" in report["checks"] else {}
-        values = {}
-        csv_path = folder / "spec" / "values.csv"
-        if csv_path.exists():
-            with open(csv_path) as f:
-                for rec in csv.DictReader(f):
-                    values.setdefault(rec["row"], []).append((rec["where"], float(rec["value"])))
+        values = values_of(folder)
         for row in rows_of(Path(f"signoff/{name}.toml")):
             got = values.get(row["name"])
             if not got or (row["name"] not in verdict and not row.get("stretch")):
@@ -65,7 +119,7 @@ def table(run: Path, with_about: bool) -> list:
             bench = row["figure"].split(".")[0]
             cells = []
             for corner in CORNERS:
-                at = [v for where, v in got if where == corner]
+                at = [v for where, v in got if at_point(where, corner, row.get("at"))]
                 samples = [v for where, v in got if where.startswith(corner + " sample")]
                 # a row judged on a statistic of its samples: signoff records the statistic itself, its where
                 # naming it ("typ, sigma of 40 samples")
@@ -96,13 +150,13 @@ def table(run: Path, with_about: bool) -> list:
     return lines
 
 
-def write(path: Path, lines: list) -> None:
+def write(path: Path, lines: list, begin: str = BEGIN, end: str = END) -> None:
     text = path.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise SystemExit(f"results_table: {path} needs one {BEGIN} line and one {END} line")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    path.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise SystemExit(f"results_table: {path} needs one {begin} line and one {end} line")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    path.write_text(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
     print(f"wrote {len(lines) - 2} rows into {path}")
 
 
@@ -110,6 +164,7 @@ def main(argv: list) -> int:
     run = Path(argv[1]) if len(argv) > 1 else Path("build/signoff")
     write(Path("README.md"), table(run, with_about=False))
     write(Path("doc/datasheet.md"), table(run, with_about=True))
+    write(Path("doc/datasheet.md"), ranges_table(run), "<!-- ranges: begin -->", "<!-- ranges: end -->")
     return 0
 
 

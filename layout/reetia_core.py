@@ -1,14 +1,16 @@
 """reetia_core layout: the drawn core of spice/reetia_core.spice, from the kit's SG13_dev PCells.
 
-Run by `make layout` with $PYTHON_EXE (KLayout's Python); writes build/gds/reetia_core.gds (109 x 76 um).
+Run by `make layout` with $PYTHON_EXE (KLayout's Python); writes build/gds/reetia_core.gds (112.5 x 76 um).
 Floorplan, bottom to top (x to the right; um):
-  y 0    vdd rail.  The logic band: a PMOS row on that rail (the drivers, the delayed enable, the bias chain's
-         sources and switches), a channel of Metal2 tracks, an NMOS row hanging from the middle rail; DLC over them.
+  y 0    vdd rail.  The logic band: a PMOS row on that rail (the drivers, with the gate of Cc's segment A among them,
+         the delayed enable, the bias chain's sources and switches), a channel of Metal2 tracks, an NMOS row hanging
+         from the middle rail; DLC over them.  The control ports (bias_en, cc_en, cca) come in at its left end.
   y 29   vss rail.  The middle band, NMOS on that rail: the mirror (two interdigitated rows), the park switches of X,
          M6 and its cascode M6C, the output stage's replicas and vbs's sink, the switches of Cc and the precharges
-         (their PMOS in a well of their own); Metal4 lines over the band carry the nets that cross it.
+         (their PMOS in a well of their own), then segment A's switches and parks (SOPA in that well); Metal4 lines
+         over the band carry the nets that cross it.
   top    The input pair in its own well over the mirror (one row, common centroid), the tail M7/ST above it; Rz
-         beside M6 and Cc beside Rz, over the switches; the M5/S5 array (three rows) at the right.
+         beside M6, and Cc and its segment A beside Rz, over the switches; the M5/S5 array (three rows) at the right.
   y 75   vdd rail.
 Each device is a PCell; the gate straps and the joins of sources and drains that the PCells leave out are drawn here
 (a gate strap of poly, contacts and Metal1 on one side; sources on a Metal1 strap on the other side, to their rail,
@@ -44,14 +46,18 @@ DEV = {
     "M5": ("pmos", 750, 0.5, 75), "S5": ("pmos", 300, 0.2, 30),
     "M6": ("nmos", 125, 0.2, 10), "M6C": ("nmos", 160, 0.13, 16),
     "MCB": ("pmos", 20, 0.5, 4), "SCB": ("pmos", 2, 0.13, 1), "MCN": ("nmos", 0.3, 0.13, 1),
-    "SX": ("nmos", 18, 0.13, 3), "SON": ("nmos", 6, 0.13, 1), "SOP": ("pmos", 12, 0.13, 2),
+    "SX": ("nmos", 18, 0.13, 3), "SON": ("nmos", 4, 0.13, 1), "SOP": ("pmos", 8, 0.13, 2),
     "PP1": ("nmos", 0.5, 0.13, 1), "XY": ("nmos", 4, 0.13, 1), "PY1": ("nmos", 2, 0.13, 1),
     "PP2": ("nmos", 1, 0.13, 1), "CLX": ("nmos", 0.5, 0.13, 1),
+    "SXA": ("nmos", 6, 0.13, 1), "SONA": ("nmos", 2, 0.13, 1), "SOPA": ("pmos", 4, 0.13, 1),
+    "PP1A": ("nmos", 0.5, 0.13, 1), "PY1A": ("nmos", 1, 0.13, 1), "PP2A": ("nmos", 1, 0.13, 1),
     "PO": ("nmos", 20, 0.13, 4), "POP": ("pmos", 40, 0.13, 8),
     "PI": ("nmos", 30, 0.13, 6), "PIP": ("pmos", 30, 0.13, 6),
     "IB1N": ("nmos", 4, 0.13, 1), "IB1P": ("pmos", 8, 0.13, 2),
     "NC1": ("nmos", 2, 0.13, 1), "NC2": ("nmos", 2, 0.13, 1), "PC1": ("pmos", 2, 0.13, 1), "PC2": ("pmos", 2, 0.13, 1),
     "IC1N": ("nmos", 2, 0.13, 1), "IC1P": ("pmos", 4, 0.13, 1),
+    "NA1": ("nmos", 2, 0.13, 1), "NA2": ("nmos", 2, 0.13, 1), "PA1": ("pmos", 2, 0.13, 1), "PA2": ("pmos", 2, 0.13, 1),
+    "IA1N": ("nmos", 1, 0.13, 1), "IA1P": ("pmos", 2, 0.13, 1),
     "IE1N": ("nmos", 1, 0.13, 1), "IE1P": ("pmos", 2, 0.13, 1),
     "NP1": ("nmos", 2, 0.13, 1), "NP2": ("nmos", 2, 0.13, 1), "PP3": ("pmos", 2, 0.13, 1), "PP4": ("pmos", 2, 0.13, 1),
     "IP1N": ("nmos", 3, 0.13, 1), "IP1P": ("pmos", 6, 0.13, 1),
@@ -68,8 +74,8 @@ DEV = {
     "CHN": ("nmos", 1, 0.13, 1), "CHP": ("pmos", 2, 0.13, 1), "CBN": ("nmos", 1, 0.13, 1), "CBP": ("pmos", 2, 0.13, 1),
     "C2N": ("nmos", 1, 0.13, 1), "C2P": ("pmos", 2, 0.13, 1),
 }
-CC, DLC = (23, 23), (6, 6)          # cap_cmim w, l (um)
-RZ = (1, 160, 8)                    # rsil w, l (um), drawn as 8 serial segments of l / 8
+CC, CCA, DLC = (18.8, 18.8), (13.25, 13.25), (6, 6)   # cap_cmim w, l (um)
+RZ = (1, 200, 8)                    # rsil w, l (um), drawn as 8 serial segments of l / 8
 
 # The table is the schematic's: check it against spice/reetia_core.spice, the one source of the sizes.
 _spice = open(os.path.join(ROOT, "spice/reetia_core.spice")).read()
@@ -77,9 +83,10 @@ for _name, (_kind, _w, _l, _ng) in DEV.items():
     _m = re.search(rf"^X{_name}\s.*sg13_lv_{_kind}\s+w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)\s*$", _spice, re.M)
     assert _m and (float(_m[1]), float(_m[2]), int(_m[3])) == (_w, _l, _ng), f"{_name} differs from the schematic"
 assert re.search(rf"^XCC .* cap_cmim w={CC[0]}u l={CC[1]}u", _spice, re.M)
+assert re.search(rf"^XCCA .* cap_cmim w={CCA[0]}u l={CCA[1]}u", _spice, re.M)
 assert re.search(rf"^XDLC .* cap_cmim w={DLC[0]}u l={DLC[1]}u", _spice, re.M)
 assert re.search(rf"^XRZ .* rsil w={RZ[0]}u l={RZ[1]}u b=0", _spice, re.M)
-assert len(re.findall(r"^X", _spice, re.M)) == len(DEV) + 3, "a device of the schematic is not in the table"
+assert len(re.findall(r"^X", _spice, re.M)) == len(DEV) + 4, "a device of the schematic is not in the table"
 
 # ---- layers (GDS layer, datatype) ----
 LAY = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
@@ -255,16 +262,20 @@ def riser(net, x):
 
 # =====================================================================================================================
 # Floorplan (um).  Rails: vdd at the bottom (y 0) and at the top (YT), vss across the middle (YV).
-W = 109.0                 # width of the rails
+W = 112.5                 # width of the rails
+AX = W - 31.0             # the M5 / S5 array's left edge
 YV = 28.8                 # middle vss rail, Metal1 YV .. YV + 1
 YN = YV + 1.8             # NMOS channels over the middle rail start here (their source straps reach down onto it)
 YT = 74.7                 # top vdd rail, Metal1 YT - 0.35 .. YT + 1
 PR = 1.8                  # PMOS channels of the logic row start here, over the bottom vdd rail
 CH = {net: 12.2 + 0.65 * k for k, net in enumerate(   # the logic channel's Metal2 tracks
-    "vbp vbs chb chn2 vxa vcn vxr bias_en cc_en be_b cc_on_b cc_on cc_b pre_b pre dl chn vpx".split())}
+    "vbp vbs chb chn2 vxa vcn vxr bias_en cc_en be_b cc_on_b cc_on cc_b pre_b pre dl chn vpx cca cca_on cca_on_b"
+    .split())}
 BUS = {net: YV + 1.6 + 0.75 * k for k, net in enumerate(  # Metal4 lines over the middle band (out 1.2 um wide)
     "vbs vcn vxr vxa vpc pre cc_on cc_on_b be_b chn2 vpx p2 p1".split())}
 BUS |= {"out": YV + 11.7, "pre_b": YV + 12.8, "inn": YV + 13.55}
+# segment A's nets share levels with lines that end left of them (checked where the lines are drawn)
+BUS |= {"rz": BUS["be_b"], "p1a": BUS["cc_on"], "p2a": BUS["chn2"], "cca_on": BUS["vcn"], "cca_on_b": BUS["cc_on_b"]}
 
 # ---- rails and their ties ----
 rect(1, 0, 0, W, 1.0)
@@ -295,18 +306,24 @@ mns = mos("MNS", 48.8, YN, d=3.0, sw=0.7)                    # the sink of vbs's
 mnsc = mos("MNSC", 50.8, YN, s=3.0, d=6.0)
 sns = mos("SNS", 52.8, YN, s=6.0, d=2.0, gx=(0, 0.6))
 sx = mos("SX", 58.1, YN, d=1.5, s=4.5)                       # Cc's switches and the parks, under Cc
-son = mos("SON", 61.2, YN, d=4.5, s=1.5)
+son = mos("SON", 61.2, YN, d=3.0, s=1.5)
 po = mos("PO", 62.8, YN, d=3.5, s=1.5, gx=(0, 0.3))
 pi = mos("PI", 66.2, YN, d=3.5, s=1.5, gx=(0, 0.3))
 py1 = mos("PY1", 74.6, YN, d=1.5, s=0.5, gx=(0, 1.0))
 pp1 = mos("PP1", 77.2, YN + 0.8, gx=(0, 1.0))
 pp2 = mos("PP2", 79.6, YN + 0.3, gx=(0, 0.8))
-sop = mos("SOP", 82.6, YN, d=4.5, s=1.5, gx=(0.6, 0))        # the PMOS halves of the output-side switches
+sop = mos("SOP", 82.6, YN, d=3.0, s=1.5, gx=(0.6, 0))        # the PMOS halves of the output-side switches
 pop = mos("POP", 84.6, YN, d=3.5, s=1.5)
 pip = mos("PIP", 90.0, YN, d=3.5, s=1.5)
 tap("ntap1", 94.4, YN, 1, 5)
+sopa = mos("SOPA", 95.7, YN, d=3.0, s=1.5)                   # segment A's switches and parks, SOPA in that well
+sona = mos("SONA", 97.2, YN, d=0.5, s=1.5, gx=(0, 1.0))
+pp1a = mos("PP1A", 99.9, YN + 0.8, gx=(0, 1.0))
+pp2a = mos("PP2A", 102.3, YN + 0.3, gx=(0, 0.8))
+py1a = mos("PY1A", 104.7, YN + 0.3, gx=(0, 1.0))
+sxa = mos("SXA", 107.0, YN, d=1.5, s=4.5, gx=(0, 1.0))
 
-# ---- the top band: the pair in its well, the tail, Rz, Cc, and the M5 / S5 array ----------------------------------
+# ---- the top band: the pair in its well, the tail, Rz, Cc and its segment A, and the M5 / S5 array -----------------
 # Input pair: one row, a 1-D common centroid: d A B B A A d B B A B A d (A = M1 on inn, drain y; B = M2 on inp,
 # drain x; centroids both at the centre finger), the sources and the dummies on cs, the well tied to cs.
 PY = YV + 22.4
@@ -317,25 +334,32 @@ tap("ntap1", pair[12]["box"].right + 0.7, PY, 1, 10)
 # Tail: M7 and its drain switch ST, sources on the top rail, gates down.
 m7 = mos("M7", 2.0, YT - 10.6, flip=True, d=7.0, sw=0.7, gx=(1.2, 0))
 st = mos("ST", 12.0, YT - 6.6, flip=True, s=3.0, d=1.0, gx=(0, 2.0))
-# Rz: 8 serial segments of 20 um (the PCell's own joints), both ends at the bottom, facing M6 and SX.
+# Rz: 8 serial segments of 25 um (the PCell's own joints), both ends at the bottom, facing M6 and SX; it rises
+# into the free space under the top rail, so the band keeps its width.
 rz_cell = pcell("rsil", w=f"{RZ[0]}u", l=f"{RZ[1] / RZ[2]:g}u", NumberOfSegments=RZ[2])
 assert abs(rz_cell.dbbox_per_layer(ly.layer(128, 0)).height() - RZ[1] / RZ[2]) < 1e-6
 assert abs(rz_cell.dbbox_per_layer(ly.layer(128, 0)).width() - (2 * RZ[2] - 1) * RZ[0]) < 1e-6
-top.insert(db.DCellInstArray(rz_cell.cell_index(), db.DTrans(db.DVector(33.0, YV + 16.4))))
-RZX, RZR, RZY = 33.5, 47.5, YV + 16.2                            # its two ends (x of each, y of both)
-# Cc: 23 x 23 um MIM, its top plate (P1, TopMetal1) and bottom plate (P2, Metal5) taken out at its lower edge.
+top.insert(db.DCellInstArray(rz_cell.cell_index(), db.DTrans(db.DVector(29.0, YV + 16.4))))
+RZX, RZR, RZY = 29.5, 43.5, YV + 16.2                            # its two ends (x of each, y of both)
+# Cc: 18.8 x 18.8 um MIM, its top plate (P1, TopMetal1) and bottom plate (P2, Metal5) taken out at its lower edge;
+# its segment A (13.25 x 13.25 um, P1A and P2A) beside it, 0.6 um between the bottom plates.
 cc_cell = pcell("cmim", w=f"{CC[0]}u", l=f"{CC[1]}u")
 assert cc_cell.dbbox_per_layer(ly.layer(36, 0)) == db.DBox(0, 0, *CC)
-CCX, CCY = 50.1, YV + 17.2
+CCX, CCY = 45.2, YV + 17.2
 top.insert(db.DCellInstArray(cc_cell.cell_index(), db.DTrans(db.DVector(CCX, CCY))))
+cca_cell = pcell("cmim", w=f"{CCA[0]}u", l=f"{CCA[1]}u")
+assert cca_cell.dbbox_per_layer(ly.layer(36, 0)) == db.DBox(0, 0, *CCA)
+CCAX = CCX + CC[0] + 1.8
+top.insert(db.DCellInstArray(cca_cell.cell_index(), db.DTrans(db.DVector(CCAX, CCY))))
+assert CCAX + CCA[0] + 0.6 <= AX - 1.8, "segment A over the M5 / S5 array's out line"
 # M5 (3 x 25 fingers) with S5 (3 x 10 fingers) at the left of each row: rows A (gates down), B (up), C (down);
 # A and B share a vdd strap over an n-well tie, B and C their gates.  d5 on one Metal2 bar a row, out on another.
 ROWS = {"A": (YT - 33.46, True, 2.0), "B": (YT - 21.26, False, 8.0), "C": (YT - 10.6, True, 2.0)}
 s5, m5 = {}, {}
 for r, (y, flip, out_h) in ROWS.items():
-    s5[r] = mos("S5", 78.0, y, flip=flip, split=3, s=5.0, d=out_h, dw=0.8, gx=(0.8, 0))
-    m5[r] = mos("M5", 85.2, y, flip=flip, split=3, d=5.0, sw=0.7, dw=0.8, gx=(0, 0.8))
-tap("ntap1", 85.2, ROWS["A"][0] + 10.6, 22.3, 1)
+    s5[r] = mos("S5", AX, y, flip=flip, split=3, s=5.0, d=out_h, dw=0.8, gx=(0.8, 0))
+    m5[r] = mos("M5", AX + 7.2, y, flip=flip, split=3, d=5.0, sw=0.7, dw=0.8, gx=(0, 0.8))
+tap("ntap1", AX + 7.2, ROWS["A"][0] + 10.6, 22.3, 1)
 
 # ---- the logic band: PMOS on the bottom vdd rail, NMOS hanging from the vss rail, Metal2 tracks between ----------
 LX = {}   # x of each column
@@ -343,7 +367,9 @@ cols = {}
 x = 2.0
 for name, p, n, kw in [
         ("ib1", "IB1P", "IB1N", {}), ("nc1", "PC1", "NC1", {"sn": 1.5, "dn": 0.5}),
-        ("nc2", "PC2", "NC2", {"dn": 1.5}), ("ic1", "IC1P", "IC1N", {}), ("ie1", "IE1P", "IE1N", {}),
+        ("nc2", "PC2", "NC2", {"dn": 1.5}), ("ic1", "IC1P", "IC1N", {}),
+        ("na1", "PA1", "NA1", {"sn": 1.5, "dn": 0.5}), ("na2", "PA2", "NA2", {"dn": 1.5}), ("ia1", "IA1P", "IA1N", {}),
+        ("ie1", "IE1P", "IE1N", {}),
         ("np1", "PP3", "NP1", {"sn": 1.5, "dn": 0.5}), ("np2", "PP4", "NP2", {"dn": 1.5}), ("ip1", "IP1P", "IP1N", {}),
         ("dl", "DLP", "DLN", {}), ("ch", "CHP", "CHN", {}), ("cb", "CBP", "CBN", {}), ("c2", "C2P", "C2N", {}),
         ("mcn", None, "MCN", {}),
@@ -368,10 +394,10 @@ top.insert(db.DCellInstArray(dlc_cell.cell_index(), db.DTrans(db.DVector(DLCX, D
 rect("NWell", 0.26, -0.24, W - 0.26, PR + 9.375 + 0.31)                    # the logic row and the bottom rail
 rect("NWell", 0.16, PY - 0.31, pair[12]["box"].right + 1.94, PY + 10.31)   # the pair's own well, on cs
 rect("pSD", 1.82, PY - 0.3, pair[12]["box"].right + 0.18, PY + 10.3)       # one implant over the pair's fingers
-rect("pSD", 77.82, ROWS["B"][0] - 0.3, m5["B"]["box"].right + 0.18, ROWS["C"][0] + 10.3)
+rect("pSD", AX - 0.18, ROWS["B"][0] - 0.3, m5["B"]["box"].right + 0.18, ROWS["C"][0] + 10.3)
 rect("NWell", 1.69, m7["box"].bottom - 0.31, 13.63, YT + 1.24)             # M7 and ST, with the top rail
-rect("NWell", 77.69, ROWS["A"][0] - 0.31, m5["A"]["box"].right + 0.31, YT + 1.24)   # the M5 / S5 array
-rect("NWell", sop["box"].left - 0.31, YN - 0.31, 95.64, YN + 6.31)          # the output switches' PMOS
+rect("NWell", AX - 0.31, ROWS["A"][0] - 0.31, m5["A"]["box"].right + 0.31, YT + 1.24)   # the M5 / S5 array
+rect("NWell", sop["box"].left - 0.31, YN - 0.31, sopa["box"].right + 0.31, YN + 6.31)   # the output switches' PMOS
 
 # =====================================================================================================================
 # Wires.  Gate straps and the Metal2 bars of sources and drains come with the devices; here: the bars that join the
@@ -434,28 +460,34 @@ drop("vcn", 48.3, yc(mrc["g"]), 1)
 drop("vbs", sns["d"].center().x, YN + 2.0, 2)
 drop("chn2", sns["g"].right - 0.2, yc(sns["g"]), 1)
 
-# ---- Cc, its switches and the parks ----
+# ---- Cc and its segment A, their switches and the parks ----
 # rz: Rz's far end over to SX's drains
 via(RZR, RZY, 1, 2)
 wire(2, (RZR, RZY), (59.6, RZY), w=0.3)
 via(59.6, RZY, 2, 3)
 via(59.6, YN + 1.5, 2, 3)
 wire(3, (59.6, RZY), (59.6, YN + 1.5), w=0.2)
-# Cc's plates: the top plate (P1) by a TopMetal1 tab to a Metal5 island, the bottom plate (P2) by a Metal5 tab
-P1X, P2X, PLY = 60.5, 71.5, CCY - 2.3
+via(59.6, BUS["rz"], 3, 4)                                                # rz on to segment A's SXA
+TAPS["bus"]["rz"] = [59.6]
+# the plates of Cc and segment A: each top plate (P1, P1A) by a TopMetal1 tab to a Metal5 island, each bottom plate
+# (P2, P2A) by a Metal5 tab
+P1X, P2X, P1AX, P2AX, PLY = 60.5, 52.0, 69.0, 73.6, CCY - 2.3
 stack = pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=2, vt1_rows=2)
 assert stack.dbbox_per_layer(ly.layer(*LAY[6])) == db.DBox(-1.05, -1.05, 1.05, 1.05)
-top.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(db.DVector(P1X, PLY))))
-rect(6, P1X - 1.05, PLY, P1X + 1.05, CCY + 1.0)
-rect(5, P1X - 1.05, PLY - 1.05, P1X + 1.05, PLY + 1.05)
-rect(5, P2X - 1.05, PLY - 1.05, P2X + 1.05, CCY)
-for x0, net in ((P1X, "p1"), (P2X, "p2")):
+for x0 in (P1X, P1AX):
+    top.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(db.DVector(x0, PLY))))
+    rect(6, x0 - 1.05, PLY, x0 + 1.05, CCY + 1.0)
+    rect(5, x0 - 1.05, PLY - 1.05, x0 + 1.05, PLY + 1.05)
+for x0 in (P2X, P2AX):
+    rect(5, x0 - 1.05, PLY - 1.05, x0 + 1.05, CCY)
+for x0, net in ((P1X, "p1"), (P2X, "p2"), (P1AX, "p1a"), (P2AX, "p2a")):
     via(x0, PLY, 3, 5, 2, 2)
     drop(net, x0, PLY, 3)
 drop("p1", 58.3, YN + 4.5, 2)                                             # SX's sources
-rect(1, sx["g"].right - 0.1, sx["g"].bottom, son["g"].left + 0.1, sx["g"].top)   # cc_on: SX and SON gates
+wire(1, (sx["g"].right - 0.1, yc(sx["g"])), (son["g"].center().x, yc(sx["g"])), (son["g"].center().x, yc(son["g"])),
+     w=0.3)                                                               # cc_on: SX and SON gates
 drop("cc_on", 60.4, yc(sx["g"]), 1)
-drop("out", son["d"].center().x, YN + 4.5, 2)
+drop("out", son["d"].center().x, YN + 3.0, 2)
 drop("p2", 61.3, YN + 1.5, 2)
 rect(1, po["g"].right - 0.1, po["g"].bottom, pi["g"].left + 0.1, po["g"].top)    # pre: PO and PI gates
 drop("pre", 65.6, yc(po["g"]), 1)
@@ -475,7 +507,7 @@ drop("cc_on_b", 78.5, yc(pp1["g"]), 1)
 drop("p2", 80.26, YN + 0.8, 2)                                            # PP2
 wire(1, (79.1, YN - 0.15), (79.75, YN - 0.15), w=0.4)
 drop("vpc", 79.1, YN - 0.15, 1)
-drop("out", 83.26, YN + 4.5, 2)                                           # SOP
+drop("out", 83.26, YN + 3.0, 2)                                           # SOP
 drop("p2", 83.8, YN + 1.5, 2)
 drop("cc_on_b", sop["g"].left + 0.2, yc(sop["g"]), 1)
 drop("out", 85.26, YN + 3.5, 2)                                           # POP and PIP
@@ -484,6 +516,29 @@ rect(1, pop["g"].right - 0.1, pop["g"].bottom, pip["g"].left + 0.1, pop["g"].top
 drop("pre_b", 86.8, yc(pop["g"]), 1)
 drop("inn", 90.66, YN + 3.5, 2)
 drop("vpc", 91.2, YN + 1.5, 2)
+# segment A: SOPA and SONA on one p2a bar and one out line, then the parks PP1A, PP2A, PY1A as PP1, PP2, and SXA
+wire(2, (sopa["s"].left, YN + 1.5), (sona["s"].right, YN + 1.5), w=0.4)   # p2a
+drop("p2a", 96.9, YN + 1.5, 2)
+wire(2, (sopa["d"].left, YN + 3.0), (97.81, YN + 3.0), w=0.4)             # out
+via(97.81, YN + 3.0, 2, 3)
+drop("out", 97.81, YN + 0.5, 2)
+drop("cca_on_b", sopa["g"].center().x, yc(sopa["g"]), 1)
+drop("cca_on", sona["g"].right - 0.2, yc(sona["g"]), 1)
+drop("p1a", 100.56, YN + 1.05, 2)                                         # PP1A
+wire(1, (99.4, YN + 0.35), (100.05, YN + 0.35), w=0.4)
+drop("vpx", 99.4, YN + 0.35, 1)
+rect(1, pp1a["g"].right - 0.1, pp1a["g"].bottom, pp2a["g"].left + 0.1, pp1a["g"].top)  # cca_on_b: PP1A and PP2A
+drop("cca_on_b", 101.2, yc(pp1a["g"]), 1)
+drop("p2a", 102.96, YN + 0.8, 2)                                          # PP2A
+wire(1, (101.8, YN - 0.15), (102.45, YN - 0.15), w=0.4)
+drop("vpc", 101.8, YN - 0.15, 1)
+drop("p1a", 105.36, YN + 0.8, 2)                                          # PY1A
+wire(1, (104.2, YN - 0.15), (104.85, YN - 0.15), w=0.4)
+drop("vxr", 104.2, YN - 0.15, 1)
+drop("pre", py1a["g"].right - 0.2, yc(py1a["g"]), 1)
+drop("p1a", 107.1, YN + 4.5, 2)                                           # SXA
+drop("rz", 107.66, YN + 1.5, 2)
+drop("cca_on", sxa["g"].right - 0.2, yc(sxa["g"]), 1)
 
 # ---- the pair: gates to their Metal2 straps, the bars of cs, x and y across the row, cs to the well tie and ST ----
 A = [i for i, k in enumerate("dABBAAdBBABAd") if k == "A"]
@@ -508,26 +563,26 @@ drop("vbs", 1.3, yc(m7["g"]), 1)
 drop("be_b", 14.7, yc(st["g"]), 1)
 via(14.7, YT - 2.2, 3, 4)                                                 # be_b over the top to S5
 wire(3, (14.7, yc(st["g"])), (14.7, YT - 2.2), w=0.2)
-wire(4, (14.7, YT - 2.2), (79.4, YT - 2.2), w=0.3)
+wire(4, (14.7, YT - 2.2), (AX + 0.2, YT - 2.2), w=0.3)
 
 # ---- the M5 / S5 array ----
 for r, (y0, flip, out_h) in ROWS.items():
     wire(2, (s5[r]["s"].left, y0 + 5.0), (m5[r]["d"].right, y0 + 5.0), w=0.8)   # d5
-    wire(2, (76.2, y0 + out_h), (s5[r]["d"].left + 0.2, y0 + out_h), w=0.8)     # out
-    via(76.5, y0 + out_h, 2, 3, 1, 2)
+    wire(2, (AX - 1.8, y0 + out_h), (s5[r]["d"].left + 0.2, y0 + out_h), w=0.8)     # out
+    via(AX - 1.5, y0 + out_h, 2, 3, 1, 2)
 for r in ROWS:                                                            # d5 of the three rows joined
-    via(96.0, ROWS[r][0] + 5.0, 2, 3, 1, 2)
-wire(3, (96.0, ROWS["A"][0] + 5.0), (96.0, ROWS["C"][0] + 5.0), w=0.6)
-wire(3, (76.5, BUS["out"]), (76.5, ROWS["C"][0] + 2.0), w=0.6)
-via(76.5, BUS["out"], 3, 4, 1, 2)
-TAPS["bus"]["out"].append(76.5)
-for pins, xg in ((s5, 79.4), (m5, 107.7)):                                # be_b on S5's gates, vbs on M5's
+    via(AX + 18.0, ROWS[r][0] + 5.0, 2, 3, 1, 2)
+wire(3, (AX + 18.0, ROWS["A"][0] + 5.0), (AX + 18.0, ROWS["C"][0] + 5.0), w=0.6)
+wire(3, (AX - 1.5, BUS["out"]), (AX - 1.5, ROWS["C"][0] + 2.0), w=0.6)
+via(AX - 1.5, BUS["out"], 3, 4, 1, 2)
+TAPS["bus"]["out"].append(AX - 1.5)
+for pins, xg in ((s5, AX + 0.2), (m5, AX + 29.7)):                        # be_b on S5's gates, vbs on M5's
     for r in ("A", "B"):
         via(xg, yc(pins[r]["g"]), 1, 3)
-wire(3, (79.4, yc(s5["A"]["g"])), (79.4, YT - 2.2), w=0.2)
-via(79.4, YT - 2.2, 3, 4)
-drop("vbs", 107.7, yc(m5["B"]["g"]), 3)
-for x0 in (92.0, 100.0):                                                  # the A/B vdd strap up to the top rail
+wire(3, (AX + 0.2, yc(s5["A"]["g"])), (AX + 0.2, YT - 2.2), w=0.2)
+via(AX + 0.2, YT - 2.2, 3, 4)
+drop("vbs", AX + 29.7, yc(m5["B"]["g"]), 3)
+for x0 in (AX + 11.0, AX + 22.0):                                         # the A/B vdd strap up to the top rail
     via(x0, ROWS["A"][0] + 11.1, 1, 3, 2, 2)
     via(x0, YT + 0.3, 1, 3, 2, 2)
     wire(3, (x0, ROWS["A"][0] + 11.1), (x0, YT + 0.3), w=0.8)
@@ -540,11 +595,13 @@ for x0 in (0.45, W - 0.45):                                               # the 
     wire(3, (x0, 0.5), (x0, YT + 0.5), w=0.7)
 
 # ---- the logic band: one gate line (Metal1) and one drain line (Metal3) a column ----
-GATES = {"ib1": "bias_en", "nc1": "bias_en", "nc2": "cc_en", "ic1": "cc_on_b", "ie1": "cc_en", "np1": "bias_en",
+GATES = {"ib1": "bias_en", "nc1": "bias_en", "nc2": "cc_en", "ic1": "cc_on_b", "na1": "cc_on", "na2": "cca",
+         "ia1": "cca_on_b", "ie1": "cc_en", "np1": "bias_en",
          "np2": "cc_b", "ip1": "pre_b", "dl": "bias_en", "ch": "dl", "cb": "chn", "c2": "chb", "mcn": "vcn",
          "mu": "vbp", "su": "chb", "mu5": "vbs", "su5": "be_b", "mcb": "vbs", "scb": "chb", "mst": "vbp",
          "sst": "chb", "svb": "bias_en", "sv": "chn2", "sbs": "chb"}
-DRAINS = {"ib1": "be_b", "nc1": "cc_on_b", "nc2": "cc_on_b", "ic1": "cc_on", "ie1": "cc_b", "np1": "pre_b",
+DRAINS = {"ib1": "be_b", "nc1": "cc_on_b", "nc2": "cc_on_b", "ic1": "cc_on", "na1": "cca_on_b", "na2": "cca_on_b",
+          "ia1": "cca_on", "ie1": "cc_b", "np1": "pre_b",
           "np2": "pre_b", "ip1": "pre", "ch": "chn", "cb": "chb", "c2": "chn2", "mcn": "vcn", "su": "vxa",
           "su5": "vxr", "scb": "vcn", "sst": "vcn", "sv": "vbs"}
 for name, net in GATES.items():
@@ -553,7 +610,7 @@ for name, net in GATES.items():
 for name, net in DRAINS.items():
     p, n = cols[name][0], cols[name][1] if len(cols[name]) > 1 else None
     xd = LX[name] + 0.66
-    ends = [yc(pin["d"]) for pin in (p, n) if pin and not (pin is n and name in ("nc2", "np2"))]
+    ends = [yc(pin["d"]) for pin in (p, n) if pin and not (pin is n and name in ("nc2", "na2", "np2"))]
     for y0 in ends:
         via(xd, y0, 2, 3, tight=True)
     wire(3, (xd, min(ends + [CH[net]])), (xd, max(ends + [CH[net]])), w=0.2)
@@ -565,9 +622,10 @@ for xd, y0 in ((dlp["d"].center().x, yc(dlp["d"])), (LX["dl"] + 0.66, yc(dln["d"
     wire(3, (xd, y0), (xd, CH["dl"]), w=0.2)
     via(xd, CH["dl"], 2, 3)
     TAPS["ch"].setdefault("dl", []).append(xd)
-for a, b, h, row in (("nc1", "nc2", 1.5, 1), ("np1", "np2", 1.5, 1), ("mu", "su", 1.5, 0), ("mu5", "su5", 1.5, 0),
-                     ("mcb", "scb", 1.5, 0), ("mst", "sst", 0.5, 0), ("svb", "sv", 3.0, 0), ("sbs", "mbs", 2.0, 0)):
-    left, right = cols[a][row], cols[b][row]                              # nc1, np1, mud, mu5d, cbs, mst, sv, bss
+for a, b, h, row in (("nc1", "nc2", 1.5, 1), ("na1", "na2", 1.5, 1), ("np1", "np2", 1.5, 1), ("mu", "su", 1.5, 0),
+                     ("mu5", "su5", 1.5, 0), ("mcb", "scb", 1.5, 0), ("mst", "sst", 0.5, 0), ("svb", "sv", 3.0, 0),
+                     ("sbs", "mbs", 2.0, 0)):
+    left, right = cols[a][row], cols[b][row]                    # nc1, nna, np1, mud, mu5d, cbs, mst, sv, bss
     yb = (left["box"].bottom if row else PR) + h
     rect(2, left["box"].left, yb - 0.2, right["box"].right if row else right["s"].right, yb + 0.2)
 for name in ("su", "su5"):                                                # PXA and PXR sources on vpx
@@ -576,8 +634,9 @@ for name in ("su", "su5"):                                                # PXA 
     drop("vpx", LX[name] - 0.35, yc(n["s"]), 1, to="ch")
 drop("vbp", cols["svb"][0]["s"].center().x, PR + 1.0, 2, to="ch")        # SVB's source on vbp
 mbs = cols["mbs"][0]
-drop("vbs", 80.0, yc(mbs["g"]), 1, to="ch")                               # MBS: a diode on vbs
-drop("vbs", 81.12, yc(mbs["d"]), 2, to="ch")
+drop("vbs", LX["mbs"] + 14.19, yc(mbs["g"]), 1, to="ch")                  # MBS: a diode on vbs
+drop("vbs", LX["mbs"] + 15.31, yc(mbs["d"]), 2, to="ch")
+TAPS["ch"]["cca"].append(LX["ib1"] + 0.405)                               # the port cca, in at the edge with bias_en
 # DLC: its top plate (dl) down to the channel, its bottom plate (vss) up to the rail
 top.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(db.DVector(3.93, DLCY - 2.25))))
 rect(6, 2.88, DLCY - 3.3, 4.98, DLCY + 1.0)
@@ -593,8 +652,12 @@ via(7.95, YV + 0.5, 1, 5, 2, 1)
 for net, x0 in (("be_b", 54.5), ("cc_on_b", 55.1), ("cc_on", 55.7), ("pre_b", 56.3), ("pre", 56.9), ("vpx", 57.5),
                 ("vbs", 70.1), ("vcn", 70.7), ("vxr", 71.3), ("vxa", 71.9), ("chn2", 72.5)):
     riser(net, x0)
+riser("cca_on", 109.2)                                                    # and segment A's two, beside SXA
+riser("cca_on_b", 109.8)
 
-# the lines and tracks, each from its first tap to its last
+# the lines and tracks, each from its first tap to its last; two lines on one level stay apart
+for a, b in ((a, b) for a in BUS for b in BUS if a < b and BUS[a] == BUS[b]):
+    assert min(TAPS["bus"][b]) - max(TAPS["bus"][a]) > 1.0 or min(TAPS["bus"][a]) - max(TAPS["bus"][b]) > 1.0, (a, b)
 for net, xs in TAPS["bus"].items():
     wire(4, (min(xs) - 0.2, BUS[net]), (max(xs) + 0.2, BUS[net]), w=1.2 if net == "out" else 0.3)
 for net, xs in TAPS["ch"].items():
@@ -603,14 +666,16 @@ for net, xs in TAPS["ch"].items():
 # =====================================================================================================================
 # Labels: the ports on their metal, and the inner nets that the extraction should name
 for net, m, x0, y0 in (
-        ("vdd", 1, 1.0, 0.5), ("vdd", 1, 20.0, YT + 0.5), ("vss", 1, 1.0, YV + 0.5), ("out", 3, 76.5, BUS["out"] + 2.0),
-        ("vpc", 4, 88.0, BUS["vpc"]),
+        ("vdd", 1, 1.0, 0.5), ("vdd", 1, 20.0, YT + 0.5), ("vss", 1, 1.0, YV + 0.5),
+        ("out", 3, AX - 1.5, BUS["out"] + 2.0), ("vpc", 4, 88.0, BUS["vpc"]),
         ("inp", 2, pair[B[0]]["g"].center().x, PY - 0.33), ("inn", 2, pair[A[0]]["g"].center().x, PY + 10.33),
         ("vbp", 2, min(TAPS["ch"]["vbp"]), CH["vbp"]), ("vpx", 2, min(TAPS["ch"]["vpx"]), CH["vpx"]),
         ("bias_en", 2, min(TAPS["ch"]["bias_en"]), CH["bias_en"]), ("cc_en", 2, min(TAPS["ch"]["cc_en"]), CH["cc_en"]),
+        ("cca", 2, min(TAPS["ch"]["cca"]), CH["cca"]),
         ("x", 2, 24.0, YU + 11.5), ("y", 2, 6.0, YU + 8.5), ("cs", 2, 3.0, PY + 5.0),
-        ("d5", 2, 88.0, ROWS["B"][0] + 5.0), ("d6", 2, 32.0, YN + 6.0), ("vbs", 3, 1.3, BUS["vbs"] + 5.0),
-        ("vcn", 3, 33.3, BUS["vcn"] + 3.0),        ("p1", 3, P1X, PLY - 2.0), ("p2", 3, P2X, PLY - 2.0)):
+        ("d5", 2, AX + 10.0, ROWS["B"][0] + 5.0), ("d6", 2, 32.0, YN + 6.0), ("vbs", 3, 1.3, BUS["vbs"] + 5.0),
+        ("vcn", 3, 33.3, BUS["vcn"] + 3.0),        ("p1", 3, P1X, PLY - 2.0), ("p2", 3, P2X, PLY - 2.0),
+        ("p1a", 3, P1AX, PLY - 2.0), ("p2a", 3, P2AX, PLY - 2.0)):
     label(net, m, x0, y0)
 
 # =====================================================================================================================

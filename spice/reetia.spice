@@ -1,7 +1,8 @@
 * reetia: the whole IP, reetia_analog with the wake-up sequencer (a level above the leaf cells, not a cell).
-* Pins: vdd vss iin out vcm vpc ibias clk rst_n en ready
+* Pins: vdd vss iin out vcm vpc ibias clk rst_n en ready range0 range1
 *   clk: 100 MHz; rst_n: asynchronous, active low, held low after vdd rises until the bias has settled;
-*   en: synchronous to clk (changed just after a rising edge); ready: logic level 0 / vdd.
+*   en: synchronous to clk (changed just after a rising edge); ready: logic level 0 / vdd;
+*   range0, range1: the feedback range (00 and 11 20 kohm, 01 10 kohm, 10 40 kohm), changed only in power-down.
 * The sequencer (rtl/reetia_seq.sv) runs in d_cosim from the Verilator library that `make cosim` builds;
 * $ROOT is the project's root. d_cosim draws no supply current: the benches that judge supply current
 * (supply, powerdown) add reetia_seq_gates beside this circuit, the sequencer's gate netlist from the flow's
@@ -11,8 +12,8 @@
 .include reetia_analog.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.subckt reetia vdd vss iin out vcm vpc ibias clk rst_n en ready
-xana vdd vss iin out vcm vpc ibias bias_en cc_en reetia_analog
+.subckt reetia vdd vss iin out vcm vpc ibias clk rst_n en ready range0 range1
+xana vdd vss iin out vcm vpc ibias bias_en cc_en range0 range1 reetia_analog
 
 * pins to logic: one threshold at vdd/2 (the bench drives rail to rail); 100 ps delays, not the 1 ns default
 aseq_in [clk rst_n en] [d_clk d_rst_n d_en] reetia_seq_adc

@@ -1,5 +1,5 @@
 * reetia_core: two-stage Miller OTA with every hold switch and its driver.
-* Ports: vdd vss inp inn out vpc vbp vpx bias_en cc_en
+* Ports: vdd vss inp inn out vpc vbp vpx bias_en cc_en cca
 *   inp: the non-inverting input, tied to the bench's vcm (0.4 V) one level up; it feeds M2's gate and nothing else.
 *   vpc: the precharge and park voltage (vcm's level, from a pin of its own): Cc's out plate is parked on it, and out
 *        and inn are precharged to it in the bias phase (design review R28).
@@ -7,6 +7,7 @@
 *        switched sources hang on a line of their own, vbs, kept at vbp's level (section "the sources' line vbs").
 *   vpx: park voltage of Cc's X plate and of the core's replica nodes in power-down (reetia_park).
 *   bias_en, cc_en: logic levels (0 / vdd) from the sequencer.
+*   cca: static level from the network's range decoder, high in 10 and 20 kohm: Cc's segment A joins Cc.
 *
 * Topology (the specification's): PMOS pair M1/M2, NMOS mirror load M3/M4, common-source NMOS M6 with the PMOS
 * current source M5, Miller Cc (cap_cmim) with Rz (rsil).  Two gain boosts that keep it, both needed (design notes
@@ -49,7 +50,7 @@
 * and 24 nA at 1 um (the halo raises V_T at minimum length); an off lv PMOS about 0.5 nA per square at 0.13 um.
 * So every switch and every driver is at minimum length.
 
-.subckt reetia_core vdd vss inp inn out vpc vbp vpx bias_en cc_en
+.subckt reetia_core vdd vss inp inn out vpc vbp vpx bias_en cc_en cca
 
 * ---- first stage ----
 * Every PMOS source (MB0 on vbp; M7, M5, MCB and MU5 on vbs; the chain's MU and MST and the park's replica on vbp)
@@ -116,27 +117,33 @@ XMCB cbs vbs vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 XSCB vcn chb cbs vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMCN vcn vcn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* ---- Miller compensation: X - Rz - SX - P1 =Cc= P2 - SO - out ----
-* Rz rsil, 1 um x 160 um (1.11 kohm simulated at typical, 1.55 kohm at slow_hot): with SX (0.09 kohm at typical)
-*   the zero is at 0.18 GHz by hand, under p2, and its phase lead at the loop crossover holds the phase margin at
-*   fast_hot (R1; R2 put it on p2 or beyond, which costs that margin: design note "p2 over GBW: attempt 4").
-*   Longer Rz buys phase margin and costs p2_over_gbw (schematic, Cf 0.45 pF, attempt 4): 150 um gives 60.5 deg
-*   at fast_hot and 2.25, 170 um 61.8 deg and 2.06, 160 um 61.2 deg and 2.15.  With Cf 0.475 pF on the extracted
-*   core, 160 um gives 62.2 deg and 2.23, and a gain margin of 12.3 dB at slow_cold (the run of record).
-XRZ  x   rz  vss rsil w=1u l=160u b=0
-* Cc cap_cmim 0.80 pF: 1.51 fF/um2, 23 x 23 um.  P1 (X plate) is PLUS, P2 (out plate) MINUS.  Cut from 0.87 pF
-*   with the pair: 0.87 pF with this pair slows the loop, and the settling ring's second lobe leaves the 0.1% band
-*   at slow_hot (96.6 ns; design note "p2 over GBW: attempt 4").
-XCC  p1  p2  cap_cmim w=23u l=23u
-* SX X-side switch, NMOS (X at 0.30 to 0.47 V).  Widened from 6 to 18 um (three fingers) by this design: at
-*   slow_cold the 6 um switch has 2.5 kohm (6.8 kohm at X = 0.54 V) and puts the zero near 100 MHz, where this
-*   stage 1's larger gm1 lifts the loop gain back above 0 dB (phase margin 32 deg at 310 MHz); 18 um gives 0.6 kohm
-*   there (0.1 kohm at typical).
-*   In power-down it holds vpx across it: about 60 nA at ff, 100 C, under the replica's 0.2 uA.
+* ---- Miller compensation: X - Rz - SX - P1 =Cc= P2 - SO - out, and segment A beside Cc ----
+* Rz rsil 1 x 200 um, 1.4 kohm at typical: its zero under p2 holds the phase margin at fast_hot with the range
+*   switches (design notes "p2 over GBW: attempt 4", "The range switches: at the output, sized at fast_hot")
+XRZ  x   rz  vss rsil w=1u l=200u b=0
+* Cc 0.534 pF at 1.51 fF/um2, alone in 40 kohm; P1 (X plate) PLUS, P2 (out plate) MINUS
+XCC  p1  p2  cap_cmim w=18.8u l=18.8u
+* SX 18 um: 0.6 kohm at slow_cold keeps the Rz zero
 XSX  rz  cc_on p1 vss sg13_lv_nmos w=18u l=0.13u ng=3
-* SO out-side switch, transmission gate (out moves 0.4 to 0.9 V; an NMOS alone has 0.19 V of drive at 1.08 V).
-XSON out cc_on   p2 vss sg13_lv_nmos w=6u  l=0.13u ng=1
-XSOP out cc_on_b p2 vdd sg13_lv_pmos w=12u l=0.13u ng=2
+* SO transmission gate: out moves 0.4 to 0.9 V
+XSON out cc_on   p2 vss sg13_lv_nmos w=4u  l=0.13u ng=1
+XSOP out cc_on_b p2 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* segment A, 0.265 pF: Cc 0.80 pF in 10 and 20 kohm (design note "The 40 kohm range: its Cf and the amplifier's
+*   unity gain"); its switches and parks as Cc's
+XCCA p1a p2a cap_cmim w=13.25u l=13.25u
+XSXA rz  cca_on p1a vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSONA out cca_on   p2a vss sg13_lv_nmos w=2u  l=0.13u ng=1
+XSOPA out cca_on_b p2a vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XPP1A p1a cca_on_b vpx vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPY1A p1a pre vxr vss sg13_lv_nmos w=1u l=0.13u ng=1
+XPP2A p2a cca_on_b vpc vss sg13_lv_nmos w=1u l=0.13u ng=1
+* segment gate: cca_on = cc_on and cca
+XNA1 cca_on_b cc_on nna vss sg13_lv_nmos w=2u l=0.13u ng=1
+XNA2 nna      cca   vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XPA1 cca_on_b cc_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XPA2 cca_on_b cca   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XIA1N cca_on cca_on_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XIA1P cca_on cca_on_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * ---- parks and precharges ----
 * P1 to vpx whenever Cc is not connected: the park's replica only holds what is there, so a small switch.

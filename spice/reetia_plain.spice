@@ -10,8 +10,8 @@
 
 .subckt reetia_plain vdd vss iin out vcm ibias en
 xbias vdd vss ibias vbp en reetia_bias_plain
-xcore vdd vss vcm iin out vbp en reetia_core_plain
-xfb   iin out vss reetia_fb
+xcore vdd vss vcm inn out vbp en reetia_core_plain
+xfb   vdd vss iin inn out vss vss cca reetia_fb
 * nets between blocks (reetia_analog's estimates)
 cw_vbp    vbp     vss 12f
 cw_iin    iin     vss 10f

@@ -11,7 +11,8 @@ charge their drains throw at release and on the read step leaves in nanoseconds 
 A SystemVerilog sequencer, simulated in ngspice through d_cosim and Verilator, releases the bias, then the Miller
 capacitor, then raises ready. The input common mode vcm and the precharge level vpc are
 0.4 V bench voltages; the column is a current sink of 0 or 20 uA with 1 pF and 200 kohm, so the output steps from
-0.44 V to 0.84 V at typical; supply 1.08 to 1.32 V, 0 to 100 C.
+0.44 V to 0.84 V at typical; supply 1.08 to 1.32 V, 0 to 100 C. Two more feedback ranges, 10 kohm for a 40 uA
+column and 40 kohm for 9 uA, are selected by the static pins range1 and range0 (the datasheet, section 9).
 
 ## Block diagram
 
@@ -23,12 +24,15 @@ capacitor, then raises ready. The input common mode vcm and the precharge level 
     vcm (0.4 V) -------------->| inp            reetia_core                 |
     vpc (0.4 V) -------------->| vpc  (precharges and parks)                |
                                |  two-stage Miller OTA (M1..M7, Cc, Rz)     |
-    iin (column) --+---------->| inn            and its hold switches   out |--+--> out (CL 1 pF)
-                   |           |  bias_en    cc_en                          |  |
-                   |           +----^----------^----------------------------+  |
-                   |                |          |                                |
-                   +--- reetia_fb: Rf 20 kohm rppd || Cf 0.475 pF cap_cmim -----+
-                                    |          |
+    iin (column) --+---------->| inn            and its hold switches   out |--+ q
+                   |           |  bias_en    cc_en    cca                   |  |
+                   |           +----^----------^-------^--------------------+  |
+                   |                |          |       |                       |
+                   |   +------------------------------------------------------------+
+                   +---| reetia_fb: Rf || Cf, three branches (10, 20, 40 kohm),     |--> out (CL 1 pF)
+                       | a loop switch from q and a load switch to out each;       |
+                       | range decoder (range1, range0) -> cca                      |
+                       +------------------------------------------------------------+
     clk, rst_n, en --> reetia_seq (SystemVerilog in d_cosim) --> bias_en, cc_en, ready
 
     column on iin: current sink 0 / 20 uA, 1 pF and 200 kohm to vss
@@ -262,12 +266,12 @@ settling leaves at most 0.018%. tests/test_model.py checks the equations on know
 ![layout of reetia_core](doc/layout_core.png)
 
 reetia_core drawn by layout/reetia_core.py (`make layout` writes build/gds/reetia_core.gds; doc/plot_layout.py
-draws the picture from it), 109.0 x 76.2 um (8304 um2): the logic and the bias chain along the bottom, the NMOS of
+draws the picture from it), 112.5 x 76.2 um (8570 um2): the logic and the bias chain along the bottom, the NMOS of
 the amplifier on the middle vss rail (the mirror's two interdigitated rows with end dummies, M6 and M6C, the
-replicas, Cc's switches), the input pair in its own well over the mirror (one row, a 1-D common centroid with
-dummies at the ends and the centre), the tail above it, Rz (eight rsil segments) and Cc in the middle and the
-M5/S5 array at the top right. signoff/reetia_core.toml in the run of record: DRC clean, LVS matched (74 devices,
-10 ports, vpc the tenth), 710 fF of wiring extracted, dc_gain met on the extraction; the planted layout fault
+replicas, the switches of Cc and of its segment A), the input pair in its own well over the mirror (one row, a 1-D
+common centroid with dummies at the ends and the centre), the tail above it, Rz (eight rsil segments), Cc and its
+segment A in the middle and the M5/S5 array at the top right. signoff/reetia_core.toml in the run of record: DRC
+clean, LVS matched (87 devices, 11 ports, cca the eleventh), 800 fF of wiring extracted, dc_gain met on the extraction; the planted layout fault
 (tests/faults/pair_drains_swapped.patch) is caught by LVS.
 
 A check not written: the specification asks, on IHP, that two of the kit's rules be measured by a script of the
@@ -286,6 +290,8 @@ rules executed; the core's DRC is clean in the run of record. You rely on signof
 - rst_n must stay low for at least 6 us, counted from the start of vdd's rise, while vbp settles; the reference may
   be 10% low and start 0.5 us late (the datasheet, section "Reset after power-up"). There is no hold-off after
   reset: wake-up is timed from en.
+- range1 and range0 select the feedback range (00 and 11: 20 kohm, 01: 10 kohm, 10: 40 kohm; the datasheet,
+  section "Feedback ranges"): tie both low for the specification's 20 kohm, and change them only in power-down.
 - ready rises READY_DELAY cycles after cc_en (default 10). A read is good once ready is high if the column stepped
   with en or up to 30 ns after it; a column that steps later is good one settling time (80 ns) after its own step
   (the datasheet, section "When a read is good"). The edge that samples en low drops ready, cc_en and bias_en

@@ -7,7 +7,8 @@ Power-gated between inference bursts; reads to 0.1% within 200 ns of enable at e
 
 reetia turns a column's current (a sink of 0 to 20 uA on a node of 1 pF and 200 kohm) into a voltage on a 1 pF
 load: out = vcm (1 + Rf / Rcol) + I_col Rf (1 - e_g), with Rf = 20 kohm, vcm = 0.4 V and e_g the static gain error
-(section 5). At typical the output is 0.44 V with the column off and 0.84 V at 20 uA (gain bench, the run of
+(section 5). Two more feedback ranges, 10 kohm for a 40 uA column and 40 kohm for 9 uA, are selected by range1 and
+range0 (section 9); everything else in this datasheet is the default 20 kohm range. At typical the output is 0.44 V with the column off and 0.84 V at 20 uA (gain bench, the run of
 record named in section 4).
 
 It is a two-stage Miller OTA (PMOS pair, NMOS mirror load, common-source NMOS second stage with a cascode, cap_cmim
@@ -39,6 +40,7 @@ Python on the kit's PCells), the sequencer in SystemVerilog (rtl/), a Python mod
 | rst_n | input | logic, active low | asynchronous reset: bias, Miller capacitor and ready all off at once |
 | en | input | logic, synchronous to clk | enable: high to wake and read, low to power down; change it just after a rising edge of clk |
 | ready | output | logic 0 / vdd | high once the read is good: READY_DELAY cycles after the Miller capacitor is connected |
+| range1, range0 | input | logic 0 / vdd, static | the feedback range: 00 (and 11) 20 kohm, 01 10 kohm, 10 40 kohm (section 9); change only in power-down |
 
 ## 3. Operating conditions
 
@@ -56,6 +58,7 @@ Python on the kit's PCells), the sequencer in SystemVerilog (rtl/), a Python mod
 | rst_n after power-up | held low for at least 6 us, counted from the start of vdd's rise; the reference may be up to 10% low and start up to 0.5 us after vdd (the bias line's 5 pF decoupling charges from it: section 3.2) |
 | en | synchronous to clk; an edge that samples en low powers the amplifier down at once, as rst_n does, also in the middle of a wake-up |
 | column step | with en or up to 30 ns after it, for ready to mark a good read (section 3.3) |
+| range1, range0 | static; change them only in power-down, at least one clk cycle after the edge that samples en low and at least 200 ns before en rises (section 9) |
 
 ### 3.1 What vpc draws
 
@@ -269,7 +272,7 @@ the bias line has come down, then rises, overshoots and rings into the band, ove
 
 ![layout of reetia_core](layout_core.png)
 
-reetia_core, 109.0 x 76.2 um, drawn by layout/reetia_core.py: the input pair as a 1-D common centroid with dummies,
+reetia_core, 112.5 x 76.2 um, drawn by layout/reetia_core.py: the input pair as a 1-D common centroid with dummies,
 the mirror interdigitated with end dummies; DRC clean and LVS matched in the run of section 4.
 
 ## 7. The model of a burst
@@ -328,3 +331,37 @@ register runs behind an OR-type clock gate (gclk = clk | ~(en | busy)), so in po
   fast setup 2.468 ns, hold 0.163 ns; the clock gate's own checks: setup 1.709 / 2.468 ns, hold 0.933 / 0.395 ns.
 - Supply current: the synthesised netlist (29 kit cells) runs beside the sequencer in the supply and power-down
   benches, on the same clk, rst_n and en; its current is in active_current and powerdown_current above.
+
+## 9. Feedback ranges
+
+You select the feedback resistor with range1 and range0. Each range has its own Rf and Cf; the 40 kohm range also
+drops a 0.265 pF segment of the Miller capacitor, so that the amplifier's unity gain rises as the feedback factor
+falls (design note "The 40 kohm range: its Cf and the amplifier's unity gain").
+
+| range1 range0 | Rf | full-scale column | Cf | Miller capacitor |
+|---|---|---|---|---|
+| 00 (and 11) | 20 kohm | 20 uA | 0.475 pF | 0.80 pF |
+| 01 | 10 kohm | 40 uA | 0.95 pF | 0.80 pF |
+| 10 | 40 kohm | 9 uA | 0.347 pF | 0.534 pF |
+
+Each branch joins the amplifier's output through a loop switch, inside the loop, and the pin out through a load
+switch that carries only the load's current, so neither switch is in the transimpedance and the column node is held
+at vcm in every range. The 40 kohm range's full scale is 9 uA so that its read level stays at or under 0.89 V at
+1.08 V, the level the output stage was sized for (design review R26).
+
+Each range's rows, at every corner, in the run of record named in section 4: the worst figure over the four corners,
+with its corner. The 20 kohm column is the specification's own rows.
+
+<!-- ranges: begin -->
+<!-- ranges: end -->
+
+When you may change the code: only in power-down, at least one clk cycle after the edge that samples en low (the
+sequencer has then opened the Miller capacitor and the bias), and at least 200 ns before en rises. The switches are
+static logic and settle within nanoseconds; the bias phase of the next wake-up precharges the new branch with out.
+The modes bench changes the code to 40 kohm 100 ns into a power-down, wakes 200 ns later, and changes it back
+(rows modes_wake, modes_ready and range_change_ready). Every range uses the same ready delay.
+
+The loop switch reaches its largest resistance at mid-swing at the slow corners, under the design review's 80 ohm
+only at the read level (row loop_switch_read; the switch bench prints the largest over 0.42 to 0.90 V as
+r_loop_max_ohm, and signoff/pending lists it).
+
