@@ -8,10 +8,10 @@ ROOT    := $(CURDIR)
 VENV    := $(ROOT)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 CONFIG  := signoff/reetia.toml
-# every configuration in signoff/: the whole circuit and its feedback ranges (side by side, cores split 5 and 3), then
-# the loop on the schematic and the drawn core
-PAIR    := signoff/reetia.toml signoff/reetia_ranges.toml
-CONFIGS := signoff/reetia_schematic.toml signoff/reetia_core.toml
+# every configuration in signoff/: the whole circuit on 6 cores, and beside it, one after another on 2 cores, its
+# feedback ranges, the loop on the schematic and the drawn core
+MAIN    := signoff/reetia.toml
+OTHERS  := signoff/reetia_ranges.toml signoff/reetia_schematic.toml signoff/reetia_core.toml
 BENCH   ?= wake
 CORNER  ?= typ
 
@@ -82,17 +82,16 @@ crossings: setup cosim layout netlist
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-# each configuration runs whole even when one before it fails; the target fails if any did. The pair runs side by
-# side, each into its log in build/, printed when both are done.
+# each configuration runs whole even when one before it fails; the target fails if any did. The two lines of runs
+# go side by side, each into its log in build/, printed when both are done.
 signoff: setup cosim layout netlist
-	@status=0; mkdir -p build; \
-	echo "== signoff run $(word 1,$(PAIR)) -j 5 and $(word 2,$(PAIR)) -j 3, side by side"; \
-	signoff run $(word 1,$(PAIR)) -j 5 >build/signoff_pair_1.log 2>&1 & p1=$$!; \
-	signoff run $(word 2,$(PAIR)) -j 3 >build/signoff_pair_2.log 2>&1 & p2=$$!; \
-	wait $$p1 || status=1; wait $$p2 || status=1; \
-	echo "== signoff run $(word 1,$(PAIR))"; cat build/signoff_pair_1.log; \
-	echo "== signoff run $(word 2,$(PAIR))"; cat build/signoff_pair_2.log; \
-	for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
+	@mkdir -p build; : >build/signoff_others.log; echo "== signoff run $(MAIN) -j 6, and beside it $(OTHERS) -j 2 (logs in build/signoff_*.log)"; \
+	signoff run $(MAIN) -j 6 >build/signoff_main.log 2>&1 & main=$$!; \
+	( status=0; for c in $(OTHERS); do signoff run $$c -j 2 >>build/signoff_others.log 2>&1 || status=1; done; \
+	  exit $$status ) & others=$$!; \
+	status=0; wait $$main || status=1; wait $$others || status=1; \
+	echo "== signoff run $(MAIN)"; cat build/signoff_main.log; \
+	echo "== signoff run $(OTHERS)"; cat build/signoff_others.log; exit $$status
 
 test: pytest signoff
 

@@ -5,15 +5,13 @@ reetia modes: wake-up after short enables, quick re-enables, back-to-back bursts
 * low for g cycles, then high for 950 ns (a wake-up that is measured), then 300 ns of power-down. Then two full reads
 * back to back with one cycle of en low between them (the second gets a full bias phase: R27); then a read with rst_n
 * low for two cycles 400 ns into it, en staying high, measured from rst_n's rise; then 300 ns of power-down and a read
-* whose column steps 30 ns after en, the latest that the datasheet allows (R21). Then the range changes to 40 kohm
-* 100 ns into a power-down (22816): an idle span (23016 to 23616, the range's own idle level), a wake on its 9 uA
-* step at 23916, and back to 20 kohm in power-down (24966) for a wake at 25166. Events measured (post script): k1g1
+* whose column steps 30 ns after en, the latest that the datasheet allows (R21). Events measured (post script): k1g1
 * at 926, k1g10 2286, k1g30 3846, k2g1 5126, k2g10 6496, k2g30 8066, k3g1 9356, k3g10 10736, k3g30 12316, k5g1
-* 13626, k5g10 15026, k5g30 16626, b2b_first 17876, b2b_second 18836, rst_mid_read 20506, late_step 21766,
-* range_40k 23916, range_back 25166.
+* 13626, k5g10 15026, k5g30 16626, b2b_first 17876, b2b_second 18836, rst_mid_read 20506, late_step 21766.
 * Figures: worst_wake_ns and worst_ready_margin_ns over all events (post script), one wake figure an event, and the
-* late step's ready margin late_step_margin_ns, and range_change_wake_ns, range_change_margin_ns of the 40 kohm wake.
+* late step's ready margin late_step_margin_ns.
 .include ../spice/reetia.spice
+.include range.inc
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
 rvcm vcms vcm 100
@@ -35,16 +33,9 @@ ven en 0 pwl(0 0 106n 0 106.1n {vdd} 606n {vdd} 606.1n 0
 + 14876n 0 14876.1n {vdd} 14926n {vdd} 14926.1n 0 15026n 0 15026.1n {vdd} 15976n {vdd} 15976.1n 0
 + 16276n 0 16276.1n {vdd} 16326n {vdd} 16326.1n 0 16626n 0 16626.1n {vdd} 17576n {vdd} 17576.1n 0
 + 17876n 0 17876.1n {vdd} 18826n {vdd} 18826.1n 0 18836n 0 18836.1n {vdd} 19786n {vdd} 19786.1n 0
-+ 20086n 0 20086.1n {vdd} 21456n {vdd} 21456.1n 0 21766n 0 21766.1n {vdd} 22716n {vdd} 22716.1n 0
-+ 23016n 0 23016.1n {vdd} 23616n {vdd} 23616.1n 0 23916n 0 23916.1n {vdd} 24866n {vdd} 24866.1n 0
-+ 25166n 0 25166.1n {vdd} 26116n {vdd} 26116.1n 0)
-* the range: 40 kohm from 22816 to 24966 ns, in power-down at both changes
-vrng0 range0 0 0
-vrng1 range1 0 pwl(0 0 22816n 0 22816.1n {vdd} 24966n {vdd} 24966.1n 0)
-* the column follows en from 906 ns on (off in power-down, 20 uA when enabled, 9 uA in 40 kohm), but for the late
-* step (30 ns after en) and the idle span in 40 kohm
-bcol iin 0 i = v(en) > 0.5*{vdd} && time > 900n && (time < 21700n || time > 21796n) && (time < 23000n || time > 23700n)
-+ ? (time > 23700n && time < 24900n ? 9u : 20u) : 0
++ 20086n 0 20086.1n {vdd} 21456n {vdd} 21456.1n 0 21766n 0 21766.1n {vdd} 22716n {vdd} 22716.1n 0)
+* the column follows en from 906 ns on (off in power-down, 20 uA when enabled), but for the late step: 30 ns after en
+bcol iin 0 i = v(en) > 0.5*{vdd} && time > 900n && (time < 21700n || time > 21796n) ? 20u : 0
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
@@ -52,7 +43,7 @@ xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready range0 range1 reetia
 * save only what the figures use (a run with every node is slow and large)
 .save v(out) v(en) v(rst_n) v(ready)
 .control
-tran 0.5n 26166n
+tran 0.5n 22766n
 set wr_singlescale
 set wr_vecnames
 wrdata modes.txt v(out) v(en) v(rst_n) v(ready)

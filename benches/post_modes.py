@@ -4,9 +4,7 @@ Events are found in the waveforms themselves: every rising edge of en after whic
 shortest settling window (800 ns), and every rising edge of rst_n after the first (a reset in mid-read, en high).
 Each is settled by the project's measurement (reetia.measure) in the window that ends where en next falls, with the
 idle level of the first awake span (500 to 600 ns). Prints one wake figure an event, then worst_wake_ns,
-worst_ready_margin_ns, and late_step_margin_ns: ready's margin on the read whose column steps 30 ns after en, and range_change_wake_ns and
-range_change_margin_ns: the wake on the 40 kohm range after the range changed in power-down, settled against that
-range's own idle span.
+worst_ready_margin_ns, and late_step_margin_ns: ready's margin on the read whose column steps 30 ns after en.
 """
 import math
 import os
@@ -18,10 +16,6 @@ IDLE = (500.0, 600.0)
 FILE = "modes.txt"
 # en's rise of the read whose column steps 30 ns after en (the deck's schedule)
 LATE_STEP_EN_NS = 21766.0
-# the 40 kohm span of the deck's schedule, its own idle span, and its wake's en
-RANGE_SPAN = (22816.0, 24966.0)
-IDLE_RANGE = (23500.0, 23600.0)
-RANGE_WAKE_EN_NS = 23916.0
 
 
 def main():
@@ -52,10 +46,9 @@ def main():
     if not events:
         raise measure.MeasureError("modes: no event found")
     worst_wake, worst_margin = -math.inf, math.inf
-    late_margin = range_wake = range_margin = None
+    late_margin = None
     for name, event, end in sorted(events, key=lambda e: e[1]):
-        idle = IDLE_RANGE if RANGE_SPAN[0] < event < RANGE_SPAN[1] else IDLE
-        s = measure.settle(t, out, event, idle, end=end)
+        s = measure.settle(t, out, event, IDLE, end=end)
         m = measure.ready_margin(t, ready, s)
         for note in s.notes + m.notes:
             print(f"note: {name}: {note}")
@@ -65,18 +58,12 @@ def main():
         worst_margin = min(worst_margin, m.margin_ns)
         if abs(event - LATE_STEP_EN_NS) < 2.0:
             late_margin = m.margin_ns
-        if abs(event - RANGE_WAKE_EN_NS) < 2.0:
-            range_wake, range_margin = s.time_ns, m.margin_ns
     if late_margin is None:
         raise measure.MeasureError(f"modes: no event at the late step's en ({LATE_STEP_EN_NS:g} ns)")
-    if range_wake is None:
-        raise measure.MeasureError(f"modes: no event at the 40 kohm wake's en ({RANGE_WAKE_EN_NS:g} ns)")
     print(f"events = {len(events)}")
     print(f"worst_wake_ns = {worst_wake:.2f}")
     print(f"worst_ready_margin_ns = {worst_margin:.2f}")
     print(f"late_step_margin_ns = {late_margin:.2f}")
-    print(f"range_change_wake_ns = {range_wake:.2f}")
-    print(f"range_change_margin_ns = {range_margin:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,37 @@
+"""Post script of the range_change bench: the wake on the 40 kohm range after a change in power-down, and back.
+
+Each wake is settled by the project's measurement (reetia.measure) from en's rise to en's next fall, against the
+idle level of its own range (the deck's schedule). Prints wake_40k_ns, margin_40k_ns, wake_back_ns, margin_back_ns,
+worst_wake_ns and worst_ready_margin_ns.
+"""
+import os
+from pathlib import Path
+
+from reetia import measure
+
+FILE = "range_change.txt"
+# (name, en's rise, en's fall, the idle span of its range): the deck's schedule
+WAKES = (("40k", 1806.0, 2756.0, (1400.0, 1500.0)), ("back", 3056.0, 4006.0, (500.0, 600.0)))
+
+
+def main():
+    w = measure.load(Path(os.environ.get("SIGNOFF_DIR", ".")) / FILE)
+    t, out, ready = w.time_ns, w.column("v(out)"), w.column("v(ready)")
+    wakes, margins = [], []
+    for name, rise, fall, idle in WAKES:
+        # take en's rise from the waveform, near the schedule's
+        event = measure.find_event(t, w.column("v(en)"), after=rise - 5.0, name="en")
+        s = measure.settle(t, out, event, idle, end=fall)
+        m = measure.ready_margin(t, ready, s)
+        for note in s.notes + m.notes:
+            print(f"note: {name}: {note}")
+        print(f"wake_{name}_ns = {s.time_ns:.2f}")
+        print(f"margin_{name}_ns = {m.margin_ns:.2f}")
+        wakes.append(s.time_ns)
+        margins.append(m.margin_ns)
+    print(f"worst_wake_ns = {max(wakes):.2f}")
+    print(f"worst_ready_margin_ns = {min(margins):.2f}")
+
+
+if __name__ == "__main__":
+    measure.run_post("post_range_change", main)

@@ -67,7 +67,8 @@ corner (doc/burst.md); `make crossings` (not in CI, about 40 minutes at three ru
 loop, openloop and powerdown benches at nine crossings of process, supply, temperature and passives and writes
 doc/crossings.md. The configurations in
 signoff/ are reetia.toml (the whole circuit on the drawn and extracted core, every row of the specification and the
-project's own), reetia_schematic.toml (the loop's phase margin held on the schematic, with the wire loads between
+project's own), reetia_ranges.toml (the same circuit in its 10 and 40 kohm ranges, the default range's rows that a
+range bears on; `make test` runs it beside reetia.toml), reetia_schematic.toml (the loop's phase margin held on the schematic, with the wire loads between
 blocks) and reetia_core.toml (the drawn core alone, kind analog: DRC, LVS, capacitance extraction and the open-loop
 DC gain on the extraction).
 

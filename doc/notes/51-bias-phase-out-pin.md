@@ -11,4 +11,6 @@ was at -16.7 mV and the pin at -65.2 mV, 0.5 ns before cc_en rose.
 
 **Fix.** R13 asks where Cc's out plate meets the amplifier at its release, and that plate joins q, not the pin. So
 the wake bench saves q, and out_pre_mv is q less 0.4 V. The pin's figure is still printed as out_pre_pin_mv. The
-load switch stays at 8 / 16 um: the wake rows judge the pin, and they hold.
+load switch stays at 8 / 16 um: the wake rows judge the pin, and they hold. bias_phase_out then reads -16.3 to
++19.8 mV over the corners. The planted fault replica_on_vbp, which the row caught at the pin at slow_cold, moves q by
++12 to +16 mV only and is a listed miss on signoff/pending again; x_park_on_vxa is still caught.
