@@ -48,12 +48,7 @@ def main():
     worst_wake, worst_margin = -math.inf, math.inf
     late_margin = None
     for name, event, end in sorted(events, key=lambda e: e[1]):
-        s = measure.settle(t, out, event, IDLE, end=end)
-        m = measure.ready_margin(t, ready, s)
-        for note in s.notes + m.notes:
-            print(f"note: {name}: {note}")
-        print(f"wake_{name} = {s.time_ns:.2f}")
-        print(f"margin_{name} = {m.margin_ns:.2f}")
+        s, m = measure.wake_event(name, t, out, ready, event, IDLE, end)
         worst_wake = max(worst_wake, s.time_ns)
         worst_margin = min(worst_margin, m.margin_ns)
         if abs(event - LATE_STEP_EN_NS) < 2.0:

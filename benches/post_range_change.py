@@ -1,7 +1,7 @@
 """Post script of the range_change bench: the wake on the 40 kohm range after a change in power-down, and back.
 
 Each wake is settled by the project's measurement (reetia.measure) from en's rise to en's next fall, against the
-idle level of its own range (the deck's schedule). Prints wake_40k_ns, margin_40k_ns, wake_back_ns, margin_back_ns,
+idle level of its own range (the deck's schedule). Prints wake_40k, margin_40k, wake_back, margin_back (ns),
 worst_wake_ns and worst_ready_margin_ns.
 """
 import os
@@ -21,12 +21,7 @@ def main():
     for name, rise, fall, idle in WAKES:
         # take en's rise from the waveform, near the schedule's
         event = measure.find_event(t, w.column("v(en)"), after=rise - 5.0, name="en")
-        s = measure.settle(t, out, event, idle, end=fall)
-        m = measure.ready_margin(t, ready, s)
-        for note in s.notes + m.notes:
-            print(f"note: {name}: {note}")
-        print(f"wake_{name}_ns = {s.time_ns:.2f}")
-        print(f"margin_{name}_ns = {m.margin_ns:.2f}")
+        s, m = measure.wake_event(name, t, out, ready, event, idle, fall)
         wakes.append(s.time_ns)
         margins.append(m.margin_ns)
     print(f"worst_wake_ns = {max(wakes):.2f}")

@@ -4,7 +4,7 @@ reetia range_change: a change of range in power-down, then a wake on the new ran
 * range to 40 kohm at 706; awake with the column off from 906 (40 kohm's idle level from 1400 to 1500); power-down
 * at 1506; en and the 9 uA column at 1806 (measured); power-down at 2756; the range back to 20 kohm at 2856; en and
 * the 20 uA column at 3056 (measured); power-down at 4006.
-* Figures (post script benches/post_range_change.py): wake_40k_ns, margin_40k_ns, wake_back_ns, margin_back_ns,
+* Figures (post script benches/post_range_change.py): wake_40k, margin_40k, wake_back, margin_back (ns),
 * and the worse of each pair, worst_wake_ns and worst_ready_margin_ns.
 .include ../spice/reetia.spice
 vdd vdd 0 {vdd}

@@ -23,8 +23,11 @@ or a read is not good while ready is high, at some corner or in some sequence. I
 hold but a project row, a stretch row or a budget of the architecture is missed, or when a check could not have
 caught a failure. It is low when no figure moves.
 
-The figures in the state column come from the run of record, the whole ``signoff run`` of each configuration that
-CI made (``make test``) on a clean clone of commit 9a72073 on 2026-12-25. The configuration reetia ended SIGNOFF
+The figures in the state column of R1 to R23, R27, R28 and S1 to S3 come from an earlier run of record, the whole
+``signoff run`` of each configuration that CI made (``make test``) on a clean clone of commit 9a72073 on 2026-12-25,
+on the circuits before the feedback ranges; R13 and R24 to R26 cite the README's run of record, commit e1377d1 on
+2026-12-26, in which every case that was met is met again, with the figures of the README's and the datasheet's
+tables (the feedback ranges moved most figures by a few percent). In the earlier run the configuration reetia ended SIGNOFF
 OPEN (p2_over_gbw alone, out of reach), and reetia_schematic and reetia_core ended SIGNOFF PASS. In reetia the whole
 circuit simulates the drawn core's extraction (capacitance only, so its figures are extracted), with the other cells
 from their netlists, the estimated wire loads between blocks and the pair's well junction (R22). reetia_schematic
@@ -32,11 +35,12 @@ holds the loop on the core's schematic. Each figure is a ``name = number`` line 
 that run. Figures are given as typ / slow_cold / slow_hot / fast_hot unless a corner is named. The corners are typ
 (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C) and fast_hot (ff, bcs, 1.32 V,
 100 C). A case is met when its rows passed in that run. A figure marked printed is printed by its bench and judged
-by no row. The crossings' figures are those of doc/crossings.md (``make crossings``, on the same circuits).
+by no row. The crossings' figures are those of doc/crossings.md (``make crossings``), which names its run.
 
 In the run of record every case of R1 to R23, R27, S1 and S2 is met except p2_over_gbw (R2, R14), which stays
-printed as unmet with its best figure, out of reach after four recorded attempts. R24 to R26 and R28's array test
-wait on parts not built yet (the programmable range and the four-column array, both on the pending list). Five
+printed as unmet with its best figure, out of reach after four recorded attempts. R24 to R26 are built and met in
+the README's run of record, but for R25's 80 ohm at every level (pending: range_switch_ohm). R28's array test waits
+on the four-column array, on the pending list. Five
 budgets of the architecture's first cut that no row judges are out of reach by their recorded attempts and stand on
 the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are named in the rows of R1, R3 and R5.
 
@@ -191,11 +195,11 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - project row bias_phase_out (out less vcm's 0.4 V, 0.5 ns before cc_en rises, within 50 mV either way).
        wake printed vcm's current in the bias phase, ivcm_bias_ua (ivpc_bias_ua since vpc). Planted faults
        replica_on_vbp and x_park_on_vxa, each in the schematic and the layout.
-     - Met, with 6 mV to spare at slow_cold. out_pre_mv -0.27 / 43.78 / 32.67 / -0.83 mV, ivpc_bias_ua -8.3 /
-       48.6 / 58.1 / 15.1 uA (printed). On the drawn core out ends the phase on the slope of its recovery at
-       slow_cold, because vcn is clamped in power-down and its drawn wiring slows its rise (design note "The bias
-       phase on the drawn core"). Both planted faults are caught: replica_on_vbp at 55.3 mV at slow_cold (with
-       out's precharge on vpc; a listed miss before it).
+     - Met (the README's run of record). out_pre_mv, the amplifier's output at Cc's release, -2.74 / -16.28 /
+       19.82 / -0.85 mV; the pin behind the range's load switch -3.44 / -64.88 / 14.32 / -1.06 mV (printed; design
+       note "bias_phase_out read on the pin behind the load switch"). ivpc_bias_ua 5.2 / 43.9 / 62.8 / 28.3 uA
+       (printed). x_park_on_vxa is caught; replica_on_vbp moves out_pre_mv by +12 to +16 mV only and is a listed
+       miss (signoff/pending).
    * - R14
      - The non-dominant poles sat about twice gm1 / (2 pi Cc) up, p2_over_gbw 1.46 at typ against the
        specification's rule of three.
@@ -296,7 +300,9 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        m5_margin, m5_margin_mv at least 0).
      - Met. The well (about 41 fF at 0.9 V) moved p2_over_gbw from 2.23 to 2.14 at typ and the phase margin at
        fast_hot from 62.2 to 62.0 deg; M5's margin less the rail's 8.2 ohm is 8.0 mV at slow_hot and 8.0 mV at
-       the crossing fs, 1.08 V, 100 C (design note "The pair's well junction was in no netlist").
+       the crossing fs, 1.08 V, 100 C (design note "The pair's well junction was in no netlist"). The kit's diode
+       later voided operating points, and the well is now its capacitance at cs = 0.9 V, 41 fF (design note "The
+       pair's well diode and the operating point").
    * - R23
      - The margins at the specification's crossings were thin (DC gain, phase margin and M5's margin at ff and fs
        at 1.08 V and 100 C), and the crossings had never been run or recorded by the project.
@@ -316,7 +322,10 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        the amplifier's unity gain"). No range misses 80 ns, so ready keeps one delay.
      - loop, settle and wake in each range, every corner (rows phase_margin_r10 and _r40, settling_r10 and _r40,
        ready_r10 and _r40), and the modes bench's wake after a change of range (range_change_ready)
-     - STATE_R24
+     - Met (the README's run of record, signoff/reetia_ranges.toml). 40 kohm: phase margin 61.56 deg at fast_hot,
+       settling 76.69 ns at slow_cold, wake-up 111.1 ns and ready margin 8.19 ns at slow_hot; 10 kohm: 68.88 deg,
+       63.19 ns, 93.91 ns and 25.41 ns. After a change of range in power-down: range_change_wake and
+       range_change_ready met.
    * - R25
      - A q-side range switch of 1 kohm makes a pole with o_k's load near 105 to 120 MHz (phase margin about 47 deg
        at fast_hot), and its drop exceeds M5's margin at slow_hot.
@@ -327,14 +336,17 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        fast_hot"; pending: range_switch_ohm).
      - phase margin and m5_margin_mv in each range (rows phase_margin, m5_margin and their _r10 and _r40 rows); the
        switch bench (rows loop_switch_read and its _r10 and _r40 rows)
-     - STATE_R25
+     - Met for its rows (the README's run of record): phase margin at fast_hot 61.80 / 68.88 / 61.56 deg in 20 /
+       10 / 40 kohm; M5's margin at slow_hot 6.9 / 25.8 / 8.2 mV; the loop switch at the read level 54 ohm at most.
+       Not met: 80 ohm at every level (at most 863 ohm at slow_cold; pending: range_switch_ohm).
    * - R26
      - In the 40 kohm range at 10 uA the read level at slow_hot puts M5 in triode and the DC gain under 60 dB,
        since the idle level vcm Rf / Rcol doubles with Rf.
      - high
      - The 40 kohm range's full scale is 9 uA, so that the read level stays at or under 0.89 V.
      - dc_gain and m5_margin_mv at each range's read point (rows dc_gain_r40, m5_margin_r40), every corner
-     - STATE_R26
+     - Met (the README's run of record): in 40 kohm the DC gain is 61.54 dB and M5's margin 8.2 mV at slow_hot;
+       the read level at slow_hot is 0.890 V.
    * - R27
      - Stopping the precharge at entry would leave the loop uncompensated for a cycle (cc_en low, bias on, X held by
        nothing). An en low for one cycle mid-read keeps bias_en high, so the loop runs uncompensated for 20 ns.

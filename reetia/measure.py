@@ -348,6 +348,19 @@ def ready_margin(t: np.ndarray, ready: np.ndarray, settling: Settling, level: fl
     return Margin(t_ready - settling.settled_at_ns, t_ready, tuple(notes))
 
 
+
+def wake_event(name: str, t: np.ndarray, out: np.ndarray, ready: np.ndarray, event: float, idle: tuple,
+               end: float) -> tuple:
+    """Settles one wake-up of a bench with several (from its event to end, against idle) and gives ready's margin;
+    prints the notes of both, then wake_NAME and margin_NAME. Returns (settling, margin)."""
+    s = settle(t, out, event, idle, end=end)
+    m = ready_margin(t, ready, s)
+    for note in s.notes + m.notes:
+        print(f"note: {name}: {note}")
+    print(f"wake_{name} = {s.time_ns:.2f}")
+    print(f"margin_{name} = {m.margin_ns:.2f}")
+    return s, m
+
 def _parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(prog="python3 -m reetia.measure",
                                      description="0.1% settling of an ngspice wrdata waveform (times in ns).")

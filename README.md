@@ -51,7 +51,7 @@ bias_en at the first clock edge that samples en: the amplifier runs with X and C
 of the output stage on M5's own line that sits where M6 sinks M5's current (R13), and out and iin precharged to vpc
 through transmission gates; vcm reaches M2's gate alone (R18, R28). One cycle later cc_en connects Cc with every node that it touches at its operating
 voltage, and the loop settles from there. ready follows READY_DELAY cycles later (default 10: the slowest wake figure
-of the first cut, about 93 ns, plus two cycles; the slowest in the run of record is 94.4 ns, and 105.7 ns in the
+of the first cut, about 93 ns, plus two cycles; the slowest in the run of record is 99.3 ns, and 109.0 ns in the
 modes bench for a column that steps 30 ns after en, extracted).
 
 
@@ -89,26 +89,28 @@ prints signoff/pending.
 ## Results
 
 Every figure below is from the run of record: the whole `signoff run` of each configuration in signoff/ that
-.ci/run made on a clean clone of commit 9a72073 with an empty HOME on 2026-12-25 (`make test`). Last lines:
-signoff/reetia.toml `SIGNOFF OPEN` (what fails is on signoff/pending: p2_over_gbw, out of reach),
-signoff/reetia_schematic.toml `SIGNOFF PASS`, signoff/reetia_core.toml `SIGNOFF PASS`. Corners: typ (tt, 1.2 V,
-27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs, 1.32 V, 100 C). The
-benches at the specification's crossings are in doc/crossings.md (`make crossings`, outside CI).
+.ci/run made on a clean clone of commit e1377d1 with an empty HOME on 2026-12-26 (`make test`, 25.8 minutes). Last
+lines: signoff/reetia.toml `SIGNOFF OPEN` (what fails is on signoff/pending: p2_over_gbw, out of reach, and the
+planted fault replica_on_vbp, a listed miss), signoff/reetia_ranges.toml, signoff/reetia_schematic.toml and
+signoff/reetia_core.toml `SIGNOFF PASS`. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot
+(ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs, 1.32 V, 100 C). The table holds the default 20 kohm range; the other two
+ranges' rows are in the datasheet, section "Feedback ranges". The benches at the specification's crossings are in
+doc/crossings.md (`make crossings`, outside CI).
 
 <!-- results: begin -->
 | row (bench) | limit | source | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|---|
-| wakeup (wake) | <= 200 ns | extracted | 77.09 | 91.90 | 94.37 | 84.27 | met |
-| wakeup_fast (wake) | <= 100 ns (stretch) | extracted | 77.09 | 91.90 | 94.37 | 84.27 | met (stretch) |
-| wakeup_typ (wake) | <= 200 ns at typ | extracted | 77.09 |  |  |  | met |
-| settling (settle) | <= 80 ns | extracted | 57.81 | 72.42 | 74.91 | 65.24 | met |
-| dc_gain (openloop) | >= 60 dB | extracted | 70.49 | 66.04 | 61.40 | 70.32 | met |
-| phase_margin (loop) | >= 60 deg | extracted | 70.12 | 79.11 | 74.40 | 62.02 | met |
-| offset (offset) | <= 2 mV at typ, 40 seeds (sigma) | extracted | 1.42 (sigma of 40 samples) |  |  |  | met |
+| wakeup (wake) | <= 200 ns | extracted | 81.59 | 98.55 | 99.34 | 88.65 | met |
+| wakeup_fast (wake) | <= 100 ns (stretch) | extracted | 81.59 | 98.55 | 99.34 | 88.65 | met (stretch) |
+| wakeup_typ (wake) | <= 200 ns at typ | extracted | 81.59 |  |  |  | met |
+| settling (settle) | <= 80 ns | extracted | 60.38 | 75.41 | 78.23 | 70.44 | met |
+| dc_gain (openloop) | >= 60 dB | extracted | 70.47 | 65.97 | 61.27 | 70.31 | met |
+| phase_margin (loop) | >= 60 deg | extracted | 69.61 | 77.54 | 74.18 | 61.80 | met |
+| offset (offset) | <= 2 mV at typ, 40 seeds (sigma) | extracted | 1.49 (sigma of 40 samples) |  |  |  | met |
 | active_current (supply) | <= 1.2 mA at typ | extracted | 0.820 |  |  |  | met |
-| powerdown_current (powerdown) | <= 5 uA at fast_hot | extracted |  |  |  | 3.37 | met |
-| noise (noise) | <= 400 uV at typ (stretch) | extracted | 332.6 |  |  |  | met (stretch) |
-| model_settling (model) | <= 10 % at typ | model vs extracted | 0.088 |  |  |  | met |
+| powerdown_current (powerdown) | <= 5 uA at fast_hot | extracted |  |  |  | 3.47 | met |
+| noise (noise) | <= 400 uV at typ (stretch) | extracted | 331.1 |  |  |  | met (stretch) |
+| model_settling (model) | <= 10 % at typ | model vs extracted | 3.45 |  |  |  | met |
 | sequencer_bench (seq_bench) | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
 | sequencer_reset (seq_reset) | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
 | sequencer_route (seq_flow) | <= 0 at typ | routed (OpenROAD) | 0 |  |  |  | met |
@@ -117,40 +119,40 @@ benches at the specification's crossings are in doc/crossings.md (`make crossing
 | sequencer_setup_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 2.47 |  |  |  | met |
 | sequencer_hold_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 0.163 |  |  |  | met |
 | sequencer_derate (seq_flow) | >= 5 % at typ | routed (OpenROAD) | 5 |  |  |  | met |
-| project: ready_after_settled (wake) | >= 0 ns | extracted | 42.20 | 27.42 | 24.95 | 35 | met |
-| project: wake_mismatch (wake) | <= 200 ns at typ, 10 seeds (each) | extracted | 76.74 to 77.51 (10 seeds) |  |  |  | met |
-| project: ready_mismatch (wake) | >= 0 ns at typ, 10 seeds (each) | extracted | 41.78 to 42.56 (10 seeds) |  |  |  | met |
-| project: p2_over_gbw (openloop) | >= 3 at typ | extracted | 2.14 |  |  |  | **not met** (pending) |
-| project: systematic_offset (offset) | >= -0.5 mV and <= 0.5 mV | extracted | 0.130 | 0.370 | -0.092 | -0.459 | met |
-| project: modes_wake (modes) | <= 200 ns | extracted | 87.56 | 103.2 | 105.7 | 94.59 | met |
-| project: modes_ready (modes) | >= 0 ns | extracted | 31.74 | 16.08 | 13.65 | 24.68 | met |
-| project: powerup_wake (powerup) | <= 200 ns | extracted | 77.18 | 92.65 | 94.57 | 86.55 | met |
-| project: powerup_ready (powerup) | >= 0 ns | extracted | 42.12 | 26.67 | 24.75 | 32.73 | met |
-| project: powerup_bias_settled (powerup) | <= 4615 ns | extracted | 3770 | 4204 | 4261 | 3449 | met |
-| project: plate_x (powerdown) | >= -50 mV and <= 50 mV at fast_hot | extracted |  |  |  | -17.84 | met |
-| project: hold_offset (hold) | >= 50 mV | extracted | 54.95 | 55.48 | 55.55 | 53.79 | met |
-| project: hold_wake (hold) | <= 200 ns | extracted | 77.23 | 91.57 | 94.68 | 84.29 | met |
-| project: hold_ready (hold) | >= 0 ns | extracted | 42.06 | 27.75 | 24.64 | 34.99 | met |
-| project: vbp_kick_wake (wake) | <= 3 mV | extracted | 2.06 | 1.43 | 1.61 | 2.91 | met |
-| project: vbp_kick_read (settle) | <= 3 mV | extracted | 0.015 | 0.013 | 0.025 | 0.011 | met |
-| project: bias_phase_out (wake) | >= -50 mV and <= 50 mV | extracted | -0.270 | 43.78 | 32.67 | -0.830 | met |
-| project: late_step_ready (modes) | >= 0 ns | extracted | 31.74 | 16.08 | 13.65 | 24.68 | met |
-| project: vcm_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | extracted | 0.043 | 0.043 | 0.049 | 0.048 | met |
-| project: vcm_charge_wake (wake) | >= -0.1 pC and <= 0.1 pC | extracted | -0.083 | -0.079 | -0.090 | -0.081 | met |
-| project: vpc_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | extracted | -0.029 | -0.032 | -0.039 | -0.022 | met |
-| project: vpc_peak_entry (wake) | <= 0.1 mA | extracted | 0.029 | 0.010 | 0.015 | 0.033 | met |
-| project: vpc_charge_wake (wake) | >= -1 pC and <= 1 pC | extracted | -0.076 | 0.390 | 0.551 | 0.158 | met |
-| project: vpc_swing_wake (wake) | <= 2.5 pC | extracted | 0.996 | 1.19 | 0.793 | 0.637 | met |
-| project: vpc_peak_wake (wake) | <= 4.5 mA | extracted | 2.27 | 1.82 | 1.68 | 2.07 | met |
-| project: m5_margin (openloop) | >= 0 mV | extracted | 204.1 | 54.43 | 8.00 | 334.9 | met |
-| project: hold_speedup (compare) | >= 5 | extracted vs plain schematic | 17.80 | 18.55 | 14.76 | 11.65 | met |
+| project: ready_after_settled (wake) | >= 0 ns | extracted | 37.71 | 20.77 | 19.98 | 30.63 | met |
+| project: wake_mismatch (wake) | <= 200 ns at typ, 10 seeds (each) | extracted | 80.80 to 98.41 (10 seeds) |  |  |  | met |
+| project: ready_mismatch (wake) | >= 0 ns at typ, 10 seeds (each) | extracted | 20.89 to 38.50 (10 seeds) |  |  |  | met |
+| project: p2_over_gbw (openloop) | >= 3 at typ | extracted | 1.99 |  |  |  | **not met** (pending) |
+| project: systematic_offset (offset) | >= -0.5 mV and <= 0.5 mV | extracted | 0.130 | 0.370 | -0.092 | -0.460 | met |
+| project: modes_wake (modes) | <= 200 ns | extracted | 90.17 | 105.8 | 109.0 | 99.69 | met |
+| project: modes_ready (modes) | >= 0 ns | extracted | 29.12 | 13.52 | 10.35 | 19.59 | met |
+| project: powerup_wake (powerup) | <= 200 ns | extracted | 81.61 | 98.43 | 99.21 | 90.87 | met |
+| project: powerup_ready (powerup) | >= 0 ns | extracted | 37.68 | 20.89 | 20.11 | 28.41 | met |
+| project: powerup_bias_settled (powerup) | <= 4615 ns | extracted | 3767 | 4203 | 4252 | 3451 | met |
+| project: plate_x (powerdown) | >= -50 mV and <= 50 mV at fast_hot | extracted |  |  |  | -24.70 | met |
+| project: hold_offset (hold) | >= 50 mV | extracted | 54.69 | 53.97 | 55.79 | 52.93 | met |
+| project: hold_wake (hold) | <= 200 ns | extracted | 81.72 | 98.35 | 99.63 | 88.66 | met |
+| project: hold_ready (hold) | >= 0 ns | extracted | 37.58 | 20.97 | 19.68 | 30.62 | met |
+| project: vbp_kick_wake (wake) | <= 3 mV | extracted | 2.06 | 1.42 | 1.60 | 2.90 | met |
+| project: vbp_kick_read (settle) | <= 3 mV | extracted | 0.014 | 0.013 | 0.025 | 0.011 | met |
+| project: bias_phase_out (wake) | >= -50 mV and <= 50 mV | extracted | -2.74 | -16.28 | 19.82 | -0.850 | met |
+| project: late_step_ready (modes) | >= 0 ns | extracted | 29.12 | 13.52 | 10.35 | 19.59 | met |
+| project: vcm_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | extracted | 0.042 | 0.040 | 0.047 | 0.046 | met |
+| project: vcm_charge_wake (wake) | >= -0.1 pC and <= 0.1 pC | extracted | -0.082 | -0.076 | -0.089 | -0.081 | met |
+| project: vpc_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | extracted | -0.036 | -0.038 | -0.048 | -0.035 | met |
+| project: vpc_peak_entry (wake) | <= 0.1 mA | extracted | 0.038 | 0.015 | 0.024 | 0.069 | met |
+| project: vpc_charge_wake (wake) | >= -1 pC and <= 1 pC | extracted | 0.063 | 0.381 | 0.605 | 0.291 | met |
+| project: vpc_swing_wake (wake) | <= 2.5 pC | extracted | 0.898 | 1.12 | 0.695 | 0.548 | met |
+| project: vpc_peak_wake (wake) | <= 4.5 mA | extracted | 2.01 | 1.66 | 1.50 | 1.75 | met |
+| project: m5_margin (openloop) | >= 0 mV | extracted | 203.0 | 53.27 | 6.91 | 334.2 | met |
+| project: hold_speedup (compare) | >= 5 | extracted vs plain schematic | 18.36 | 17.73 | 18.02 | 17.44 | met |
 | project: static_gain_error (gain) | <= 0.11 % | extracted | 0.032 | 0.033 | 0.048 | 0.043 | met |
-| dc_gain_goal (openloop) | >= 63 dB (stretch) | extracted | 70.49 | 66.04 | 61.40 | 70.32 | **not met** (stretch) |
-| phase_margin_goal (loop) | >= 65 deg (stretch) | extracted | 70.12 | 79.11 | 74.40 | 62.02 | **not met** (stretch) |
-| settling_goal (settle) | <= 70 ns (stretch) | extracted | 57.81 | 72.42 | 74.91 | 65.24 | **not met** (stretch) |
-| m5_margin_goal (openloop) | >= 40 mV (stretch) | extracted | 204.1 | 54.43 | 8.00 | 334.9 | **not met** (stretch) |
-| reetia_schematic: phase_margin (loop) | >= 60 deg | schematic | 70.27 | 79.35 | 74.68 | 62.16 | met |
-| reetia_core: dc_gain (openloop) | >= 60 dB | extracted | 70.49 | 66.04 | 61.40 | 70.32 | met |
+| dc_gain_goal (openloop) | >= 63 dB (stretch) | extracted | 70.47 | 65.97 | 61.27 | 70.31 | **not met** (stretch) |
+| phase_margin_goal (loop) | >= 65 deg (stretch) | extracted | 69.61 | 77.54 | 74.18 | 61.80 | **not met** (stretch) |
+| settling_goal (settle) | <= 70 ns (stretch) | extracted | 60.38 | 75.41 | 78.23 | 70.44 | **not met** (stretch) |
+| m5_margin_goal (openloop) | >= 40 mV (stretch) | extracted | 203.0 | 53.27 | 6.91 | 334.2 | **not met** (stretch) |
+| reetia_schematic: phase_margin (loop) | >= 60 deg | schematic | 69.55 | 77.55 | 74.23 | 61.74 | met |
+| reetia_core: dc_gain (openloop) | >= 60 dB | extracted | 70.47 | 65.97 | 61.27 | 70.31 | met |
 <!-- results: end -->
 
 The table is written by doc/results_table.py from the run's own records (`python3 -m doc.results_table`; each
@@ -168,39 +170,42 @@ The thinnest margins:
 
 | row | corner | figure | limit |
 |---|---|---|---|
-| vbp_kick_wake | fast_hot | 2.91 mV | at most 3 mV |
-| vcm_charge_wake | slow_hot | -0.090 pC | within 0.1 pC |
-| bias_phase_out | slow_cold | 43.8 mV | within 50 mV (design note "The bias phase on the drawn core") |
-| phase_margin | fast_hot | 62.0 deg | at least 60 deg (design note "Cf between phase margin and settling") |
-| dc_gain | slow_hot | 61.40 dB | at least 60 dB |
-| m5_margin | slow_hot | 8.0 mV | at least 0 mV (design note "The pair's well junction was in no netlist") |
-| powerup_bias_settled | slow_hot | 4261 ns | at most 4615 ns |
-| late_step_ready | slow_hot | 13.65 ns | at least 0 ns |
+| vbp_kick_wake | fast_hot | 2.90 mV | at most 3 mV |
+| vcm_charge_wake | slow_hot | -0.089 pC | within 0.1 pC |
+| settling | slow_hot | 78.23 ns | at most 80 ns (design note "Cf between phase margin and settling") |
+| phase_margin | fast_hot | 61.80 deg | at least 60 deg (design note "The range switches: at the output, sized at fast_hot") |
+| dc_gain | slow_hot | 61.27 dB | at least 60 dB |
+| m5_margin | slow_hot | 6.9 mV | at least 0 mV (design note "The pair's well junction was in no netlist") |
+| powerup_bias_settled | slow_hot | 4252 ns | at most 4615 ns |
+| late_step_ready | slow_hot | 10.35 ns | at least 0 ns |
+
+In the 10 and 40 kohm ranges (signoff/reetia_ranges.toml), the thinnest are the 40 kohm range's phase margin at
+fast_hot and its settling at slow_cold; the datasheet, section "Feedback ranges", gives every range's worst figures.
 
 Printed by the wake bench and judged by no row (design review R5, R12, R13), typ / slow_cold / slow_hot / fast_hot:
 
 | figure | values |
 |---|---|
-| out's largest error from 100 ns after en, % of the step (the band is 0.1%) | 0.012 / 0.011 / 0.038 / 0.018 |
-| the sources' line vbs at release, mV | 73 / 63 / 69 / 82 |
-| vbs back within 3 mV after bias_en, ns (the architecture's 20 ns: budget:vbs_settle on signoff/pending, out of reach, design note "The sources' line vbs on the read step: a stronger diode") | 27 / 16 / 38 / 30 |
-| vpc's current averaged over the bias phase, uA | -8.3 / 48.6 / 58.1 / 15.1 |
+| out's largest error from 100 ns after en, % of the step (the band is 0.1%) | 0.018 / 0.078 / 0.082 / 0.041 |
+| the sources' line vbs at release, mV | 73 / 63 / 69 / 83 |
+| vbs back within 3 mV after bias_en, ns (the architecture's 20 ns: budget:vbs_settle on signoff/pending, out of reach, design note "The sources' line vbs on the read step: a stronger diode") | 29 / 15 / 39 / 31 |
+| vpc's current averaged over the bias phase, uA | 5.2 / 43.9 / 62.8 / 28.3 |
+| the pin out at Cc's release, less 0.4 V, mV (out_pre_pin_mv; the row bias_phase_out reads the amplifier's output, design note "bias_phase_out read on the pin behind the load switch") | -3.4 / -64.9 / 14.3 / -1.1 |
 
 Planted faults (each a [[fault]] that signoff plants in a copy and runs): the slipped Cf (caught by phase_margin), X's
 bias-phase park on the wrong replica (bias_phase_out), the bias diode drawn twice as wide (settling, 87.4 ns at typ;
 it moves the model's GBW from 106.9 to 67.5 MHz and its slew from 92.8 to 46.0 V/us: `signoff sim` of the settle
 and model benches at typ on a copy of commit 6862183 with the patch applied, 2026-12-25), ready counted from bias_en in the sequencer (sequencer_bench), the pair's drain bars swapped in the layout
-(LVS, reetia_core) and MU5 on vbp (bias_phase_out, 55.3 mV at slow_cold; with out's precharge on vpc it is caught
-on the extracted core again) are caught. The project's review table, doc/design_review.rst, says how each fault of
+(LVS, reetia_core) and the Cc segment's select from the wrong range term (settling_r40, signoff/reetia_ranges.toml)
+are caught. MU5 on vbp moves bias_phase_out by +12 to +16 mV only and is a listed miss (signoff/pending). The project's review table, doc/design_review.rst, says how each fault of
 the plan's design reviews (R1 to R28, and the three cases of its second review) is covered.
 
 ![wake-up at typical](doc/wake_typ.png)
 
 The wake-up at typical (the plot is drawn by doc/plot_wake.py from the wake bench's waveform and committed with it;
-the waveform is that of `signoff sim signoff/reetia.toml wake --corner typ` on the circuits of the run of record,
-whose wake_ns and ready_margin_ns equal that run's, since the run of record keeps no waveform of the wake bench): en rises at 0; bias_en follows at the next clock edge, with out and iin precharged to vpc and the
+the waveform is the wake bench's at typ in the run of record, build/signoff/reetia/spec/wake/typ/wake.txt): en rises at 0; bias_en follows at the next clock edge, with out and iin precharged to vpc and the
 sources' line vbs kicked and restored by its diode; cc_en one cycle later; out settles into the 0.1% band (the dashed
-lines) at 77.1 ns, and ready rises 42.2 ns after that. The reference line vbp stays within 2.1 mV.
+lines) at 81.6 ns, and ready rises 37.7 ns after that. The reference line vbp stays within 2.1 mV.
 
 ### With and without the hold block
 
@@ -213,9 +218,9 @@ clock edge. In the run of record:
 
 | | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| with the hold block, wake_hold_ns | 76.99 | 92.50 | 94.17 | 84.17 |
-| usual power-down, wake_plain_ns | 1372 | 1709 | 1393 | 982 |
-| ratio, wake_ratio (project row hold_speedup, >= 5) | 17.8 | 18.5 | 14.8 | 11.7 |
+| with the hold block, wake_hold_ns | 81.44 | 98.46 | 99.25 | 88.67 |
+| usual power-down, wake_plain_ns | 1495 | 1746 | 1788 | 1547 |
+| ratio, wake_ratio (project row hold_speedup, >= 5) | 18.4 | 17.7 | 18.0 | 17.4 |
 
 With the usual power-down the 2 uA reference must pull the bias line and its 5 pF decoupling back from vdd, and
 the amplifier then slews out of its discharged state. (The plain circuit is simulated from its netlist and has no
@@ -229,11 +234,11 @@ reetia/model.py is the loop as equations, each with its source: the OTA as A(s) 
 (1 pF, 200 kohm) and the OTA's input capacitance on iin; the input offset; white and 1/f input noise with the
 resistors' thermal noise; the wake-up from the held state. Its command bench (benches/model.py, bench model) runs
 six block simulations at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the drawn core's extraction):
-open-loop AC at the read point (A(s) fitted to 0.25 dB and 1.5 deg rms), a large open-loop step (slew), .noise (the
+open-loop AC at the read point (A(s) fitted to 0.32 dB and 2.0 deg rms), a large open-loop step (slew), .noise (the
 input density), the offset's operating point, the network alone, and the whole circuit's read step. In the run of
-record at typ: a0 70.49 dB, GBW 107.3 MHz, the pair at 398.4 MHz (zeta 0.45), the zero at 1831 MHz, slew 94.6 V/us,
-en 12.0 nV/sqrt(Hz) white with a 481 kHz 1/f corner; the model settles in 57.85 ns against the transistors' 57.80
-ns: settle_error_pct 0.09 (row model_settling, at most 10%). `make burst` (not in CI) runs the bench at every corner
+record at typ: a0 70.47 dB, GBW 106.8 MHz, the pair at 354.2 MHz (zeta 0.46), the zero at 687 MHz, slew 92.4 V/us,
+en 12.0 nV/sqrt(Hz) white with a 481 kHz 1/f corner; the model settles in 58.28 ns against the transistors' 60.36
+ns: settle_error_pct 3.45 (row model_settling, at most 10%). `make burst` (not in CI) runs the bench at every corner
 and then the model over 10240 reads a corner in bursts (doc/burst.md, with its run, on the circuits before the vpc
 pin and the pair's well junction): the read-out error is led by
 the untrimmed input offset (about 0.39% of full scale rms), then noise (0.07 to 0.10%) and the static gain error;

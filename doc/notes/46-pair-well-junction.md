@@ -14,3 +14,6 @@ vdd label to M5, from M5's margin. Effect (`signoff sim signoff/reetia.toml BENC
 a589bbf, extracted core): p2_over_gbw 2.23 -> 2.14 at typ, phase margin 62.2 -> 62.0 deg at fast_hot, M5's margin
 12.4 -> 8.0 mV at slow_hot (the rail's drop 4.8 mV of it); DC gain unchanged at 61.40 dB at slow_hot. The rows hold;
 the margin goals do not (design note "The margin goals: what each costs").
+
+The diode was later replaced by its capacitance at cs = 0.9 V, 41 fF, since it voided operating points (design note
+"The pair's well diode and the operating point").
