@@ -25,7 +25,7 @@ caught a failure. It is low when no figure moves.
 
 The figures in the state column of R1 to R23, R27, R28 and S1 to S3 come from an earlier run of record, the whole
 ``signoff run`` of each configuration that CI made (``make test``) on a clean clone of commit 9a72073 on 2026-12-25,
-on the circuits before the feedback ranges; R13 and R24 to R26 cite the README's run of record, commit e1377d1 on
+on the circuits before the feedback ranges; R13, R19, R23 and R24 to R26 cite the README's run of record, commit e1377d1 on
 2026-12-26, in which every case that was met is met again, with the figures of the README's and the datasheet's
 tables (the feedback ranges moved most figures by a few percent). In the earlier run the configuration reetia ended SIGNOFF
 OPEN (p2_over_gbw alone, out of reach), and reetia_schematic and reetia_core ended SIGNOFF PASS. In reetia the whole
@@ -266,10 +266,10 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - powerdown (project row plate_x, within 50 mV either way at fast_hot). hold (project rows hold_offset, at
        least 50 mV shown absorbed, hold_wake, at most 200 ns, and hold_ready, at least 0 ns). make crossings
        (plate_x at every crossing).
-     - Met. plate_x -17.8 mV at fast_hot; at the crossings -36.7 to +48.9 mV, the largest at sf, 1.08 V, 100 C,
-       inside the hold bench's offsets. The hold bench starts 54.9 / 55.5 / 55.6 / 53.8 mV off (the lesser side)
-       and wakes in 77.2 / 91.6 / 94.7 / 84.3 ns, ready 42.1 / 27.8 / 24.6 / 35.0 ns after the output settled
-       (design note "The plate row read across a closed switch").
+     - Met (the README's run of record and doc/crossings.md). plate_x -24.7 mV at fast_hot; at the crossings
+       -40.8 to +47.6 mV, the largest at sf, 1.08 V, 100 C, inside the hold bench's offsets. The hold bench starts
+       54.7 / 54.0 / 55.8 / 52.9 mV off (the lesser side) and wakes in 81.7 / 98.4 / 99.6 / 88.7 ns, ready 37.6 /
+       21.0 / 19.7 / 30.6 ns after the output settled (design note "The plate row read across a closed switch").
    * - R20
      - The datasheet's 3 us of reset after power-up had 3% of margin with an exact 2 uA present from the first
        instant, and vbp's settling was measured against its own mean, so a line still moving read as settled.
@@ -310,9 +310,10 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - ``make crossings`` runs wake, settle, loop, openloop and powerdown at eight crossings and writes their record
        to the documentation, failures too.
      - ``make crossings`` and its record (doc/crossings.md), also at fs, 1.32 V, 100 C for R19
-     - Met at every crossing but p2_over_gbw (out of reach). Worst: DC gain 60.53 dB (ff, 1.08 V, 100 C, wcs), phase
-       margin 61.03 deg (ff, 1.08 V, 100 C, bcs), settling 73.39 ns and wake-up 93.02 ns and M5's margin 8.02 mV
-       (fs, 1.08 V, 100 C), plate_x 48.87 mV (sf, 1.08 V, 100 C).
+     - Met at every crossing but p2_over_gbw (out of reach), in the default range (doc/crossings.md, on the circuits
+       of the README's run of record). Worst: DC gain 60.47 dB (ff, 1.08 V, 100 C, wcs), phase margin 60.53 deg (ff,
+       1.08 V, 100 C, bcs), settling 77.12 ns and wake-up 98.64 ns and M5's margin 7.05 mV (fs, 1.08 V, 100 C),
+       plate_x 47.61 mV (sf, 1.08 V, 100 C). The 10 and 40 kohm ranges were not run at the crossings.
    * - R24
      - With Rf Cf held, the 40 kohm range's crossover falls on its own feedback zero. Phase margin about 52 deg at
        fast_hot, settling about 110 ns, and ready before the read is good.

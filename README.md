@@ -63,7 +63,7 @@ modes bench for a column that steps 30 ns after en, extracted).
 `make sim BENCH=settle CORNER=slow_hot` runs one bench at one corner while designing; `make layout` draws the core
 (layout/reetia_core.py in KLayout's Python, $PYTHON_EXE) into build/gds/reetia_core.gds; `make seq` runs the
 sequencer's bench and reset test by hand; `make burst` (not in CI, minutes) runs the model over long bursts at each
-corner (doc/burst.md); `make crossings` (not in CI, about 40 minutes at three runs at once) runs the wake, settle,
+corner (doc/burst.md); `make crossings` (not in CI, about 30 minutes at three runs at once) runs the wake, settle,
 loop, openloop and powerdown benches at nine crossings of process, supply, temperature and passives and writes
 doc/crossings.md. The configurations in
 signoff/ are reetia.toml (the whole circuit on the drawn and extracted core, every row of the specification and the
@@ -350,12 +350,12 @@ hand-made samples for `last_exit`, and on a real ngspice RC step.
 |---|---|
 | spice/ | one leaf cell a file (reetia_core, reetia_bias, reetia_park, reetia_fb), hand-written SPICE subcircuits with the reasons for their sizes beside the devices; reetia_analog.spice and reetia.spice, the levels above, which the decks include; reetia_core_plain, reetia_bias_plain and reetia_plain.spice, the comparison circuit with the usual power-down (not part of the IP) |
 | rtl/ | the wake-up sequencer in SystemVerilog (reetia_seq, its OR-type clock gate reetia_seq_cg) and its d_cosim wrapper (reetia_seq_cosim.v) |
-| benches/ | one plain ngspice deck a bench and the post scripts that measure their waveforms; model.py, the model's command bench; seq_tb.sv and seq_reset_tb.sv, the sequencer's self-checking bench and reset test, with seq_sim.sh that runs them in Icarus |
+| benches/ | one plain ngspice deck a bench and the post scripts that measure their waveforms; range.inc, the feedback range's pins and full-scale step that the decks include (deck parameter rng); model.py, the model's command bench; seq_tb.sv and seq_reset_tb.sv, the sequencer's self-checking bench and reset test, with seq_sim.sh that runs them in Icarus |
 | flow/ | the sequencer through the kit's stock OpenROAD flow: seq_flow.sh (the command bench seq_flow), config.mk, constraint.sdc, the timing script and the figures' parser; the clock gate on sg13g2_or2_1; netlist_to_spice.py, which writes the synthesised netlist as a subcircuit of the kit's cells for the current benches (`make netlist`) |
 | reetia/ | Python: measure.py, the 0.1% settling measurement; model.py, the model of a read; burst.py, the model over long bursts (`make burst`) |
-| signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia_schematic.toml (the loop on the schematic), reetia_core.toml (the drawn core, kind analog); the three locked limits files they include (the specification's limits, copies: not edited here); pending (what is not met yet) |
+| signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia_ranges.toml (the 10 and 40 kohm ranges' rows), reetia_schematic.toml (the loop on the schematic), reetia_core.toml (the drawn core, kind analog); the three locked limits files they include (the specification's limits, copies: not edited here); pending (what is not met yet) |
 | layout/ | reetia_core.py, the drawn core: one KLayout Python script from the kit's PCells (`make layout`) |
-| tests/ | test_measure.py, test_benches.py and test_model.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults (a slipped Cf, the bias-phase replica on the wrong line, X's bias-phase park on the wrong replica, the bias diode drawn twice as wide, the pair's drain bars swapped in the layout, ready counted from bias_en in the sequencer) |
+| tests/ | test_measure.py, test_benches.py and test_model.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults (a slipped Cf, the bias-phase replica on the wrong line, X's bias-phase park on the wrong replica, the bias diode drawn twice as wide, the pair's drain bars swapped in the layout, the Cc segment's select from the wrong range term, ready counted from bias_en in the sequencer) |
 | doc/ | every document: datasheet.md; burst.md, the model's burst record; design_review.rst, the project's one review table (R1 to R28 and the second review's cases); crossings.md, the benches at the crossings (written by `make crossings`); notes/, one short note a design failure: what failed, its cause, its fix; the plots and their generators: plot_wake.py (wake_typ.png), plot_curves.py (compare_typ.png, settle_typ.png, loop_typ.png, noise_typ.png), plot_layout.py (layout_core.png); results_table.py, which writes the results tables of this file and the datasheet |
 | Makefile, requirements.txt, pytest.ini | build, Python packages, test settings |
 | .ci/run | CI: install, build, `make test`, print signoff/pending |

@@ -352,8 +352,17 @@ switch that carries only the load's current, so neither switch is in the transim
 at vcm in every range. The 40 kohm range's full scale is 9 uA so that its read level stays at or under 0.89 V at
 1.08 V, the level the output stage was sized for (design review R26).
 
-Each range's rows, at every corner, in the run of record named in section 4: the worst figure over the four corners,
-with its corner. The 20 kohm column is the specification's own rows.
+Output levels and transimpedance (gain bench, the run of record named in section 4; the column node is within 0.7 mV
+of vcm at full scale in every range):
+
+| range | idle / read at typ (V) | read at slow_hot (V) | transimpedance typ / slow_hot / fast_hot (kohm) |
+|---|---|---|---|
+| 20 kohm | 0.440 / 0.840 | 0.891 | 20.00 / 22.30 / 18.26 |
+| 10 kohm | 0.420 / 0.822 | 0.870 | 10.03 / 11.18 / 9.16 |
+| 40 kohm | 0.480 / 0.839 | 0.890 | 39.93 / 44.54 / 36.46 |
+
+Each range's rows, at every corner, in the same run: the worst figure over the four corners, with its corner. The
+20 kohm column is the specification's own rows.
 
 <!-- ranges: begin -->
 | figure (bench) | limit | 20 kohm | 10 kohm | 40 kohm |

@@ -14,3 +14,7 @@ did not converge.
 **Fix.** The well is now its capacitance at the operating level, 41 fF on cs (the diode's value at cs = 0.9 V), and
 the simulator options are as before. All twelve loop runs (four corners, three ranges) and all twelve settle runs
 converge, and the phase margins moved by 0.01 deg at most.
+
+Still open: in the run of record the gain bench's operating point at slow_cold (every range) and the schematic loop
+bench's at slow_cold converge only by ngspice's transient fallback, which signoff notes. Their figures agree with
+the neighbouring corners and with the runs before the ranges (the gain error at slow_cold 0.033% before and after).
