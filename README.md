@@ -336,10 +336,10 @@ Its command line (`--help` lists every option; times in ns):
         [--min-window NS]
 
 It prints one `name = number` line a figure (ns, two decimals), the only lines signoff reads, then any `note:` lines.
-The settle bench runs it as it is. The wake, modes and powerup benches have post scripts of their own
-(benches/post_wake.py, post_modes.py, post_powerup.py) that import `load`, `crossings`, `find_event`, `settle`,
-`ready_margin`, `span_mean`, `piece`, `last_exit` and `run_post` from `reetia.measure`: the modes bench takes the
-worst of its events, and the wake bench adds the figures of the bias phase and of the sources' line (`last_exit`
+The settle bench runs it as it is. The wake, modes, range_change and powerup benches have post scripts of their own
+(benches/post_wake.py, post_modes.py, post_range_change.py, post_powerup.py) that import `load`, `crossings`,
+`find_event`, `settle`, `ready_margin`, `wake_event`, `span_mean`, `piece`, `last_exit` and `run_post` from
+`reetia.measure`: the modes and range_change benches take the worst of their events, and the wake bench adds the figures of the bias phase and of the sources' line (`last_exit`
 gives vbs's last exit from its 3 mV band). The code is tested in tests/test_measure.py on synthetic exponentials,
 damped sines, noise, ramps and every kind of bad input, written by tests/cases/make_cases.py with known answers, on
 hand-made samples for `last_exit`, and on a real ngspice RC step.
