@@ -47,9 +47,9 @@ def number(value: float) -> str:
 def at_point(where: str, corner: str, at: dict | None) -> bool:
     """Whether a values.csv place ("fast_hot", or "fast_hot rng=1.0" for a row with at) is the row's at this corner."""
     first, *pairs = where.split(" ")
-    if first != corner:
-        return False
-    got = dict(pair.split("=", 1) for pair in pairs if "=" in pair)
+    if first != corner or not all("=" in pair for pair in pairs):
+        return False  # another corner, or a sample ("typ sample 3")
+    got = dict(pair.split("=", 1) for pair in pairs)
     want = at or {}
     return set(got) == set(want) and all(float(got[k]) == float(v) for k, v in want.items())
 
