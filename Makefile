@@ -3,7 +3,7 @@
 #                          the wake bench at typical
 #   make test              the measurement tests, then signoff run, whole, on each configuration in signoff/
 #   make sim BENCH=settle CORNER=slow_hot   one bench at one corner
-#   make layout            the drawn core's GDS, build/gds/reetia_core.gds, from layout/reetia_core.py
+#   make layout            every drawn block's GDS in build/gds/, from its script in layout/
 ROOT    := $(CURDIR)
 VENV    := $(ROOT)/.venv
 export PATH := $(VENV)/bin:$(PATH)
@@ -63,9 +63,10 @@ build/spice/reetia_seq_gates.spice: rtl/reetia_seq.sv rtl/reetia_seq_cg.sv flow/
 flow-home:
 	@echo $(FLOW_HOME)
 
-# The drawn core (KLayout's Python with the kit's PCells), built from source on every call.
+# The drawn blocks (KLayout's Python with the kit's PCells), each built from its script on every call.
+LAYOUTS := $(wildcard layout/reetia_*.py)
 layout:
-	$(PYTHON_EXE) layout/reetia_core.py
+	@for script in $(LAYOUTS); do echo "$(PYTHON_EXE) $$script"; $(PYTHON_EXE) $$script || exit 1; done
 
 wake: setup cosim layout netlist
 	signoff sim $(CONFIG) wake --corner typ
