@@ -9,9 +9,9 @@ VENV    := $(ROOT)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 CONFIG  := signoff/reetia.toml
 # every configuration in signoff/: the whole circuit on 6 cores, and beside it, one after another on 2 cores, its
-# feedback ranges, the loop on the schematic and the drawn core
+# feedback ranges, the loop on the schematic and each drawn block alone
 MAIN    := signoff/reetia.toml
-OTHERS  := signoff/reetia_ranges.toml signoff/reetia_schematic.toml signoff/reetia_core.toml
+OTHERS  := $(filter-out $(MAIN) %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= wake
 CORNER  ?= typ
 

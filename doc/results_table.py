@@ -1,7 +1,7 @@
 """Writes the results tables of README.md and doc/datasheet.md from one whole `signoff run` of each configuration.
 
-    python3 -m doc.results_table [RUN_FOLDER]      default build/signoff (the folders reetia, reetia_schematic and
-                                                   reetia_core that `make test` leaves)
+    python3 -m doc.results_table [RUN_FOLDER]      default build/signoff (each configuration's folder that
+                                                   `make test` leaves)
 
 Each table lies between the lines <!-- results: begin --> and <!-- results: end --> of its file (the datasheet's
 table of the feedback ranges between <!-- ranges: begin --> and <!-- ranges: end -->); this script writes
@@ -17,14 +17,13 @@ import json
 import sys
 from pathlib import Path
 
-from reetia.rows import limit_text, rows_of
+from reetia.rows import limit_text, rows_of, source_text
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
-# (configuration, what its benches simulate): the whole circuit on the drawn core's extraction, the loop on the
-# core's schematic, the drawn core alone.
-CONFIGS = (("reetia", "extracted"), ("reetia_schematic", "schematic"), ("reetia_core", "extracted"))
+# the configurations in the tables' order; each one's source (schematic or extractions) comes from its own file
+CONFIGS = ("reetia", "reetia_schematic", "reetia_core", "reetia_bias", "reetia_park", "reetia_fb")
 
 # What a row's figure comes from where it is not the circuit's transistors.
 SOURCE = {
@@ -107,7 +106,8 @@ def table(run: Path, with_about: bool) -> list:
     head = "| row (bench) | " + ("definition | " if with_about else "") + "limit | source | " + \
         " | ".join(CORNERS) + " | state |"
     lines += [head, "|" + "---|" * (head.count("|") - 1)]
-    for name, source in CONFIGS:
+    for name in CONFIGS:
+        source = source_text(Path(f"signoff/{name}.toml"))
         folder = run / name
         report = json.loads((folder / "report.json").read_text())
         verdict = {i["name"]: i for i in report["checks"]["spec"]["items"]} if "spec" in report["checks"] else {}

@@ -27,3 +27,26 @@ def limit_text(row: dict) -> str:
     if row.get("samples"):
         text += f", {row['samples']} seeds" + (f" ({row['statistic']})" if row.get("statistic") else " (each)")
     return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def drawn_cells(config: Path) -> list:
+    """The cells that a configuration simulates from their layout: a layout under [library] covers every listed cell,
+    and a [[cell]] entry adds or takes one away ("" for no layout)."""
+    data = tomllib.loads(config.read_text())
+    library = data.get("library", {})
+    layout = {cell: library.get("layout", "") for cell in library.get("cells", [])}
+    for cell in data.get("cell", []):
+        if "layout" in cell:
+            layout[cell["name"]] = cell["layout"]
+    return [cell for cell, path in layout.items() if path]
+
+
+def source_text(config: Path) -> str:
+    """What a configuration's benches simulate: the schematic, one block extracted, or every block extracted."""
+    data = tomllib.loads(config.read_text())
+    cells, drawn = data.get("library", {}).get("cells", []), drawn_cells(config)
+    if not drawn:
+        return "schematic"
+    if len(drawn) == len(cells) > 1:
+        return "all blocks extracted"
+    return "extracted " + ", ".join(cell.removeprefix("reetia_") for cell in drawn)

@@ -11,19 +11,14 @@
 * behind the network's load switches. reetia_analog ties them. Both carry the wire
 * loads below, so every bench sees the same wiring.
 *
-* Wire loads (design review R11): an estimate of each net between blocks, each a
-* stated length on the floorplan below times the kit's metal capacitance to substrate. From the kit's Magic
-* extraction rules (the SG13G2 extraction technology): Metal1 35 aF/um2 and 39.6 aF/um of fringe a side, Metal2
-* 18.2 aF/um2 and 34.8 aF/um. A 0.5 um signal wire on Metal1 or Metal2 is 0.08 to 0.10 fF/um; with a neighbour at
-* the least spacing on one side (sidewall 29 to 41 aF/um) about 0.12 fF/um, the figure used here. A 2 um supply-
-* current strap on Metal2 (out, d5) is 0.036 + 0.070 + 0.041 = 0.15 fF/um.
-* Floorplan assumed: the drawn core (112.5 x 76 um, layout/reetia_core.py) with the bias cell (its 58 um vbp decap)
-* and the park at its left, the feedback network at its right edge beside the out and iin pins, and the
-* sequencer's outputs reaching the drivers along the core's bottom edge.
-* The core is drawn (layout/reetia_core.py): its inner nets carry no estimate here, since the benches of the whole
-* circuit simulate its extraction (signoff/reetia.toml), which has those wires; the configuration of the loop on the
-* schematic (signoff/reetia_schematic.toml) simulates the core's SPICE netlist with the nets between blocks loaded.
-* The nets between blocks keep their estimates, since they are wired at this level.
+* Wire loads (design review R11): each net between blocks is its length on the floorplan below times the kit's
+* metal capacitance to substrate, from the kit's Magic extraction rules (the SG13G2 extraction technology): a 0.5 um
+* signal wire on Metal1 to Metal4 with a neighbour at the least spacing is about 0.12 fF/um, a 2 um current strap
+* (q, out) 0.15 fF/um. Each block's own wires come from its extraction (signoff/reetia.toml).
+* Floorplan, x in um from the left, the blocks' bottom edges on one line (the drawn GDS of layout/):
+*   reetia_bias 0 to 61.6, reetia_park 61.6 to 69.0 (rails and the vbp and vpx tracks abut), reetia_core 69.0 to
+*   181.5, reetia_fb 181.5 to 246.3; the sequencer under the core's left end, its outputs 20 um below the core; the
+*   pins iin and out on the right edge, vcm over the core's pair, vpc, ibias, range0 and range1 beside their blocks.
 .include reetia_core.spice
 .include reetia_bias.spice
 .include reetia_park.spice
@@ -36,30 +31,29 @@ xcore vdd vss vcm inn q vpc vbp vpx bias_en cc_en cca reetia_core
 xfb   vdd vss iin qf out range0 range1 cca reetia_fb
 
 * ---- nets between blocks (length on the floorplan, 0.12 fF/um unless named) ----
-* vbp: the bias cell to the core's chain input MU, its start-up unit and vbs's hold switch (middle), and the park,
-* 100 um
-cw_vbp    vbp     vss 12f
-* vpx: park to Cc's X-plate park switch, 60 um
-cw_vpx    vpx     vss 7f
-* iin: pin to the network and on to M1's gate, 80 um (the core's end of it is inn, tied to iin in the closed loop)
-cw_iin    iin     vss 10f
-* q: the core's output to the network's loop switches, 60 um at 0.15 fF/um
+* vbp: park's right edge to the core's vbp track, 39 um
+cw_vbp    vbp     vss 5f
+* vpx: park's right edge to the core's vpx track, 43 um
+cw_vpx    vpx     vss 5f
+* iin: the network's Cf plates at its left edge to M1's gate across the core's top, 118 um (pin at the network)
+cw_iin    iin     vss 14f
+* q: the core's output bar to the network's loop switches, 58 um at 0.15 fF/um
 cw_q      q       vss 9f
-* out: the network's load switches to the pin, 30 um
-cw_out    out     vss 4f
-* vcm: pin to M2's gate, 60 um
-cw_vcm    vcm     vss 7f
-* vpc: pin to the parks and precharges of out, inn and Cc's out plate, 100 um
-cw_vpc    vpc     vss 12f
-* ibias: pin to the bias diode, 30 um
-cw_ibias  ibias   vss 4f
-* bias_en, cc_en: from the sequencer's outputs to the drivers along the core's bottom edge, 100 um each
-cw_ben    bias_en vss 12f
-cw_cen    cc_en   vss 12f
-* cca: the network's decoder to the core's Cc segment, 60 um; range0, range1: pins to the decoder, 30 um
-cw_cca    cca     vss 7f
-cw_rng0   range0  vss 4f
-cw_rng1   range1  vss 4f
+* out: the network's load switches to the pin, 5 um at 0.15 fF/um
+cw_out    out     vss 1f
+* vcm: pin to M2's gate, 30 um
+cw_vcm    vcm     vss 4f
+* vpc: pin to the core's vpc line, 40 um
+cw_vpc    vpc     vss 5f
+* ibias: pin to the bias diode, 5 um
+cw_ibias  ibias   vss 1f
+* bias_en, cc_en: the sequencer's outputs up into the core's logic channel, 40 and 45 um
+cw_ben    bias_en vss 5f
+cw_cen    cc_en   vss 5f
+* cca: the network's decoder to the core's segment driver across the core, 124 um; range0, range1: pins, 5 um
+cw_cca    cca     vss 15f
+cw_rng0   range0  vss 1f
+cw_rng1   range1  vss 1f
 
 * ---- what the core's extraction leaves out (design review R22) ----
 * The pair's n-well, tied to cs, against the substrate: the drawn well, 27.86 x 10.62 um (296 um2 and 77 um of edge,

@@ -36,26 +36,40 @@ XDAP cca s40 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * Each branch's loop switch joins the amplifier's output q to o inside the loop, so its drop is no gain error; 40 /
 * 80 um holds it at or under 40 ohm at fast_hot, where the phase margin binds (0.86 kohm in mid-swing at slow_cold:
 * design note "The range switches: at the output, sized at fast_hot"). The load switch joins o to the pin out and
-* carries only the load's current. An unselected branch's o rests at iin's level through its Rf.
-* 20 kohm, 20 uA: rppd 1 x 77.6 um at 258 ohm/um; Cf 0.475 pF, 17.74 um square at 1.51 fF/um2, between the phase
-* margin at fast_hot and the settling at slow_hot (design note "Cf between phase margin and settling")
-XRF20 o20 iin vss rppd w=1u l=77.6u b=0
-XCF20 o20 iin cap_cmim w=17.74u l=17.74u
+* carries only the load's current. An unselected branch's o rests at iin's level through its Rf. Each Rf is drawn as
+* equal rppd segments in series, one length a range, whose total with every segment's two heads is the single device's.
+* Each Cf is drawn net of the drawn network's own feedback capacitance, the off branches' switches coupling q to iin
+* (design note "The drawn network's feedback capacitance").
+* 20 kohm, 20 uA: rppd 4 x 19.195 um in series, 20.006 kohm at typ; Cf 0.444 pF, 17.15 um square at 1.51 fF/um2,
+* between the phase margin at fast_hot and the settling at slow_hot (design note "Cf between phase margin and settling")
+XRF20A o20   rf20a vss rppd w=1u l=19.195u b=0
+XRF20B rf20a rf20b vss rppd w=1u l=19.195u b=0
+XRF20C rf20b rf20c vss rppd w=1u l=19.195u b=0
+XRF20D rf20c iin   vss rppd w=1u l=19.195u b=0
+XCF20 o20 iin cap_cmim w=17.15u l=17.15u
 XQ20N q s20  o20 vss sg13_lv_nmos w=40u l=0.13u ng=8
 XQ20P q s20b o20 vdd sg13_lv_pmos w=80u l=0.13u ng=16
 XO20N out s20  o20 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XO20P out s20b o20 vdd sg13_lv_pmos w=16u l=0.13u ng=4
-* 10 kohm, 40 uA: Rf half the 20 kohm's length; Cf 0.95 pF, Rf Cf as the 20 kohm's
-XRF10 o10 iin vss rppd w=1u l=38.8u b=0
+* 10 kohm, 40 uA: rppd 2 x 19.265 um, 10.039 kohm at typ; Cf 0.95 pF, Rf Cf as the 20 kohm's
+XRF10A o10   rf10a vss rppd w=1u l=19.265u b=0
+XRF10B rf10a iin   vss rppd w=1u l=19.265u b=0
 XCF10 o10 iin cap_cmim w=25.08u l=25.08u
 XQ10N q s10  o10 vss sg13_lv_nmos w=40u l=0.13u ng=8
 XQ10P q s10b o10 vdd sg13_lv_pmos w=80u l=0.13u ng=16
 XO10N out s10  o10 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XO10P out s10b o10 vdd sg13_lv_pmos w=16u l=0.13u ng=4
-* 40 kohm, 9 uA: the read level at or under 0.89 V (R26); Cf 0.347 pF from its own loop (design note "The
-* 40 kohm range: its Cf and the amplifier's unity gain")
-XRF40 o40 iin vss rppd w=1u l=155.2u b=0
-XCF40 o40 iin cap_cmim w=15.15u l=15.15u
+* 40 kohm, 9 uA: the read level at or under 0.89 V (R26); rppd 8 x 19.165 um, 39.951 kohm at typ; Cf 0.300 pF from
+* its own loop (design note "The 40 kohm range: its Cf and the amplifier's unity gain")
+XRF40A o40   rf40a vss rppd w=1u l=19.165u b=0
+XRF40B rf40a rf40b vss rppd w=1u l=19.165u b=0
+XRF40C rf40b rf40c vss rppd w=1u l=19.165u b=0
+XRF40D rf40c rf40d vss rppd w=1u l=19.165u b=0
+XRF40E rf40d rf40e vss rppd w=1u l=19.165u b=0
+XRF40F rf40e rf40f vss rppd w=1u l=19.165u b=0
+XRF40G rf40f rf40g vss rppd w=1u l=19.165u b=0
+XRF40H rf40g iin   vss rppd w=1u l=19.165u b=0
+XCF40 o40 iin cap_cmim w=14.1u l=14.1u
 XQ40N q s40  o40 vss sg13_lv_nmos w=40u l=0.13u ng=8
 XQ40P q s40b o40 vdd sg13_lv_pmos w=80u l=0.13u ng=16
 XO40N out s40  o40 vss sg13_lv_nmos w=8u l=0.13u ng=2
