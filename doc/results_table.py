@@ -27,11 +27,11 @@ CONFIGS = ("reetia", "reetia_schematic", "reetia_core", "reetia_bias", "reetia_p
 
 # What a row's figure comes from where it is not the circuit's transistors.
 SOURCE = {
-    "model": "model vs extracted",
+    "model": "model vs all blocks extracted",
     "seq_bench": "RTL (Icarus)",
     "seq_reset": "RTL (Icarus)",
     "seq_flow": "routed (OpenROAD)",
-    "compare": "extracted vs plain schematic",
+    "compare": "all blocks extracted vs plain schematic",
 }
 
 

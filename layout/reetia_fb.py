@@ -35,7 +35,7 @@ DEV = {
 for k in ("10", "20", "40"):
     DEV |= {f"Q{k}N": ("nmos", 40, 0.13, 8), f"Q{k}P": ("pmos", 80, 0.13, 16),
             f"O{k}N": ("nmos", 8, 0.13, 2), f"O{k}P": ("pmos", 16, 0.13, 4)}
-CF = {"10": (25.08, 25.08), "20": (17.15, 17.15), "40": (14.1, 14.1)}    # cap_cmim w, l (um)
+CF = {"10": (25.08, 25.08), "20": (17.3, 17.3), "40": (14.1, 14.1)}    # cap_cmim w, l (um)
 # Rf: rppd 1 um wide, each range N equal segments in series.  A segment is 260 ohm/sq over the model's effective
 # width (w + 6 nm in the subcircuit, + 6 nm more by the model's xw: 256.9 ohm/um) plus its two heads (rzspec
 # 35 ohm um / w, 70 ohm), so N segments of the single device's R total carry 2N heads: each range's unit is

@@ -40,13 +40,13 @@ XDAP cca s40 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * equal rppd segments in series, one length a range, whose total with every segment's two heads is the single device's.
 * Each Cf is drawn net of the drawn network's own feedback capacitance, the off branches' switches coupling q to iin
 * (design note "The drawn network's feedback capacitance").
-* 20 kohm, 20 uA: rppd 4 x 19.195 um in series, 20.006 kohm at typ; Cf 0.444 pF, 17.15 um square at 1.51 fF/um2,
+* 20 kohm, 20 uA: rppd 4 x 19.195 um in series, 20.006 kohm at typ; Cf 0.452 pF, 17.3 um square at 1.51 fF/um2,
 * between the phase margin at fast_hot and the settling at slow_hot (design note "Cf between phase margin and settling")
 XRF20A o20   rf20a vss rppd w=1u l=19.195u b=0
 XRF20B rf20a rf20b vss rppd w=1u l=19.195u b=0
 XRF20C rf20b rf20c vss rppd w=1u l=19.195u b=0
 XRF20D rf20c iin   vss rppd w=1u l=19.195u b=0
-XCF20 o20 iin cap_cmim w=17.15u l=17.15u
+XCF20 o20 iin cap_cmim w=17.3u l=17.3u
 XQ20N q s20  o20 vss sg13_lv_nmos w=40u l=0.13u ng=8
 XQ20P q s20b o20 vdd sg13_lv_pmos w=80u l=0.13u ng=16
 XO20N out s20  o20 vss sg13_lv_nmos w=8u l=0.13u ng=2

@@ -38,8 +38,9 @@ column and 40 kohm for 9 uA, are selected by the static pins range1 and range0 (
     column on iin: current sink 0 / 20 uA, 1 pF and 200 kohm to vss
 
 The leaf cells (one file each in spice/) are reetia_core, reetia_bias, reetia_park and reetia_fb;
-spice/reetia_analog.spice wires them and carries the estimated wire loads of the nets between blocks (design
-review R11; the core is drawn, layout/reetia_core.py, and its own wires come from its extraction), and spice/reetia.spice adds the sequencer through d_cosim with its bridges, a kit output buffer
+spice/reetia_analog.spice wires them and carries the wire loads of the nets between blocks, each its length on a
+floorplan of the four drawn blocks (design review R11; every block is drawn in layout/ and its own wires come from its
+extraction), and spice/reetia.spice adds the sequencer through d_cosim with its bridges, a kit output buffer
 (sg13g2_buf_1) on each of its outputs (R16); the supply and power-down benches add the sequencer's synthesised gate
 netlist on the kit's cells, driven by the same clk, rst_n and en, for its supply current (d_cosim draws none). Inside reetia_core, the tail, M5 and the cascode bias hang on the sources' line vbs,
 whose diode is fed from vbp through a replica of the output stage (R5, R12).
@@ -57,20 +58,22 @@ modes bench for a column that steps 30 ns after en, extracted).
 
 ## First two commands
 
-    make wake      # set up (Python venv, the sequencer's cosim library, the drawn core's GDS, the sequencer's gate netlist) and run the main job: the wake bench at typical
+    make wake      # set up (Python venv, the sequencer's cosim library, the drawn blocks' GDS, the sequencer's gate netlist) and run the main job: the wake bench at typical
     make test      # the tests: pytest, then `signoff run`, whole, on each configuration
 
-`make sim BENCH=settle CORNER=slow_hot` runs one bench at one corner while designing; `make layout` draws the core
-(layout/reetia_core.py in KLayout's Python, $PYTHON_EXE) into build/gds/reetia_core.gds; `make seq` runs the
+`make sim BENCH=settle CORNER=slow_hot` runs one bench at one corner while designing; `make layout` draws the four
+blocks (layout/reetia_core.py, reetia_bias.py, reetia_park.py and reetia_fb.py in KLayout's Python, $PYTHON_EXE)
+into build/gds/; `make seq` runs the
 sequencer's bench and reset test by hand; `make burst` (not in CI, minutes) runs the model over long bursts at each
 corner (doc/burst.md); `make crossings` (not in CI, about 30 minutes at three runs at once) runs the wake, settle,
 loop, openloop and powerdown benches at nine crossings of process, supply, temperature and passives and writes
 doc/crossings.md. The configurations in
-signoff/ are reetia.toml (the whole circuit on the drawn and extracted core, every row of the specification and the
-project's own), reetia_ranges.toml (the same circuit in its 10 and 40 kohm ranges, the default range's rows that a
+signoff/ are reetia.toml (the whole circuit on the four drawn blocks' extractions, every row of the specification
+and the project's own), reetia_ranges.toml (the same circuit in its 10 and 40 kohm ranges, the default range's rows that a
 range bears on; `make test` runs it beside reetia.toml), reetia_schematic.toml (the loop's phase margin held on the schematic, with the wire loads between
-blocks) and reetia_core.toml (the drawn core alone, kind analog: DRC, LVS, capacitance extraction and the open-loop
-DC gain on the extraction).
+blocks), and one configuration of kind analog for each drawn block alone (DRC, LVS, capacitance extraction and one row
+on the extraction, the other blocks from their netlists): reetia_core.toml (the open-loop DC gain),
+reetia_bias.toml and reetia_park.toml (the wake-up), reetia_fb.toml (the loop's phase margin).
 
 The project needs `signoff`, the tool that judges it, on PATH (`signoff help` tells how it works). `signoff run`
 prints a verdict as its last line, and only a last line of `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means that
@@ -157,12 +160,19 @@ doc/crossings.md (`make crossings`, outside CI).
 
 The table is written by doc/results_table.py from the run's own records (`python3 -m doc.results_table`; each
 configuration's spec/values.csv and report.json under build/signoff/), and is not edited by hand. Sources:
-**extracted**, the whole circuit on the drawn core's extraction (capacitance only) with the other cells from their
-netlists and the estimated wire loads between blocks; **schematic**, every cell from its netlist (reetia_schematic);
-**model vs extracted**, the model bench's comparison; **extracted vs plain schematic**, the comparison bench's
-ratio (reetia beside the usual power-down's circuit, which is not drawn); **RTL (Icarus)**, the sequencer's own benches; **routed
-(OpenROAD)**, the sequencer after the kit's stock flow. The offset, active current and noise rows are the
-specification's schematic rows: this run takes them on the extracted core, which also holds the schematic's devices.
+
+| source | what the bench simulates |
+|---|---|
+| all blocks extracted | the whole circuit on the extractions of the four drawn blocks (capacitance only), with the wire loads of the floorplan between blocks |
+| extracted core, bias, park or fb | that drawn block's extraction alone, the other blocks from their netlists |
+| schematic | every block from its netlist, with the wire loads between blocks (reetia_schematic) |
+| model vs all blocks extracted | the model bench's comparison with the transistors' step |
+| all blocks extracted vs plain schematic | the comparison bench's ratio: reetia beside the usual power-down's circuit, which is not drawn |
+| RTL (Icarus) | the sequencer's own benches |
+| routed (OpenROAD) | the sequencer after the kit's stock flow |
+
+The offset, active current and noise rows are the specification's schematic rows. This run takes them on the
+extractions, which hold the schematic's devices as well.
 The datasheet (doc/datasheet.md) gives the same rows with each one's definition, the pins, the operating conditions
 and the main curves.
 
@@ -267,25 +277,63 @@ settling leaves at most 0.018%. tests/test_model.py checks the equations on know
   buffers, some 7 uA awake by C V f, are not in it). The planted logic fault (ready counted from bias_en) is caught
   by sequencer_bench.
 
-### The drawn core
+### The drawn blocks
+
+Each analog block is drawn by one KLayout Python script in layout/, from the kit's PCells, and `make layout` writes
+its GDS into build/gds/. The scripts share layout/kit.py, which loads the kit's PCell library and holds the drawing
+helpers (boxes, wires, via stacks, a transistor with its straps). doc/plot_layout.py draws the pictures from the GDS,
+all at one scale.
 
 ![layout of reetia_core](doc/layout_core.png)
 
-reetia_core drawn by layout/reetia_core.py (`make layout` writes build/gds/reetia_core.gds; doc/plot_layout.py
-draws the picture from it), 112.5 x 76.2 um (8570 um2): the logic and the bias chain along the bottom, the NMOS of
-the amplifier on the middle vss rail (the mirror's two interdigitated rows with end dummies, M6 and M6C, the
-replicas, the switches of Cc and of its segment A), the input pair in its own well over the mirror (one row, a 1-D
-common centroid with dummies at the ends and the centre), the tail above it, Rz (eight rsil segments), Cc and its
-segment A in the middle and the M5/S5 array at the top right. signoff/reetia_core.toml in the run of record: DRC
-clean, LVS matched (87 devices, 11 ports, cca the eleventh), 800 fF of wiring extracted, dc_gain met on the extraction; the planted layout fault
-(tests/faults/pair_drains_swapped.patch) is caught by LVS.
+![layout of reetia_bias](doc/layout_bias.png) ![layout of reetia_park](doc/layout_park.png)
+![layout of reetia_fb](doc/layout_fb.png)
+
+In the run of record, each block's own configuration gives these results:
+
+| block | size, um | area, um2 | DRC | LVS | wiring extracted | row on the extraction |
+|---|---|---|---|---|---|---|
+| reetia_core | 112.5 x 76.2 | 8570 | clean | 87 devices, 11 ports match | 800 fF | dc_gain |
+| reetia_bias | 61.6 x 59.9 | 3692 | clean | 3 devices, 4 ports match | 62 fF | wakeup |
+| reetia_park | 7.4 x 30.1 | 223 | clean | 2 devices, 4 ports match | 6.5 fF | wakeup |
+| reetia_fb | 64.8 x 58.4 | 3783 | clean | 53 devices, 8 ports match | 281 fF | phase_margin |
+
+What each layout holds:
+
+- **reetia_core:** the logic and the bias chain along the bottom. On the middle vss rail sit the amplifier's NMOS:
+  the mirror in two interdigitated rows with end dummies, M6 and M6C, the replicas, and the switches of Cc and of its
+  segment A. The input pair sits in its own well over the mirror, in one row: a 1-D common centroid with dummies at
+  the ends and the centre. Above it are the tail, Rz (eight rsil segments), Cc and its segment A, and the M5/S5
+  array at the top right.
+- **reetia_bias:** the 5 pF decoupling CBP, 57.6 um square, with its bottom plate on vdd. MB0 and RB sit under that
+  plate.
+- **reetia_park:** MR7 and MR3, with their n-well and substrate ties, in a strip whose rails and vbp and vpx tracks
+  continue the core's.
+- **reetia_fb:**
+  - The three rows of range switches.
+  - The range decoder.
+  - The Rf array: 14 rppd segments with a shorted dummy at each end. Each range has its own segment length, so that
+    every segment's two heads are counted in its total.
+  - The three Cf.
+
+Three planted layout faults are caught:
+
+| fault | what goes wrong | caught by |
+|---|---|---|
+| tests/faults/pair_drains_swapped.patch | the input pair's drains swapped | LVS of reetia_core |
+| tests/faults/cf20_on_o40.patch | Cf20's top plate on the 40 kohm branch's node | LVS of reetia_fb |
+| tests/faults/bias_diode_wide.patch | MB0 at twice its width, in the schematic and the layout alike | the settling row, on the extraction |
+
+The floorplan that the wire loads between blocks assume is stated in spice/reetia_analog.spice. The blocks stand in
+one row: bias, park, core, feedback network. Drawing that level as one layout is not part of this IP yet.
 
 A check not written: the specification asks, on IHP, that two of the kit's rules be measured by a script of the
 project's own as well, the latch-up tie distance (every N+ area outside a well within 20 um of a substrate tie,
 LU.b) and the spacing beside wide metal (M1.e, M1.f, M2.e, M2.f and their like on Metal3 to TopMetal2). The project
-has no such script. signoff's DRC, which the project may not copy, runs the kit's own deck on the core, and that
-run's logs (build/signoff/reetia_core/drc/) list LU.b, M1.e, M1.f, M2.e, M2.f, M3.e, M3.f, M4.e and M5.e among the
-rules executed; the core's DRC is clean in the run of record. You rely on signoff's DRC for both rules.
+has no such script. signoff's DRC, which the project may not copy, runs the kit's own deck on each drawn block. The
+logs of the core's run (build/signoff/reetia_core/drc/) list LU.b, M1.e, M1.f, M2.e, M2.f, M3.e, M3.f, M4.e and M5.e
+among the rules executed, and every block's DRC is clean in the run of record. You rely on signoff's DRC for both
+rules.
 
 ### Using it
 
@@ -353,10 +401,10 @@ hand-made samples for `last_exit`, and on a real ngspice RC step.
 | benches/ | one plain ngspice deck a bench and the post scripts that measure their waveforms; range.inc, the feedback range's pins and full-scale step that the decks include (deck parameter rng); model.py, the model's command bench; seq_tb.sv and seq_reset_tb.sv, the sequencer's self-checking bench and reset test, with seq_sim.sh that runs them in Icarus |
 | flow/ | the sequencer through the kit's stock OpenROAD flow: seq_flow.sh (the command bench seq_flow), config.mk, constraint.sdc, the timing script and the figures' parser; the clock gate on sg13g2_or2_1; netlist_to_spice.py, which writes the synthesised netlist as a subcircuit of the kit's cells for the current benches (`make netlist`) |
 | reetia/ | Python: measure.py, the 0.1% settling measurement; model.py, the model of a read; burst.py, the model over long bursts (`make burst`) |
-| signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia_ranges.toml (the 10 and 40 kohm ranges' rows), reetia_schematic.toml (the loop on the schematic), reetia_core.toml (the drawn core, kind analog); the three locked limits files they include (the specification's limits, copies: not edited here); pending (what is not met yet) |
-| layout/ | reetia_core.py, the drawn core: one KLayout Python script from the kit's PCells (`make layout`) |
+| signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia_ranges.toml (the 10 and 40 kohm ranges' rows), reetia_schematic.toml (the loop on the schematic), reetia_core.toml, reetia_bias.toml, reetia_park.toml and reetia_fb.toml (each drawn block alone, kind analog); the six locked limits files they include (the specification's limits, copies: not edited here); pending (what is not met yet) |
+| layout/ | reetia_core.py, reetia_bias.py, reetia_park.py and reetia_fb.py, one KLayout Python script a drawn block from the kit's PCells (`make layout`), and kit.py, the helpers they share |
 | tests/ | test_measure.py, test_benches.py and test_model.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults (a slipped Cf, the bias-phase replica on the wrong line, X's bias-phase park on the wrong replica, the bias diode drawn twice as wide, the pair's drain bars swapped in the layout, the Cc segment's select from the wrong range term, ready counted from bias_en in the sequencer) |
-| doc/ | every document: datasheet.md; burst.md, the model's burst record; design_review.rst, the project's one review table (R1 to R28 and the second review's cases); crossings.md, the benches at the crossings (written by `make crossings`); notes/, one short note a design failure: what failed, its cause, its fix; the plots and their generators: plot_wake.py (wake_typ.png), plot_curves.py (compare_typ.png, settle_typ.png, loop_typ.png, noise_typ.png), plot_layout.py (layout_core.png); results_table.py, which writes the results tables of this file and the datasheet |
+| doc/ | every document: datasheet.md; burst.md, the model's burst record; design_review.rst, the project's one review table (R1 to R28 and the second review's cases); crossings.md, the benches at the crossings (written by `make crossings`); notes/, one short note a design failure: what failed, its cause, its fix; the plots and their generators: plot_wake.py (wake_typ.png), plot_curves.py (compare_typ.png, settle_typ.png, loop_typ.png, noise_typ.png), plot_layout.py (layout_core.png, layout_bias.png, layout_park.png, layout_fb.png); results_table.py, which writes the results tables of this file and the datasheet |
 | Makefile, requirements.txt, pytest.ini | build, Python packages, test settings |
 | .ci/run | CI: install, build, `make test`, print signoff/pending |
 

@@ -21,8 +21,8 @@ Miller capacitor is connected with every node it touches already at its operatin
 small-signal settling, not a slew-limited recovery (section 6.1: about 18 times faster than the same amplifier with
 the usual power-down).
 
-Deliverables: hand-written SPICE of each block (spice/), the drawn amplifier core (layout/reetia_core.py, KLayout
-Python on the kit's PCells), the sequencer in SystemVerilog (rtl/), a Python model of errors and noise
+Deliverables: hand-written SPICE of each block (spice/), the four drawn analog blocks (layout/, one KLayout
+Python script a block on the kit's PCells), the sequencer in SystemVerilog (rtl/), a Python model of errors and noise
 (reetia/model.py).
 
 ## 2. Pins
@@ -103,13 +103,15 @@ step (at most 80 ns, row settling), whatever ready says.
 ## 4. Results
 
 Every figure below is from the run of record, the one .ci/run made on a clean clone of commit e1377d1 on 2026-12-26
-(`make test`): the whole `signoff run` of each configuration (signoff/reetia.toml, the whole circuit on the drawn
-core's extraction; reetia_ranges.toml, the same in the 10 and 40 kohm ranges, section 9; reetia_schematic.toml, the
-loop on the schematic; reetia_core.toml, the drawn core alone). Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C),
-fast_hot (ff, bcs, 1.32 V, 100 C). Sources: **extracted**, the whole circuit at transistor level on the drawn core's
-capacitance extraction, the other cells from their netlists with estimated wire loads between them; **schematic**,
-every cell from its netlist; **model vs extracted**, the model's 0.1% settling time against the transistors' in one
-bench; **extracted vs plain schematic**, the wake-up ratio of section 6.1; **RTL (Icarus)**, the sequencer's own benches; **routed (OpenROAD)**, the sequencer after the kit's stock
+(`make test`): the whole `signoff run` of each configuration (signoff/reetia.toml, the whole circuit on the four
+drawn blocks' extractions; reetia_ranges.toml, the same in the 10 and 40 kohm ranges, section 9; reetia_schematic.toml,
+the loop on the schematic; reetia_core.toml, reetia_bias.toml, reetia_park.toml and reetia_fb.toml, each drawn block
+alone). Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C),
+fast_hot (ff, bcs, 1.32 V, 100 C). Sources: **all blocks extracted**, the whole circuit at transistor level on the four drawn
+blocks' capacitance extractions, with the floorplan's wire loads between them; **extracted core** (bias, park, fb),
+that block's extraction with the other blocks from their netlists; **schematic**, every block from its netlist;
+**model vs all blocks extracted**, the model's 0.1% settling time against the transistors' in one bench; **all blocks
+extracted vs plain schematic**, the wake-up ratio of section 6.1; **RTL (Icarus)**, the sequencer's own benches; **routed (OpenROAD)**, the sequencer after the kit's stock
 flow. Rows marked "project" are the project's own (the design reviews R1 to R28 and the architecture's phases); the
 others are the specification's. The benches at the specification's crossings of process, supply, temperature and
 passives are in doc/crossings.md.
@@ -271,12 +273,21 @@ the bias line has come down, then rises, overshoots and rings into the band, ove
 
 ![output noise at typical](noise_typ.png)
 
-### 6.6 Layout of the core
+### 6.6 Layout of the blocks
 
 ![layout of reetia_core](layout_core.png)
 
-reetia_core, 112.5 x 76.2 um, drawn by layout/reetia_core.py: the input pair as a 1-D common centroid with dummies,
-the mirror interdigitated with end dummies; DRC clean and LVS matched in the run of section 4.
+![layout of reetia_bias](layout_bias.png) ![layout of reetia_park](layout_park.png) ![layout of reetia_fb](layout_fb.png)
+
+| block | size, um | area, um2 | script |
+|---|---|---|---|
+| reetia_core | 112.5 x 76.2 | 8570 | layout/reetia_core.py: the input pair as a 1-D common centroid with dummies, the mirror interdigitated with end dummies |
+| reetia_bias | 61.6 x 59.9 | 3692 | layout/reetia_bias.py: CBP with MB0 and RB under its bottom plate (vdd) |
+| reetia_park | 7.4 x 30.1 | 223 | layout/reetia_park.py: MR7 and MR3 with their ties |
+| reetia_fb | 64.8 x 58.4 | 3783 | layout/reetia_fb.py: the range switches, the decoder, the Rf array with end dummies, the three Cf |
+
+Every block is DRC clean and LVS matched in the run of section 4. The whole circuit is not yet drawn as one layout.
+The wire loads between the blocks come from the floorplan stated in spice/reetia_analog.spice.
 
 ## 7. The model of a burst
 
