@@ -59,8 +59,9 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        the feedback zero (23 MHz) under the crossover. The budget box of GBW and Cf was never checked at each
        corner's Rf and Cf.
      - high
-     - Cf is 0.475 pF, set between the phase margin, least at fast_hot, and the settling, longest at slow_hot,
-       which Rf Cf moves in opposite directions (design note "Cf between phase margin and settling").
+     - Cf is 0.452 pF, set between the phase margin, least at fast_hot, and the settling, longest at slow_hot,
+       which Rf Cf moves in opposite directions (design note "Cf between phase margin and settling"), net of the
+       drawn network's own feedback capacitance (design note "The drawn network's feedback capacitance").
      - loop (row phase_margin, at least 60 deg, on the extraction in reetia and on the schematic in
        reetia_schematic) and settle (row settling, at most 80 ns)
      - Met. Phase margin 70.12 / 79.11 / 74.40 / 62.02 deg extracted and 70.27 / 79.35 / 74.68 / 62.16 deg
@@ -169,9 +170,10 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - Every figure came from schematics with no wiring, so the thinnest rows (61.8 deg of phase margin at
        fast_hot, 61.3 dB at slow_hot) would move once wires were added.
      - medium
-     - Each net between blocks carries a wire load at the analog level above the core, its length on the floorplan
-       times 0.12 fF/um from the kit's Magic extraction rules. The core's inner nets come from its extraction
-       (719 fF of wiring) and their estimates were removed. R22 adds the pair's well junction.
+     - Every block is drawn, and each one's inner nets come from its extraction (core 800 fF, network 281 fF,
+       bias 62 fF, park 6.5 fF of wiring). Each net between blocks carries a wire load at the analog level above,
+       its length on a floorplan of the four drawn blocks times 0.12 fF/um from the kit's Magic extraction rules.
+       R22 adds the pair's well junction.
      - reetia_schematic's row phase_margin with the loads between blocks, and every row of reetia on the
        extraction
      - Met. Phase margin at fast_hot 62.02 deg extracted and 62.16 deg schematic. The drawn wiring (710 fF) is 3
@@ -318,7 +320,8 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - With Rf Cf held, the 40 kohm range's crossover falls on its own feedback zero. Phase margin about 52 deg at
        fast_hot, settling about 110 ns, and ready before the read is good.
      - high
-     - Each range takes its Cf from its own loop: 0.95, 0.475 and 0.347 pF. The Miller capacitor is split, and its
+     - Each range takes its Cf from its own loop: 0.95, 0.452 and 0.309 pF (drawn, net of the network's own
+       feedback capacitance). The Miller capacitor is split, and its
        0.265 pF segment is off in 40 kohm, so the unity gain rises there (design note "The 40 kohm range: its Cf and
        the amplifier's unity gain"). No range misses 80 ns, so ready keeps one delay.
      - loop, settle and wake in each range, every corner (rows phase_margin_r10 and _r40, settling_r10 and _r40,

@@ -4,7 +4,7 @@ Run by `make layout` with $PYTHON_EXE (KLayout's Python); writes build/gds/reeti
 Floorplan (x to the right; um), the block standing at the right of the core:
   y 0    vss rail.  At the left the switch band: three rows (40, 20 and 10 kohm from the bottom), each the loop
          switch (NMOS, PMOS) with q on its left, then the load switch (PMOS, NMOS), the PMOS in one n-well; q's line
-         on the left edge; a corridor of the six select lines and the risers of o40, o20, o10 and out at its right.
+         on the left edge; a corridor of the six select lines and the risers of o40, o10, o20 and out at its right.
          At the right the decoder: NMOS on the vss rail, a channel of Metal2 tracks, PMOS hanging from its vdd rail.
   y 17   The Rf array over the decoder: 14 rppd segments and a dummy at each end, the 10, 20 and 40 kohm chains from
          the left, each with both ends at the top; the o and iin lines (Metal4) above it.
@@ -33,9 +33,9 @@ DEV = {
     "DAN": ("nmos", 0.5, 0.13, 1), "DAP": ("pmos", 1, 0.13, 1),
 }
 for k in ("10", "20", "40"):
-    DEV |= {f"Q{k}N": ("nmos", 40, 0.13, 8), f"Q{k}P": ("pmos", 80, 0.13, 16),
-            f"O{k}N": ("nmos", 8, 0.13, 2), f"O{k}P": ("pmos", 16, 0.13, 4)}
-CF = {"10": (25.08, 25.08), "20": (17.3, 17.3), "40": (14.1, 14.1)}    # cap_cmim w, l (um)
+    DEV |= {f"Q{k}N": ("nmos", 40, 0.13, 4), f"Q{k}P": ("pmos", 80, 0.13, 8),
+            f"O{k}N": ("nmos", 8, 0.13, 1), f"O{k}P": ("pmos", 16, 0.13, 2)}
+CF = {"10": (25.08, 25.08), "20": (17.3, 17.3), "40": (14.3, 14.3)}    # cap_cmim w, l (um)
 # Rf: rppd 1 um wide, each range N equal segments in series.  A segment is 260 ohm/sq over the model's effective
 # width (w + 6 nm in the subcircuit, + 6 nm more by the model's xw: 256.9 ohm/um) plus its two heads (rzspec
 # 35 ohm um / w, 70 ohm), so N segments of the single device's R total carry 2N heads: each range's unit is
@@ -68,18 +68,20 @@ def yc(box):
 # =====================================================================================================================
 # Floorplan (um)
 YN = 1.8                  # the switch rows' and the decoder NMOS's channels start here, over the vss rail
-ROWS = {"40": YN, "20": YN + 7.2, "10": YN + 14.4}   # the switch rows, bottom to top
-XN, XP, XLP, XLN = 3.4, 8.8, 18.0, 23.1              # loop NMOS, loop PMOS, load PMOS, load NMOS
-CORR = {"s40": 26.5, "s40b": 27.1, "s20": 27.7, "s20b": 28.3, "s10": 28.9, "s10b": 29.5}   # select lines (Metal3)
-RISE = {"o40": 30.2, "o20": 30.85, "o10": 31.5, "out": 32.15}                                # risers (Metal3)
-XVS = 32.9                # vss up to the array's dummies (Metal3)
-XHOP = 33.8               # the decoder's tracks hop to Metal4 here, on to the corridor and the left edge
-XD = 34.4                 # the decoder's first column
+ROWS = {"40": YN, "20": YN + 12.2, "10": YN + 24.4}  # the switch rows, bottom to top
+QBAR, OBAR = 2.5, 7.5     # a row's q and out bars, its o bar, over the row's bottom
+XN, XP, XLP, XLN = 3.4, 6.8, 11.9, 16.0              # loop NMOS, loop PMOS, load PMOS, load NMOS
+WELLTIE, SUBTIE = 13.7, 17.3                         # the well's ties, the second substrate ties
+CORR = {"s40": 18.9, "s40b": 19.5, "s20": 20.1, "s20b": 20.7, "s10": 21.3, "s10b": 21.9}   # select lines (Metal3)
+RISE = {"o40": 22.7, "o10": 24.6, "o20": 26.5, "out": 28.4}                                 # risers (Metal3)
+XD = 30.8                 # the decoder's first column
+XVS = XD - 1.5            # vss up to the array's dummies (Metal3)
+XHOP = XD - 0.6           # the decoder's tracks hop to Metal4 here, on to the corridor and the left edge
 YD = 13.9                 # the decoder's vdd rail, Metal1 YD .. YD + 1
 CH = {net: 3.9 + 0.65 * k for k, net in enumerate(   # the decoder channel's Metal2 tracks
     "range0 range1 r0b r1b s10 s40 s20 s10b s20b s40b cca".split())}
-XA, YA, PITCH = 34.4, 16.9, 1.9                      # the Rf array: first poly's left edge, bodies' bottom, pitch
-W = 64.8
+XA, YA, PITCH = XD, 16.9, 1.9                        # the Rf array: first poly's left edge, bodies' bottom, pitch
+W = XA + 16 * PITCH
 YO = {"o10": 37.5, "o20": 38.3, "o40": 39.1, "iin": 40.0}   # lines over the array (Metal4)
 YOUT = 2.9                # out on Metal4 to the right edge
 YVDD = 14.4               # the switch band's well ties to the decoder's vdd rail (Metal4)
@@ -91,19 +93,21 @@ rect(1, XVS + 0.6, YD, W, YD + 1.0)
 tap("ntap1", XD, YD, W - 0.5 - XD, 1)
 
 # ---- the switch band: a row a range, q at the left ----------------------------------------------------------------
-# q on a Metal2 bar at 1.5 over the loop switch's drains, o at 3.5 over every source, out at 1.5 over the load
-# switch's drains; the load switch (4 um fingers) sits 1 um up, so that its gate strap lines up with the loop's.
+# q on a Metal2 bar low over the loop switch's drains, o high over every source, out low over the load switch's
+# drains, 5 um apart to keep q's bar off o's.  The load switch (8 um fingers) sits 2 um up, so that its gate strap
+# lines up with the loop's.
 sw = {}
 for k, y in ROWS.items():
-    sw[k] = {"qn": mos(f"Q{k}N", XN, y, d=1.5, s=3.5, dw=0.8), "qp": mos(f"Q{k}P", XP, y, d=1.5, s=3.5, dw=0.8),
-             "op": mos(f"O{k}P", XLP, y + 1, d=0.5, s=2.5), "on": mos(f"O{k}N", XLN, y + 1, d=0.5, s=2.5)}
-    tap("ntap1", 20.8, y, 1, 5)                                  # the well's tie, between the load PMOS and NMOS
-tap("ptap1", 1.9, 1.0, 1, ROWS["10"] + 5 - 1.0)              # substrate ties beside the NMOS, on the vss rail
-tap("ptap1", 24.9, 1.0, 1, ROWS["10"] + 5 - 1.0)
-for x0 in (1.9, 24.9):
+    sw[k] = {"qn": mos(f"Q{k}N", XN, y, d=QBAR, s=OBAR, dw=0.8), "qp": mos(f"Q{k}P", XP, y, d=QBAR, s=OBAR, dw=0.8),
+             "op": mos(f"O{k}P", XLP, y + 2, d=QBAR - 2, s=OBAR - 2),
+             "on": mos(f"O{k}N", XLN, y + 2, d=QBAR - 2, s=OBAR - 2)}
+    tap("ntap1", WELLTIE, y, 1, 10)                              # the well's tie, between the load PMOS and NMOS
+tap("ptap1", 1.9, 1.0, 1, ROWS["10"] + 10 - 1.0)             # substrate ties beside the NMOS, on the vss rail
+tap("ptap1", SUBTIE, 1.0, 1, ROWS["10"] + 10 - 1.0)
+for x0 in (1.9, SUBTIE):
     rect(1, x0 + 0.08, 0.5, x0 + 0.92, 1.5)                    # their Metal1 onto the rail's
-rect("NWell", XP - 0.4, YN - 0.31, 22.1, ROWS["10"] + 5.31)
-assert sw["40"]["qn"]["box"].right + 0.31 <= XP - 0.4 and XLN - 0.31 >= 22.1, "NMOS too near the well"
+rect("NWell", XP - 0.4, YN - 0.31, WELLTIE + 1.3, ROWS["10"] + 10.31)
+assert sw["40"]["qn"]["box"].right + 0.31 <= XP - 0.4 and XLN - 0.31 >= WELLTIE + 1.3, "NMOS too near the well"
 
 # ---- the decoder: NMOS on the vss rail (gate up), PMOS hanging from its vdd rail (gate down) ----------------------
 # one column a gate input: (NMOS, PMOS, gate net, drain net, PMOS source bar, PMOS drain bar); series PMOS pairs
@@ -132,8 +136,8 @@ for i, k in enumerate(ORDER):
     seg.append((k, XA + PITCH * i, YA + l))                            # range, left edge, body's top
 
 # ---- the caps: Cf10 over the switch band, Cf20 and Cf40 over the array ----
-CAPX = {"10": 0.6, "20": 27.9, "40": W - 0.6 - CF["40"][0]}
-CAPY = {"10": 26.9, "20": YO["o20"] + 2.3, "40": YO["o40"] + 2.3}
+CAPX = {"10": 0.6, "20": 27.1, "40": W - 0.6 - CF["40"][0]}
+CAPY = {"10": YO["o10"] + 2.3, "20": YO["o20"] + 2.3, "40": YO["o40"] + 2.3}
 for k, (w, l) in CF.items():
     cell = pcell("cmim", w=f"{w}u", l=f"{l}u")
     assert cell.dbbox_per_layer(ly.layer(36, 0)) == db.DBox(0, 0, w, l)
@@ -145,12 +149,12 @@ assert CAPX["10"] + CF["10"][0] + 0.6 < CAPX["20"] - 0.6 and CAPX["20"] + CF["20
 # ---- the switch rows: the bars of q, o and out, the gates ----
 for k, y in ROWS.items():
     row = sw[k]
-    wire(2, (0.75, y + 1.5), (row["qp"]["d"].right, y + 1.5), w=0.8)          # q
-    wire(2, (row["qn"]["s"].left, y + 3.5), (RISE[f"o{k}"], y + 3.5), w=0.8)   # o
-    wire(2, (row["op"]["d"].left, y + 1.5), (RISE["out"], y + 1.5), w=0.4)    # out
-    via(0.75, y + 1.5, 2, 3, 2, 2)
-    via(RISE[f"o{k}"], y + 3.5, 2, 3, 1, 2)
-    via(RISE["out"], y + 1.5, 2, 3)
+    wire(2, (0.75, y + QBAR), (row["qp"]["d"].right, y + QBAR), w=0.8)          # q
+    wire(2, (row["qn"]["s"].left, y + OBAR), (RISE[f"o{k}"], y + OBAR), w=0.8)   # o
+    wire(2, (row["op"]["d"].left, y + QBAR), (RISE["out"], y + QBAR), w=0.4)    # out
+    via(0.75, y + QBAR, 2, 3, 2, 2)
+    via(RISE[f"o{k}"], y + OBAR, 2, 3, 1, 2)
+    via(RISE["out"], y + QBAR, 2, 3)
     # s_kb: the two PMOS gate straps joined, then on Metal2 to its select line
     g = row["qp"]["g"]
     rect(1, g.right - 0.1, g.bottom, row["op"]["g"].left + 0.1, g.top)
@@ -158,17 +162,17 @@ for k, y in ROWS.items():
     wire(2, (row["op"]["g"].center().x, yc(g)), (CORR[f"s{k}b"], yc(g)))
     via(CORR[f"s{k}b"], yc(g), 2, 3)
     # s_k: the two NMOS gate straps by Metal1 over the PMOS straps, then on Metal2 to its select line
-    xa, xb, ys = row["qn"]["g"].left + 0.3, row["on"]["g"].right - 0.3, y + 6.2
+    xa, xb, ys = row["qn"]["g"].left + 0.3, row["on"]["g"].right - 0.3, y + 11.2
     wire(1, (xa, yc(g)), (xa, ys), (xb, ys), (xb, yc(g)))
     via(xb, ys, 1, 2)
     wire(2, (xb, ys), (CORR[f"s{k}"], ys))
     via(CORR[f"s{k}"], ys, 2, 3)
     # the well's tie
-    via(21.3, y + 2.5, 1, 3)
-wire(3, (0.75, ROWS["40"] + 1.5), (0.75, ROWS["10"] + 1.5), w=1.2)                  # q's line
-wire(3, (21.3, ROWS["40"] + 2.5), (21.3, ROWS["10"] + 2.5), w=0.4)                  # vdd for the well
-via(21.3, YVDD, 3, 4)
-wire(4, (21.3, YVDD), (XHOP, YVDD), w=0.4)
+    via(WELLTIE + 0.5, y + 5, 1, 3)
+wire(3, (0.75, ROWS["40"] + QBAR), (0.75, ROWS["10"] + QBAR), w=1.2)                # q's line
+wire(3, (WELLTIE + 0.5, ROWS["40"] + 5), (WELLTIE + 0.5, ROWS["10"] + 5), w=0.4)      # vdd for the well
+via(WELLTIE + 0.5, YVDD, 3, 4)
+wire(4, (WELLTIE + 0.5, YVDD), (XHOP, YVDD), w=0.4)
 via(XHOP, YVDD, 1, 4)
 
 # ---- the decoder: gate lines (Metal1), drain lines (Metal3), the tracks (Metal2) ----
@@ -199,13 +203,13 @@ for net, x0 in CORR.items():
     wire(4, (x0, CH[net]), (XHOP, CH[net]), w=0.3)
     via(x0, CH[net], 3, 4)
     k = net[1:3]
-    y_top = ROWS[k] + 6.2 if not net.endswith("b") else yc(sw[k]["qp"]["g"])
+    y_top = ROWS[k] + 11.2 if not net.endswith("b") else yc(sw[k]["qp"]["g"])
     wire(3, (x0, CH[net]), (x0, y_top), w=0.2)
 # cca to the left edge
 via(XHOP, CH["cca"], 2, 4)
 wire(4, (0.15, CH["cca"]), (XHOP, CH["cca"]), w=0.3)
 # out down its riser and on Metal4 to the right edge
-wire(3, (RISE["out"], YOUT), (RISE["out"], ROWS["10"] + 1.5), w=0.4)
+wire(3, (RISE["out"], YOUT), (RISE["out"], ROWS["10"] + QBAR), w=0.4)
 via(RISE["out"], YOUT, 3, 4)
 wire(4, (RISE["out"], YOUT), (W - 0.3, YOUT), w=0.6)
 
@@ -244,20 +248,16 @@ via(seg[-1][1] + 1.35, 15.6, 1, 2)
 
 # ---- the o lines and iin over the array; the risers up to them ----
 for k in ("10", "20", "40"):
-    wire(3, (RISE[f"o{k}"], ROWS[k] + 3.5), (RISE[f"o{k}"], YO[f"o{k}"]), w=0.4)
+    wire(3, (RISE[f"o{k}"], ROWS[k] + OBAR), (RISE[f"o{k}"], YO[f"o{k}"]), w=0.4)
     via(RISE[f"o{k}"], YO[f"o{k}"], 3, 4)
-TABX = {"10": 22.0, "20": 42.0, "40": 52.0}     # each top plate's tab (Metal5 island, TopMetal1)
-BOTX = {"20": 44.5, "40": 57.0}                 # each bottom plate's tab on the iin line
+TABX = {"10": 20.0, "20": CAPX["20"] + 14.1, "40": CAPX["40"] + 1.9}    # each top plate's tab (Metal5, TopMetal1)
+BOTX = {"20": CAPX["20"] + 16.6, "40": CAPX["40"] + 6.9}                  # each bottom plate's tab on the iin line
 x_o = {"o10": head(1, True)[0], "o20": head(3, True)[0], "o40": head(7, True)[0]}
 x_i = [head(2, True)[0], head(6, True)[0], head(14, True)[0]]
-wire(4, (RISE["o10"], YO["o10"]), (x_o["o10"], YO["o10"]), w=0.4)
+wire(4, (TABX["10"], YO["o10"]), (x_o["o10"], YO["o10"]), w=0.4)
 wire(4, (RISE["o20"], YO["o20"]), (TABX["20"], YO["o20"]), w=0.4)
 wire(4, (RISE["o40"], YO["o40"]), (TABX["40"], YO["o40"]), w=0.4)
 wire(4, (min(x_i), YO["iin"]), (max(x_i), YO["iin"]), w=0.4)
-# o10 from its riser to Cf10's tab under the plate
-PLY10 = CAPY["10"] - 2.3
-via(RISE["o10"], PLY10, 3, 4)
-wire(4, (TABX["10"], PLY10), (RISE["o10"], PLY10), w=0.4)
 
 # ---- the plates: each top plate by a TopMetal1 tab to a Metal5 island, each bottom plate by a Metal5 tab ----
 stack = pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=2, vt1_rows=2)
@@ -277,7 +277,7 @@ rect(5, CAPX["10"] + CF["10"][0], 44.0, CAPX["20"], 46.0)
 # =====================================================================================================================
 # Labels: the ports on their metal, the plates' nets on theirs
 for net, m, x0, y0 in (
-        ("vss", 1, 1.0, 0.5), ("vdd", 1, W - 1.0, YD + 0.5), ("q", 3, 0.75, ROWS["20"] + 1.5),
+        ("vss", 1, 1.0, 0.5), ("vdd", 1, W - 1.0, YD + 0.5), ("q", 3, 0.75, ROWS["20"] + QBAR),
         ("cca", 4, 0.3, CH["cca"]), ("out", 4, W - 0.3, YOUT), ("iin", 5, W - 0.3, CAPY["40"] + 7.0),
         ("range0", 3, XD + 1.4, 0.3), ("range1", 3, XD + 3.4, 0.3),
         ("o10", 6, CAPX["10"] + 12.0, CAPY["10"] + 12.0), ("o20", 6, CAPX["20"] + 9.0, CAPY["20"] + 9.0),

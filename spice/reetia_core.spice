@@ -34,7 +34,7 @@
 *         "p2 over GBW: attempt 2" to "attempt 4": the pole map and what bounds it)
 *   Rz: the zero 1/(2 pi Cc (Rz + R_SX - 1/gm6)) sits at 0.18 GHz by hand at typical, above the bench's unity
 *         gain and under p2; its lead at the loop's crossover (27 to 34 MHz) holds the phase margin at fast_hot
-*         at 62.2 deg (extracted, with Cf 0.475 pF: design note "Cf between phase margin and settling")
+*         (design note "Cf between phase margin and settling")
 *   slew = I_tail / Cc = 73 uA / 0.80 pF = 92 V/us
 *
 * Phases (architecture, section Power-down and wake-up):

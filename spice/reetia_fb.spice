@@ -40,6 +40,8 @@ XDAP cca s40 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * equal rppd segments in series, one length a range, whose total with every segment's two heads is the single device's.
 * Each Cf is drawn net of the drawn network's own feedback capacitance, the off branches' switches coupling q to iin
 * (design note "The drawn network's feedback capacitance").
+* The switches' fingers are wide (10 um, 8 um in the load switches): the extraction keeps each finger as a device in
+* the whole circuit's benches.
 * 20 kohm, 20 uA: rppd 4 x 19.195 um in series, 20.006 kohm at typ; Cf 0.452 pF, 17.3 um square at 1.51 fF/um2,
 * between the phase margin at fast_hot and the settling at slow_hot (design note "Cf between phase margin and settling")
 XRF20A o20   rf20a vss rppd w=1u l=19.195u b=0
@@ -47,19 +49,19 @@ XRF20B rf20a rf20b vss rppd w=1u l=19.195u b=0
 XRF20C rf20b rf20c vss rppd w=1u l=19.195u b=0
 XRF20D rf20c iin   vss rppd w=1u l=19.195u b=0
 XCF20 o20 iin cap_cmim w=17.3u l=17.3u
-XQ20N q s20  o20 vss sg13_lv_nmos w=40u l=0.13u ng=8
-XQ20P q s20b o20 vdd sg13_lv_pmos w=80u l=0.13u ng=16
-XO20N out s20  o20 vss sg13_lv_nmos w=8u l=0.13u ng=2
-XO20P out s20b o20 vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XQ20N q s20  o20 vss sg13_lv_nmos w=40u l=0.13u ng=4
+XQ20P q s20b o20 vdd sg13_lv_pmos w=80u l=0.13u ng=8
+XO20N out s20  o20 vss sg13_lv_nmos w=8u l=0.13u ng=1
+XO20P out s20b o20 vdd sg13_lv_pmos w=16u l=0.13u ng=2
 * 10 kohm, 40 uA: rppd 2 x 19.265 um, 10.039 kohm at typ; Cf 0.95 pF, Rf Cf as the 20 kohm's
 XRF10A o10   rf10a vss rppd w=1u l=19.265u b=0
 XRF10B rf10a iin   vss rppd w=1u l=19.265u b=0
 XCF10 o10 iin cap_cmim w=25.08u l=25.08u
-XQ10N q s10  o10 vss sg13_lv_nmos w=40u l=0.13u ng=8
-XQ10P q s10b o10 vdd sg13_lv_pmos w=80u l=0.13u ng=16
-XO10N out s10  o10 vss sg13_lv_nmos w=8u l=0.13u ng=2
-XO10P out s10b o10 vdd sg13_lv_pmos w=16u l=0.13u ng=4
-* 40 kohm, 9 uA: the read level at or under 0.89 V (R26); rppd 8 x 19.165 um, 39.951 kohm at typ; Cf 0.300 pF from
+XQ10N q s10  o10 vss sg13_lv_nmos w=40u l=0.13u ng=4
+XQ10P q s10b o10 vdd sg13_lv_pmos w=80u l=0.13u ng=8
+XO10N out s10  o10 vss sg13_lv_nmos w=8u l=0.13u ng=1
+XO10P out s10b o10 vdd sg13_lv_pmos w=16u l=0.13u ng=2
+* 40 kohm, 9 uA: the read level at or under 0.89 V (R26); rppd 8 x 19.165 um, 39.951 kohm at typ; Cf 0.309 pF from
 * its own loop (design note "The 40 kohm range: its Cf and the amplifier's unity gain")
 XRF40A o40   rf40a vss rppd w=1u l=19.165u b=0
 XRF40B rf40a rf40b vss rppd w=1u l=19.165u b=0
@@ -69,9 +71,9 @@ XRF40E rf40d rf40e vss rppd w=1u l=19.165u b=0
 XRF40F rf40e rf40f vss rppd w=1u l=19.165u b=0
 XRF40G rf40f rf40g vss rppd w=1u l=19.165u b=0
 XRF40H rf40g iin   vss rppd w=1u l=19.165u b=0
-XCF40 o40 iin cap_cmim w=14.1u l=14.1u
-XQ40N q s40  o40 vss sg13_lv_nmos w=40u l=0.13u ng=8
-XQ40P q s40b o40 vdd sg13_lv_pmos w=80u l=0.13u ng=16
-XO40N out s40  o40 vss sg13_lv_nmos w=8u l=0.13u ng=2
-XO40P out s40b o40 vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XCF40 o40 iin cap_cmim w=14.3u l=14.3u
+XQ40N q s40  o40 vss sg13_lv_nmos w=40u l=0.13u ng=4
+XQ40P q s40b o40 vdd sg13_lv_pmos w=80u l=0.13u ng=8
+XO40N out s40  o40 vss sg13_lv_nmos w=8u l=0.13u ng=1
+XO40P out s40b o40 vdd sg13_lv_pmos w=16u l=0.13u ng=2
 .ends reetia_fb

@@ -350,13 +350,15 @@ register runs behind an OR-type clock gate (gclk = clk | ~(en | busy)), so in po
 
 You select the feedback resistor with range1 and range0. Each range has its own Rf and Cf; the 40 kohm range also
 drops a 0.265 pF segment of the Miller capacitor, so that the amplifier's unity gain rises as the feedback factor
-falls (design note "The 40 kohm range: its Cf and the amplifier's unity gain").
+falls (design note "The 40 kohm range: its Cf and the amplifier's unity gain"). Each Cf is drawn net of the
+network's own feedback capacitance, some 40 fF from the off branches' switches (design note "The drawn network's
+feedback capacitance").
 
 | range1 range0 | Rf | full-scale column | Cf | Miller capacitor |
 |---|---|---|---|---|
-| 00 (and 11) | 20 kohm | 20 uA | 0.475 pF | 0.80 pF |
+| 00 (and 11) | 20 kohm | 20 uA | 0.452 pF | 0.80 pF |
 | 01 | 10 kohm | 40 uA | 0.95 pF | 0.80 pF |
-| 10 | 40 kohm | 9 uA | 0.347 pF | 0.534 pF |
+| 10 | 40 kohm | 9 uA | 0.309 pF | 0.534 pF |
 
 Each branch joins the amplifier's output through a loop switch, inside the loop, and the pin out through a load
 switch that carries only the load's current, so neither switch is in the transimpedance and the column node is held
