@@ -8,10 +8,11 @@ ROOT    := $(CURDIR)
 VENV    := $(ROOT)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 CONFIG  := signoff/reetia.toml
-# every configuration in signoff/: the whole circuit on 6 cores, and beside it, one after another on 2 cores, its
-# feedback ranges, the loop on the schematic and each drawn block alone
-MAIN    := signoff/reetia.toml
-OTHERS  := $(filter-out $(MAIN) %.limits.toml,$(wildcard signoff/*.toml))
+# every configuration in signoff/, in lanes side by side on the machine's 8 cores: the whole circuit, its power
+# modes and its feedback ranges each in a lane of its own (CONFIG:RUNS, the ngspice runs at once), and the rest (the
+# loop on the schematic, each drawn block alone) one after another in a fourth lane of one run
+LANES   := signoff/reetia.toml:4 signoff/reetia_modes.toml:4 signoff/reetia_ranges.toml:2
+REST    := $(filter-out $(foreach lane,$(LANES),$(firstword $(subst :, ,$(lane)))) %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= wake
 CORNER  ?= typ
 
@@ -83,16 +84,20 @@ crossings: setup cosim layout netlist
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-# each configuration runs whole even when one before it fails; the target fails if any did. The two lines of runs
-# go side by side, each into its log in build/, printed when both are done.
+# each configuration runs whole even when one before it fails; the target fails if any did. Each lane writes its
+# log in build/, and the logs are printed when every lane is done.
 signoff: setup cosim layout netlist
-	@mkdir -p build; : >build/signoff_others.log; echo "== signoff run $(MAIN) -j 6, and beside it $(OTHERS) -j 2 (logs in build/signoff_*.log)"; \
-	signoff run $(MAIN) -j 6 >build/signoff_main.log 2>&1 & main=$$!; \
-	( status=0; for c in $(OTHERS); do signoff run $$c -j 2 >>build/signoff_others.log 2>&1 || status=1; done; \
-	  exit $$status ) & others=$$!; \
-	status=0; wait $$main || status=1; wait $$others || status=1; \
-	echo "== signoff run $(MAIN)"; cat build/signoff_main.log; \
-	echo "== signoff run $(OTHERS)"; cat build/signoff_others.log; exit $$status
+	@mkdir -p build; pids=""; \
+	for lane in $(LANES); do config=$${lane%:*}; runs=$${lane##*:}; log=build/signoff_$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config -j $$runs (log $$log)"; signoff run $$config -j $$runs >$$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run, one after another -j 1: $(REST) (log build/signoff_rest.log)"; \
+	( status=0; for c in $(REST); do echo "== signoff run $$c -j 1"; signoff run $$c -j 1 || status=1; done; \
+	  exit $$status ) >build/signoff_rest.log 2>&1 & pids="$$pids $$!"; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for lane in $(LANES); do config=$${lane%:*}; echo "== signoff run $$config"; \
+	  cat build/signoff_$$(basename $$config .toml).log; done; \
+	cat build/signoff_rest.log; exit $$status
 
 test: pytest signoff
 
