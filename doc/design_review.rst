@@ -23,15 +23,16 @@ or a read is not good while ready is high, at some corner or in some sequence. I
 hold but a project row, a stretch row or a budget of the architecture is missed, or when a check could not have
 caught a failure. It is low when no figure moves.
 
-The figures in the state column of R1 to R23, R27, R28 and S1 to S3 come from an earlier run of record, the whole
-``signoff run`` of each configuration that CI made (``make test``) on a clean clone of commit 9a72073 on 2026-12-25,
-on the circuits before the feedback ranges; R13, R19, R23 and R24 to R26 cite the README's run of record, commit e1377d1 on
-2026-12-26, in which every case that was met is met again, with the figures of the README's and the datasheet's
-tables (the feedback ranges moved most figures by a few percent). In the earlier run the configuration reetia ended SIGNOFF
-OPEN (p2_over_gbw alone, out of reach), and reetia_schematic and reetia_core ended SIGNOFF PASS. In reetia the whole
-circuit simulates the drawn core's extraction (capacitance only, so its figures are extracted), with the other cells
-from their netlists, the estimated wire loads between blocks and the pair's well junction (R22). reetia_schematic
-holds the loop on the core's schematic. Each figure is a ``name = number`` line that a bench printed at a corner in
+The figures in the state column of R2 to R10, R12, R14 to R18, R21 to R23, R27, R28 and S1 to S3 come from an
+earlier run of record, the whole ``signoff run`` of each configuration that CI made (``make test``) on a clean clone
+of commit 9a72073 on 2026-12-25, on the circuits before the feedback ranges and with the drawn core alone. R1, R11,
+R13, R19 and R24 to R26 cite the README's run of record, commit baf25bf on 2026-12-26, in which all four analog
+blocks are drawn and every bench of the whole circuit simulates their extractions; every case that was met is met
+again there, with the figures of the README's and the datasheet's tables (the feedback ranges and the drawn blocks
+moved most figures by a few percent). R20 and R23 cite doc/crossings.md, which names its own run. In the earlier run
+the configuration reetia ended SIGNOFF OPEN (p2_over_gbw alone, out of reach), and reetia_schematic and reetia_core
+ended SIGNOFF PASS; reetia simulated the drawn core's extraction with the other cells from their netlists, the
+estimated wire loads between blocks and the pair's well junction (R22). reetia_schematic holds the loop on the core's schematic. Each figure is a ``name = number`` line that a bench printed at a corner in
 that run. Figures are given as typ / slow_cold / slow_hot / fast_hot unless a corner is named. The corners are typ
 (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C) and fast_hot (ff, bcs, 1.32 V,
 100 C). A case is met when its rows passed in that run. A figure marked printed is printed by its bench and judged
@@ -64,13 +65,13 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        drawn network's own feedback capacitance (design note "The drawn network's feedback capacitance").
      - loop (row phase_margin, at least 60 deg, on the extraction in reetia and on the schematic in
        reetia_schematic) and settle (row settling, at most 80 ns)
-     - Met. Phase margin 70.12 / 79.11 / 74.40 / 62.02 deg extracted and 70.27 / 79.35 / 74.68 / 62.16 deg
-       schematic, least at fast_hot where Cf is smallest. Gain margin 20.93 / 11.33 / 16.56 / 25.36 dB, loop
-       crossover 33.6 / 32.2 / 26.8 / 32.7 MHz, OTA unity gain 124.8 / 166.0 / 105.5 / 109.2 MHz (printed).
-       Settling 57.81 / 72.42 / 74.91 / 65.24 ns. At the crossings: 61.03 deg at ff, 1.08 V, 100 C, bcs, and
-       73.39 ns at fs, 1.08 V, 100 C. At slow_hot the last exit is set by the second lobe of the read
-       step's ring, close to the band. The architecture's GBW budget (150 MHz at typ, 120 MHz at slow_hot) is not
-       met and stands on the pending list as budget:gbw.
+     - Met. Phase margin 69.67 / 77.39 / 74.04 / 62.15 deg on all four blocks' extractions and 67.93 / 75.88 /
+       72.53 / 60.12 deg on the schematic, least at fast_hot where Cf is smallest; the schematic lacks the drawn
+       switches' coupling, which adds to Cf (design note "The drawn network's feedback capacitance"). Gain margin
+       25.08 / 16.15 / 21.41 / 27.22 dB, loop crossover 30.7 / 29.2 / 24.5 / 30.1 MHz, OTA unity gain 135.4 / 166.2
+       / 120.8 / 116.7 MHz (printed). Settling 59.66 / 73.79 / 77.49 / 71.57 ns. At slow_hot the last exit is set by
+       the second lobe of the read step's ring, close to the band. The architecture's GBW budget (150 MHz at typ,
+       120 MHz at slow_hot) is not met at typ and stands on the pending list as budget:gbw.
    * - R2
      - With gm6 at 3 to 4.5 mS, p2 sat at 1.4 to 1.75 times GBW, not 3, for about 52 deg of phase margin at typ.
        The estimate p2 = gm6 / C2 dropped C1 and the C1 C2 / Cc term.
@@ -170,15 +171,16 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - Every figure came from schematics with no wiring, so the thinnest rows (61.8 deg of phase margin at
        fast_hot, 61.3 dB at slow_hot) would move once wires were added.
      - medium
-     - Every block is drawn, and each one's inner nets come from its extraction (core 800 fF, network 281 fF,
+     - Every block is drawn, and each one's inner nets come from its extraction (core 800 fF, network 275 fF,
        bias 62 fF, park 6.5 fF of wiring). Each net between blocks carries a wire load at the analog level above,
        its length on a floorplan of the four drawn blocks times 0.12 fF/um from the kit's Magic extraction rules.
        R22 adds the pair's well junction.
      - reetia_schematic's row phase_margin with the loads between blocks, and every row of reetia on the
        extraction
-     - Met. Phase margin at fast_hot 62.02 deg extracted and 62.16 deg schematic. The drawn wiring (710 fF) is 3
-       to 7 times the estimates at x (29 fF), y (34 fF), cs (26 fF) and vcn (40 fF) (extraction of commit 79bf9e4).
-       The extraction moves the phase margin by 0.14 deg.
+     - Met. Phase margin at fast_hot 62.15 deg on all four extractions and 60.12 deg on the schematic. The drawn
+       core's wiring is 3 to 7 times the first estimates at x, y, cs and vcn. The drawn network adds about 40 fF
+       from q to iin through its off switches, which no estimate held; Cf20 and Cf40 were drawn smaller to pay
+       for it (design note "The drawn network's feedback capacitance").
    * - R12
      - At release vbp dropped 28 to 47 mV and recovered over about 600 ns. Out's error 100 ns after en was 0.084%
        of the step at typ and 0.092% at fast_hot, against a band of 0.1%.
@@ -197,10 +199,10 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - project row bias_phase_out (out less vcm's 0.4 V, 0.5 ns before cc_en rises, within 50 mV either way).
        wake printed vcm's current in the bias phase, ivcm_bias_ua (ivpc_bias_ua since vpc). Planted faults
        replica_on_vbp and x_park_on_vxa, each in the schematic and the layout.
-     - Met (the README's run of record). out_pre_mv, the amplifier's output at Cc's release, -2.74 / -16.28 /
-       19.82 / -0.85 mV; the pin behind the range's load switch -3.44 / -64.88 / 14.32 / -1.06 mV (printed; design
-       note "bias_phase_out read on the pin behind the load switch"). ivpc_bias_ua 5.2 / 43.9 / 62.8 / 28.3 uA
-       (printed). x_park_on_vxa is caught; replica_on_vbp moves out_pre_mv by +12 to +16 mV only and is a listed
+     - Met (the README's run of record). out_pre_mv, the amplifier's output at Cc's release, -2.67 / -10.94 /
+       20.62 / -0.84 mV; the pin behind the range's load switch -3.31 / -56.47 / 17.14 / -1.03 mV (printed; design
+       note "bias_phase_out read on the pin behind the load switch"). ivpc_bias_ua 7.0 / 44.3 / 64.3 / 29.9 uA
+       (printed). x_park_on_vxa is caught; replica_on_vbp moves out_pre_mv by +11 to +13 mV only and is a listed
        miss (signoff/pending).
    * - R14
      - The non-dominant poles sat about twice gm1 / (2 pi Cc) up, p2_over_gbw 1.46 at typ against the
@@ -270,8 +272,8 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        (plate_x at every crossing).
      - Met (the README's run of record and doc/crossings.md). plate_x -24.7 mV at fast_hot; at the crossings
        -40.8 to +47.6 mV, the largest at sf, 1.08 V, 100 C, inside the hold bench's offsets. The hold bench starts
-       54.7 / 54.0 / 55.8 / 52.9 mV off (the lesser side) and wakes in 81.7 / 98.4 / 99.6 / 88.7 ns, ready 37.6 /
-       21.0 / 19.7 / 30.6 ns after the output settled (design note "The plate row read across a closed switch").
+       54.7 / 54.0 / 55.8 / 53.0 mV off (the lesser side) and wakes in 82.4 / 98.7 / 100.1 / 89.0 ns, ready 36.9 /
+       20.6 / 19.2 / 30.3 ns after the output settled (design note "The plate row read across a closed switch").
    * - R20
      - The datasheet's 3 us of reset after power-up had 3% of margin with an exact 2 uA present from the first
        instant, and vbp's settling was measured against its own mean, so a line still moving read as settled.
@@ -326,9 +328,9 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        the amplifier's unity gain"). No range misses 80 ns, so ready keeps one delay.
      - loop, settle and wake in each range, every corner (rows phase_margin_r10 and _r40, settling_r10 and _r40,
        ready_r10 and _r40), and the modes bench's wake after a change of range (range_change_ready)
-     - Met (the README's run of record, signoff/reetia_ranges.toml). 40 kohm: phase margin 61.56 deg at fast_hot,
-       settling 76.69 ns at slow_cold, wake-up 111.1 ns and ready margin 8.19 ns at slow_hot; 10 kohm: 68.88 deg,
-       63.19 ns, 93.91 ns and 25.41 ns. After a change of range in power-down: range_change_wake and
+     - Met (the README's run of record, signoff/reetia_ranges.toml). 40 kohm: phase margin 61.07 deg at fast_hot,
+       settling 76.45 ns at slow_cold, wake-up 109.2 ns and ready margin 10.07 ns at slow_hot; 10 kohm: 69.43 deg,
+       61.75 ns, 93.69 ns and 25.63 ns. After a change of range in power-down: range_change_wake and
        range_change_ready met.
    * - R25
      - A q-side range switch of 1 kohm makes a pole with o_k's load near 105 to 120 MHz (phase margin about 47 deg
@@ -340,17 +342,17 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        fast_hot"; pending: range_switch_ohm).
      - phase margin and m5_margin_mv in each range (rows phase_margin, m5_margin and their _r10 and _r40 rows); the
        switch bench (rows loop_switch_read and its _r10 and _r40 rows)
-     - Met for its rows (the README's run of record): phase margin at fast_hot 61.80 / 68.88 / 61.56 deg in 20 /
-       10 / 40 kohm; M5's margin at slow_hot 6.9 / 25.8 / 8.2 mV; the loop switch at the read level 54 ohm at most.
-       Not met: 80 ohm at every level (at most 863 ohm at slow_cold; pending: range_switch_ohm).
+     - Met for its rows (the README's run of record): phase margin at fast_hot 62.15 / 69.43 / 61.07 deg in 20 /
+       10 / 40 kohm; M5's margin at slow_hot 7.7 / 26.3 / 9.1 mV; the loop switch at the read level 55 ohm at most.
+       Not met: 80 ohm at every level (at most 682 ohm at slow_cold; pending: range_switch_ohm).
    * - R26
      - In the 40 kohm range at 10 uA the read level at slow_hot puts M5 in triode and the DC gain under 60 dB,
        since the idle level vcm Rf / Rcol doubles with Rf.
      - high
      - The 40 kohm range's full scale is 9 uA, so that the read level stays at or under 0.89 V.
      - dc_gain and m5_margin_mv at each range's read point (rows dc_gain_r40, m5_margin_r40), every corner
-     - Met (the README's run of record): in 40 kohm the DC gain is 61.54 dB and M5's margin 8.2 mV at slow_hot;
-       the read level at slow_hot is 0.890 V.
+     - Met (the README's run of record): in 40 kohm the DC gain is 61.65 dB and M5's margin 9.1 mV at slow_hot;
+       the read level at slow_hot is 0.889 V.
    * - R27
      - Stopping the precharge at entry would leave the loop uncompensated for a cycle (cc_en low, bias on, X held by
        nothing). An en low for one cycle mid-read keeps bias_en high, so the loop runs uncompensated for 20 ns.

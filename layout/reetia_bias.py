@@ -76,10 +76,9 @@ for x0 in (15.0, 30.0, 45.0):
 # =====================================================================================================================
 # Labels: the ports on their metal; the top plate on TopMetal1, the bottom plate on Metal5 outside TopMetal1
 for net, m, x0, y0 in (("vdd", 1, 0.5, 0.5), ("vss", 1, 0.5, YV + 0.5), ("ibias", 2, 0.3, IBIAS),
-                       ("vbp", 2, W - 0.2, VBP), ("vbp", 6, CX + CBP[0] / 2, CY + CBP[1] / 2)):
+                       ("vbp", 2, W - 0.2, VBP), ("vbp", 6, CX + CBP[0] / 2, CY + CBP[1] / 2),
+                       ("vdd", 5, 0.3, CY + CBP[1] / 2)):
     label(net, m, x0, y0)
-# write the bottom plate's text on Metal5's label datatype, which kit.LABEL lacks
-top.shapes(ly.layer(67, 25)).insert(db.DText("vdd", db.DTrans(db.DVector(0.3, CY + CBP[1] / 2))))
 
 # =====================================================================================================================
 kit.write()

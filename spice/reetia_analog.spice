@@ -17,7 +17,7 @@
 * (q, out) 0.15 fF/um. Each block's own wires come from its extraction (signoff/reetia.toml).
 * Floorplan, x in um from the left, the blocks' bottom edges on one line (the drawn GDS of layout/):
 *   reetia_bias 0 to 61.6, reetia_park 61.6 to 69.0 (rails and the vbp and vpx tracks abut), reetia_core 69.0 to
-*   181.5, reetia_fb 181.5 to 246.3; the sequencer under the core's left end, its outputs 20 um below the core; the
+*   181.5, reetia_fb 181.5 to 242.7; the sequencer under the core's left end, its outputs 20 um below the core; the
 *   pins iin and out on the right edge, vcm over the core's pair, vpc, ibias, range0 and range1 beside their blocks.
 .include reetia_core.spice
 .include reetia_bias.spice
@@ -35,10 +35,10 @@ xfb   vdd vss iin qf out range0 range1 cca reetia_fb
 cw_vbp    vbp     vss 5f
 * vpx: park's right edge to the core's vpx track, 43 um
 cw_vpx    vpx     vss 5f
-* iin: the network's Cf plates at its left edge to M1's gate across the core's top, 118 um (pin at the network)
-cw_iin    iin     vss 14f
-* q: the core's output bar to the network's loop switches, 58 um at 0.15 fF/um
-cw_q      q       vss 9f
+* iin: the network's Cf plates at its left edge to M1's gate across the core's top, 108 um (pin at the network)
+cw_iin    iin     vss 13f
+* q: the core's output bar to the top of the network's q line, 45 um at 0.15 fF/um
+cw_q      q       vss 7f
 * out: the network's load switches to the pin, 5 um at 0.15 fF/um
 cw_out    out     vss 1f
 * vcm: pin to M2's gate, 30 um

@@ -52,7 +52,7 @@ bias_en at the first clock edge that samples en: the amplifier runs with X and C
 of the output stage on M5's own line that sits where M6 sinks M5's current (R13), and out and iin precharged to vpc
 through transmission gates; vcm reaches M2's gate alone (R18, R28). One cycle later cc_en connects Cc with every node that it touches at its operating
 voltage, and the loop settles from there. ready follows READY_DELAY cycles later (default 10: the slowest wake figure
-of the first cut, about 93 ns, plus two cycles; the slowest in the run of record is 99.3 ns, and 109.0 ns in the
+of the first cut, about 93 ns, plus two cycles; the slowest in the run of record is 99.8 ns, and 108.4 ns in the
 modes bench for a column that steps 30 ns after en, extracted).
 
 
@@ -88,34 +88,35 @@ in .venv with numpy, scipy, matplotlib and pytest from requirements.txt); KLayou
 /opt/orfs/flow); and the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2). CI runs `.ci/run`, which installs from Debian
 whichever of make, g++, perl, patch, coreutils and python3-venv is missing, stops with a message if ngspice,
 Verilator, Icarus, Yosys, OpenROAD, KLayout, signoff, KLayout's Python, the flow or the kit is, builds from source
-(`make all`: the venv, the cosim library, the core's GDS and the sequencer's gate netlist), runs `make test` and
+(`make all`: the venv, the cosim library, every drawn block's GDS and the sequencer's gate netlist), runs `make test` and
 prints signoff/pending.
 
 ## Results
 
 Every figure below is from the run of record: the whole `signoff run` of each configuration in signoff/ that
-.ci/run made on a clean clone of commit e1377d1 with an empty HOME on 2026-12-26 (`make test`, 25.8 minutes). Last
-lines: signoff/reetia.toml `SIGNOFF OPEN` (what fails is on signoff/pending: p2_over_gbw, out of reach, and the
-planted fault replica_on_vbp, a listed miss), signoff/reetia_ranges.toml, signoff/reetia_schematic.toml and
-signoff/reetia_core.toml `SIGNOFF PASS`. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot
-(ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs, 1.32 V, 100 C). The table holds the default 20 kohm range; the other two
-ranges' rows are in the datasheet, section "Feedback ranges". The benches at the specification's crossings are in
-doc/crossings.md (`make crossings`, outside CI).
+.ci/run made on a clean clone of commit baf25bf with an empty HOME on 2026-12-26 (`make test`, 29.1 minutes; the
+lanes of `make signoff` were then given 5 / 4 / 2 / 1 runs, which moves no figure). Last lines: signoff/reetia.toml
+`SIGNOFF OPEN` (what fails is on signoff/pending: p2_over_gbw, out of reach, and the planted fault replica_on_vbp, a
+listed miss); reetia_modes.toml, reetia_ranges.toml, reetia_schematic.toml, reetia_core.toml, reetia_bias.toml,
+reetia_park.toml and reetia_fb.toml `SIGNOFF PASS`. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C),
+slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs, 1.32 V, 100 C). The table holds the default 20 kohm range; the
+other two ranges' rows are in the datasheet, section "Feedback ranges". The benches at the specification's crossings
+are in doc/crossings.md (`make crossings`, outside CI), from the circuits before the blocks were drawn.
 
 <!-- results: begin -->
 | row (bench) | limit | source | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|---|
-| wakeup (wake) | <= 200 ns | extracted | 81.59 | 98.55 | 99.34 | 88.65 | met |
-| wakeup_fast (wake) | <= 100 ns (stretch) | extracted | 81.59 | 98.55 | 99.34 | 88.65 | met (stretch) |
-| wakeup_typ (wake) | <= 200 ns at typ | extracted | 81.59 |  |  |  | met |
-| settling (settle) | <= 80 ns | extracted | 60.38 | 75.41 | 78.23 | 70.44 | met |
-| dc_gain (openloop) | >= 60 dB | extracted | 70.47 | 65.97 | 61.27 | 70.31 | met |
-| phase_margin (loop) | >= 60 deg | extracted | 69.61 | 77.54 | 74.18 | 61.80 | met |
-| offset (offset) | <= 2 mV at typ, 40 seeds (sigma) | extracted | 1.49 (sigma of 40 samples) |  |  |  | met |
-| active_current (supply) | <= 1.2 mA at typ | extracted | 0.820 |  |  |  | met |
-| powerdown_current (powerdown) | <= 5 uA at fast_hot | extracted |  |  |  | 3.47 | met |
-| noise (noise) | <= 400 uV at typ (stretch) | extracted | 331.1 |  |  |  | met (stretch) |
-| model_settling (model) | <= 10 % at typ | model vs extracted | 3.45 |  |  |  | met |
+| wakeup (wake) | <= 200 ns | all blocks extracted | 82.22 | 98.84 | 99.80 | 88.99 | met |
+| wakeup_fast (wake) | <= 100 ns (stretch) | all blocks extracted | 82.22 | 98.84 | 99.80 | 88.99 | met (stretch) |
+| wakeup_typ (wake) | <= 200 ns at typ | all blocks extracted | 82.22 |  |  |  | met |
+| settling (settle) | <= 80 ns | all blocks extracted | 59.66 | 73.79 | 77.49 | 71.57 | met |
+| dc_gain (openloop) | >= 60 dB | all blocks extracted | 70.47 | 65.99 | 61.37 | 70.30 | met |
+| phase_margin (loop) | >= 60 deg | all blocks extracted | 69.67 | 77.39 | 74.04 | 62.15 | met |
+| offset (offset) | <= 2 mV at typ, 40 seeds (sigma) | all blocks extracted | 1.48 (sigma of 40 samples) |  |  |  | met |
+| active_current (supply) | <= 1.2 mA at typ | all blocks extracted | 0.820 |  |  |  | met |
+| powerdown_current (powerdown) | <= 5 uA at fast_hot | all blocks extracted |  |  |  | 3.47 | met |
+| noise (noise) | <= 400 uV at typ (stretch) | all blocks extracted | 331.5 |  |  |  | met (stretch) |
+| model_settling (model) | <= 10 % at typ | model vs all blocks extracted | 0.182 |  |  |  | met |
 | sequencer_bench (seq_bench) | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
 | sequencer_reset (seq_reset) | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
 | sequencer_route (seq_flow) | <= 0 at typ | routed (OpenROAD) | 0 |  |  |  | met |
@@ -124,40 +125,43 @@ doc/crossings.md (`make crossings`, outside CI).
 | sequencer_setup_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 2.47 |  |  |  | met |
 | sequencer_hold_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 0.163 |  |  |  | met |
 | sequencer_derate (seq_flow) | >= 5 % at typ | routed (OpenROAD) | 5 |  |  |  | met |
-| project: ready_after_settled (wake) | >= 0 ns | extracted | 37.71 | 20.77 | 19.98 | 30.63 | met |
-| project: wake_mismatch (wake) | <= 200 ns at typ, 10 seeds (each) | extracted | 80.80 to 98.41 (10 seeds) |  |  |  | met |
-| project: ready_mismatch (wake) | >= 0 ns at typ, 10 seeds (each) | extracted | 20.89 to 38.50 (10 seeds) |  |  |  | met |
-| project: p2_over_gbw (openloop) | >= 3 at typ | extracted | 1.99 |  |  |  | **not met** (pending) |
-| project: systematic_offset (offset) | >= -0.5 mV and <= 0.5 mV | extracted | 0.130 | 0.370 | -0.092 | -0.460 | met |
-| project: modes_wake (modes) | <= 200 ns | extracted | 90.17 | 105.8 | 109.0 | 99.69 | met |
-| project: modes_ready (modes) | >= 0 ns | extracted | 29.12 | 13.52 | 10.35 | 19.59 | met |
-| project: powerup_wake (powerup) | <= 200 ns | extracted | 81.61 | 98.43 | 99.21 | 90.87 | met |
-| project: powerup_ready (powerup) | >= 0 ns | extracted | 37.68 | 20.89 | 20.11 | 28.41 | met |
-| project: powerup_bias_settled (powerup) | <= 4615 ns | extracted | 3767 | 4203 | 4252 | 3451 | met |
-| project: plate_x (powerdown) | >= -50 mV and <= 50 mV at fast_hot | extracted |  |  |  | -24.70 | met |
-| project: hold_offset (hold) | >= 50 mV | extracted | 54.69 | 53.97 | 55.79 | 52.93 | met |
-| project: hold_wake (hold) | <= 200 ns | extracted | 81.72 | 98.35 | 99.63 | 88.66 | met |
-| project: hold_ready (hold) | >= 0 ns | extracted | 37.58 | 20.97 | 19.68 | 30.62 | met |
-| project: vbp_kick_wake (wake) | <= 3 mV | extracted | 2.06 | 1.42 | 1.60 | 2.90 | met |
-| project: vbp_kick_read (settle) | <= 3 mV | extracted | 0.014 | 0.013 | 0.025 | 0.011 | met |
-| project: bias_phase_out (wake) | >= -50 mV and <= 50 mV | extracted | -2.74 | -16.28 | 19.82 | -0.850 | met |
-| project: late_step_ready (modes) | >= 0 ns | extracted | 29.12 | 13.52 | 10.35 | 19.59 | met |
-| project: vcm_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | extracted | 0.042 | 0.040 | 0.047 | 0.046 | met |
-| project: vcm_charge_wake (wake) | >= -0.1 pC and <= 0.1 pC | extracted | -0.082 | -0.076 | -0.089 | -0.081 | met |
-| project: vpc_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | extracted | -0.036 | -0.038 | -0.048 | -0.035 | met |
-| project: vpc_peak_entry (wake) | <= 0.1 mA | extracted | 0.038 | 0.015 | 0.024 | 0.069 | met |
-| project: vpc_charge_wake (wake) | >= -1 pC and <= 1 pC | extracted | 0.063 | 0.381 | 0.605 | 0.291 | met |
-| project: vpc_swing_wake (wake) | <= 2.5 pC | extracted | 0.898 | 1.12 | 0.695 | 0.548 | met |
-| project: vpc_peak_wake (wake) | <= 4.5 mA | extracted | 2.01 | 1.66 | 1.50 | 1.75 | met |
-| project: m5_margin (openloop) | >= 0 mV | extracted | 203.0 | 53.27 | 6.91 | 334.2 | met |
-| project: hold_speedup (compare) | >= 5 | extracted vs plain schematic | 18.36 | 17.73 | 18.02 | 17.44 | met |
-| project: static_gain_error (gain) | <= 0.11 % | extracted | 0.032 | 0.033 | 0.048 | 0.043 | met |
-| dc_gain_goal (openloop) | >= 63 dB (stretch) | extracted | 70.47 | 65.97 | 61.27 | 70.31 | **not met** (stretch) |
-| phase_margin_goal (loop) | >= 65 deg (stretch) | extracted | 69.61 | 77.54 | 74.18 | 61.80 | **not met** (stretch) |
-| settling_goal (settle) | <= 70 ns (stretch) | extracted | 60.38 | 75.41 | 78.23 | 70.44 | **not met** (stretch) |
-| m5_margin_goal (openloop) | >= 40 mV (stretch) | extracted | 203.0 | 53.27 | 6.91 | 334.2 | **not met** (stretch) |
-| reetia_schematic: phase_margin (loop) | >= 60 deg | schematic | 69.55 | 77.55 | 74.23 | 61.74 | met |
-| reetia_core: dc_gain (openloop) | >= 60 dB | extracted | 70.47 | 65.97 | 61.27 | 70.31 | met |
+| project: ready_after_settled (wake) | >= 0 ns | all blocks extracted | 37.08 | 20.48 | 19.52 | 30.29 | met |
+| project: wake_mismatch (wake) | <= 200 ns at typ, 10 seeds (each) | all blocks extracted | 81.88 to 96.45 (10 seeds) |  |  |  | met |
+| project: ready_mismatch (wake) | >= 0 ns at typ, 10 seeds (each) | all blocks extracted | 22.85 to 37.41 (10 seeds) |  |  |  | met |
+| project: p2_over_gbw (openloop) | >= 3 at typ | all blocks extracted | 1.99 |  |  |  | **not met** (pending) |
+| project: systematic_offset (offset) | >= -0.5 mV and <= 0.5 mV | all blocks extracted | 0.130 | 0.370 | -0.092 | -0.460 | met |
+| project: plate_x (powerdown) | >= -50 mV and <= 50 mV at fast_hot | all blocks extracted |  |  |  | -24.71 | met |
+| project: vbp_kick_wake (wake) | <= 3 mV | all blocks extracted | 2.05 | 1.42 | 1.60 | 2.89 | met |
+| project: vbp_kick_read (settle) | <= 3 mV | all blocks extracted | 0.014 | 0.013 | 0.025 | 0.011 | met |
+| project: bias_phase_out (wake) | >= -50 mV and <= 50 mV | all blocks extracted | -2.67 | -10.94 | 20.62 | -0.840 | met |
+| project: vcm_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | all blocks extracted | 0.042 | 0.040 | 0.047 | 0.046 | met |
+| project: vcm_charge_wake (wake) | >= -0.1 pC and <= 0.1 pC | all blocks extracted | -0.082 | -0.076 | -0.089 | -0.080 | met |
+| project: vpc_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | all blocks extracted | -0.037 | -0.039 | -0.049 | -0.036 | met |
+| project: vpc_peak_entry (wake) | <= 0.1 mA | all blocks extracted | 0.039 | 0.015 | 0.024 | 0.071 | met |
+| project: vpc_charge_wake (wake) | >= -1 pC and <= 1 pC | all blocks extracted | 0.081 | 0.385 | 0.620 | 0.307 | met |
+| project: vpc_swing_wake (wake) | <= 2.5 pC | all blocks extracted | 0.874 | 1.09 | 0.712 | 0.530 | met |
+| project: vpc_peak_wake (wake) | <= 4.5 mA | all blocks extracted | 2.03 | 1.67 | 1.51 | 1.75 | met |
+| project: m5_margin (openloop) | >= 0 mV | all blocks extracted | 203.0 | 53.58 | 7.73 | 334.2 | met |
+| project: hold_speedup (compare) | >= 5 | all blocks extracted vs plain schematic | 18.23 | 17.66 | 17.91 | 17.35 | met |
+| project: static_gain_error (gain) | <= 0.11 % | all blocks extracted | 0.032 | 0.033 | 0.048 | 0.043 | met |
+| dc_gain_goal (openloop) | >= 63 dB (stretch) | all blocks extracted | 70.47 | 65.99 | 61.37 | 70.30 | **not met** (stretch) |
+| phase_margin_goal (loop) | >= 65 deg (stretch) | all blocks extracted | 69.67 | 77.39 | 74.04 | 62.15 | **not met** (stretch) |
+| settling_goal (settle) | <= 70 ns (stretch) | all blocks extracted | 59.66 | 73.79 | 77.49 | 71.57 | **not met** (stretch) |
+| m5_margin_goal (openloop) | >= 40 mV (stretch) | all blocks extracted | 203.0 | 53.58 | 7.73 | 334.2 | **not met** (stretch) |
+| reetia_modes: project: modes_wake (modes) | <= 200 ns | all blocks extracted | 93.39 | 104.2 | 108.4 | 100.7 | met |
+| reetia_modes: project: modes_ready (modes) | >= 0 ns | all blocks extracted | 25.90 | 15.09 | 10.96 | 18.54 | met |
+| reetia_modes: project: powerup_wake (powerup) | <= 200 ns | all blocks extracted | 82.27 | 98.75 | 99.70 | 91.38 | met |
+| reetia_modes: project: powerup_ready (powerup) | >= 0 ns | all blocks extracted | 37.03 | 20.57 | 19.62 | 27.90 | met |
+| reetia_modes: project: powerup_bias_settled (powerup) | <= 4615 ns | all blocks extracted | 3768 | 4205 | 4254 | 3452 | met |
+| reetia_modes: project: hold_offset (hold) | >= 50 mV | all blocks extracted | 54.72 | 54.04 | 55.79 | 52.97 | met |
+| reetia_modes: project: hold_wake (hold) | <= 200 ns | all blocks extracted | 82.35 | 98.67 | 100.1 | 89 | met |
+| reetia_modes: project: hold_ready (hold) | >= 0 ns | all blocks extracted | 36.94 | 20.64 | 19.24 | 30.28 | met |
+| reetia_modes: project: late_step_ready (modes) | >= 0 ns | all blocks extracted | 29.75 | 15.09 | 10.96 | 18.54 | met |
+| reetia_schematic: phase_margin (loop) | >= 60 deg | schematic | 67.93 | 75.88 | 72.53 | 60.12 | met |
+| reetia_core: dc_gain (openloop) | >= 60 dB | extracted core | 70.47 | 65.99 | 61.37 | 70.30 | met |
+| reetia_bias: wakeup (wake) | <= 200 ns | extracted bias | 77.73 | 93.67 | 94.78 | 87.17 | met |
+| reetia_park: wakeup (wake) | <= 200 ns | extracted park | 77.73 | 93.67 | 94.78 | 87.17 | met |
+| reetia_fb: phase_margin (loop) | >= 60 deg | extracted fb | 69.62 | 77.40 | 74.09 | 62.08 | met |
 <!-- results: end -->
 
 The table is written by doc/results_table.py from the run's own records (`python3 -m doc.results_table`; each
@@ -182,14 +186,15 @@ The thinnest margins:
 
 | row | corner | figure | limit |
 |---|---|---|---|
-| vbp_kick_wake | fast_hot | 2.90 mV | at most 3 mV |
+| vbp_kick_wake | fast_hot | 2.89 mV | at most 3 mV |
 | vcm_charge_wake | slow_hot | -0.089 pC | within 0.1 pC |
-| settling | slow_hot | 78.23 ns | at most 80 ns (design note "Cf between phase margin and settling") |
-| phase_margin | fast_hot | 61.80 deg | at least 60 deg (design note "The range switches: at the output, sized at fast_hot") |
-| dc_gain | slow_hot | 61.27 dB | at least 60 dB |
-| m5_margin | slow_hot | 6.9 mV | at least 0 mV (design note "The pair's well junction was in no netlist") |
-| powerup_bias_settled | slow_hot | 4252 ns | at most 4615 ns |
-| late_step_ready | slow_hot | 10.35 ns | at least 0 ns |
+| settling | slow_hot | 77.49 ns | at most 80 ns (design notes "Cf between phase margin and settling", "The drawn network's feedback capacitance") |
+| phase_margin | fast_hot | 62.15 deg | at least 60 deg (design note "The range switches: at the output, sized at fast_hot") |
+| reetia_schematic: phase_margin | fast_hot | 60.12 deg | at least 60 deg (the schematic lacks the drawn switches' coupling: design note "The drawn network's feedback capacitance") |
+| dc_gain | slow_hot | 61.37 dB | at least 60 dB |
+| m5_margin | slow_hot | 7.7 mV | at least 0 mV (design note "The pair's well junction was in no netlist") |
+| powerup_bias_settled | slow_hot | 4254 ns | at most 4615 ns |
+| late_step_ready | slow_hot | 10.96 ns | at least 0 ns |
 
 In the 10 and 40 kohm ranges (signoff/reetia_ranges.toml), the thinnest are the 40 kohm range's phase margin at
 fast_hot and its settling at slow_cold; the datasheet, section "Feedback ranges", gives every range's worst figures.
@@ -198,18 +203,19 @@ Printed by the wake bench and judged by no row (design review R5, R12, R13), typ
 
 | figure | values |
 |---|---|
-| out's largest error from 100 ns after en, % of the step (the band is 0.1%) | 0.018 / 0.078 / 0.082 / 0.041 |
-| the sources' line vbs at release, mV | 73 / 63 / 69 / 83 |
-| vbs back within 3 mV after bias_en, ns (the architecture's 20 ns: budget:vbs_settle on signoff/pending, out of reach, design note "The sources' line vbs on the read step: a stronger diode") | 29 / 15 / 39 / 31 |
-| vpc's current averaged over the bias phase, uA | 5.2 / 43.9 / 62.8 / 28.3 |
-| the pin out at Cc's release, less 0.4 V, mV (out_pre_pin_mv; the row bias_phase_out reads the amplifier's output, design note "bias_phase_out read on the pin behind the load switch") | -3.4 / -64.9 / 14.3 / -1.1 |
+| out's largest error from 100 ns after en, % of the step (the band is 0.1%) | 0.018 / 0.082 / 0.094 / 0.037 |
+| the sources' line vbs at release, mV | 73 / 64 / 69 / 83 |
+| vbs back within 3 mV after bias_en, ns (the architecture's 20 ns: budget:vbs_settle on signoff/pending, out of reach, design note "The sources' line vbs on the read step: a stronger diode") | 28 / 15 / 39 / 31 |
+| vpc's current averaged over the bias phase, uA | 7.0 / 44.3 / 64.3 / 29.9 |
+| the pin out at Cc's release, less 0.4 V, mV (out_pre_pin_mv; the row bias_phase_out reads the amplifier's output, design note "bias_phase_out read on the pin behind the load switch") | -3.3 / -56.5 / 17.1 / -1.0 |
 
-Planted faults (each a [[fault]] that signoff plants in a copy and runs): the slipped Cf (caught by phase_margin), X's
+Planted faults (each a [[fault]] that signoff plants in a copy and runs): the slipped Cf in the schematic (caught by
+phase_margin on the schematic, reetia_schematic), Cf20's plate drawn on the 40 kohm branch (LVS, reetia_fb), X's
 bias-phase park on the wrong replica (bias_phase_out), the bias diode drawn twice as wide (settling, 87.4 ns at typ;
 it moves the model's GBW from 106.9 to 67.5 MHz and its slew from 92.8 to 46.0 V/us: `signoff sim` of the settle
 and model benches at typ on a copy of commit 6862183 with the patch applied, 2026-12-25), ready counted from bias_en in the sequencer (sequencer_bench), the pair's drain bars swapped in the layout
 (LVS, reetia_core) and the Cc segment's select from the wrong range term (settling_r40, signoff/reetia_ranges.toml)
-are caught. MU5 on vbp moves bias_phase_out by +12 to +16 mV only and is a listed miss (signoff/pending). The project's review table, doc/design_review.rst, says how each fault of
+are caught. MU5 on vbp moves bias_phase_out by +11 to +13 mV only and is a listed miss (signoff/pending). The project's review table, doc/design_review.rst, says how each fault of
 the plan's design reviews (R1 to R28, and the three cases of its second review) is covered.
 
 ![wake-up at typical](doc/wake_typ.png)
@@ -217,7 +223,7 @@ the plan's design reviews (R1 to R28, and the three cases of its second review) 
 The wake-up at typical (the plot is drawn by doc/plot_wake.py from the wake bench's waveform and committed with it;
 the waveform is the wake bench's at typ in the run of record, build/signoff/reetia/spec/wake/typ/wake.txt): en rises at 0; bias_en follows at the next clock edge, with out and iin precharged to vpc and the
 sources' line vbs kicked and restored by its diode; cc_en one cycle later; out settles into the 0.1% band (the dashed
-lines) at 81.6 ns, and ready rises 37.7 ns after that. The reference line vbp stays within 2.1 mV.
+lines) at 82.2 ns, and ready rises 37.1 ns after that. The reference line vbp stays within 2.1 mV.
 
 ### With and without the hold block
 
@@ -230,9 +236,9 @@ clock edge. In the run of record:
 
 | | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| with the hold block, wake_hold_ns | 81.44 | 98.46 | 99.25 | 88.67 |
-| usual power-down, wake_plain_ns | 1495 | 1746 | 1788 | 1547 |
-| ratio, wake_ratio (project row hold_speedup, >= 5) | 18.4 | 17.7 | 18.0 | 17.4 |
+| with the hold block, wake_hold_ns | 81.97 | 98.61 | 99.64 | 89.04 |
+| usual power-down, wake_plain_ns | 1495 | 1742 | 1785 | 1545 |
+| ratio, wake_ratio (project row hold_speedup, >= 5) | 18.2 | 17.7 | 17.9 | 17.4 |
 
 With the usual power-down the 2 uA reference must pull the bias line and its 5 pF decoupling back from vdd, and
 the amplifier then slews out of its discharged state. (The plain circuit is simulated from its netlist and has no
@@ -245,12 +251,13 @@ reetia/model.py is the loop as equations, each with its source: the OTA as A(s) 
 2 zeta s/wn + s^2/wn^2)), its first stage slewing at I_tail / Cc through a tanh; the network Rf || Cf; the column
 (1 pF, 200 kohm) and the OTA's input capacitance on iin; the input offset; white and 1/f input noise with the
 resistors' thermal noise; the wake-up from the held state. Its command bench (benches/model.py, bench model) runs
-six block simulations at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the drawn core's extraction):
+six block simulations at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the four blocks' extractions):
 open-loop AC at the read point (A(s) fitted to 0.32 dB and 2.0 deg rms), a large open-loop step (slew), .noise (the
 input density), the offset's operating point, the network alone, and the whole circuit's read step. In the run of
-record at typ: a0 70.47 dB, GBW 106.8 MHz, the pair at 354.2 MHz (zeta 0.46), the zero at 687 MHz, slew 92.4 V/us,
-en 12.0 nV/sqrt(Hz) white with a 481 kHz 1/f corner; the model settles in 58.28 ns against the transistors' 60.36
-ns: settle_error_pct 3.45 (row model_settling, at most 10%). `make burst` (not in CI) runs the bench at every corner
+record at typ: a0 70.47 dB, GBW 106.8 MHz, the pair at 357.1 MHz (zeta 0.46), the zero at 709 MHz, slew 93.1 V/us,
+en 12.0 nV/sqrt(Hz) white with a 481 kHz 1/f corner, Cf 0.489 pF as the network's admittance gives it (0.452 pF drawn,
+the rest the switches' coupling); the model settles in 59.53 ns against the transistors' 59.64 ns: settle_error_pct
+0.18 (row model_settling, at most 10%). `make burst` (not in CI) runs the bench at every corner
 and then the model over 10240 reads a corner in bursts (doc/burst.md, with its run, on the circuits before the vpc
 pin and the pair's well junction): the read-out error is led by
 the untrimmed input offset (about 0.39% of full scale rms), then noise (0.07 to 0.10%) and the static gain error;
@@ -298,7 +305,7 @@ In the run of record, each block's own configuration gives these results:
 | reetia_core | 112.5 x 76.2 | 8570 | clean | 87 devices, 11 ports match | 800 fF | dc_gain |
 | reetia_bias | 61.6 x 59.9 | 3692 | clean | 3 devices, 4 ports match | 62 fF | wakeup |
 | reetia_park | 7.4 x 30.1 | 223 | clean | 2 devices, 4 ports match | 6.5 fF | wakeup |
-| reetia_fb | 64.8 x 58.4 | 3783 | clean | 53 devices, 8 ports match | 281 fF | phase_margin |
+| reetia_fb | 61.2 x 65.5 | 4009 | clean | 53 devices, 8 ports match | 275 fF | phase_margin |
 
 What each layout holds:
 
