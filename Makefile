@@ -8,11 +8,11 @@ ROOT    := $(CURDIR)
 VENV    := $(ROOT)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 CONFIG  := signoff/reetia.toml
-# every configuration in signoff/, in lanes side by side: the whole circuit, its power modes and its feedback ranges
-# each in a lane of its own (CONFIG:RUNS, the ngspice runs at once), and the rest (the loop on the schematic, each
-# drawn block alone) one after another in a fourth lane of one run. The 12 runs share the machine's 8 cores about in
-# proportion to each lane's work, so that the lanes end together.
-LANES   := signoff/reetia.toml:5 signoff/reetia_modes.toml:4 signoff/reetia_ranges.toml:2
+# every configuration in signoff/, in lanes side by side: the whole circuit, its power modes, its feedback ranges and
+# its mismatch samples each in a lane of its own (CONFIG:RUNS, the ngspice runs at once), and the rest (the loop on
+# the schematic, each drawn block alone) one after another in a last lane of one run. The 13 runs share the
+# machine's 8 cores about in proportion to each lane's work, so that the lanes end together.
+LANES   := signoff/reetia.toml:4 signoff/reetia_modes.toml:4 signoff/reetia_ranges.toml:2 signoff/reetia_mismatch.toml:2
 REST    := $(filter-out $(foreach lane,$(LANES),$(firstword $(subst :, ,$(lane)))) %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= wake
 CORNER  ?= typ

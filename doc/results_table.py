@@ -23,7 +23,7 @@ CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
 # the configurations in the tables' order; each one's source (schematic or extractions) comes from its own file
-CONFIGS = ("reetia", "reetia_modes", "reetia_schematic", "reetia_core", "reetia_bias", "reetia_park", "reetia_fb")
+CONFIGS = ("reetia", "reetia_mismatch", "reetia_modes", "reetia_schematic", "reetia_core", "reetia_bias", "reetia_park", "reetia_fb")
 
 # What a row's figure comes from where it is not the circuit's transistors.
 SOURCE = {

@@ -71,8 +71,8 @@ doc/crossings.md. The configurations in
 signoff/ are reetia.toml (the whole circuit on the four drawn blocks' extractions, every row of the specification
 and the project's own), reetia_ranges.toml (the same circuit in its 10 and 40 kohm ranges, the default range's rows that a
 range bears on), reetia_modes.toml (the power modes' long benches: the modes bench's enable sequences, the first
-wake-up after power-up and the wake-up from Cc's X plate off its level; `make test` runs these two beside
-reetia.toml), reetia_schematic.toml (the loop's phase margin held on the schematic, with the wire loads between
+wake-up after power-up and the wake-up from Cc's X plate off its level), reetia_mismatch.toml (the wake-up's ten
+fixed-seed mismatch samples at typical; `make test` runs these three beside reetia.toml), reetia_schematic.toml (the loop's phase margin held on the schematic, with the wire loads between
 blocks), and one configuration of kind analog for each drawn block alone (DRC, LVS, capacitance extraction and one row
 on the extraction, the other blocks from their netlists): reetia_core.toml (the open-loop DC gain),
 reetia_bias.toml and reetia_park.toml (the wake-up), reetia_fb.toml (the loop's phase margin).
@@ -410,7 +410,7 @@ hand-made samples for `last_exit`, and on a real ngspice RC step.
 | benches/ | one plain ngspice deck a bench and the post scripts that measure their waveforms; range.inc, the feedback range's pins and full-scale step that the decks include (deck parameter rng); model.py, the model's command bench; seq_tb.sv and seq_reset_tb.sv, the sequencer's self-checking bench and reset test, with seq_sim.sh that runs them in Icarus |
 | flow/ | the sequencer through the kit's stock OpenROAD flow: seq_flow.sh (the command bench seq_flow), config.mk, constraint.sdc, the timing script and the figures' parser; the clock gate on sg13g2_or2_1; netlist_to_spice.py, which writes the synthesised netlist as a subcircuit of the kit's cells for the current benches (`make netlist`) |
 | reetia/ | Python: measure.py, the 0.1% settling measurement; model.py, the model of a read; burst.py, the model over long bursts (`make burst`) |
-| signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia_ranges.toml (the 10 and 40 kohm ranges' rows), reetia_modes.toml (the power modes' rows), reetia_schematic.toml (the loop on the schematic), reetia_core.toml, reetia_bias.toml, reetia_park.toml and reetia_fb.toml (each drawn block alone, kind analog); the six locked limits files they include (the specification's limits, copies: not edited here); pending (what is not met yet) |
+| signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia_ranges.toml (the 10 and 40 kohm ranges' rows), reetia_modes.toml (the power modes' rows), reetia_mismatch.toml (the wake-up's mismatch samples), reetia_schematic.toml (the loop on the schematic), reetia_core.toml, reetia_bias.toml, reetia_park.toml and reetia_fb.toml (each drawn block alone, kind analog); the six locked limits files they include (the specification's limits, copies: not edited here); pending (what is not met yet) |
 | layout/ | reetia_core.py, reetia_bias.py, reetia_park.py and reetia_fb.py, one KLayout Python script a drawn block from the kit's PCells (`make layout`), and kit.py, the helpers they share |
 | tests/ | test_measure.py, test_benches.py and test_model.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults (a slipped Cf, the bias-phase replica on the wrong line, X's bias-phase park on the wrong replica, the bias diode drawn twice as wide, the pair's drain bars swapped in the layout, the Cc segment's select from the wrong range term, ready counted from bias_en in the sequencer) |
 | doc/ | every document: datasheet.md; burst.md, the model's burst record; design_review.rst, the project's one review table (R1 to R28 and the second review's cases); crossings.md, the benches at the crossings (written by `make crossings`); notes/, one short note a design failure: what failed, its cause, its fix; the plots and their generators: plot_wake.py (wake_typ.png), plot_curves.py (compare_typ.png, settle_typ.png, loop_typ.png, noise_typ.png), plot_layout.py (layout_core.png, layout_bias.png, layout_park.png, layout_fb.png); results_table.py, which writes the results tables of this file and the datasheet |
