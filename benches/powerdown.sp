@@ -13,6 +13,9 @@ reetia powerdown: supply current after a real power-down entry, column off, the 
 .include ../spice/reetia.spice
 .include range.inc
 .include $ROOT/build/spice/reetia_seq_gates.spice
+* A 1 Tohm shunt on every node: without it the operating point fails at sf, 1.32 V, 0 C on the drawn blocks. It
+* moves ipd_ua and plate_x_mv by under 0.1% (design note "The power-down bench's operating point at a crossing").
+.option rshunt=1e12
 vdd vdd 0 {vdd}
 vcm vcms 0 0.4
 * vcm and vpc from one 0.4 V source, each through its own 100 ohm; vmcm and vmpc read their currents

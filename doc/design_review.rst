@@ -26,7 +26,7 @@ caught a failure. It is low when no figure moves.
 The figures in the state column of R2 to R10, R12, R14 to R18, R21 to R23, R27, R28 and S1 to S3 come from an
 earlier run of record, the whole ``signoff run`` of each configuration that CI made (``make test``) on a clean clone
 of commit 9a72073 on 2026-12-25, on the circuits before the feedback ranges and with the drawn core alone. R1, R11,
-R13, R19 and R24 to R26 cite the README's run of record, commit baf25bf on 2026-12-26, in which all four analog
+R13, R19 and R24 to R26 cite the README's run of record, commit de785ca on 2026-12-26, in which all four analog
 blocks are drawn and every bench of the whole circuit simulates their extractions; every case that was met is met
 again there, with the figures of the README's and the datasheet's tables (the feedback ranges and the drawn blocks
 moved most figures by a few percent). R20 and R23 cite doc/crossings.md, which names its own run. In the earlier run
@@ -65,11 +65,11 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        drawn network's own feedback capacitance (design note "The drawn network's feedback capacitance").
      - loop (row phase_margin, at least 60 deg, on the extraction in reetia and on the schematic in
        reetia_schematic) and settle (row settling, at most 80 ns)
-     - Met. Phase margin 69.67 / 77.39 / 74.04 / 62.15 deg on all four blocks' extractions and 67.93 / 75.88 /
-       72.53 / 60.12 deg on the schematic, least at fast_hot where Cf is smallest; the schematic lacks the drawn
+     - Met. Phase margin 69.69 / 77.40 / 74.05 / 62.17 deg on all four blocks' extractions and 67.94 / 75.90 /
+       72.55 / 60.14 deg on the schematic, least at fast_hot where Cf is smallest; the schematic lacks the drawn
        switches' coupling, which adds to Cf (design note "The drawn network's feedback capacitance"). Gain margin
-       25.08 / 16.15 / 21.41 / 27.22 dB, loop crossover 30.7 / 29.2 / 24.5 / 30.1 MHz, OTA unity gain 135.4 / 166.2
-       / 120.8 / 116.7 MHz (printed). Settling 59.66 / 73.79 / 77.49 / 71.57 ns. At slow_hot the last exit is set by
+       25.08 / 16.15 / 21.42 / 27.22 dB, loop crossover 30.7 / 29.2 / 24.5 / 30.1 MHz, OTA unity gain 135.4 / 166.2
+       / 120.8 / 116.7 MHz (printed). Settling 59.65 / 73.78 / 77.48 / 71.55 ns. At slow_hot the last exit is set by
        the second lobe of the read step's ring, close to the band. The architecture's GBW budget (150 MHz at typ,
        120 MHz at slow_hot) is not met at typ and stands on the pending list as budget:gbw.
    * - R2
@@ -177,7 +177,7 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        R22 adds the pair's well junction.
      - reetia_schematic's row phase_margin with the loads between blocks, and every row of reetia on the
        extraction
-     - Met. Phase margin at fast_hot 62.15 deg on all four extractions and 60.12 deg on the schematic. The drawn
+     - Met. Phase margin at fast_hot 62.17 deg on all four extractions and 60.14 deg on the schematic. The drawn
        core's wiring is 3 to 7 times the first estimates at x, y, cs and vcn. The drawn network adds about 40 fF
        from q to iin through its off switches, which no estimate held; Cf20 and Cf40 were drawn smaller to pay
        for it (design note "The drawn network's feedback capacitance").
@@ -199,9 +199,9 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - project row bias_phase_out (out less vcm's 0.4 V, 0.5 ns before cc_en rises, within 50 mV either way).
        wake printed vcm's current in the bias phase, ivcm_bias_ua (ivpc_bias_ua since vpc). Planted faults
        replica_on_vbp and x_park_on_vxa, each in the schematic and the layout.
-     - Met (the README's run of record). out_pre_mv, the amplifier's output at Cc's release, -2.67 / -10.94 /
-       20.62 / -0.84 mV; the pin behind the range's load switch -3.31 / -56.47 / 17.14 / -1.03 mV (printed; design
-       note "bias_phase_out read on the pin behind the load switch"). ivpc_bias_ua 7.0 / 44.3 / 64.3 / 29.9 uA
+     - Met (the README's run of record). out_pre_mv, the amplifier's output at Cc's release, -2.67 / -10.92 /
+       20.60 / -0.84 mV; the pin behind the range's load switch -3.31 / -56.47 / 17.13 / -1.03 mV (printed; design
+       note "bias_phase_out read on the pin behind the load switch"). ivpc_bias_ua 6.9 / 44.2 / 64.2 / 29.8 uA
        (printed). x_park_on_vxa is caught; replica_on_vbp moves out_pre_mv by +11 to +13 mV only and is a listed
        miss (signoff/pending).
    * - R14
@@ -328,9 +328,9 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        the amplifier's unity gain"). No range misses 80 ns, so ready keeps one delay.
      - loop, settle and wake in each range, every corner (rows phase_margin_r10 and _r40, settling_r10 and _r40,
        ready_r10 and _r40), and the modes bench's wake after a change of range (range_change_ready)
-     - Met (the README's run of record, signoff/reetia_ranges.toml). 40 kohm: phase margin 61.07 deg at fast_hot,
-       settling 76.45 ns at slow_cold, wake-up 109.2 ns and ready margin 10.07 ns at slow_hot; 10 kohm: 69.43 deg,
-       61.75 ns, 93.69 ns and 25.63 ns. After a change of range in power-down: range_change_wake and
+     - Met (the README's run of record, signoff/reetia_ranges.toml). 40 kohm: phase margin 61.08 deg at fast_hot,
+       settling 76.54 ns at slow_cold, wake-up 109.2 ns and ready margin 10.11 ns at slow_hot; 10 kohm: 69.44 deg,
+       61.79 ns, 93.67 ns and 25.65 ns. After a change of range in power-down: range_change_wake and
        range_change_ready met.
    * - R25
      - A q-side range switch of 1 kohm makes a pole with o_k's load near 105 to 120 MHz (phase margin about 47 deg
@@ -342,7 +342,7 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        fast_hot"; pending: range_switch_ohm).
      - phase margin and m5_margin_mv in each range (rows phase_margin, m5_margin and their _r10 and _r40 rows); the
        switch bench (rows loop_switch_read and its _r10 and _r40 rows)
-     - Met for its rows (the README's run of record): phase margin at fast_hot 62.15 / 69.43 / 61.07 deg in 20 /
+     - Met for its rows (the README's run of record): phase margin at fast_hot 62.17 / 69.44 / 61.08 deg in 20 /
        10 / 40 kohm; M5's margin at slow_hot 7.7 / 26.3 / 9.1 mV; the loop switch at the read level 55 ohm at most.
        Not met: 80 ohm at every level (at most 682 ohm at slow_cold; pending: range_switch_ohm).
    * - R26

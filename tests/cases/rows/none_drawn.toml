@@ -1,0 +1,3 @@
+# test input: no layout at all
+[library]
+cells = ["a", "b"]

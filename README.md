@@ -52,7 +52,7 @@ bias_en at the first clock edge that samples en: the amplifier runs with X and C
 of the output stage on M5's own line that sits where M6 sinks M5's current (R13), and out and iin precharged to vpc
 through transmission gates; vcm reaches M2's gate alone (R18, R28). One cycle later cc_en connects Cc with every node that it touches at its operating
 voltage, and the loop settles from there. ready follows READY_DELAY cycles later (default 10: the slowest wake figure
-of the first cut, about 93 ns, plus two cycles; the slowest in the run of record is 99.8 ns, and 108.4 ns in the
+of the first cut, about 93 ns, plus two cycles; the slowest in the run of record is 99.8 ns, and 108.3 ns in the
 modes bench for a column that steps 30 ns after en, extracted).
 
 
@@ -94,10 +94,10 @@ prints signoff/pending.
 ## Results
 
 Every figure below is from the run of record: the whole `signoff run` of each configuration in signoff/ that
-.ci/run made on a clean clone of commit baf25bf with an empty HOME on 2026-12-26 (`make test`, 29.1 minutes; the
-lanes of `make signoff` were then given 5 / 4 / 2 / 1 runs, which moves no figure). Last lines: signoff/reetia.toml
+.ci/run made on a clean clone of commit de785ca with an empty HOME on 2026-12-26 (`make test`, 26.6 minutes). Last
+lines: signoff/reetia.toml
 `SIGNOFF OPEN` (what fails is on signoff/pending: p2_over_gbw, out of reach, and the planted fault replica_on_vbp, a
-listed miss); reetia_modes.toml, reetia_ranges.toml, reetia_schematic.toml, reetia_core.toml, reetia_bias.toml,
+listed miss); reetia_modes.toml, reetia_mismatch.toml, reetia_ranges.toml, reetia_schematic.toml, reetia_core.toml, reetia_bias.toml,
 reetia_park.toml and reetia_fb.toml `SIGNOFF PASS`. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C),
 slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs, 1.32 V, 100 C). The table holds the default 20 kohm range; the
 other two ranges' rows are in the datasheet, section "Feedback ranges". The benches at the specification's crossings
@@ -106,17 +106,17 @@ are in doc/crossings.md (`make crossings`, outside CI), from the circuits before
 <!-- results: begin -->
 | row (bench) | limit | source | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|---|
-| wakeup (wake) | <= 200 ns | all blocks extracted | 82.22 | 98.84 | 99.80 | 88.99 | met |
-| wakeup_fast (wake) | <= 100 ns (stretch) | all blocks extracted | 82.22 | 98.84 | 99.80 | 88.99 | met (stretch) |
-| wakeup_typ (wake) | <= 200 ns at typ | all blocks extracted | 82.22 |  |  |  | met |
-| settling (settle) | <= 80 ns | all blocks extracted | 59.66 | 73.79 | 77.49 | 71.57 | met |
+| wakeup (wake) | <= 200 ns | all blocks extracted | 82.23 | 98.84 | 99.81 | 88.97 | met |
+| wakeup_fast (wake) | <= 100 ns (stretch) | all blocks extracted | 82.23 | 98.84 | 99.81 | 88.97 | met (stretch) |
+| wakeup_typ (wake) | <= 200 ns at typ | all blocks extracted | 82.23 |  |  |  | met |
+| settling (settle) | <= 80 ns | all blocks extracted | 59.65 | 73.78 | 77.48 | 71.55 | met |
 | dc_gain (openloop) | >= 60 dB | all blocks extracted | 70.47 | 65.99 | 61.37 | 70.30 | met |
-| phase_margin (loop) | >= 60 deg | all blocks extracted | 69.67 | 77.39 | 74.04 | 62.15 | met |
+| phase_margin (loop) | >= 60 deg | all blocks extracted | 69.69 | 77.40 | 74.05 | 62.17 | met |
 | offset (offset) | <= 2 mV at typ, 40 seeds (sigma) | all blocks extracted | 1.48 (sigma of 40 samples) |  |  |  | met |
 | active_current (supply) | <= 1.2 mA at typ | all blocks extracted | 0.820 |  |  |  | met |
 | powerdown_current (powerdown) | <= 5 uA at fast_hot | all blocks extracted |  |  |  | 3.47 | met |
-| noise (noise) | <= 400 uV at typ (stretch) | all blocks extracted | 331.5 |  |  |  | met (stretch) |
-| model_settling (model) | <= 10 % at typ | model vs all blocks extracted | 0.182 |  |  |  | met |
+| noise (noise) | <= 400 uV at typ (stretch) | all blocks extracted | 331.4 |  |  |  | met (stretch) |
+| model_settling (model) | <= 10 % at typ | model vs all blocks extracted | 0.183 |  |  |  | met |
 | sequencer_bench (seq_bench) | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
 | sequencer_reset (seq_reset) | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
 | sequencer_route (seq_flow) | <= 0 at typ | routed (OpenROAD) | 0 |  |  |  | met |
@@ -125,43 +125,43 @@ are in doc/crossings.md (`make crossings`, outside CI), from the circuits before
 | sequencer_setup_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 2.47 |  |  |  | met |
 | sequencer_hold_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 0.163 |  |  |  | met |
 | sequencer_derate (seq_flow) | >= 5 % at typ | routed (OpenROAD) | 5 |  |  |  | met |
-| project: ready_after_settled (wake) | >= 0 ns | all blocks extracted | 37.08 | 20.48 | 19.52 | 30.29 | met |
-| project: wake_mismatch (wake) | <= 200 ns at typ, 10 seeds (each) | all blocks extracted | 81.88 to 96.45 (10 seeds) |  |  |  | met |
-| project: ready_mismatch (wake) | >= 0 ns at typ, 10 seeds (each) | all blocks extracted | 22.85 to 37.41 (10 seeds) |  |  |  | met |
-| project: p2_over_gbw (openloop) | >= 3 at typ | all blocks extracted | 1.99 |  |  |  | **not met** (pending) |
+| project: ready_after_settled (wake) | >= 0 ns | all blocks extracted | 37.07 | 20.48 | 19.51 | 30.31 | met |
+| project: p2_over_gbw (openloop) | >= 3 at typ | all blocks extracted | 2.00 |  |  |  | **not met** (pending) |
 | project: systematic_offset (offset) | >= -0.5 mV and <= 0.5 mV | all blocks extracted | 0.130 | 0.370 | -0.092 | -0.460 | met |
 | project: plate_x (powerdown) | >= -50 mV and <= 50 mV at fast_hot | all blocks extracted |  |  |  | -24.71 | met |
 | project: vbp_kick_wake (wake) | <= 3 mV | all blocks extracted | 2.05 | 1.42 | 1.60 | 2.89 | met |
 | project: vbp_kick_read (settle) | <= 3 mV | all blocks extracted | 0.014 | 0.013 | 0.025 | 0.011 | met |
-| project: bias_phase_out (wake) | >= -50 mV and <= 50 mV | all blocks extracted | -2.67 | -10.94 | 20.62 | -0.840 | met |
+| project: bias_phase_out (wake) | >= -50 mV and <= 50 mV | all blocks extracted | -2.67 | -10.92 | 20.60 | -0.840 | met |
 | project: vcm_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | all blocks extracted | 0.042 | 0.040 | 0.047 | 0.046 | met |
 | project: vcm_charge_wake (wake) | >= -0.1 pC and <= 0.1 pC | all blocks extracted | -0.082 | -0.076 | -0.089 | -0.080 | met |
 | project: vpc_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | all blocks extracted | -0.037 | -0.039 | -0.049 | -0.036 | met |
 | project: vpc_peak_entry (wake) | <= 0.1 mA | all blocks extracted | 0.039 | 0.015 | 0.024 | 0.071 | met |
-| project: vpc_charge_wake (wake) | >= -1 pC and <= 1 pC | all blocks extracted | 0.081 | 0.385 | 0.620 | 0.307 | met |
-| project: vpc_swing_wake (wake) | <= 2.5 pC | all blocks extracted | 0.874 | 1.09 | 0.712 | 0.530 | met |
-| project: vpc_peak_wake (wake) | <= 4.5 mA | all blocks extracted | 2.03 | 1.67 | 1.51 | 1.75 | met |
+| project: vpc_charge_wake (wake) | >= -1 pC and <= 1 pC | all blocks extracted | 0.080 | 0.385 | 0.619 | 0.306 | met |
+| project: vpc_swing_wake (wake) | <= 2.5 pC | all blocks extracted | 0.875 | 1.09 | 0.711 | 0.531 | met |
+| project: vpc_peak_wake (wake) | <= 4.5 mA | all blocks extracted | 2.02 | 1.67 | 1.51 | 1.75 | met |
 | project: m5_margin (openloop) | >= 0 mV | all blocks extracted | 203.0 | 53.58 | 7.73 | 334.2 | met |
 | project: hold_speedup (compare) | >= 5 | all blocks extracted vs plain schematic | 18.23 | 17.66 | 17.91 | 17.35 | met |
 | project: static_gain_error (gain) | <= 0.11 % | all blocks extracted | 0.032 | 0.033 | 0.048 | 0.043 | met |
 | dc_gain_goal (openloop) | >= 63 dB (stretch) | all blocks extracted | 70.47 | 65.99 | 61.37 | 70.30 | **not met** (stretch) |
-| phase_margin_goal (loop) | >= 65 deg (stretch) | all blocks extracted | 69.67 | 77.39 | 74.04 | 62.15 | **not met** (stretch) |
-| settling_goal (settle) | <= 70 ns (stretch) | all blocks extracted | 59.66 | 73.79 | 77.49 | 71.57 | **not met** (stretch) |
+| phase_margin_goal (loop) | >= 65 deg (stretch) | all blocks extracted | 69.69 | 77.40 | 74.05 | 62.17 | **not met** (stretch) |
+| settling_goal (settle) | <= 70 ns (stretch) | all blocks extracted | 59.65 | 73.78 | 77.48 | 71.55 | **not met** (stretch) |
 | m5_margin_goal (openloop) | >= 40 mV (stretch) | all blocks extracted | 203.0 | 53.58 | 7.73 | 334.2 | **not met** (stretch) |
-| reetia_modes: project: modes_wake (modes) | <= 200 ns | all blocks extracted | 93.39 | 104.2 | 108.4 | 100.7 | met |
-| reetia_modes: project: modes_ready (modes) | >= 0 ns | all blocks extracted | 25.90 | 15.09 | 10.96 | 18.54 | met |
-| reetia_modes: project: powerup_wake (powerup) | <= 200 ns | all blocks extracted | 82.27 | 98.75 | 99.70 | 91.38 | met |
-| reetia_modes: project: powerup_ready (powerup) | >= 0 ns | all blocks extracted | 37.03 | 20.57 | 19.62 | 27.90 | met |
+| reetia_mismatch: project: wake_mismatch (wake) | <= 200 ns at typ, 10 seeds (each) | all blocks extracted | 81.89 to 96.38 (10 seeds) |  |  |  | met |
+| reetia_mismatch: project: ready_mismatch (wake) | >= 0 ns at typ, 10 seeds (each) | all blocks extracted | 22.91 to 37.41 (10 seeds) |  |  |  | met |
+| reetia_modes: project: modes_wake (modes) | <= 200 ns | all blocks extracted | 93.31 | 104.2 | 108.3 | 100.7 | met |
+| reetia_modes: project: modes_ready (modes) | >= 0 ns | all blocks extracted | 25.98 | 15.09 | 10.96 | 18.56 | met |
+| reetia_modes: project: powerup_wake (powerup) | <= 200 ns | all blocks extracted | 82.27 | 98.76 | 99.70 | 91.36 | met |
+| reetia_modes: project: powerup_ready (powerup) | >= 0 ns | all blocks extracted | 37.02 | 20.56 | 19.61 | 27.92 | met |
 | reetia_modes: project: powerup_bias_settled (powerup) | <= 4615 ns | all blocks extracted | 3768 | 4205 | 4254 | 3452 | met |
 | reetia_modes: project: hold_offset (hold) | >= 50 mV | all blocks extracted | 54.72 | 54.04 | 55.79 | 52.97 | met |
-| reetia_modes: project: hold_wake (hold) | <= 200 ns | all blocks extracted | 82.35 | 98.67 | 100.1 | 89 | met |
-| reetia_modes: project: hold_ready (hold) | >= 0 ns | all blocks extracted | 36.94 | 20.64 | 19.24 | 30.28 | met |
-| reetia_modes: project: late_step_ready (modes) | >= 0 ns | all blocks extracted | 29.75 | 15.09 | 10.96 | 18.54 | met |
-| reetia_schematic: phase_margin (loop) | >= 60 deg | schematic | 67.93 | 75.88 | 72.53 | 60.12 | met |
+| reetia_modes: project: hold_wake (hold) | <= 200 ns | all blocks extracted | 82.36 | 98.68 | 100.1 | 88.98 | met |
+| reetia_modes: project: hold_ready (hold) | >= 0 ns | all blocks extracted | 36.93 | 20.64 | 19.23 | 30.30 | met |
+| reetia_modes: project: late_step_ready (modes) | >= 0 ns | all blocks extracted | 29.75 | 15.09 | 10.96 | 18.56 | met |
+| reetia_schematic: phase_margin (loop) | >= 60 deg | schematic | 67.94 | 75.90 | 72.55 | 60.14 | met |
 | reetia_core: dc_gain (openloop) | >= 60 dB | extracted core | 70.47 | 65.99 | 61.37 | 70.30 | met |
-| reetia_bias: wakeup (wake) | <= 200 ns | extracted bias | 77.73 | 93.67 | 94.78 | 87.17 | met |
-| reetia_park: wakeup (wake) | <= 200 ns | extracted park | 77.73 | 93.67 | 94.78 | 87.17 | met |
-| reetia_fb: phase_margin (loop) | >= 60 deg | extracted fb | 69.62 | 77.40 | 74.09 | 62.08 | met |
+| reetia_bias: wakeup (wake) | <= 200 ns | extracted bias | 77.74 | 93.68 | 94.78 | 87.16 | met |
+| reetia_park: wakeup (wake) | <= 200 ns | extracted park | 77.74 | 93.68 | 94.78 | 87.15 | met |
+| reetia_fb: phase_margin (loop) | >= 60 deg | extracted fb | 69.63 | 77.41 | 74.10 | 62.10 | met |
 <!-- results: end -->
 
 The table is written by doc/results_table.py from the run's own records (`python3 -m doc.results_table`; each
@@ -188,9 +188,9 @@ The thinnest margins:
 |---|---|---|---|
 | vbp_kick_wake | fast_hot | 2.89 mV | at most 3 mV |
 | vcm_charge_wake | slow_hot | -0.089 pC | within 0.1 pC |
-| settling | slow_hot | 77.49 ns | at most 80 ns (design notes "Cf between phase margin and settling", "The drawn network's feedback capacitance") |
-| phase_margin | fast_hot | 62.15 deg | at least 60 deg (design note "The range switches: at the output, sized at fast_hot") |
-| reetia_schematic: phase_margin | fast_hot | 60.12 deg | at least 60 deg (the schematic lacks the drawn switches' coupling: design note "The drawn network's feedback capacitance") |
+| settling | slow_hot | 77.48 ns | at most 80 ns (design notes "Cf between phase margin and settling", "The drawn network's feedback capacitance") |
+| phase_margin | fast_hot | 62.17 deg | at least 60 deg (design note "The range switches: at the output, sized at fast_hot") |
+| reetia_schematic: phase_margin | fast_hot | 60.14 deg | at least 60 deg (the schematic lacks the drawn switches' coupling: design note "The drawn network's feedback capacitance") |
 | dc_gain | slow_hot | 61.37 dB | at least 60 dB |
 | m5_margin | slow_hot | 7.7 mV | at least 0 mV (design note "The pair's well junction was in no netlist") |
 | powerup_bias_settled | slow_hot | 4254 ns | at most 4615 ns |
@@ -203,10 +203,10 @@ Printed by the wake bench and judged by no row (design review R5, R12, R13), typ
 
 | figure | values |
 |---|---|
-| out's largest error from 100 ns after en, % of the step (the band is 0.1%) | 0.018 / 0.082 / 0.094 / 0.037 |
+| out's largest error from 100 ns after en, % of the step (the band is 0.1%) | 0.018 / 0.082 / 0.095 / 0.037 |
 | the sources' line vbs at release, mV | 73 / 64 / 69 / 83 |
 | vbs back within 3 mV after bias_en, ns (the architecture's 20 ns: budget:vbs_settle on signoff/pending, out of reach, design note "The sources' line vbs on the read step: a stronger diode") | 28 / 15 / 39 / 31 |
-| vpc's current averaged over the bias phase, uA | 7.0 / 44.3 / 64.3 / 29.9 |
+| vpc's current averaged over the bias phase, uA | 6.9 / 44.2 / 64.2 / 29.8 |
 | the pin out at Cc's release, less 0.4 V, mV (out_pre_pin_mv; the row bias_phase_out reads the amplifier's output, design note "bias_phase_out read on the pin behind the load switch") | -3.3 / -56.5 / 17.1 / -1.0 |
 
 Planted faults (each a [[fault]] that signoff plants in a copy and runs): the slipped Cf in the schematic (caught by
@@ -236,7 +236,7 @@ clock edge. In the run of record:
 
 | | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| with the hold block, wake_hold_ns | 81.97 | 98.61 | 99.64 | 89.04 |
+| with the hold block, wake_hold_ns | 81.97 | 98.62 | 99.65 | 89.01 |
 | usual power-down, wake_plain_ns | 1495 | 1742 | 1785 | 1545 |
 | ratio, wake_ratio (project row hold_speedup, >= 5) | 18.2 | 17.7 | 17.9 | 17.4 |
 
@@ -254,7 +254,7 @@ resistors' thermal noise; the wake-up from the held state. Its command bench (be
 six block simulations at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the four blocks' extractions):
 open-loop AC at the read point (A(s) fitted to 0.32 dB and 2.0 deg rms), a large open-loop step (slew), .noise (the
 input density), the offset's operating point, the network alone, and the whole circuit's read step. In the run of
-record at typ: a0 70.47 dB, GBW 106.8 MHz, the pair at 357.1 MHz (zeta 0.46), the zero at 709 MHz, slew 93.1 V/us,
+record at typ: a0 70.47 dB, GBW 106.8 MHz, the pair at 357.1 MHz (zeta 0.46), the zero at 708 MHz, slew 93.1 V/us,
 en 12.0 nV/sqrt(Hz) white with a 481 kHz 1/f corner, Cf 0.489 pF as the network's admittance gives it (0.452 pF drawn,
 the rest the switches' coupling); the model settles in 59.53 ns against the transistors' 59.64 ns: settle_error_pct
 0.18 (row model_settling, at most 10%). `make burst` (not in CI) runs the bench at every corner
