@@ -1,7 +1,7 @@
 """Command bench of the model (signoff/reetia.toml, bench model): block runs, the model's fit, and the transistors.
 
 At the corner that signoff gives (SIGNOFF_CORNER, _VDD, _TEMP), in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models,
-options, temperature, vdd) and $SIGNOFF_NETLIST (the cells: the drawn core's extraction, the others' netlists), it
+options, temperature, vdd) and $SIGNOFF_NETLIST (the cells: the drawn blocks' extractions), it
 writes and runs its own ngspice decks, one at a time (batch, one thread):
 
   ol_ac     the openloop bench's circuit (core, bias, park, network with their wire loads, the column and the 1 pF

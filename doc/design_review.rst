@@ -26,7 +26,7 @@ caught a failure. It is low when no figure moves.
 The figures in the state column of R2 to R10, R12, R14 to R18, R21 to R23, R27, R28 and S1 to S3 come from an
 earlier run of record, the whole ``signoff run`` of each configuration that CI made (``make test``) on a clean clone
 of commit 9a72073 on 2026-12-25, on the circuits before the feedback ranges and with the drawn core alone. R1, R11,
-R13, R19 and R24 to R26 cite the README's run of record, commit de785ca on 2026-12-26, in which all four analog
+R13, R19 and R24 to R26 cite the README's run of record, commit e52207c on 2026-12-26, in which all four analog
 blocks are drawn and every bench of the whole circuit simulates their extractions; every case that was met is met
 again there, with the figures of the README's and the datasheet's tables (the feedback ranges and the drawn blocks
 moved most figures by a few percent). R20 and R23 cite doc/crossings.md, which names its own run. In the earlier run
@@ -314,10 +314,12 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - ``make crossings`` runs wake, settle, loop, openloop and powerdown at eight crossings and writes their record
        to the documentation, failures too.
      - ``make crossings`` and its record (doc/crossings.md), also at fs, 1.32 V, 100 C for R19
-     - Met at every crossing but p2_over_gbw (out of reach), in the default range (doc/crossings.md, on the circuits
-       of the README's run of record). Worst: DC gain 60.47 dB (ff, 1.08 V, 100 C, wcs), phase margin 60.53 deg (ff,
-       1.08 V, 100 C, bcs), settling 77.12 ns and wake-up 98.64 ns and M5's margin 7.05 mV (fs, 1.08 V, 100 C),
-       plate_x 47.61 mV (sf, 1.08 V, 100 C). The 10 and 40 kohm ranges were not run at the crossings.
+     - Met at every crossing but p2_over_gbw (out of reach), in the default range (doc/crossings.md, on the four
+       drawn blocks, the circuits of the README's run of record). Worst: DC gain 60.56 dB (ff, 1.08 V, 100 C, wcs),
+       phase margin 60.87 deg (ff, 1.08 V, 100 C, bcs), settling 76.86 ns (ss, 1.08 V, 100 C, bcs), wake-up
+       98.89 ns and M5's margin 7.88 mV (fs, 1.08 V, 100 C), plate_x 47.57 mV (sf, 1.08 V, 100 C). The power-down
+       bench needed a shunt on every node to converge at sf, 1.32 V, 0 C (design note "The power-down bench's
+       operating point at a crossing"). The 10 and 40 kohm ranges were not run at the crossings.
    * - R24
      - With Rf Cf held, the 40 kohm range's crossover falls on its own feedback zero. Phase margin about 52 deg at
        fast_hot, settling about 110 ns, and ready before the read is good.

@@ -94,14 +94,15 @@ prints signoff/pending.
 ## Results
 
 Every figure below is from the run of record: the whole `signoff run` of each configuration in signoff/ that
-.ci/run made on a clean clone of commit de785ca with an empty HOME on 2026-12-26 (`make test`, 26.6 minutes). Last
-lines: signoff/reetia.toml
+.ci/run made on a clean clone of commit e52207c with an empty HOME on 2026-12-26 (`make test`, 36.2 minutes while
+`make crossings` ran beside it; alone, on commit de785ca, whose figures differ only in the power-down rows' fourth
+digit, 26.6 minutes). Last lines: signoff/reetia.toml
 `SIGNOFF OPEN` (what fails is on signoff/pending: p2_over_gbw, out of reach, and the planted fault replica_on_vbp, a
 listed miss); reetia_modes.toml, reetia_mismatch.toml, reetia_ranges.toml, reetia_schematic.toml, reetia_core.toml, reetia_bias.toml,
 reetia_park.toml and reetia_fb.toml `SIGNOFF PASS`. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C),
 slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs, 1.32 V, 100 C). The table holds the default 20 kohm range; the
 other two ranges' rows are in the datasheet, section "Feedback ranges". The benches at the specification's crossings
-are in doc/crossings.md (`make crossings`, outside CI), from the circuits before the blocks were drawn.
+are in doc/crossings.md (`make crossings`, outside CI), on the same circuits.
 
 <!-- results: begin -->
 | row (bench) | limit | source | typ | slow_cold | slow_hot | fast_hot | state |

@@ -102,7 +102,7 @@ step (at most 80 ns, row settling), whatever ready says.
 
 ## 4. Results
 
-Every figure below is from the run of record, the one .ci/run made on a clean clone of commit de785ca on 2026-12-26
+Every figure below is from the run of record, the one .ci/run made on a clean clone of commit e52207c on 2026-12-26
 (`make test`): the whole `signoff run` of each configuration (signoff/reetia.toml, the whole circuit on the four
 drawn blocks' extractions; reetia_modes.toml, the same circuit's power modes; reetia_mismatch.toml, its wake-up's
 mismatch samples; reetia_ranges.toml, the same in the 10
@@ -116,7 +116,7 @@ that block's extraction with the other blocks from their netlists; **schematic**
 extracted vs plain schematic**, the wake-up ratio of section 6.1; **RTL (Icarus)**, the sequencer's own benches; **routed (OpenROAD)**, the sequencer after the kit's stock
 flow. Rows marked "project" are the project's own (the design reviews R1 to R28 and the architecture's phases); the
 others are the specification's. The benches at the specification's crossings of process, supply, temperature and
-passives are in doc/crossings.md, from the circuits before the blocks were drawn.
+passives are in doc/crossings.md, on the same circuits.
 
 Definitions that the rows share:
 - **wake-up**: from en's rising edge to the last exit of out from the 0.1% band about its final level, on the 20 uA
