@@ -24,14 +24,14 @@ ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
 xdut vdd 0 iin out vcm vpc ibias clk rst_n en ready range0 range1 reetia
-.ic v(xdut.xana.xopen.xcore.p1)={p1ic}
-.save v(out) v(en) v(ready) v(xdut.bias_en) v(xdut.xana.xopen.xcore.p1) v(xdut.xana.xopen.xcore.x)
+.ic v(xdut.xana.xopen.xcol.xcore.p1)={p1ic}
+.save v(out) v(en) v(ready) v(xdut.bias_en) v(xdut.xana.xopen.xcol.xcore.p1) v(xdut.xana.xopen.xcol.xcore.x)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 0.5n 600n
-wrdata hold_awake.txt v(out) v(xdut.xana.xopen.xcore.x)
-meas tran xaw avg v(xdut.xana.xopen.xcore.x) from=500n to=600n
+wrdata hold_awake.txt v(out) v(xdut.xana.xopen.xcol.xcore.x)
+meas tran xaw avg v(xdut.xana.xopen.xcol.xcore.x) from=500n to=600n
 let plo = xaw - 0.06
 let phi = xaw + 0.06
 set plov = $&plo
@@ -40,10 +40,10 @@ alterparam p1ic = $plov
 alterparam tcol = 26n
 reset
 tran 0.5n 926n
-wrdata hold_lo.txt v(out) v(en) v(ready) v(xdut.bias_en) v(xdut.xana.xopen.xcore.p1)
+wrdata hold_lo.txt v(out) v(en) v(ready) v(xdut.bias_en) v(xdut.xana.xopen.xcol.xcore.p1)
 alterparam p1ic = $phiv
 reset
 tran 0.5n 926n
-wrdata hold_hi.txt v(out) v(en) v(ready) v(xdut.bias_en) v(xdut.xana.xopen.xcore.p1)
+wrdata hold_hi.txt v(out) v(en) v(ready) v(xdut.bias_en) v(xdut.xana.xopen.xcol.xcore.p1)
 .endc
 .end

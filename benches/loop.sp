@@ -35,7 +35,7 @@ xb vdd range0 range1 loopcopy vzac=0 izac=1
 * starting guesses for the operating point (not forced): the cascode bias and the chain's replica node near their
 * levels (0.66 to 0.81 V and 0.30 to 0.47 V over the corners); without them the two copies' operating point at
 * slow_cold came only from ngspice's transient fallback
-.nodeset v(xa.xdut.xcore.vcn)=0.75 v(xb.xdut.xcore.vcn)=0.75 v(xa.xdut.xcore.vxa)=0.42 v(xb.xdut.xcore.vxa)=0.42
+.nodeset v(xa.xdut.xcol.xcore.vcn)=0.75 v(xb.xdut.xcol.xcore.vcn)=0.75 v(xa.xdut.xcol.xcore.vxa)=0.42 v(xb.xdut.xcol.xcore.vxa)=0.42
 .control
 set wr_singlescale
 set wr_vecnames

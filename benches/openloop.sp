@@ -31,8 +31,8 @@ vac ac 0 dc 0 ac 1
 * alike), its gate and drain driven by ideal buffers to M5's gate line vbs and drain d5, so it sits at M5's
 * operating point and loads nothing. The core itself may be the extracted netlist, whose devices carry the
 * extractor's names, not XM5; its nets keep the schematic's names.
-etg m5tg 0 xdut.xcore.vbs 0 1
-etd m5tdd 0 xdut.xcore.d5 0 1
+etg m5tg 0 xdut.xcol.xcore.vbs 0 1
+etd m5tdd 0 xdut.xcol.xcore.d5 0 1
 vm5twin m5tdd m5td 0
 xm5twin m5td m5tg vdd vdd sg13_lv_pmos w=750u l=0.5u ng=75
 * vdd rail to M5's sources, an estimate from the drawn rails (the extraction holds no resistance): 72 um of the top
@@ -50,7 +50,7 @@ foreach pt 0 1
   alterparam icol=$pt
   reset
   op
-  let m5v[n] = (v(vdd) - v(xdut.xcore.d5) - abs(@n.xm5twin.nsg13_lv_pmos[vdss]) - abs(i(vm5twin))*rrail)*1000
+  let m5v[n] = (v(vdd) - v(xdut.xcol.xcore.d5) - abs(@n.xm5twin.nsg13_lv_pmos[vdss]) - abs(i(vm5twin))*rrail)*1000
   ac dec 50 1 10e9
   let a = -v(out)
   let adb = db(a)

@@ -18,7 +18,7 @@ RUNS = ("lo", "hi")
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     a = measure.load(folder / "hold_awake.txt")
-    x_awake = measure.span_mean(a.time_ns, a.column("v(xdut.xana.xopen.xcore.x)"), *AWAKE)
+    x_awake = measure.span_mean(a.time_ns, a.column("v(xdut.xana.xopen.xcol.xcore.x)"), *AWAKE)
     out_idle = measure.span_mean(a.time_ns, a.column("v(out)"), *AWAKE)
     offsets, wakes, margins = [], [], []
     for run in RUNS:
@@ -26,7 +26,7 @@ def main():
         t = w.time_ns
         event = measure.find_event(t, w.column("v(en)"), float(t[0]), name="v(en)")
         t_bias = measure.find_event(t, w.column("v(xdut.bias_en)"), event, name="v(xdut.bias_en)")
-        p1 = float(measure.piece(t, w.column("v(xdut.xana.xopen.xcore.p1)"), t_bias - 0.5, t_bias)[1][-1])
+        p1 = float(measure.piece(t, w.column("v(xdut.xana.xopen.xcol.xcore.p1)"), t_bias - 0.5, t_bias)[1][-1])
         s = measure.settle(t, w.column("v(out)"), event, out_idle)
         m = measure.ready_margin(t, w.column("v(ready)"), s)
         for note in s.notes + m.notes:

@@ -38,14 +38,14 @@ xgob_bias g_bias_en_o g_bias_en vdd 0 sg13g2_buf_1
 xgob_cc   g_cc_en_o   g_cc_en   vdd 0 sg13g2_buf_1
 xgob_rdy  g_ready_o   g_ready   vdd 0 sg13g2_buf_1
 * save only what the figures use (a run with every node is slow and large)
-.save i(vdd) i(vmcm) i(vmpc) v(xdut.xana.xopen.xcore.x) v(xdut.xana.xopen.xcore.p1)
+.save i(vdd) i(vmcm) i(vmpc) v(xdut.xana.xopen.xcol.xcore.x) v(xdut.xana.xopen.xcol.xcore.p1)
 .control
 tran 0.5n 3606n
 meas tran idd avg i(vdd) from=1606n to=3606n
 meas tran ivc avg i(vmcm) from=1606n to=3606n
 meas tran ivp avg i(vmpc) from=1606n to=3606n
-meas tran xop avg v(xdut.xana.xopen.xcore.x) from=500n to=600n
-meas tran p1end avg v(xdut.xana.xopen.xcore.p1) from=3506n to=3606n
+meas tran xop avg v(xdut.xana.xopen.xcol.xcore.x) from=500n to=600n
+meas tran p1end avg v(xdut.xana.xopen.xcol.xcore.p1) from=3506n to=3606n
 let iddu = -idd*1e6
 let ivcu = abs(ivc)*1e6
 let ivpu = abs(ivp)*1e6

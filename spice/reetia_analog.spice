@@ -9,7 +9,8 @@
 * (openloop, loop): inn is the core's inverting input (iin, the feedback network's node, in the closed circuit), q
 * the core's output and qf the network's input, its loop switches' side (q in the closed circuit); out is the pin,
 * behind the network's load switches. reetia_analog ties them. Both carry the wire
-* loads below, so every bench sees the same wiring.
+* loads below, so every bench sees the same wiring. reetia_column (and reetia_column_open) is the core and its
+* network alone with their wires, for the levels that put several columns on one bias block and park (reetia_pair).
 *
 * Wire loads (design review R11): each net between blocks is its length on the floorplan below times the kit's
 * metal capacitance to substrate, from the kit's Magic extraction rules (the SG13G2 extraction technology): a 0.5 um
@@ -24,17 +25,11 @@
 .include reetia_park.spice
 .include reetia_fb.spice
 
-.subckt reetia_analog_open vdd vss iin inn q qf out vcm vpc ibias bias_en cc_en range0 range1
-xbias vdd vss ibias vbp reetia_bias
-xpark vdd vss vbp vpx reetia_park
+.subckt reetia_column_open vdd vss iin inn q qf out vcm vpc vbp vpx bias_en cc_en range0 range1
 xcore vdd vss vcm inn q vpc vbp vpx bias_en cc_en cca reetia_core
 xfb   vdd vss iin qf out range0 range1 cca reetia_fb
 
 * ---- nets between blocks (length on the floorplan, 0.12 fF/um unless named) ----
-* vbp: park's right edge to the core's vbp track, 39 um
-cw_vbp    vbp     vss 5f
-* vpx: park's right edge to the core's vpx track, 43 um
-cw_vpx    vpx     vss 5f
 * iin: the network's Cf plates at its left edge to M1's gate across the core's top, 108 um (pin at the network)
 cw_iin    iin     vss 13f
 * q: the core's output bar to the top of the network's q line, 45 um at 0.15 fF/um
@@ -45,8 +40,6 @@ cw_out    out     vss 1f
 cw_vcm    vcm     vss 4f
 * vpc: pin to the core's vpc line, 40 um
 cw_vpc    vpc     vss 5f
-* ibias: pin to the bias diode, 5 um
-cw_ibias  ibias   vss 1f
 * bias_en, cc_en: the sequencer's outputs up into the core's logic channel, 40 and 45 um
 cw_ben    bias_en vss 5f
 cw_cen    cc_en   vss 5f
@@ -62,7 +55,24 @@ cw_rng1   range1  vss 1f
 * An estimate: the extraction holds capacitance alone, and the schematic no well. It reaches the core's inner node
 * cs by its flattened name, here and on the extracted core alike.
 cnwell xcore.cs vss 41f
+.ends reetia_column_open
 
+.subckt reetia_column vdd vss iin out vcm vpc vbp vpx bias_en cc_en range0 range1
+xopen vdd vss iin iin q q out vcm vpc vbp vpx bias_en cc_en range0 range1 reetia_column_open
+.ends reetia_column
+
+.subckt reetia_analog_open vdd vss iin inn q qf out vcm vpc ibias bias_en cc_en range0 range1
+xbias vdd vss ibias vbp reetia_bias
+xpark vdd vss vbp vpx reetia_park
+xcol  vdd vss iin inn q qf out vcm vpc vbp vpx bias_en cc_en range0 range1 reetia_column_open
+
+* ---- nets from the bias and park to the column (0.12 fF/um) ----
+* vbp: park's right edge to the core's vbp track, 39 um
+cw_vbp    vbp     vss 5f
+* vpx: park's right edge to the core's vpx track, 43 um
+cw_vpx    vpx     vss 5f
+* ibias: pin to the bias diode, 5 um
+cw_ibias  ibias   vss 1f
 .ends reetia_analog_open
 
 .subckt reetia_analog vdd vss iin out vcm vpc ibias bias_en cc_en range0 range1
