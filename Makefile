@@ -8,12 +8,14 @@ ROOT    := $(CURDIR)
 VENV    := $(ROOT)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 CONFIG  := signoff/reetia.toml
-# every configuration in signoff/, in lanes side by side: the whole circuit, its power modes, its feedback ranges and
-# its mismatch samples each in a lane of its own (CONFIG:RUNS, the ngspice runs at once), and the rest (the loop on
-# the schematic, each drawn block alone) one after another in a last lane of one run. The 13 runs share the
-# machine's 8 cores about in proportion to each lane's work, so that the lanes end together.
-LANES   := signoff/reetia.toml:4 signoff/reetia_modes.toml:4 signoff/reetia_ranges.toml:2 signoff/reetia_mismatch.toml:2
-REST    := $(filter-out $(foreach lane,$(LANES),$(firstword $(subst :, ,$(lane)))) %.limits.toml,$(wildcard signoff/*.toml))
+# every configuration in signoff/, in lanes side by side, 8 ngspice runs at once in all (the machine's cores): the
+# power modes (CONFIG:RUNS, the runs at once), the whole circuit and its feedback ranges each in a lane of their
+# own, and the rest one after another in a last lane of one run, the longest first. Within a configuration signoff
+# starts the runs in the order of its benches, so each configuration lists its longest bench first.
+LANES   := signoff/reetia_modes.toml:4 signoff/reetia.toml:2 signoff/reetia_ranges.toml:1
+FIRST   := signoff/reetia_neighbour.toml signoff/reetia_mismatch.toml
+REST    := $(FIRST) $(filter-out $(FIRST) $(foreach lane,$(LANES),$(firstword $(subst :, ,$(lane)))) %.limits.toml,\
+             $(wildcard signoff/*.toml))
 BENCH   ?= wake
 CORNER  ?= typ
 
@@ -34,16 +36,18 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# The sequencer as a Verilator library for ngspice's d_cosim (built from source).
-cosim: build/cosim/reetia_seq_cosim.so
+# The sequencer as a Verilator library for ngspice's d_cosim (built from source): one column's
+# (reetia_seq_cosim) and two columns' in one instance (reetia_seq2_cosim, for reetia_pair).
+COSIM := build/cosim/reetia_seq_cosim.so build/cosim/reetia_seq2_cosim.so
+cosim: $(COSIM)
 
-build/cosim/reetia_seq_cosim.so: rtl/reetia_seq.sv rtl/reetia_seq_cg.sv rtl/reetia_seq_cosim.v
-	rm -rf build/cosim && mkdir -p build/cosim
+build/cosim/%.so: rtl/%.v rtl/reetia_seq.sv rtl/reetia_seq_cg.sv
+	rm -rf build/cosim/$*.so build/cosim/$*_obj_dir build/cosim/$*.log && mkdir -p build/cosim
 	@# vlnggen writes <first .v argument>.so and its _obj_dir into the current directory and exits 0
 	@# even when Verilator fails, so the library's presence is the check; -I finds the included .sv files.
-	cd build/cosim && ngspice vlnggen -- -I$(ROOT)/rtl $(ROOT)/rtl/reetia_seq_cosim.v </dev/null >vlnggen.log 2>&1 \
-	  || { cat vlnggen.log; echo "cosim: ngspice vlnggen failed" >&2; exit 1; }
-	@test -s $@ || { cat build/cosim/vlnggen.log; echo "cosim: vlnggen wrote no $@ (log above)" >&2; exit 1; }
+	cd build/cosim && ngspice vlnggen -- -I$(ROOT)/rtl $(ROOT)/rtl/$*.v </dev/null >$*.log 2>&1 \
+	  || { cat $*.log; echo "cosim: ngspice vlnggen failed on $*" >&2; exit 1; }
+	@test -s $@ || { cat build/cosim/$*.log; echo "cosim: vlnggen wrote no $@ (log above)" >&2; exit 1; }
 
 # The sequencer's gate netlist as a SPICE subcircuit on the kit's cells (reetia_seq_gates, for the supply and
 # power-down benches): the flow's own synthesis (flow/config.mk, `synth` alone) in build/seq_synth, then

@@ -23,7 +23,7 @@ CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
 # the configurations in the tables' order; each one's source (schematic or extractions) comes from its own file
-CONFIGS = ("reetia", "reetia_mismatch", "reetia_modes", "reetia_schematic", "reetia_core", "reetia_bias", "reetia_park", "reetia_fb")
+CONFIGS = ("reetia", "reetia_mismatch", "reetia_modes", "reetia_neighbour", "reetia_schematic", "reetia_core", "reetia_bias", "reetia_park", "reetia_fb")
 
 # What a row's figure comes from where it is not the circuit's transistors.
 SOURCE = {
@@ -44,13 +44,15 @@ def number(value: float) -> str:
 
 
 def at_point(where: str, corner: str, at: dict | None) -> bool:
-    """Whether a values.csv place ("fast_hot", or "fast_hot rng=1.0" for a row with at) is the row's at this corner."""
+    """Whether a values.csv place ("fast_hot", or "fast_hot rng=1.0" for a row with at) is the row's at this corner;
+    a list in at (at = {part = [1, 2, 3]}) takes each of its values."""
     first, *pairs = where.split(" ")
     if first != corner or not all("=" in pair for pair in pairs):
         return False  # another corner, or a sample ("typ sample 3")
     got = dict(pair.split("=", 1) for pair in pairs)
     want = at or {}
-    return set(got) == set(want) and all(float(got[k]) == float(v) for k, v in want.items())
+    return set(got) == set(want) and all(
+        float(got[k]) in [float(x) for x in (v if isinstance(v, list) else [v])] for k, v in want.items())
 
 
 def values_of(folder: Path) -> dict:
@@ -128,6 +130,9 @@ def table(run: Path, with_about: bool) -> list:
                     cells.append(f"{number(stat[0][1])} ({stat[0][0].removeprefix(corner + ', ')})")
                 elif samples:
                     cells.append(f"{number(min(samples))} to {number(max(samples))} ({len(samples)} seeds)")
+                elif len(at) > 1:
+                    worst = min(at) if "min" in row else max(at)
+                    cells.append(f"{number(worst)} (worst of {len(at)} runs)")
                 else:
                     cells.append(number(at[0]) if at else "")
             if row.get("stretch"):

@@ -326,6 +326,31 @@ def last_exit(times: np.ndarray, error: np.ndarray, band: float):
     return float(times[last] + (edge - error[last]) * (times[last + 1] - times[last]) / (error[last + 1] - error[last]))
 
 
+@dataclasses.dataclass(frozen=True)
+class Excursion:
+    """How far a waveform strays from a reference level over a span: largest |v - reference| (V), and the time from
+    the span's start to its last exit from the band (0 when never outside; the span's length, with still_out, when
+    it is outside at the span's end)."""
+
+    largest: float
+    out_ns: float
+    still_out: bool
+
+
+def excursion(t: np.ndarray, v: np.ndarray, reference: float, band: float, start: float, stop: float) -> Excursion:
+    """v against reference +- band over [start, stop] (ns), the waveform taken as straight between samples."""
+    if not band > 0:
+        raise MeasureError(f"the band must be positive, not {band:g}")
+    _within(t, "the span", start, stop)
+    times, values = piece(t, v, start, stop)
+    error = values - reference
+    largest = float(np.max(np.abs(error)))
+    if abs(error[-1]) > band:
+        return Excursion(largest, stop - start, True)
+    exit_time = last_exit(times, error, band)
+    return Excursion(largest, 0.0 if exit_time is None else exit_time - start, False)
+
+
 def ready_margin(t: np.ndarray, ready: np.ndarray, settling: Settling, level: float | None = None,
                  name: str = "ready") -> Margin:
     """t_ready - t_settled: t_ready is ready's first rising crossing after the event, within the window.
