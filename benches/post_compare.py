@@ -1,7 +1,7 @@
 """Post script of the comparison bench: the wake-up with and without the hold block.
 
-Figures (ns from en's rise after 4000 ns, found in the waveform; the project's 0.1% settling, idle level from 500 to
-600 ns, V_final the mean of the window's last 100 ns):
+Figures (ns from en's rise after 3500 ns, found in the waveform; the project's 0.1% settling, idle level from 300 to
+400 ns, V_final the mean of the window's last 100 ns):
 - wake_hold_ns: reetia's out (the hold block; the wake bench's circuit and figure, in this run);
 - wake_plain_ns: reetia_plain's out2 (the usual power-down). A wake-up that has not settled by the window's end gets
   the window's length and a note, so the ratio is then a lower bound;
@@ -13,8 +13,8 @@ from pathlib import Path
 from reetia import measure
 
 FILE = "compare.txt"
-EVENT_AFTER_NS = 4000.0
-IDLE = (500.0, 600.0)
+EVENT_AFTER_NS = 3500.0
+IDLE = (300.0, 400.0)
 
 
 def main():

@@ -1,7 +1,7 @@
 """Post script of the wake bench: the wake-up, and how the sources' line and the bias phase behave in it.
 
-Figures (times in ns from the named edge; the event is en's rise after 4000 ns, found in the waveform):
-- wake_ns, ready_margin_ns: the project's 0.1% settling of out after en, idle level from 500 to 600 ns, and ready's
+Figures (times in ns from the named edge; the event is en's rise after 3500 ns, found in the waveform):
+- wake_ns, ready_margin_ns: the project's 0.1% settling of out after en, idle level from 300 to 400 ns, and ready's
   rise less the settled time (as `python3 -m reetia.measure` gives them).
 - out_err_pct: out's largest distance from V_final from 100 ns after en to the window's end, in % of the step
   |V_final - V_idle| (design review R12: what is left of the wake-up's recovery after 100 ns; the band is 0.1%).
@@ -9,7 +9,7 @@ Figures (times in ns from the named edge; the event is en's rise after 4000 ns, 
   less the 0.4 V of the vcm source, 0.5 ns before cc_en rises: where Cc's out plate meets it at its release, the end
   of the bias phase (R13). out_pre_pin_mv: the same of the pin out, behind the load switch.
 - qvcm_entry_pc, qvcm_wake_pc: the charge that vcm delivers (+) or takes (-) at power-down entry (en's fall at
-  1206 ns to 200 ns later) and over the wake's bias phase (bias_en's rise to cc_en's); design review R18, R28.
+  806 ns to 200 ns later) and over the wake's bias phase (bias_en's rise to cc_en's); design review R18, R28.
 - qvpc_entry_pc, ipk_vpc_entry_ma, qvpc_wake_pc, ipk_vpc_wake_ma: the same for vpc, with its largest current
   either way; the wake's span runs from bias_en's rise to 10 ns after cc_en's (Cc's out plate is released there).
 - qvpc_wake_swing_pc: vpc's largest running charge over the wake's span, either way (what its decoupling holds).
@@ -26,13 +26,13 @@ import numpy as np
 from reetia import measure
 
 FILE = "wake.txt"
-EVENT_AFTER_NS = 4000.0
-IDLE = (500.0, 600.0)
+EVENT_AFTER_NS = 3500.0
+IDLE = (300.0, 400.0)
 VCM_V = 0.4
 RECOVERY_FROM_NS = 100.0
 PRE_BEFORE_CC_NS = 0.5
 VBS_TOL_V = 3e-3
-ENTRY_NS = (1206.0, 1406.0)
+ENTRY_NS = (806.0, 1006.0)
 AFTER_CC_NS = 10.0
 
 
@@ -57,13 +57,18 @@ def peak_ma(t, i, start, stop):
     return 1e3 * float(np.max(np.abs(measure.piece(t, i, start, stop)[1])))
 
 
+def before_release_mv(t, t_cc, q, out):
+    """q and the pin out less vcm's 0.4 V, PRE_BEFORE_CC_NS before cc_en rises at t_cc (ns), in mV."""
+    return tuple(1e3 * (float(np.interp(t_cc - PRE_BEFORE_CC_NS, t, v)) - VCM_V) for v in (q, out))
+
+
 def main():
     w = measure.load(Path(os.environ.get("SIGNOFF_DIR", ".")) / FILE)
     t = w.time_ns
     out, en, ready = w.column("v(out)"), w.column("v(en)"), w.column("v(ready)")
     q = w.column("v(xdut.xana.q)")
     bias_en, cc_en = w.column("v(xdut.bias_en)"), w.column("v(xdut.cc_en)")
-    vbs = w.column("v(xdut.xana.xopen.xcore.vbs)")
+    vbs = w.column("v(xdut.xana.xopen.xcol.xcore.vbs)")
     ivcm, ivpc = w.column("i(vmcm)"), w.column("i(vmpc)")
 
     event = measure.find_event(t, en, EVENT_AFTER_NS, name="v(en)")
@@ -76,8 +81,7 @@ def main():
 
     times, values = measure.piece(t, out, event + RECOVERY_FROM_NS, s.end_ns)
     out_err = 100.0 * float(np.max(np.abs(values - s.v_final))) / abs(s.v_final - s.v_idle)
-    out_pre = 1e3 * (float(np.interp(t_cc - PRE_BEFORE_CC_NS, t, q)) - VCM_V)
-    out_pre_pin = 1e3 * (float(np.interp(t_cc - PRE_BEFORE_CC_NS, t, out)) - VCM_V)
+    out_pre, out_pre_pin = before_release_mv(t, t_cc, q, out)
     ivpc_bias = 1e6 * measure.span_mean(t, ivpc, t_bias, t_cc)
     wake_span = (t_bias, t_cc + AFTER_CC_NS)
 

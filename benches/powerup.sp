@@ -6,6 +6,8 @@ reetia powerup: first wake-up after power-up (vdd ramp, uic), rst_n held low for
 * awake idle level is known for the band (6906 to 7406 ns, idle level from the last 100 ns); en falls at 7406 ns and
 * the run ends 1.5 us into that power-down, where vbp is back at its power-down level, the level it had at rst_n's
 * rise (awake, the bias chain loads vbp: 1.3 mV lower at fast_hot).
+* The clock runs from 5905 ns, 10 cycles before rst_n rises, to 7495 ns, 8 cycles after en falls: outside that span
+* reset or the closed clock gate holds every register, so the clock has nothing to do there.
 * Two runs, one deck (alterparam and reset between them):
 *   nom   the 2 uA reference present from the start (powerup_nom.txt)
 *   late  the reference 10% low (1.8 uA) and starting 0.5 us after vdd is up, at 700 ns (powerup_late.txt)
@@ -20,7 +22,7 @@ vcm vcms 0 pwl(0 0 200n 0.4)
 rvcm vcms vcm 100
 rvpc vcms vpc 100
 iref ibias 0 pwl(0 0 {tref} 0 {tref+10n} {iref})
-vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+vclk clk 0 pulse(0 {vdd} 5905n 50p 50p 4.95n 10n 160)
 vrst rst_n 0 pwl(0 0 5996n 0 5996.1n {vdd})
 ven en 0 pwl(0 0 6006n 0 6006.1n {vdd} 7406n {vdd} 7406.1n 0)
 icol iin 0 pwl(0 0 6006n 0 6006.1n 20u 6906n 20u 6906.1n 0)

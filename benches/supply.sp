@@ -1,8 +1,8 @@
 reetia supply: active supply current of the whole circuit, awake, at the idle and read levels
 * Circuit: reetia (analog blocks and the sequencer through d_cosim), with the sequencer's gate netlist beside it for
 * its supply current; vcm and vpc at 0.4 V, each through 100 ohm as in the wake bench, clock running; reset, then
-* en; the column steps 0 -> 20 uA 600 ns later. idd_ma is the higher of the mean vdd current over 100 ns windows at
-* idle (awake, 400 to 500 ns) and read (1000 to 1100 ns), with the magnitudes of what vcm and vpc source in the same
+* en; the column steps 0 -> 20 uA 300 ns later. idd_ma is the higher of the mean vdd current over 100 ns windows at
+* idle (awake, 300 to 400 ns) and read (600 to 700 ns), with the magnitudes of what vcm and vpc source in the same
 * windows; the 2 uA reference is counted (it flows from vdd through the bias diode).
 * The gate netlist (reetia_seq_gates: the flow's synthesis of the sequencer, `make netlist`, on the kit's cells)
 * runs from the same clk, rst_n and en as the d_cosim sequencer, which draws no current, so idd_ma holds the real
@@ -25,8 +25,8 @@ rvpc vpcr vpc 100
 iref ibias 0 2u
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 95n 0 95.1n {vdd})
-ven en 0 pwl(0 0 205n 0 205.1n {vdd})
-icol iin 0 pwl(0 0 805n 0 806n 20u)
+ven en 0 pwl(0 0 106n 0 106.1n {vdd})
+icol iin 0 pwl(0 0 405n 0 406n 20u)
 ccol iin 0 1p
 rcol iin 0 200k
 cl out 0 1p
@@ -39,13 +39,13 @@ xgob_rdy  g_ready_o   g_ready   vdd 0 sg13g2_buf_1
 * save only what the figures use (a run with every node is slow and large)
 .save v(out) i(vdd) i(vmcm) i(vmpc)
 .control
-tran 0.5n 1100n
-meas tran iidle avg i(vdd) from=400n to=500n
-meas tran iread avg i(vdd) from=1000n to=1100n
-meas tran cidle avg i(vmcm) from=400n to=500n
-meas tran cread avg i(vmcm) from=1000n to=1100n
-meas tran pidle avg i(vmpc) from=400n to=500n
-meas tran pread avg i(vmpc) from=1000n to=1100n
+tran 0.5n 700n
+meas tran iidle avg i(vdd) from=300n to=400n
+meas tran iread avg i(vdd) from=600n to=700n
+meas tran cidle avg i(vmcm) from=300n to=400n
+meas tran cread avg i(vmcm) from=600n to=700n
+meas tran pidle avg i(vmpc) from=300n to=400n
+meas tran pread avg i(vmpc) from=600n to=700n
 let ii = -iidle*1000 + abs(cidle)*1000 + abs(pidle)*1000
 let ir = -iread*1000 + abs(cread)*1000 + abs(pread)*1000
 let idd = ii

@@ -23,6 +23,7 @@ import numpy as np  # noqa: E402
 
 from benches.model import table  # noqa: E402  (the model bench's reader of a wrdata table by its names)
 from doc.plot_wake import band_panel  # noqa: E402
+from benches import post_compare  # noqa: E402
 from reetia.measure import find_event, load, settle  # noqa: E402
 
 DEFAULT_RUN = Path("build/signoff/reetia/spec")
@@ -41,12 +42,12 @@ def save(fig, name: str) -> Path:
 def plot_compare(run: Path) -> str:
     w = load(run / "compare/typ/compare.txt")
     t = w.time_ns
-    event = find_event(t, w.column("v(en)"), 4000.0, name="v(en)")
+    event = find_event(t, w.column("v(en)"), post_compare.EVENT_AFTER_NS, name="v(en)")
     fig, (ax, ax_err) = plt.subplots(2, 1, figsize=(7.0, 5.6), sharex=True)
     figures = []
     for col, label in (("v(out)", "with the hold block (reetia)"), ("v(out2)", "usual power-down (reetia_plain)")):
         v = w.column(col)
-        s = settle(t, v, event, (500.0, 600.0))
+        s = settle(t, v, event, post_compare.IDLE)
         figures.append(s.time_ns)
         ax.plot(t - event, v, lw=1.2, label=f"{label}: 0.1% in {s.time_ns:.0f} ns")
         ax_err.plot(t - event, 100.0 * (v - s.v_final) / abs(s.v_final - s.v_idle), lw=1.0, label=label)
@@ -67,9 +68,9 @@ def plot_compare(run: Path) -> str:
 def plot_settle(run: Path) -> str:
     w = load(run / "settle/typ/settle.txt")
     t = w.time_ns
-    event = 1006.0  # the settle bench's column step
+    event = 506.0  # the settle bench's column step
     out = w.column("v(out)")
-    s = settle(t, out, event, (900.0, 1000.0))
+    s = settle(t, out, event, (400.0, 500.0))
     fig, (ax, ax_err) = plt.subplots(2, 1, figsize=(7.0, 5.0), sharex=True)
     ax.plot(t - event, out, lw=1.2, label="out")
     ax.plot(t - event, w.column("v(iin)"), lw=1.0, label="iin (column node)")
