@@ -13,7 +13,8 @@ Exits 1 if a run gave no figure for a row; a missed limit is in the table and co
 
 Usage (`make crossings CROSSINGS_ARGS="..."`): python3 -m reetia.crossings [--only C,...] [--benches B,...]
     [--schematic] [--reuse] [--jobs N]
---reuse reads again the runs that build/crossings/runs already holds: only while the circuits are those of the runs.
+--reuse reads again the runs that build/crossings/runs already holds whose inputs (INPUTS: netlists, layouts and their
+GDS, decks, post scripts, configurations, the built libraries) hash as the tree's do now; it runs the others again.
 """
 
 from __future__ import annotations
@@ -21,6 +22,7 @@ from __future__ import annotations
 import argparse
 import csv
 import datetime
+import hashlib
 import re
 import subprocess
 import sys
@@ -47,6 +49,9 @@ CROSSINGS = [
     ("fs_1v32_0c", "fs", 1.32, 0, "bcs"),
     ("fs_1v32_100c", "fs", 1.32, 100, "bcs"),  # the plate's leakage, design review R19
 ]
+# every file that a run's figures come from, for --reuse
+INPUTS = ("spice/*.spice", "benches/*", "layout/*.py", "signoff/*.toml", "reetia/*.py", "build/gds/*.gds",
+          "build/cosim/*.so", "build/spice/*.spice")
 JOBS = 2  # runs at once, each one ngspice thread (at most 3; 2 on a shared machine)
 
 
@@ -61,18 +66,32 @@ def write_config() -> None:
     GENERATED.write_text("\n".join(lines))
 
 
-def run(corner: str, bench: str, schematic: bool, reuse: bool) -> tuple[int, str]:
-    """One signoff sim; its output in build/crossings/runs/CORNER/BENCH.log (with --reuse, a run that left its
-    figures there is read again, not repeated)."""
+def inputs_key(schematic: bool) -> str:
+    """A hash of every file of INPUTS, names and contents, and of the --schematic choice."""
+    digest = hashlib.sha256(b"schematic" if schematic else b"extracted")
+    for pattern in INPUTS:
+        for path in sorted(Path().glob(pattern)):
+            if path.is_file():
+                digest.update(str(path).encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
+def run(corner: str, bench: str, schematic: bool, key: str, reuse: bool) -> tuple[int, str]:
+    """One signoff sim; its output in build/crossings/runs/CORNER/BENCH.log and its inputs' hash, key, in BENCH.key
+    (with --reuse, a run that left its figures there under that same hash is read again, not repeated)."""
     folder = OUT / "runs" / corner
     folder.mkdir(parents=True, exist_ok=True)
-    if reuse and (folder / bench / "spec" / "values.csv").is_file() and (folder / f"{bench}.log").is_file():
+    log, stamp = folder / f"{bench}.log", folder / f"{bench}.key"
+    if (reuse and (folder / bench / "spec" / "values.csv").is_file() and log.is_file() and stamp.is_file()
+            and stamp.read_text().strip() == key):
         print(f"{corner} {bench}: reused", flush=True)
-        return 0, "(reused)\n" + (folder / f"{bench}.log").read_text()
+        return 0, "(reused)\n" + log.read_text()
+    stamp.unlink(missing_ok=True)
     command = ["signoff", "sim", str(GENERATED), bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(folder / bench)] + ["--schematic"] * schematic
     done = subprocess.run(command, capture_output=True, text=True)
-    (folder / f"{bench}.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    log.write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    stamp.write_text(key + "\n")
     print(f"{corner} {bench}: exit {done.returncode}", flush=True)
     return done.returncode, done.stdout + done.stderr
 
@@ -113,8 +132,8 @@ def describe(commit: str, crossings, benches, schematic: bool, given: str, reuse
             f"a missed limit, or a run that gave no figure; a stretch row gates nothing. Values in the row's unit."
             f"\n\n**Run.** `{made}` on commit {commit}, {datetime.date.today().isoformat()}; each run's log in "
             f"build/crossings/runs/C/BENCH.log."
-            + (f" With --reuse, {reused} of the {cases} runs were read back from build/crossings/runs as an earlier "
-               f"invocation made them; the script does not check that their circuits are this commit's."
+            + (f" With --reuse, {reused} of the {cases} runs were read back from build/crossings/runs, where an "
+               f"earlier invocation made them from inputs that hash as this one's (the script's INPUTS)."
                if reused else "") + "\n")
 
 
@@ -140,7 +159,8 @@ def main(argv=None) -> int:
     write_config()
     cases = [(c[0], b) for c in crossings for b in benches]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        outputs = dict(zip(cases, pool.map(lambda case: run(*case, args.schematic, args.reuse), cases)))
+        key = inputs_key(args.schematic)
+        outputs = dict(zip(cases, pool.map(lambda case: run(*case, args.schematic, key, args.reuse), cases)))
     found = {case: results(*case, outputs[case][1]) for case in cases}
 
     table = ["| row | figure | limit | " + " | ".join(c[0] for c in crossings) + " |",
