@@ -8,14 +8,15 @@ ROOT    := $(CURDIR)
 VENV    := $(ROOT)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 CONFIG  := signoff/reetia.toml
-# every configuration in signoff/, in lanes side by side, 8 ngspice runs at once in all (the machine's cores): the
-# power modes (CONFIG:RUNS, the runs at once), the whole circuit and its feedback ranges each in a lane of their
-# own, and the rest one after another in a last lane of one run, the longest first. Within a configuration signoff
-# starts the runs in the order of its benches, so each configuration lists its longest bench first.
-LANES   := signoff/reetia_modes.toml:4 signoff/reetia.toml:2 signoff/reetia_ranges.toml:1
-FIRST   := signoff/reetia_neighbour.toml signoff/reetia_mismatch.toml
-REST    := $(FIRST) $(filter-out $(FIRST) $(foreach lane,$(LANES),$(firstword $(subst :, ,$(lane)))) %.limits.toml,\
-             $(wildcard signoff/*.toml))
+# every configuration in signoff/, in three lanes side by side, 8 ngspice runs at once in all (the machine's cores).
+# A lane is RUNS:CONFIG,CONFIG,... (signoff run -j RUNS on each in turn; signoff runs two at once even at -j 1), and
+# rest stands for every configuration that no lane names. The lanes hold about equal work, and within a
+# configuration signoff starts the runs in the order of its benches, so each configuration lists its longest first.
+comma   := ,
+LANES   := 3:reetia_modes,reetia_mismatch 3:reetia,reetia_neighbour,rest 2:reetia_ranges
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+NAMED   := $(subst $(comma), ,$(foreach lane,$(LANES),$(word 2,$(subst :, ,$(lane)))))
+REST    := $(filter-out $(NAMED),$(CONFIGS))
 BENCH   ?= wake
 CORNER  ?= typ
 
@@ -92,17 +93,16 @@ pytest: setup
 # each configuration runs whole even when one before it fails; the target fails if any did. Each lane writes its
 # log in build/, and the logs are printed when every lane is done.
 signoff: setup cosim layout netlist
-	@mkdir -p build; pids=""; \
-	for lane in $(LANES); do config=$${lane%:*}; runs=$${lane##*:}; log=build/signoff_$$(basename $$config .toml).log; \
-	  echo "== signoff run $$config -j $$runs (log $$log)"; signoff run $$config -j $$runs >$$log 2>&1 & pids="$$pids $$!"; \
+	@for c in $(filter-out rest,$(NAMED)); do test -f signoff/$$c.toml || { echo "signoff: no signoff/$$c.toml" >&2; exit 1; }; done
+	@mkdir -p build; pids=""; lane=0; \
+	for spec in $(LANES); do lane=$$((lane + 1)); runs=$${spec%%:*}; \
+	  configs=$$(echo "$${spec#*:}" | tr ',' ' ' | sed 's/\brest\b/$(REST)/'); log=build/signoff_lane$$lane.log; \
+	  echo "== lane $$lane, -j $$runs: $$configs (log $$log)"; \
+	  ( status=0; for c in $$configs; do echo "== signoff run signoff/$$c.toml -j $$runs"; \
+	      signoff run signoff/$$c.toml -j $$runs || status=1; done; exit $$status ) >$$log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	echo "== signoff run, one after another -j 1: $(REST) (log build/signoff_rest.log)"; \
-	( status=0; for c in $(REST); do echo "== signoff run $$c -j 1"; signoff run $$c -j 1 || status=1; done; \
-	  exit $$status ) >build/signoff_rest.log 2>&1 & pids="$$pids $$!"; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for lane in $(LANES); do config=$${lane%:*}; echo "== signoff run $$config"; \
-	  cat build/signoff_$$(basename $$config .toml).log; done; \
-	cat build/signoff_rest.log; exit $$status
+	for log in build/signoff_lane*.log; do cat $$log; done; exit $$status
 
 test: pytest signoff
 

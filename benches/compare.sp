@@ -4,9 +4,12 @@ reetia compare: the wake-up with and without the hold block, side by side (the d
 * discharged, the bias gates pulled to the rail, no parks; spice/reetia_plain.spice), each with its own column
 * (current sink 0 / 20 uA, 1 pF, 200 kohm), CL = 1 pF, vcm and vpc 0.4 V through 100 ohm and 2 uA reference.  The plain
 * circuit's one enable is the sequencer's bias_en, so both wake at the same clock edge.
-* Phases (the wake bench's): reset until 95 ns; awake from 106 ns; read from 406 ns; power-down from 806 ns for
-* 3 us, the clock stopped from 900 to 3705 ns; en and the column step together at 3806 ns; run to 6806 ns (3 us, for
-* the plain circuit's recovery).
+* Two runs, one deck, as in the wake_short bench (alterparam and reset between them):
+*   awake  rst_n up at 16 ns, en up at 26 ns, columns off, to 400 ns: both outputs' idle levels (300 to 400 ns),
+*          written to compare_awake.txt
+*   wake   from the operating point with rst_n and en low, the power-down that every node of both circuits has
+*          settled in; rst_n up at 16 ns, en and the column step at 26 ns, to 3026 ns (3 us, for the plain circuit's
+*          recovery): compare.txt
 * Each column is the wake bench's current sink with a compliance: its current fades as the node nears 0 V, as a
 * transistor sink's does (I tanh(v / 50 mV)).  The circuit with the hold block holds its column node at vcm, where
 * the factor is 1 to within 1e-6; the plain one, with no amplifier yet to hold it, would let an ideal sink pull the
@@ -16,17 +19,17 @@ reetia compare: the wake-up with and without the hold block, side by side (the d
 .include ../spice/reetia.spice
 .include range.inc
 .include ../spice/reetia_plain.spice
+.param tcol=10u
 vdd vdd 0 {vdd}
-vclk clk clkb pulse(0 {vdd} 5n 50p 50p 4.95n 10n 90)
-vclkb clkb 0 pulse(0 {vdd} 3705n 50p 50p 4.95n 10n)
-vrst rst_n 0 pwl(0 0 96n 0 96.1n {vdd})
-ven en 0 pwl(0 0 106n 0 106.1n {vdd} 806n {vdd} 806.1n 0 3806n 0 3806.1n {vdd})
+vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+vrst rst_n 0 pwl(0 0 16n 0 16.1n {vdd})
+ven en 0 pwl(0 0 26n 0 26.1n {vdd})
 * with the hold block
 vcm vcms 0 0.4
 rvcm vcms vcm 100
 rvpc vcms vpc 100
 iref ibias 0 2u
-vci ci 0 pwl(0 0 406n 0 406.1n 20u 806n 20u 806.1n 0 3806n 0 3806.1n 20u)
+vci ci 0 pwl(0 0 {tcol} 0 {tcol+0.1n} 20u)
 bcol iin 0 i = v(ci)*tanh(max(v(iin), 0)/0.05)
 ccol iin 0 1p
 rcol iin 0 200k
@@ -43,9 +46,13 @@ cl2 out2 0 1p
 xplain vdd 0 iin2 out2 vcm2 ibias2 xdut.bias_en reetia_plain
 .save v(out) v(out2) v(iin2) v(en) v(xplain.vbp)
 .control
-tran 0.5n 6806n
 set wr_singlescale
 set wr_vecnames
+tran 0.5n 400n
+wrdata compare_awake.txt v(out) v(out2)
+alterparam tcol = 26n
+reset
+tran 0.5n 3026n
 wrdata compare.txt v(out) v(out2) v(iin2) v(en) v(xplain.vbp)
 .endc
 .end

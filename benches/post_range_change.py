@@ -11,7 +11,7 @@ from reetia import measure
 
 FILE = "range_change.txt"
 # (name, en's rise, en's fall, the idle span of its range): the deck's schedule
-WAKES = (("40k", 1806.0, 2756.0, (1400.0, 1500.0)), ("back", 3056.0, 4006.0, (500.0, 600.0)))
+WAKES = (("40k", 1306.0, 2256.0, (900.0, 1000.0)), ("back", 2556.0, 3506.0, (300.0, 400.0)))
 
 
 def main():

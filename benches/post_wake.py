@@ -57,11 +57,6 @@ def peak_ma(t, i, start, stop):
     return 1e3 * float(np.max(np.abs(measure.piece(t, i, start, stop)[1])))
 
 
-def before_release_mv(t, t_cc, q, out):
-    """q and the pin out less vcm's 0.4 V, PRE_BEFORE_CC_NS before cc_en rises at t_cc (ns), in mV."""
-    return tuple(1e3 * (float(np.interp(t_cc - PRE_BEFORE_CC_NS, t, v)) - VCM_V) for v in (q, out))
-
-
 def main():
     w = measure.load(Path(os.environ.get("SIGNOFF_DIR", ".")) / FILE)
     t = w.time_ns
@@ -81,7 +76,8 @@ def main():
 
     times, values = measure.piece(t, out, event + RECOVERY_FROM_NS, s.end_ns)
     out_err = 100.0 * float(np.max(np.abs(values - s.v_final))) / abs(s.v_final - s.v_idle)
-    out_pre, out_pre_pin = before_release_mv(t, t_cc, q, out)
+    out_pre = 1e3 * (float(np.interp(t_cc - PRE_BEFORE_CC_NS, t, q)) - VCM_V)
+    out_pre_pin = 1e3 * (float(np.interp(t_cc - PRE_BEFORE_CC_NS, t, out)) - VCM_V)
     ivpc_bias = 1e6 * measure.span_mean(t, ivpc, t_bias, t_cc)
     wake_span = (t_bias, t_cc + AFTER_CC_NS)
 
