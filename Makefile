@@ -13,7 +13,7 @@ CONFIG  := signoff/reetia.toml
 # rest stands for every configuration that no lane names. The lanes hold about equal work, and within a
 # configuration signoff starts the runs in the order of its benches, so each configuration lists its longest first.
 comma   := ,
-LANES   := 3:reetia_modes,reetia_mismatch 3:reetia,reetia_neighbour,rest 2:reetia_ranges
+LANES   := 3:reetia_modes 3:reetia,reetia_neighbour,rest 2:reetia_ranges,reetia_mismatch
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 NAMED   := $(subst $(comma), ,$(foreach lane,$(LANES),$(word 2,$(subst :, ,$(lane)))))
 REST    := $(filter-out $(NAMED),$(CONFIGS))

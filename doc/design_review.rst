@@ -12,6 +12,7 @@ The cases come from these reviews:
 - R11 to R17, the design review of the plan, section "Review of the first whole circuit".
 - R18 to R23, the design review of the plan, third section (the review of the whole circuit as built).
 - R24 to R28, the design review of the plan, section "Review of the plan's section beyond the specification".
+- R29 to R34, the design review of the plan, section "Review of the drawn blocks and of the plan for the array".
 - S1 to S3, the second review of the plan, which read the plan and the specification and simulated nothing. Its
   third case did not hold.
 
@@ -40,8 +41,9 @@ by no row. The crossings' figures are those of doc/crossings.md (``make crossing
 
 In the run of record every case of R1 to R23, R27, S1 and S2 is met except p2_over_gbw (R2, R14), which stays
 printed as unmet with its best figure, out of reach after four recorded attempts. R24 to R26 are built and met in
-the README's run of record, but for R25's 80 ohm at every level (pending: range_switch_ohm). R28's array test waits
-on the four-column array, on the pending list. Five
+the README's run of record, but for R25's 80 ohm at every level (pending: range_switch_ohm). R28's test stands on two
+columns, the neighbour bench, and misses its rows until R30 and R31 are fixed; R29 is met on two columns; R30 to R32
+and the array are on the pending list, as is R34's record. R29 to R34 cite the README's run of record. Five
 budgets of the architecture's first cut that no row judges are out of reach by their recorded attempts and stand on
 the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are named in the rows of R1, R3 and R5.
 
@@ -370,9 +372,65 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        moves a reading column's non-inverting input, out of its band with ready high.
      - high
      - Precharge and parks from their own pin vpc, as in R18, so vcm feeds gates only.
-     - vpc's charge and peak current in wake, as in R18. The array bench, a column reading while its neighbour
-       wakes and powers down, is not built yet.
-     - vpc met as in R18. The array bench is not built yet (pending: array).
+     - vpc's charge and peak current in wake, as in R18. The neighbour bench (signoff/reetia_neighbour.toml), a
+       column reading while its neighbour powers down and wakes on one vcm and one vpc, rows reader_entry and
+       reader_wake.
+     - vpc met as in R18. The reader leaves its band at every corner (R30, R31; pending).
+   * - R29
+     - Two d_cosim instances in one deck end ngspice 45 with a segmentation fault, and the Verilator shim keeps its
+       output-change table in a file-scope static, so a deck with one sequencer a column cannot run.
+     - high
+     - Every column's sequencer in one d_cosim instance: a SystemVerilog top with one reetia_seq a column, one
+       input vector (each column's en, then rst_n and clk) and one output vector (rtl/reetia_seq2_cosim.v for the
+       two columns of spice/reetia_pair.spice). The four-column top waits on the array.
+     - neighbour (project rows seq_column0 and seq_column1: each column's bias_en, cc_en and ready within 1 ns of
+       the clock edges that its own en sets, reetia/sequence.py, tested in tests/test_neighbour.py)
+     - Met on two columns: 0.496 / 0.600 / 0.603 / 0.437 ns for each column. Four columns: pending (array).
+   * - R30
+     - A neighbour's wake moves 0.08 pC through vcm, M2's gate charge as its tail switches, and a reading column
+       leaves its 0.4 mV band for about 30 ns; its entry moves it 1.2 to 1.5 mV.
+     - high
+     - Not built yet: each column event must move no more than about 5 fC through vcm (M2's gate on vpc until Cc's
+       release, or a dummy that cancels its charge).
+     - neighbour (project rows reader_entry and reader_wake: the reader's largest distance from its level, at most
+       0.1% of its step, at every corner), vcm's largest excursion printed
+     - Not met (pending: reetia_neighbour:spec:reader_entry and reader_wake). The reader moves 0.742 to 1.175% of
+       its step at the neighbour's wake and 0.266 to 0.348% at its entry; vcm jumps 7.4 to 15.0 mV at the wake.
+   * - R31
+     - A neighbour's wake and entry move the shared vbp by about 2 to 3 mV within 2 ns, and a reading column's vbs
+       follows it: 0.47 and 0.60 mV at the reader with only vbp and vpc shared.
+     - high
+     - Not built yet: vbp's fast excursion at a reading column under about 0.3 mV a neighbour event, met where the
+       waking column's vbs release and chain kick it.
+     - neighbour (rows reader_entry and reader_wake), vbp's largest excursion printed
+     - Not met (pending, as R30). vbp moves 1.2 to 2.7 mV at the neighbour's wake and 1.4 to 2.6 mV at its entry.
+   * - R32
+     - Four columns' vbs lines tied to vbp load the 2 uA reference with about 17 pF at power-up, and vbp is still
+       6.9 mV off when rst_n rises after the datasheet's 6 us at slow_hot.
+     - high
+     - Not built yet: a start-up path for the array's bias while rst_n is low.
+     - the array's power-up bench, not built yet
+     - Pending (array).
+   * - R33
+     - .ci/run on a clean clone took over 30 minutes: the wake deck ran some 30 times, the planted faults sat on it,
+       and more runs went at once than the machine has cores.
+     - medium
+     - Each deck as long as its figures need (design note "The wake bench's length"): the clock stops where the
+       sequencer's clock gate is closed; the rows that judge only the wake-up's time use wake_short, from the
+       power-down operating point; the modes bench runs in three parts side by side; shorter awake spans. The
+       3 us power-down stays, since 1 us moved vpc's figures, and the faults on bias_phase_out stay on the wake
+       bench, since a short bench read 53 mV at slow_cold (pending: bias_phase_settled). Three lanes of 8 runs in
+       all, each configuration's longest bench first.
+     - the clean-clone CI's wall time and each lane's time
+     - @@CI@@
+   * - R34
+     - The crossings' record on the drawn blocks was made with --reuse from an earlier invocation's runs, on
+       circuits not known to be the commit's.
+     - medium
+     - ``make crossings --reuse`` reads a run again only when its inputs (netlists, layouts and their GDS, decks,
+       post scripts, configurations, the built libraries) hash as the tree's do.
+     - ``make crossings`` and its record
+     - The record has not been made again on the committed tree (pending: crossings_record).
    * - S1
      - The plan counted only the sequencer's leakage, while its clock must run in power-down so that en can be
        sampled. With the kit's latch clock gate (sg13g2_slgcp_1) at 100 MHz, the sequencer alone drew 1.79 uA at

@@ -68,9 +68,9 @@ def plot_compare(run: Path) -> str:
 def plot_settle(run: Path) -> str:
     w = load(run / "settle/typ/settle.txt")
     t = w.time_ns
-    event = 506.0  # the settle bench's column step
+    event = 1006.0  # the settle bench's column step
     out = w.column("v(out)")
-    s = settle(t, out, event, (400.0, 500.0))
+    s = settle(t, out, event, (900.0, 1000.0))
     fig, (ax, ax_err) = plt.subplots(2, 1, figsize=(7.0, 5.0), sharex=True)
     ax.plot(t - event, out, lw=1.2, label="out")
     ax.plot(t - event, w.column("v(iin)"), lw=1.0, label="iin (column node)")

@@ -221,7 +221,7 @@ it moves the model's GBW from 106.9 to 67.5 MHz and its slew from 92.8 to 46.0 V
 and model benches at typ on a copy of commit 6862183 with the patch applied, 2026-12-25), ready counted from bias_en in the sequencer (sequencer_bench), the pair's drain bars swapped in the layout
 (LVS, reetia_core) and the Cc segment's select from the wrong range term (settling_r40, signoff/reetia_ranges.toml)
 are caught. MU5 on vbp moves bias_phase_out by +11 to +13 mV only and is a listed miss (signoff/pending). The project's review table, doc/design_review.rst, says how each fault of
-the plan's design reviews (R1 to R28, and the three cases of its second review) is covered.
+the plan's design reviews (R1 to R34, and the three cases of its second review) is covered.
 
 ![wake-up at typical](doc/wake_typ.png)
 
@@ -249,6 +249,28 @@ With the usual power-down the 2 uA reference must pull the bias line and its 5 p
 the amplifier then slews out of its discharged state. (The plain circuit is simulated from its netlist and has no
 drain switches, both in its favour; each column sink's current fades near 0 V, as a transistor sink's does, so the
 plain circuit's column node stops near ground instead of being pulled to -0.5 V.)
+
+### A column beside its neighbour
+
+The neighbour bench (benches/neighbour.sp, signoff/reetia_neighbour.toml) runs two columns on one bias block, park,
+vcm and vpc (spice/reetia_pair.spice), vcm and vpc from one 0.4 V source through 100 ohm each, as an array will see
+them. Both wake and read 20 uA; at 806 ns the neighbour powers down, and at 1106 ns it wakes with its column's step,
+while the reader keeps reading. A read is good while the reader stays within 0.1% of its step of its level, so its
+rows allow 0.1%. They are not met yet (signoff/pending): the neighbour's wake throws M2's gate charge onto vcm as its
+tail switches, and its release of its sources' line kicks vbp (design review R30 and R31). In the run of record:
+
+| figure | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| reader's largest distance at the neighbour's entry, % of its step (row reader_entry, at most 0.1) | 0.345 | 0.348 | 0.266 | 0.330 |
+| reader's largest distance at the neighbour's wake, % of its step (row reader_wake, at most 0.1) | 1.010 | 0.842 | 0.742 | 1.175 |
+| reader out of its band after the wake, ns | 38.2 | 38.1 | 40.5 | 39.3 |
+| vcm's largest excursion at the wake, mV | 11.3 | 7.4 | 7.9 | 15.0 |
+| vbp's largest excursion at the wake, mV | 1.67 | 1.18 | 1.60 | 2.73 |
+| vpc's largest excursion at the wake, mV | 89.7 | 63.2 | 68.0 | 103.0 |
+| each column's sequencer outputs against its own en's clock edges, ns (rows seq_column0 and seq_column1, at most 1) | 0.496 | 0.600 | 0.603 | 0.437 |
+
+The last row is the two sequencers in one d_cosim instance (R29): each column's bias_en, cc_en and ready change
+within a bridge's and a buffer's delay of the clock edge that its own en sets.
 
 ### The model of a burst
 

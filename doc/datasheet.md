@@ -105,7 +105,8 @@ step (at most 80 ns, row settling), whatever ready says.
 Every figure below is from the run of record, the one .ci/run made on a clean clone of commit e52207c on 2026-12-26
 (`make test`): the whole `signoff run` of each configuration (signoff/reetia.toml, the whole circuit on the four
 drawn blocks' extractions; reetia_modes.toml, the same circuit's power modes; reetia_mismatch.toml, its wake-up's
-mismatch samples; reetia_ranges.toml, the same in the 10
+mismatch samples; reetia_neighbour.toml, a reading column beside a neighbour that powers down and wakes;
+reetia_ranges.toml, the same in the 10
 and 40 kohm ranges, section 9; reetia_schematic.toml,
 the loop on the schematic; reetia_core.toml, reetia_bias.toml, reetia_park.toml and reetia_fb.toml, each drawn block
 alone). Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C),
@@ -114,7 +115,7 @@ blocks' capacitance extractions, with the floorplan's wire loads between them; *
 that block's extraction with the other blocks from their netlists; **schematic**, every block from its netlist;
 **model vs all blocks extracted**, the model's 0.1% settling time against the transistors' in one bench; **all blocks
 extracted vs plain schematic**, the wake-up ratio of section 6.1; **RTL (Icarus)**, the sequencer's own benches; **routed (OpenROAD)**, the sequencer after the kit's stock
-flow. Rows marked "project" are the project's own (the design reviews R1 to R28 and the architecture's phases); the
+flow. Rows marked "project" are the project's own (the design reviews R1 to R34 and the architecture's phases); the
 others are the specification's. The benches at the specification's crossings of process, supply, temperature and
 passives are in doc/crossings.md, on the same circuits.
 
@@ -122,7 +123,9 @@ Definitions that the rows share:
 - **wake-up**: from en's rising edge to the last exit of out from the 0.1% band about its final level, on the 20 uA
   column step that comes with en after 3 us of power-down (column: current sink, 1 pF and 200 kohm on iin; load 1 pF
   on out; vcm and vpc through 100 ohm each); the band is 0.1% of |V_final - V_idle|, V_final the mean of the window's last 100 ns,
-  V_idle the awake idle level (the README, "How settling is measured").
+  V_idle the awake idle level (the README, "How settling is measured"). The mismatch samples and the bias and park
+  blocks' own rows take the wake-up from the power-down operating point, where every node has settled (bench
+  wake_short, within 0.1 ns of the wake bench's in the run of record).
 - **settling**: the same measurement from the 0 -> 20 uA column step, awake and ready.
 - **ready margin**: ready's rise less the time out settled (ready must not rise before the read is good).
 - **open-loop DC gain**: the OTA with its network, column and load, the loop closed at DC only, the lower of the idle
