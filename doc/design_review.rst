@@ -27,7 +27,7 @@ caught a failure. It is low when no figure moves.
 The figures in the state column of R2 to R10, R12, R14 to R18, R21 to R23, R27, R28 and S1 to S3 come from an
 earlier run of record, the whole ``signoff run`` of each configuration that CI made (``make test``) on a clean clone
 of commit 9a72073 on 2026-12-25, on the circuits before the feedback ranges and with the drawn core alone. R1, R11,
-R13, R19 and R24 to R26 cite the README's run of record, commit e52207c on 2026-12-26, in which all four analog
+R13, R19 and R24 to R26 cite the run of record of commit e52207c on 2026-12-26, in which all four analog
 blocks are drawn and every bench of the whole circuit simulates their extractions; every case that was met is met
 again there, with the figures of the README's and the datasheet's tables (the feedback ranges and the drawn blocks
 moved most figures by a few percent). R20 and R23 cite doc/crossings.md, which names its own run. In the earlier run
@@ -41,9 +41,9 @@ by no row. The crossings' figures are those of doc/crossings.md (``make crossing
 
 In the run of record every case of R1 to R23, R27, S1 and S2 is met except p2_over_gbw (R2, R14), which stays
 printed as unmet with its best figure, out of reach after four recorded attempts. R24 to R26 are built and met in
-the README's run of record, but for R25's 80 ohm at every level (pending: range_switch_ohm). R28's test stands on two
+the run of record of commit e52207c, but for R25's 80 ohm at every level (pending: range_switch_ohm). R28's test stands on two
 columns, the neighbour bench, and misses its rows until R30 and R31 are fixed; R29 is met on two columns; R30 to R32
-and the array are on the pending list, as is R34's record. R29 to R34 cite the README's run of record. Five
+and the array are on the pending list, as is R34's record. R29 to R34 cite the README's run of record, commit a819cfa on 2026-12-26. Five
 budgets of the architecture's first cut that no row judges are out of reach by their recorded attempts and stand on
 the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are named in the rows of R1, R3 and R5.
 
@@ -201,7 +201,7 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - project row bias_phase_out (out less vcm's 0.4 V, 0.5 ns before cc_en rises, within 50 mV either way).
        wake printed vcm's current in the bias phase, ivcm_bias_ua (ivpc_bias_ua since vpc). Planted faults
        replica_on_vbp and x_park_on_vxa, each in the schematic and the layout.
-     - Met (the README's run of record). out_pre_mv, the amplifier's output at Cc's release, -2.67 / -10.92 /
+     - Met (the run of record of commit e52207c). out_pre_mv, the amplifier's output at Cc's release, -2.67 / -10.92 /
        20.60 / -0.84 mV; the pin behind the range's load switch -3.31 / -56.47 / 17.13 / -1.03 mV (printed; design
        note "bias_phase_out read on the pin behind the load switch"). ivpc_bias_ua 6.9 / 44.2 / 64.2 / 29.8 uA
        (printed). x_park_on_vxa is caught; replica_on_vbp moves out_pre_mv by +11 to +13 mV only and is a listed
@@ -272,7 +272,7 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - powerdown (project row plate_x, within 50 mV either way at fast_hot). hold (project rows hold_offset, at
        least 50 mV shown absorbed, hold_wake, at most 200 ns, and hold_ready, at least 0 ns). make crossings
        (plate_x at every crossing).
-     - Met (the README's run of record and doc/crossings.md). plate_x -24.7 mV at fast_hot; at the crossings
+     - Met (the run of record of commit e52207c and doc/crossings.md). plate_x -24.7 mV at fast_hot; at the crossings
        -40.8 to +47.6 mV, the largest at sf, 1.08 V, 100 C, inside the hold bench's offsets. The hold bench starts
        54.7 / 54.0 / 55.8 / 53.0 mV off (the lesser side) and wakes in 82.4 / 98.7 / 100.1 / 89.0 ns, ready 36.9 /
        20.6 / 19.2 / 30.3 ns after the output settled (design note "The plate row read across a closed switch").
@@ -317,7 +317,7 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        to the documentation, failures too.
      - ``make crossings`` and its record (doc/crossings.md), also at fs, 1.32 V, 100 C for R19
      - Met at every crossing but p2_over_gbw (out of reach), in the default range (doc/crossings.md, on the four
-       drawn blocks, the circuits of the README's run of record). Worst: DC gain 60.56 dB (ff, 1.08 V, 100 C, wcs),
+       drawn blocks, the circuits of the run of record of commit e52207c). Worst: DC gain 60.56 dB (ff, 1.08 V, 100 C, wcs),
        phase margin 60.87 deg (ff, 1.08 V, 100 C, bcs), settling 76.86 ns (ss, 1.08 V, 100 C, bcs), wake-up
        98.89 ns and M5's margin 7.88 mV (fs, 1.08 V, 100 C), plate_x 47.57 mV (sf, 1.08 V, 100 C). The power-down
        bench needed a shunt on every node to converge at sf, 1.32 V, 0 C (design note "The power-down bench's
@@ -332,7 +332,7 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        the amplifier's unity gain"). No range misses 80 ns, so ready keeps one delay.
      - loop, settle and wake in each range, every corner (rows phase_margin_r10 and _r40, settling_r10 and _r40,
        ready_r10 and _r40), and the modes bench's wake after a change of range (range_change_ready)
-     - Met (the README's run of record, signoff/reetia_ranges.toml). 40 kohm: phase margin 61.08 deg at fast_hot,
+     - Met (the run of record of commit e52207c, signoff/reetia_ranges.toml). 40 kohm: phase margin 61.08 deg at fast_hot,
        settling 76.54 ns at slow_cold, wake-up 109.2 ns and ready margin 10.11 ns at slow_hot; 10 kohm: 69.44 deg,
        61.79 ns, 93.67 ns and 25.65 ns. After a change of range in power-down: range_change_wake and
        range_change_ready met.
@@ -346,7 +346,7 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        fast_hot"; pending: range_switch_ohm).
      - phase margin and m5_margin_mv in each range (rows phase_margin, m5_margin and their _r10 and _r40 rows); the
        switch bench (rows loop_switch_read and its _r10 and _r40 rows)
-     - Met for its rows (the README's run of record): phase margin at fast_hot 62.17 / 69.44 / 61.08 deg in 20 /
+     - Met for its rows (the run of record of commit e52207c): phase margin at fast_hot 62.17 / 69.44 / 61.08 deg in 20 /
        10 / 40 kohm; M5's margin at slow_hot 7.7 / 26.3 / 9.1 mV; the loop switch at the read level 55 ohm at most.
        Not met: 80 ohm at every level (at most 682 ohm at slow_cold; pending: range_switch_ohm).
    * - R26
@@ -355,7 +355,7 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - high
      - The 40 kohm range's full scale is 9 uA, so that the read level stays at or under 0.89 V.
      - dc_gain and m5_margin_mv at each range's read point (rows dc_gain_r40, m5_margin_r40), every corner
-     - Met (the README's run of record): in 40 kohm the DC gain is 61.65 dB and M5's margin 9.1 mV at slow_hot;
+     - Met (the run of record of commit e52207c): in 40 kohm the DC gain is 61.65 dB and M5's margin 9.1 mV at slow_hot;
        the read level at slow_hot is 0.889 V.
    * - R27
      - Stopping the precharge at entry would leave the loop uncompensated for a cycle (cc_en low, bias on, X held by
@@ -422,7 +422,8 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        bench, since a short bench read 53 mV at slow_cold (pending: bias_phase_settled). Three lanes of 8 runs in
        all, each configuration's longest bench first.
      - the clean-clone CI's wall time and each lane's time
-     - @@CI@@
+     - Met: .ci/run on a clean clone of commit a819cfa took 27.5 minutes (190 core-minutes; 8 runs at once in three
+       lanes, which ended at 26.9, 27.5 and 23.8 minutes), against 48.5 minutes (307 core-minutes) on d5caf96.
    * - R34
      - The crossings' record on the drawn blocks was made with --reuse from an earlier invocation's runs, on
        circuits not known to be the commit's.

@@ -79,7 +79,7 @@ that powers down and wakes, two columns on one bias block, park, vcm and vpc), r
 phase margin held on the schematic, with the wire loads between blocks), and one configuration of kind analog for each drawn block alone (DRC, LVS, capacitance extraction and one row
 on the extraction, the other blocks from their netlists): reetia_core.toml (the open-loop DC gain),
 reetia_bias.toml and reetia_park.toml (the wake-up), reetia_fb.toml (the loop's phase margin). `make test` runs them
-in four lanes side by side, eight ngspice runs at once in all (the Makefile's LANES).
+in three lanes side by side, eight ngspice runs at once in all (the Makefile's LANES).
 
 The project needs `signoff`, the tool that judges it, on PATH (`signoff help` tells how it works). `signoff run`
 prints a verdict as its last line, and only a last line of `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means that
@@ -98,12 +98,12 @@ prints signoff/pending.
 ## Results
 
 Every figure below is from the run of record: the whole `signoff run` of each configuration in signoff/ that
-.ci/run made on a clean clone of commit e52207c with an empty HOME on 2026-12-26 (`make test`, 36.2 minutes while
-`make crossings` ran beside it; alone, on commit de785ca, whose figures differ only in the power-down rows' fourth
-digit, 26.6 minutes). Last lines: signoff/reetia.toml
-`SIGNOFF OPEN` (what fails is on signoff/pending: p2_over_gbw, out of reach, and the planted fault replica_on_vbp, a
-listed miss); reetia_modes.toml, reetia_mismatch.toml, reetia_ranges.toml, reetia_schematic.toml, reetia_core.toml, reetia_bias.toml,
-reetia_park.toml and reetia_fb.toml `SIGNOFF PASS`. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C),
+.ci/run made on a clean clone of commit a819cfa with an empty HOME on 2026-12-26 (`make test`; the whole of .ci/run
+took 27.5 minutes, 190 core-minutes, with its three lanes ending at 26.9, 27.5 and 23.8 minutes). Last lines:
+signoff/reetia.toml `SIGNOFF OPEN` (what fails is on signoff/pending: p2_over_gbw, out of reach, and the planted
+fault replica_on_vbp, a listed miss); reetia_neighbour.toml `SIGNOFF OPEN` (its reader rows, pending);
+reetia_modes.toml, reetia_mismatch.toml, reetia_ranges.toml, reetia_schematic.toml, reetia_core.toml,
+reetia_bias.toml, reetia_park.toml and reetia_fb.toml `SIGNOFF PASS`. Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C),
 slow_hot (ss, wcs, 1.08 V, 100 C), fast_hot (ff, bcs, 1.32 V, 100 C). The table holds the default 20 kohm range; the
 other two ranges' rows are in the datasheet, section "Feedback ranges". The benches at the specification's crossings
 are in doc/crossings.md (`make crossings`, outside CI), on the same circuits.
@@ -111,8 +111,8 @@ are in doc/crossings.md (`make crossings`, outside CI), on the same circuits.
 <!-- results: begin -->
 | row (bench) | limit | source | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|---|
-| wakeup (wake) | <= 200 ns | all blocks extracted | 82.23 | 98.84 | 99.81 | 88.97 | met |
-| wakeup_fast (wake) | <= 100 ns (stretch) | all blocks extracted | 82.23 | 98.84 | 99.81 | 88.97 | met (stretch) |
+| wakeup (wake) | <= 200 ns | all blocks extracted | 82.23 | 98.85 | 99.82 | 88.98 | met |
+| wakeup_fast (wake) | <= 100 ns (stretch) | all blocks extracted | 82.23 | 98.85 | 99.82 | 88.98 | met (stretch) |
 | wakeup_typ (wake) | <= 200 ns at typ | all blocks extracted | 82.23 |  |  |  | met |
 | settling (settle) | <= 80 ns | all blocks extracted | 59.65 | 73.78 | 77.48 | 71.55 | met |
 | dc_gain (openloop) | >= 60 dB | all blocks extracted | 70.47 | 65.99 | 61.37 | 70.30 | met |
@@ -130,42 +130,46 @@ are in doc/crossings.md (`make crossings`, outside CI), on the same circuits.
 | sequencer_setup_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 2.47 |  |  |  | met |
 | sequencer_hold_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 0.163 |  |  |  | met |
 | sequencer_derate (seq_flow) | >= 5 % at typ | routed (OpenROAD) | 5 |  |  |  | met |
-| project: ready_after_settled (wake) | >= 0 ns | all blocks extracted | 37.07 | 20.48 | 19.51 | 30.31 | met |
+| project: ready_after_settled (wake) | >= 0 ns | all blocks extracted | 37.08 | 20.48 | 19.51 | 30.31 | met |
 | project: p2_over_gbw (openloop) | >= 3 at typ | all blocks extracted | 2.00 |  |  |  | **not met** (pending) |
 | project: systematic_offset (offset) | >= -0.5 mV and <= 0.5 mV | all blocks extracted | 0.130 | 0.370 | -0.092 | -0.460 | met |
 | project: plate_x (powerdown) | >= -50 mV and <= 50 mV at fast_hot | all blocks extracted |  |  |  | -24.71 | met |
 | project: vbp_kick_wake (wake) | <= 3 mV | all blocks extracted | 2.05 | 1.42 | 1.60 | 2.89 | met |
 | project: vbp_kick_read (settle) | <= 3 mV | all blocks extracted | 0.014 | 0.013 | 0.025 | 0.011 | met |
-| project: bias_phase_out (wake) | >= -50 mV and <= 50 mV | all blocks extracted | -2.67 | -10.92 | 20.60 | -0.840 | met |
+| project: bias_phase_out (wake) | >= -50 mV and <= 50 mV | all blocks extracted | -2.70 | -12.56 | 20.57 | -0.840 | met |
 | project: vcm_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | all blocks extracted | 0.042 | 0.040 | 0.047 | 0.046 | met |
 | project: vcm_charge_wake (wake) | >= -0.1 pC and <= 0.1 pC | all blocks extracted | -0.082 | -0.076 | -0.089 | -0.080 | met |
-| project: vpc_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | all blocks extracted | -0.037 | -0.039 | -0.049 | -0.036 | met |
+| project: vpc_charge_entry (wake) | >= -0.1 pC and <= 0.1 pC | all blocks extracted | -0.037 | -0.039 | -0.049 | -0.037 | met |
 | project: vpc_peak_entry (wake) | <= 0.1 mA | all blocks extracted | 0.039 | 0.015 | 0.024 | 0.071 | met |
-| project: vpc_charge_wake (wake) | >= -1 pC and <= 1 pC | all blocks extracted | 0.080 | 0.385 | 0.619 | 0.306 | met |
+| project: vpc_charge_wake (wake) | >= -1 pC and <= 1 pC | all blocks extracted | 0.080 | 0.386 | 0.619 | 0.306 | met |
 | project: vpc_swing_wake (wake) | <= 2.5 pC | all blocks extracted | 0.875 | 1.09 | 0.711 | 0.531 | met |
-| project: vpc_peak_wake (wake) | <= 4.5 mA | all blocks extracted | 2.02 | 1.67 | 1.51 | 1.75 | met |
+| project: vpc_peak_wake (wake) | <= 4.5 mA | all blocks extracted | 2.03 | 1.67 | 1.51 | 1.76 | met |
 | project: m5_margin (openloop) | >= 0 mV | all blocks extracted | 203.0 | 53.58 | 7.73 | 334.2 | met |
-| project: hold_speedup (compare) | >= 5 | all blocks extracted vs plain schematic | 18.23 | 17.66 | 17.91 | 17.35 | met |
+| project: hold_speedup (compare) | >= 5 | all blocks extracted vs plain schematic | 18.23 | 17.72 | 17.83 | 15.78 | met |
 | project: static_gain_error (gain) | <= 0.11 % | all blocks extracted | 0.032 | 0.033 | 0.048 | 0.043 | met |
 | dc_gain_goal (openloop) | >= 63 dB (stretch) | all blocks extracted | 70.47 | 65.99 | 61.37 | 70.30 | **not met** (stretch) |
 | phase_margin_goal (loop) | >= 65 deg (stretch) | all blocks extracted | 69.69 | 77.40 | 74.05 | 62.17 | **not met** (stretch) |
 | settling_goal (settle) | <= 70 ns (stretch) | all blocks extracted | 59.65 | 73.78 | 77.48 | 71.55 | **not met** (stretch) |
 | m5_margin_goal (openloop) | >= 40 mV (stretch) | all blocks extracted | 203.0 | 53.58 | 7.73 | 334.2 | **not met** (stretch) |
-| reetia_mismatch: project: wake_mismatch (wake) | <= 200 ns at typ, 10 seeds (each) | all blocks extracted | 81.89 to 96.38 (10 seeds) |  |  |  | met |
-| reetia_mismatch: project: ready_mismatch (wake) | >= 0 ns at typ, 10 seeds (each) | all blocks extracted | 22.91 to 37.41 (10 seeds) |  |  |  | met |
-| reetia_modes: project: modes_wake (modes) | <= 200 ns | all blocks extracted | 93.31 | 104.2 | 108.3 | 100.7 | met |
-| reetia_modes: project: modes_ready (modes) | >= 0 ns | all blocks extracted | 25.98 | 15.09 | 10.96 | 18.56 | met |
-| reetia_modes: project: powerup_wake (powerup) | <= 200 ns | all blocks extracted | 82.27 | 98.76 | 99.70 | 91.36 | met |
-| reetia_modes: project: powerup_ready (powerup) | >= 0 ns | all blocks extracted | 37.02 | 20.56 | 19.61 | 27.92 | met |
+| reetia_mismatch: project: wake_mismatch (wake_short) | <= 200 ns at typ, 10 seeds (each) | all blocks extracted | 81.94 to 96.29 (10 seeds) |  |  |  | met |
+| reetia_mismatch: project: ready_mismatch (wake_short) | >= 0 ns at typ, 10 seeds (each) | all blocks extracted | 23.01 to 37.35 (10 seeds) |  |  |  | met |
+| reetia_modes: project: modes_wake (modes) | <= 200 ns | all blocks extracted | 93.31 (worst of 3 runs) | 104.2 (worst of 3 runs) | 108.4 (worst of 3 runs) | 100.7 (worst of 3 runs) | met |
+| reetia_modes: project: modes_ready (modes) | >= 0 ns | all blocks extracted | 25.98 (worst of 3 runs) | 15.09 (worst of 3 runs) | 10.94 (worst of 3 runs) | 18.59 (worst of 3 runs) | met |
+| reetia_modes: project: powerup_wake (powerup) | <= 200 ns | all blocks extracted | 82.28 | 98.77 | 99.71 | 91.38 | met |
+| reetia_modes: project: powerup_ready (powerup) | >= 0 ns | all blocks extracted | 37.03 | 20.56 | 19.62 | 27.92 | met |
 | reetia_modes: project: powerup_bias_settled (powerup) | <= 4615 ns | all blocks extracted | 3768 | 4205 | 4254 | 3452 | met |
 | reetia_modes: project: hold_offset (hold) | >= 50 mV | all blocks extracted | 54.72 | 54.04 | 55.79 | 52.97 | met |
 | reetia_modes: project: hold_wake (hold) | <= 200 ns | all blocks extracted | 82.36 | 98.68 | 100.1 | 88.98 | met |
 | reetia_modes: project: hold_ready (hold) | >= 0 ns | all blocks extracted | 36.93 | 20.64 | 19.23 | 30.30 | met |
-| reetia_modes: project: late_step_ready (modes) | >= 0 ns | all blocks extracted | 29.75 | 15.09 | 10.96 | 18.56 | met |
-| reetia_schematic: phase_margin (loop) | >= 60 deg | schematic | 67.94 | 75.90 | 72.55 | 60.14 | met |
+| reetia_modes: project: late_step_ready (modes) | >= 0 ns | all blocks extracted | 29.78 | 15.09 | 10.94 | 18.59 | met |
+| reetia_neighbour: project: reader_entry (neighbour) | <= 0.1 % | all blocks extracted | 0.345 | 0.348 | 0.266 | 0.330 | **not met** (pending) |
+| reetia_neighbour: project: reader_wake (neighbour) | <= 0.1 % | all blocks extracted | 1.01 | 0.842 | 0.742 | 1.17 | **not met** (pending) |
+| reetia_neighbour: project: seq_column0 (neighbour) | <= 1 ns | all blocks extracted | 0.496 | 0.600 | 0.603 | 0.437 | met |
+| reetia_neighbour: project: seq_column1 (neighbour) | <= 1 ns | all blocks extracted | 0.496 | 0.600 | 0.603 | 0.437 | met |
+| reetia_schematic: phase_margin (loop) | >= 60 deg | schematic | 67.94 | 75.89 | 72.55 | 60.14 | met |
 | reetia_core: dc_gain (openloop) | >= 60 dB | extracted core | 70.47 | 65.99 | 61.37 | 70.30 | met |
-| reetia_bias: wakeup (wake) | <= 200 ns | extracted bias | 77.74 | 93.68 | 94.78 | 87.16 | met |
-| reetia_park: wakeup (wake) | <= 200 ns | extracted park | 77.74 | 93.68 | 94.78 | 87.15 | met |
+| reetia_bias: wakeup (wake) | <= 200 ns | extracted bias | 77.76 | 93.64 | 94.70 | 87.15 | met |
+| reetia_park: wakeup (wake) | <= 200 ns | extracted park | 77.76 | 93.65 | 94.70 | 87.15 | met |
 | reetia_fb: phase_margin (loop) | >= 60 deg | extracted fb | 69.63 | 77.41 | 74.10 | 62.10 | met |
 <!-- results: end -->
 
@@ -199,7 +203,7 @@ The thinnest margins:
 | dc_gain | slow_hot | 61.37 dB | at least 60 dB |
 | m5_margin | slow_hot | 7.7 mV | at least 0 mV (design note "The pair's well junction was in no netlist") |
 | powerup_bias_settled | slow_hot | 4254 ns | at most 4615 ns |
-| late_step_ready | slow_hot | 10.96 ns | at least 0 ns |
+| late_step_ready | slow_hot | 10.94 ns | at least 0 ns |
 
 In the 10 and 40 kohm ranges (signoff/reetia_ranges.toml), the thinnest are the 40 kohm range's phase margin at
 fast_hot and its settling at slow_cold; the datasheet, section "Feedback ranges", gives every range's worst figures.
@@ -211,8 +215,8 @@ Printed by the wake bench and judged by no row (design review R5, R12, R13), typ
 | out's largest error from 100 ns after en, % of the step (the band is 0.1%) | 0.018 / 0.082 / 0.095 / 0.037 |
 | the sources' line vbs at release, mV | 73 / 64 / 69 / 83 |
 | vbs back within 3 mV after bias_en, ns (the architecture's 20 ns: budget:vbs_settle on signoff/pending, out of reach, design note "The sources' line vbs on the read step: a stronger diode") | 28 / 15 / 39 / 31 |
-| vpc's current averaged over the bias phase, uA | 6.9 / 44.2 / 64.2 / 29.8 |
-| the pin out at Cc's release, less 0.4 V, mV (out_pre_pin_mv; the row bias_phase_out reads the amplifier's output, design note "bias_phase_out read on the pin behind the load switch") | -3.3 / -56.5 / 17.1 / -1.0 |
+| vpc's current averaged over the bias phase, uA | 6.9 / 44.4 / 64.3 / 29.8 |
+| the pin out at Cc's release, less 0.4 V, mV (out_pre_pin_mv; the row bias_phase_out reads the amplifier's output, design note "bias_phase_out read on the pin behind the load switch") | -3.3 / -57.9 / 17.1 / -1.0 |
 
 Planted faults (each a [[fault]] that signoff plants in a copy and runs): the slipped Cf in the schematic (caught by
 phase_margin on the schematic, reetia_schematic), Cf20's plate drawn on the 40 kohm branch (LVS, reetia_fb), X's
@@ -237,13 +241,14 @@ lines) at 82.2 ns, and ready rises 37.1 ns after that. The reference line vbp st
 The compare bench (benches/compare.sp) runs reetia beside reetia_plain (spice/reetia_plain.spice), the same amplifier,
 bias cell and feedback network with the usual power-down: the bias gates pulled to vdd, X and the cascode gate to
 vss, Cc left connected and discharged, no parks, no precharge. Both see the same column step and wake at the same
-clock edge. In the run of record:
+clock edge, from a power-down long enough for every node of both circuits to settle (the bench starts from their
+power-down operating point). In the run of record:
 
 | | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| with the hold block, wake_hold_ns | 81.97 | 98.62 | 99.65 | 89.01 |
-| usual power-down, wake_plain_ns | 1495 | 1742 | 1785 | 1545 |
-| ratio, wake_ratio (project row hold_speedup, >= 5) | 18.2 | 17.7 | 17.9 | 17.4 |
+| with the hold block, wake_hold_ns | 82.03 | 98.44 | 99.53 | 89.00 |
+| usual power-down, wake_plain_ns | 1495 | 1745 | 1774 | 1405 |
+| ratio, wake_ratio (project row hold_speedup, >= 5) | 18.2 | 17.7 | 17.8 | 15.8 |
 
 With the usual power-down the 2 uA reference must pull the bias line and its 5 pF decoupling back from vdd, and
 the amplifier then slews out of its discharged state. (The plain circuit is simulated from its netlist and has no
@@ -424,7 +429,11 @@ The settle bench runs it as it is. The wake, modes, range_change and powerup ben
 (benches/post_wake.py, post_modes.py, post_range_change.py, post_powerup.py) that import `load`, `crossings`,
 `find_event`, `settle`, `ready_margin`, `wake_event`, `span_mean`, `piece`, `last_exit` and `run_post` from
 `reetia.measure`: the modes and range_change benches take the worst of their events, and the wake bench adds the figures of the bias phase and of the sources' line (`last_exit`
-gives vbs's last exit from its 3 mV band). The code is tested in tests/test_measure.py on synthetic exponentials,
+gives vbs's last exit from its 3 mV band). The neighbour bench's post script takes the reader's largest distance
+from its level and its last exit from the band with `excursion`, and each column's sequencer outputs against the clock
+edges that its en sets with reetia/sequence.py (both tested in tests/test_neighbour.py on exponentials and logic
+waveforms with known answers, an edge a cycle late, a missed edge and bad input). The code is tested in
+tests/test_measure.py on synthetic exponentials,
 damped sines, noise, ramps and every kind of bad input, written by tests/cases/make_cases.py with known answers, on
 hand-made samples for `last_exit`, and on a real ngspice RC step.
 

@@ -68,12 +68,12 @@ record:
 
 | figure (wake bench) | typ | slow_cold | slow_hot | fast_hot | row and limit |
 |---|---|---|---|---|---|
-| charge at power-down entry (pC, + given by vpc) | -0.037 | -0.039 | -0.049 | -0.036 | vpc_charge_entry, within 0.1 |
+| charge at power-down entry (pC, + given by vpc) | -0.037 | -0.039 | -0.049 | -0.037 | vpc_charge_entry, within 0.1 |
 | largest current at entry (mA) | 0.039 | 0.015 | 0.024 | 0.071 | vpc_peak_entry, at most 0.1 |
-| charge from bias_en's rise to 10 ns after cc_en's (pC) | 0.080 | 0.385 | 0.619 | 0.306 | vpc_charge_wake, within 1 |
+| charge from bias_en's rise to 10 ns after cc_en's (pC) | 0.080 | 0.386 | 0.619 | 0.306 | vpc_charge_wake, within 1 |
 | largest running charge over that span (pC) | 0.875 | 1.090 | 0.711 | 0.531 | vpc_swing_wake, at most 2.5 |
-| largest current over that span (mA) | 2.03 | 1.67 | 1.51 | 1.75 | vpc_peak_wake, at most 4.5 |
-| mean current over the bias phase (uA) | 6.9 | 44.2 | 64.2 | 29.8 | printed (ivpc_bias_ua) |
+| largest current over that span (mA) | 2.03 | 1.67 | 1.51 | 1.76 | vpc_peak_wake, at most 4.5 |
+| mean current over the bias phase (uA) | 6.9 | 44.4 | 64.3 | 29.8 | printed (ivpc_bias_ua) |
 
 The peak comes within half a nanosecond of bias_en's rise and stays above half its height for about 0.15 ns; the
 current is under 0.2 mA about 5 ns after bias_en (wake bench at typical). Through its own 100 ohm a column's vpc dips
@@ -91,7 +91,7 @@ node at 0 V, ramps vdd in 200 ns and releases rst_n at 6 us, in two cases: the 2
 start, and the reference 10% low (1.8 uA) and starting 0.5 us after vdd. vbp's settling is its last exit from 1 mV
 about its level at the end of the run, 1.5 us into a power-down after the first read: the state vbp is in before
 rst_n rises. The later of the two cases must settle with 30% to spare before 6 us at every corner (row
-powerup_bias_settled, at most 4615 ns): 4252 ns at slow_hot, the slowest, in section 4.
+powerup_bias_settled, at most 4615 ns): 4254 ns at slow_hot, the slowest, in section 4.
 
 ### 3.3 When a read is good
 
@@ -102,7 +102,7 @@ step (at most 80 ns, row settling), whatever ready says.
 
 ## 4. Results
 
-Every figure below is from the run of record, the one .ci/run made on a clean clone of commit e52207c on 2026-12-26
+Every figure below is from the run of record, the one .ci/run made on a clean clone of commit a819cfa on 2026-12-26
 (`make test`): the whole `signoff run` of each configuration (signoff/reetia.toml, the whole circuit on the four
 drawn blocks' extractions; reetia_modes.toml, the same circuit's power modes; reetia_mismatch.toml, its wake-up's
 mismatch samples; reetia_neighbour.toml, a reading column beside a neighbour that powers down and wakes;
@@ -125,7 +125,7 @@ Definitions that the rows share:
   on out; vcm and vpc through 100 ohm each); the band is 0.1% of |V_final - V_idle|, V_final the mean of the window's last 100 ns,
   V_idle the awake idle level (the README, "How settling is measured"). The mismatch samples and the bias and park
   blocks' own rows take the wake-up from the power-down operating point, where every node has settled (bench
-  wake_short, within 0.1 ns of the wake bench's in the run of record).
+  wake_short, within 0.1 ns of the wake bench's: design note "The wake bench's length").
 - **settling**: the same measurement from the 0 -> 20 uA column step, awake and ready.
 - **ready margin**: ready's rise less the time out settled (ready must not rise before the read is good).
 - **open-loop DC gain**: the OTA with its network, column and load, the loop closed at DC only, the lower of the idle
@@ -137,8 +137,8 @@ Definitions that the rows share:
 <!-- results: begin -->
 | row (bench) | definition | limit | source | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|---|---|
-| wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable | <= 200 ns | all blocks extracted | 82.23 | 98.84 | 99.81 | 88.97 | met |
-| wakeup_fast (wake) | wake-up within 100 ns at the worst corner | <= 100 ns (stretch) | all blocks extracted | 82.23 | 98.84 | 99.81 | 88.97 | met (stretch) |
+| wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable | <= 200 ns | all blocks extracted | 82.23 | 98.85 | 99.82 | 88.98 | met |
+| wakeup_fast (wake) | wake-up within 100 ns at the worst corner | <= 100 ns (stretch) | all blocks extracted | 82.23 | 98.85 | 99.82 | 88.98 | met (stretch) |
 | wakeup_typ (wake) | wake-up to 0.1% on the 20 uA column step, the typical corner alone | <= 200 ns at typ | all blocks extracted | 82.23 |  |  |  | met |
 | settling (settle) | 0.1% settling of a 0-to-20 uA column step, awake | <= 80 ns | all blocks extracted | 59.65 | 73.78 | 77.48 | 71.55 | met |
 | dc_gain (openloop) | open-loop DC gain, the lower of the idle and read points | >= 60 dB | all blocks extracted | 70.47 | 65.99 | 61.37 | 70.30 | met |
@@ -156,42 +156,46 @@ Definitions that the rows share:
 | sequencer_setup_fast (seq_flow) | setup slack at the fast corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 2.47 |  |  |  | met |
 | sequencer_hold_fast (seq_flow) | hold slack at the fast corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 0.163 |  |  |  | met |
 | sequencer_derate (seq_flow) | derate applied to cells and nets, early and late | >= 5 % at typ | routed (OpenROAD) | 5 |  |  |  | met |
-| project: ready_after_settled (wake) | ready rises only after the output has settled | >= 0 ns | all blocks extracted | 37.07 | 20.48 | 19.51 | 30.31 | met |
+| project: ready_after_settled (wake) | ready rises only after the output has settled | >= 0 ns | all blocks extracted | 37.08 | 20.48 | 19.51 | 30.31 | met |
 | project: p2_over_gbw (openloop) | non-dominant pole at least three times GBW (design review R2) | >= 3 at typ | all blocks extracted | 2.00 |  |  |  | **not met** (pending) |
 | project: systematic_offset (offset) | input offset with no mismatch seed (design review R9) | >= -0.5 mV and <= 0.5 mV | all blocks extracted | 0.130 | 0.370 | -0.092 | -0.460 | met |
 | project: plate_x (powerdown) | Cc's X plate within 50 mV of X's awake level after 3 us of power-down (R19) | >= -50 mV and <= 50 mV at fast_hot | all blocks extracted |  |  |  | -24.71 | met |
 | project: vbp_kick_wake (wake) | the reference line vbp within 3 mV at the wake-up's release (the architecture's budget, R5, R12) | <= 3 mV | all blocks extracted | 2.05 | 1.42 | 1.60 | 2.89 | met |
 | project: vbp_kick_read (settle) | the reference line vbp within 3 mV on the read step, awake (R5) | <= 3 mV | all blocks extracted | 0.014 | 0.013 | 0.025 | 0.011 | met |
-| project: bias_phase_out (wake) | the amplifier's output within 50 mV of vcm's 0.4 V at the end of the bias phase, where Cc is released (R13) | >= -50 mV and <= 50 mV | all blocks extracted | -2.67 | -10.92 | 20.60 | -0.840 | met |
+| project: bias_phase_out (wake) | the amplifier's output within 50 mV of vcm's 0.4 V at the end of the bias phase, where Cc is released (R13) | >= -50 mV and <= 50 mV | all blocks extracted | -2.70 | -12.56 | 20.57 | -0.840 | met |
 | project: vcm_charge_entry (wake) | the charge that vcm gives or takes at power-down entry, gate current only (R18) | >= -0.1 pC and <= 0.1 pC | all blocks extracted | 0.042 | 0.040 | 0.047 | 0.046 | met |
 | project: vcm_charge_wake (wake) | the charge that vcm gives or takes over the wake's bias phase, gate current only (R18, R28) | >= -0.1 pC and <= 0.1 pC | all blocks extracted | -0.082 | -0.076 | -0.089 | -0.080 | met |
-| project: vpc_charge_entry (wake) | the charge that vpc gives or takes at power-down entry (R18) | >= -0.1 pC and <= 0.1 pC | all blocks extracted | -0.037 | -0.039 | -0.049 | -0.036 | met |
+| project: vpc_charge_entry (wake) | the charge that vpc gives or takes at power-down entry (R18) | >= -0.1 pC and <= 0.1 pC | all blocks extracted | -0.037 | -0.039 | -0.049 | -0.037 | met |
 | project: vpc_peak_entry (wake) | vpc's largest current at power-down entry (R18) | <= 0.1 mA | all blocks extracted | 0.039 | 0.015 | 0.024 | 0.071 | met |
-| project: vpc_charge_wake (wake) | the charge that vpc gives or takes from bias_en's rise to 10 ns after cc_en's (R18, R28) | >= -1 pC and <= 1 pC | all blocks extracted | 0.080 | 0.385 | 0.619 | 0.306 | met |
+| project: vpc_charge_wake (wake) | the charge that vpc gives or takes from bias_en's rise to 10 ns after cc_en's (R18, R28) | >= -1 pC and <= 1 pC | all blocks extracted | 0.080 | 0.386 | 0.619 | 0.306 | met |
 | project: vpc_swing_wake (wake) | vpc's largest running charge over the wake, what its decoupling must hold (R28) | <= 2.5 pC | all blocks extracted | 0.875 | 1.09 | 0.711 | 0.531 | met |
-| project: vpc_peak_wake (wake) | vpc's largest current over the wake (R18, R28) | <= 4.5 mA | all blocks extracted | 2.02 | 1.67 | 1.51 | 1.75 | met |
+| project: vpc_peak_wake (wake) | vpc's largest current over the wake (R18, R28) | <= 4.5 mA | all blocks extracted | 2.03 | 1.67 | 1.51 | 1.76 | met |
 | project: m5_margin (openloop) | M5 in saturation at the read level, its V_SD less V_DSsat less the drawn vdd rail's drop (R4, R22) | >= 0 mV | all blocks extracted | 203.0 | 53.58 | 7.73 | 334.2 | met |
-| project: hold_speedup (compare) | the hold block wakes at least five times faster than the usual power-down of the same amplifier (the specification, first section) | >= 5 | all blocks extracted vs plain schematic | 18.23 | 17.66 | 17.91 | 17.35 | met |
+| project: hold_speedup (compare) | the hold block wakes at least five times faster than the usual power-down of the same amplifier (the specification, first section) | >= 5 | all blocks extracted vs plain schematic | 18.23 | 17.72 | 17.83 | 15.78 | met |
 | project: static_gain_error (gain) | static gain error against an ideal amplifier with the same Rf, the specification's about 0.11% (use case 4) | <= 0.11 % | all blocks extracted | 0.032 | 0.033 | 0.048 | 0.043 | met |
 | dc_gain_goal (openloop) | goal: open-loop DC gain at least 63 dB, 3 dB over the specification's row | >= 63 dB (stretch) | all blocks extracted | 70.47 | 65.99 | 61.37 | 70.30 | **not met** (stretch) |
 | phase_margin_goal (loop) | goal: phase margin at least 65 deg | >= 65 deg (stretch) | all blocks extracted | 69.69 | 77.40 | 74.05 | 62.17 | **not met** (stretch) |
 | settling_goal (settle) | goal: 0.1% settling within 70 ns | <= 70 ns (stretch) | all blocks extracted | 59.65 | 73.78 | 77.48 | 71.55 | **not met** (stretch) |
 | m5_margin_goal (openloop) | goal: M5's saturation margin at the read level at least 40 mV | >= 40 mV (stretch) | all blocks extracted | 203.0 | 53.58 | 7.73 | 334.2 | **not met** (stretch) |
-| reetia_mismatch: project: wake_mismatch (wake) | wake-up within 200 ns in each of 10 mismatch samples (replica, M6 against M4, the pair: R15) | <= 200 ns at typ, 10 seeds (each) | all blocks extracted | 81.89 to 96.38 (10 seeds) |  |  |  | met |
-| reetia_mismatch: project: ready_mismatch (wake) | ready after the output has settled in each of 10 mismatch samples (R15) | >= 0 ns at typ, 10 seeds (each) | all blocks extracted | 22.91 to 37.41 (10 seeds) |  |  |  | met |
-| reetia_modes: project: modes_wake (modes) | worst wake-up after short enables, quick re-enables (one cycle of en low among them), back-to-back bursts, reset in mid-read and a column stepping 30 ns after en (R8, R21, R27) | <= 200 ns | all blocks extracted | 93.31 | 104.2 | 108.3 | 100.7 | met |
-| reetia_modes: project: modes_ready (modes) | ready after the output has settled in every mode of the modes bench (R8) | >= 0 ns | all blocks extracted | 25.98 | 15.09 | 10.96 | 18.56 | met |
-| reetia_modes: project: powerup_wake (powerup) | first wake-up after power-up, rst_n released at the datasheet's least time (R6) | <= 200 ns | all blocks extracted | 82.27 | 98.76 | 99.70 | 91.36 | met |
-| reetia_modes: project: powerup_ready (powerup) | ready after the output has settled on the first wake-up after power-up (R6) | >= 0 ns | all blocks extracted | 37.02 | 20.56 | 19.61 | 27.92 | met |
+| reetia_mismatch: project: wake_mismatch (wake_short) | wake-up within 200 ns in each of 10 mismatch samples (replica, M6 against M4, the pair: R15) | <= 200 ns at typ, 10 seeds (each) | all blocks extracted | 81.94 to 96.29 (10 seeds) |  |  |  | met |
+| reetia_mismatch: project: ready_mismatch (wake_short) | ready after the output has settled in each of 10 mismatch samples (R15) | >= 0 ns at typ, 10 seeds (each) | all blocks extracted | 23.01 to 37.35 (10 seeds) |  |  |  | met |
+| reetia_modes: project: modes_wake (modes) | worst wake-up after short enables, quick re-enables (one cycle of en low among them), back-to-back bursts, reset in mid-read and a column stepping 30 ns after en (R8, R21, R27) | <= 200 ns | all blocks extracted | 93.31 (worst of 3 runs) | 104.2 (worst of 3 runs) | 108.4 (worst of 3 runs) | 100.7 (worst of 3 runs) | met |
+| reetia_modes: project: modes_ready (modes) | ready after the output has settled in every mode of the modes bench (R8) | >= 0 ns | all blocks extracted | 25.98 (worst of 3 runs) | 15.09 (worst of 3 runs) | 10.94 (worst of 3 runs) | 18.59 (worst of 3 runs) | met |
+| reetia_modes: project: powerup_wake (powerup) | first wake-up after power-up, rst_n released at the datasheet's least time (R6) | <= 200 ns | all blocks extracted | 82.28 | 98.77 | 99.71 | 91.38 | met |
+| reetia_modes: project: powerup_ready (powerup) | ready after the output has settled on the first wake-up after power-up (R6) | >= 0 ns | all blocks extracted | 37.03 | 20.56 | 19.62 | 27.92 | met |
 | reetia_modes: project: powerup_bias_settled (powerup) | vbp within 1 mV of its final level 30% before the datasheet's 6 us of rst_n low, the 2 uA reference exact or 10% low and 0.5 us late (R6, R20) | <= 4615 ns | all blocks extracted | 3768 | 4205 | 4254 | 3452 | met |
 | reetia_modes: project: hold_offset (hold) | the hold bench's wake starts with Cc's X plate at least plate_x's 50 mV off X's awake level (R19) | >= 50 mV | all blocks extracted | 54.72 | 54.04 | 55.79 | 52.97 | met |
 | reetia_modes: project: hold_wake (hold) | wake-up within 200 ns from Cc's X plate 50 mV or more off X's awake level, either way (R19) | <= 200 ns | all blocks extracted | 82.36 | 98.68 | 100.1 | 88.98 | met |
 | reetia_modes: project: hold_ready (hold) | ready after the output has settled on the wake-up from the plate off its level (R19) | >= 0 ns | all blocks extracted | 36.93 | 20.64 | 19.23 | 30.30 | met |
-| reetia_modes: project: late_step_ready (modes) | ready after the output has settled when the column steps 30 ns after en, the latest that the datasheet allows (R21) | >= 0 ns | all blocks extracted | 29.75 | 15.09 | 10.96 | 18.56 | met |
-| reetia_schematic: phase_margin (loop) | loop phase margin with the feedback network, the column and the load, on the schematic | >= 60 deg | schematic | 67.94 | 75.90 | 72.55 | 60.14 | met |
+| reetia_modes: project: late_step_ready (modes) | ready after the output has settled when the column steps 30 ns after en, the latest that the datasheet allows (R21) | >= 0 ns | all blocks extracted | 29.78 | 15.09 | 10.94 | 18.59 | met |
+| reetia_neighbour: project: reader_entry (neighbour) | a reading column stays in its 0.1% band while its neighbour powers down (R28, R30, R31) | <= 0.1 % | all blocks extracted | 0.345 | 0.348 | 0.266 | 0.330 | **not met** (pending) |
+| reetia_neighbour: project: reader_wake (neighbour) | a reading column stays in its 0.1% band while its neighbour wakes with its column's step (R28, R30, R31) | <= 0.1 % | all blocks extracted | 1.01 | 0.842 | 0.742 | 1.17 | **not met** (pending) |
+| reetia_neighbour: project: seq_column0 (neighbour) | column 0's bias_en, cc_en and ready within 1 ns of the clock edges that its own en sets, with a second sequencer in the same d_cosim instance (R29) | <= 1 ns | all blocks extracted | 0.496 | 0.600 | 0.603 | 0.437 | met |
+| reetia_neighbour: project: seq_column1 (neighbour) | column 1's bias_en, cc_en and ready within 1 ns of the clock edges that its own en sets (R29) | <= 1 ns | all blocks extracted | 0.496 | 0.600 | 0.603 | 0.437 | met |
+| reetia_schematic: phase_margin (loop) | loop phase margin with the feedback network, the column and the load, on the schematic | >= 60 deg | schematic | 67.94 | 75.89 | 72.55 | 60.14 | met |
 | reetia_core: dc_gain (openloop) | open-loop DC gain of the drawn core with its feedback network, column and load, the lower of the idle and read points | >= 60 dB | extracted core | 70.47 | 65.99 | 61.37 | 70.30 | met |
-| reetia_bias: wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable, with the drawn bias block | <= 200 ns | extracted bias | 77.74 | 93.68 | 94.78 | 87.16 | met |
-| reetia_park: wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable, with the drawn park block | <= 200 ns | extracted park | 77.74 | 93.68 | 94.78 | 87.15 | met |
+| reetia_bias: wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable, with the drawn bias block | <= 200 ns | extracted bias | 77.76 | 93.64 | 94.70 | 87.15 | met |
+| reetia_park: wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable, with the drawn park block | <= 200 ns | extracted park | 77.76 | 93.65 | 94.70 | 87.15 | met |
 | reetia_fb: phase_margin (loop) | loop phase margin with the drawn feedback network and the load | >= 60 deg | extracted fb | 69.63 | 77.41 | 74.10 | 62.10 | met |
 <!-- results: end -->
 
@@ -250,14 +254,15 @@ The compare bench puts reetia beside reetia_plain, the same amplifier, bias cell
 power-down: the bias gates pulled to vdd, node X and the cascode gate to vss, the Miller capacitor left connected and
 discharged, no parks and no precharge (spice/reetia_plain.spice; it is simulated from its netlist while reetia's core
 is extracted, and has no drain switches, both in its favour). Both get the same column step and are enabled at the
-same clock edge (the plain circuit by the sequencer's bias_en). Each column sink's current fades near 0 V, as a
+same clock edge (the plain circuit by the sequencer's bias_en), after a power-down long enough for every node of
+both circuits to settle. Each column sink's current fades near 0 V, as a
 transistor sink's does.
 
 | | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| with the hold block (ns) | 81.97 | 98.62 | 99.65 | 89.01 |
-| usual power-down (ns) | 1495 | 1742 | 1785 | 1545 |
-| ratio (project row hold_speedup, at least 5) | 18.2 | 17.7 | 17.9 | 17.4 |
+| with the hold block (ns) | 82.03 | 98.44 | 99.53 | 89.00 |
+| usual power-down (ns) | 1495 | 1745 | 1774 | 1405 |
+| ratio (project row hold_speedup, at least 5) | 18.2 | 17.7 | 17.8 | 15.8 |
 
 (compare bench, the run of record.)
 
@@ -388,7 +393,7 @@ Each range's rows, at every corner, in the same run: the worst figure over the f
 <!-- ranges: begin -->
 | figure (bench) | limit | 20 kohm | 10 kohm | 40 kohm |
 |---|---|---|---|---|
-| wake_ns (wake) | <= 200 ns | 99.81 (slow_hot) | 93.67 (slow_hot) | 109.2 (slow_hot) |
+| wake_ns (wake) | <= 200 ns | 99.82 (slow_hot) | 93.68 (slow_hot) | 109.2 (slow_hot) |
 | ready_margin_ns (wake) | >= 0 ns | 19.51 (slow_hot) | 25.65 (slow_hot) | 10.11 (slow_hot) |
 | settle_ns (settle) | <= 80 ns | 77.48 (slow_hot) | 61.79 (slow_cold) | 76.54 (slow_cold) |
 | pm_deg (loop) | >= 60 deg | 62.17 (fast_hot) | 69.44 (fast_hot) | 61.08 (fast_hot) |

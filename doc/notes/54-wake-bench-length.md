@@ -54,3 +54,6 @@ microsecond, so a read step must come well after it for its kick to be vbp's own
 A tmax of 1 ns in place of the 0.5 ns that `tran 0.5n` sets was tried too and dropped: it cut the wake deck's time
 by a quarter but moved one event of the modes bench from 79.87 to 92.02 ns, since a settling figure is the last exit
 from a band and a ringing tail can touch that band's edge.
+
+With these and three lanes of 8 runs in all, .ci/run on a clean clone of commit a819cfa took 27.5 minutes
+(190 core-minutes), with the neighbour bench's four runs in it.
