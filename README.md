@@ -54,7 +54,7 @@ bias_en at the first clock edge that samples en: the amplifier runs with X and C
 of the output stage on M5's own line that sits where M6 sinks M5's current (R13), and out and iin precharged to vpc
 through transmission gates; vcm reaches M2's gate alone (R18, R28). One cycle later cc_en connects Cc with every node that it touches at its operating
 voltage, and the loop settles from there. ready follows READY_DELAY cycles later (default 10: the slowest wake figure
-of the first cut, about 93 ns, plus two cycles; the slowest in the run of record is 99.8 ns, and 108.3 ns in the
+of the first cut, about 93 ns, plus two cycles; the slowest in the run of record is 99.8 ns, and 108.4 ns in the
 modes bench for a column that steps 30 ns after en, extracted).
 
 
