@@ -423,7 +423,8 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        all, each configuration's longest bench first.
      - the clean-clone CI's wall time and each lane's time
      - Met: .ci/run on a clean clone of commit a819cfa took 27.5 minutes (190 core-minutes; 8 runs at once in three
-       lanes, which ended at 26.9, 27.5 and 23.8 minutes), against 48.5 minutes (307 core-minutes) on d5caf96.
+       lanes, which ended at 26.9, 27.5 and 23.8 minutes), against 48.5 minutes (307 core-minutes) on d5caf96;
+       a second run of the same benches on commit 7bc4006 took 29.2 minutes (200 core-minutes), a thin margin.
    * - R34
      - The crossings' record on the drawn blocks was made with --reuse from an earlier invocation's runs, on
        circuits not known to be the commit's.

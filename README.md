@@ -99,7 +99,9 @@ prints signoff/pending.
 
 Every figure below is from the run of record: the whole `signoff run` of each configuration in signoff/ that
 .ci/run made on a clean clone of commit a819cfa with an empty HOME on 2026-12-26 (`make test`; the whole of .ci/run
-took 27.5 minutes, 190 core-minutes, with its three lanes ending at 26.9, 27.5 and 23.8 minutes). Last lines:
+took 27.5 minutes, 190 core-minutes, with its three lanes ending at 26.9, 27.5 and 23.8 minutes; a second clean-clone
+run of the same benches, on commit 7bc4006, took 29.2 minutes and 200 core-minutes, so CI has under a minute to spare
+against its 30). Last lines:
 signoff/reetia.toml `SIGNOFF OPEN` (what fails is on signoff/pending: p2_over_gbw, out of reach, and the planted
 fault replica_on_vbp, a listed miss); reetia_neighbour.toml `SIGNOFF OPEN` (its reader rows, pending);
 reetia_modes.toml, reetia_mismatch.toml, reetia_ranges.toml, reetia_schematic.toml, reetia_core.toml,
