@@ -35,7 +35,7 @@ Python script a block on the kit's PCells), the sequencer in SystemVerilog (rtl/
 | out | output | 0.44 to 0.89 V over the corners (section 5) | the read-out voltage; drives up to 1 pF |
 | vcm | input | 0.4 V | common-mode reference: the OTA's non-inverting input (the pair's gate) and nothing else |
 | vpc | input | 0.4 V (vcm's level) | precharge and park level: out, iin and the Miller capacitor's out plate are held at it through the bias phase, and that plate is parked at it in power-down |
-| ibias | input | about 0.44 V at typical (the bias diode's V_SG, reetia_bias) | a 2.0 uA reference current sunk from this pin at all times (the accelerator's shared bias) |
+| ibias | input | vdd less the bias diode's V_SG (V_SG 0.44 V at typical, 0.34 to 0.50 V over the corners, reetia_bias) | a 2.0 uA reference current sunk from this pin at all times (the accelerator's shared bias) |
 | clk | input | logic 0 / vdd | 100 MHz clock of the sequencer |
 | rst_n | input | logic, active low | asynchronous reset: bias, Miller capacitor and ready all off at once |
 | en | input | logic, synchronous to clk | enable: high to wake and read, low to power down; change it just after a rising edge of clk |
