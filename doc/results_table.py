@@ -3,8 +3,9 @@
     python3 -m doc.results_table [RUN_FOLDER]      default build/signoff (each configuration's folder that
                                                    `make test` leaves)
 
-Each table lies between the lines <!-- results: begin --> and <!-- results: end --> of its file (the datasheet's
-table of the feedback ranges between <!-- ranges: begin --> and <!-- ranges: end -->); this script writes
+Each table lies between the lines <!-- results: begin --> and <!-- results: end --> of its file (the table of the
+loop at the crossings between <!-- crossings: begin --> and <!-- crossings: end -->, and the datasheet's table of the
+feedback ranges between <!-- ranges: begin --> and <!-- ranges: end -->); this script writes
 those lines and everything between them, and nothing else (the rest of both files is written by hand). Its input is
 what signoff leaves in each configuration's folder: spec/values.csv (every row's figure at each corner or sample)
 and report.json (each row's verdict, and the pending reason of a row that failed). The row names, limits and
@@ -24,6 +25,10 @@ BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
 # the configurations in the tables' order; each one's source (schematic or extractions) comes from its own file
 CONFIGS = ("reetia", "reetia_mismatch", "reetia_modes", "reetia_neighbour", "reetia_schematic", "reetia_core", "reetia_bias", "reetia_park", "reetia_fb")
+
+# the crossings of ff with the low supply that the loop's rows also hold at, on the schematic and on the extractions
+CROSSINGS = ("ff_1v08_0c_bcs", "ff_1v08_100c_bcs")
+CROSSING_CONFIGS = ("reetia_schematic", "reetia_loop")
 
 # What a row's figure comes from where it is not the circuit's transistors.
 SOURCE = {
@@ -103,6 +108,29 @@ def ranges_table(run: Path) -> list:
     return lines
 
 
+def crossings_table(run: Path) -> list:
+    """The loop's rows at CROSSINGS, every range, on the schematic (reetia_schematic) and on the four drawn blocks'
+    extractions (reetia_loop): a row a line, a crossing a column, and the row's verdict over all its corners."""
+    lines = ["| row (bench) | limit | source | " + " | ".join(CROSSINGS) + " | state |",
+             "|---|---|---|" + "---|" * len(CROSSINGS) + "---|"]
+    for name in CROSSING_CONFIGS:
+        folder = run / name
+        report = json.loads((folder / "report.json").read_text())
+        verdict = {i["name"]: i for i in report["checks"]["spec"]["items"]}
+        values = values_of(folder)
+        for row in rows_of(Path(f"signoff/{name}.toml")):
+            got = values.get(row["name"], [])
+            cells = [[v for where, v in got if at_point(where, corner, row.get("at"))] for corner in CROSSINGS]
+            if not all(len(c) == 1 for c in cells) or row["name"] not in verdict:
+                raise SystemExit(f"results_table: {name} row {row['name']} lacks a figure at a crossing or a verdict")
+            state = {"pass": "met", "fail": "**not met**"}.get(verdict[row["name"]]["status"], "?")
+            state += " (pending)" if verdict[row["name"]].get("pending") else ""
+            lines.append(f"| {name}: {row['name']} ({row['figure'].split('.')[0]}) | {limit_text(row)} | "
+                         f"{source_text(Path(f'signoff/{name}.toml'))} | "
+                         + " | ".join(number(c[0]) for c in cells) + f" | {state} |")
+    return lines
+
+
 def table(run: Path, with_about: bool) -> list:
     lines = []
     head = "| row (bench) | " + ("definition | " if with_about else "") + "limit | source | " + \
@@ -169,6 +197,8 @@ def main(argv: list) -> int:
     run = Path(argv[1]) if len(argv) > 1 else Path("build/signoff")
     write(Path("README.md"), table(run, with_about=False))
     write(Path("doc/datasheet.md"), table(run, with_about=True))
+    for path in (Path("README.md"), Path("doc/datasheet.md")):
+        write(path, crossings_table(run), "<!-- crossings: begin -->", "<!-- crossings: end -->")
     write(Path("doc/datasheet.md"), ranges_table(run), "<!-- ranges: begin -->", "<!-- ranges: end -->")
     return 0
 

@@ -48,6 +48,22 @@ cw_cca    cca     vss 15f
 cw_rng0   range0  vss 1f
 cw_rng1   range1  vss 1f
 
+* ---- the network's drawn switches, where the network is simulated from its netlist ----
+* Each loop switch couples the network's q (qf here) to its branch node across the switch, and the branch nodes couple
+* to iin and to each other: the network's extraction, rounded. An off branch's node rests at iin through its Rf and
+* Cf, so these put some 30 to 45 fF from q to iin beside the selected Cf, which each Cf is drawn net of (design note
+* "The drawn network's feedback capacitance"). The extraction holds them and the netlist, devices alone, does not: they
+* stand here scaled by fb_schematic, which each configuration sets by its [spice] include (spice/view_fb_*.spice):
+* 1 where it simulates the network from its netlist, 0 where from its extraction.
+cfb_q20   qf      xfb.o20 {fb_schematic*13.5f}
+cfb_q10   qf      xfb.o10 {fb_schematic*13.5f}
+cfb_q40   qf      xfb.o40 {fb_schematic*13.5f}
+cfb_i20   xfb.o20 iin     {fb_schematic*1.8f}
+cfb_i10   xfb.o10 iin     {fb_schematic*2.8f}
+cfb_i40   xfb.o40 iin     {fb_schematic*3.8f}
+cfb_2010  xfb.o20 xfb.o10 {fb_schematic*2.3f}
+cfb_2040  xfb.o20 xfb.o40 {fb_schematic*3.3f}
+
 * ---- what the core's extraction leaves out (design review R22) ----
 * The pair's n-well, tied to cs, against the substrate: the drawn well, 27.86 x 10.62 um (296 um2 and 77 um of edge,
 * layout/reetia_core.py), 41 fF, the kit's n-well diode ddnwpsub at cs = 0.9 V (12.5 fF of area, 28 fF of edge), as a

@@ -76,7 +76,9 @@ range bears on), reetia_modes.toml (the power modes' long benches: the modes ben
 parts, the first wake-up after power-up and the wake-up from Cc's X plate off its level), reetia_mismatch.toml (the
 wake-up's ten fixed-seed mismatch samples at typical), reetia_neighbour.toml (a reading column beside a neighbour
 that powers down and wakes, two columns on one bias block, park, vcm and vpc), reetia_schematic.toml (the loop's
-phase margin held on the schematic, with the wire loads between blocks), and one configuration of kind analog for each drawn block alone (DRC, LVS, capacitance extraction and one row
+phase margin held on the schematic in every range, at the four corners and at ff with the low supply, with the wire
+loads between blocks and the feedback network's switch couplings), reetia_loop.toml (the same rows on the four drawn
+blocks' extractions at ff with the low supply), and one configuration of kind analog for each drawn block alone (DRC, LVS, capacitance extraction and one row
 on the extraction, the other blocks from their netlists): reetia_core.toml (the open-loop DC gain),
 reetia_bias.toml and reetia_park.toml (the wake-up), reetia_fb.toml (the loop's phase margin). `make test` runs them
 in three lanes side by side, eight ngspice runs at once in all (the Makefile's LANES).
@@ -182,11 +184,18 @@ configuration's spec/values.csv and report.json under build/signoff/), and is no
 |---|---|
 | all blocks extracted | the whole circuit on the extractions of the four drawn blocks (capacitance only), with the wire loads of the floorplan between blocks |
 | extracted core, bias, park or fb | that drawn block's extraction alone, the other blocks from their netlists |
-| schematic | every block from its netlist, with the wire loads between blocks (reetia_schematic) |
+| schematic | every block from its netlist, with the wire loads between blocks and the feedback network's switch couplings at the level above (reetia_schematic) |
 | model vs all blocks extracted | the model bench's comparison with the transistors' step |
 | all blocks extracted vs plain schematic | the comparison bench's ratio: reetia beside the usual power-down's circuit, which is not drawn |
 | RTL (Icarus) | the sequencer's own benches |
 | routed (OpenROAD) | the sequencer after the kit's stock flow |
+
+The loop's rows also hold at the crossings of ff with the low supply, where its margin is thinnest, in every feedback
+range: on the schematic (signoff/reetia_schematic.toml, beside its four corners above) and on the four drawn blocks'
+extractions (signoff/reetia_loop.toml). In the same run, by the same script:
+
+<!-- crossings: begin -->
+<!-- crossings: end -->
 
 The offset, active current and noise rows are the specification's schematic rows. This run takes them on the
 extractions, which hold the schematic's devices as well.
@@ -443,12 +452,12 @@ hand-made samples for `last_exit`, and on a real ngspice RC step.
 
 | path | contents |
 |---|---|
-| spice/ | one leaf cell a file (reetia_core, reetia_bias, reetia_park, reetia_fb), hand-written SPICE subcircuits with the reasons for their sizes beside the devices; reetia_analog.spice, reetia.spice and reetia_pair.spice, the levels above, which the decks include; reetia_core_plain, reetia_bias_plain and reetia_plain.spice, the comparison circuit with the usual power-down (not part of the IP) |
+| spice/ | one leaf cell a file (reetia_core, reetia_bias, reetia_park, reetia_fb), hand-written SPICE subcircuits with the reasons for their sizes beside the devices; reetia_analog.spice, reetia.spice and reetia_pair.spice, the levels above, which the decks include; view_fb_schematic.spice and view_fb_extracted.spice, which each configuration includes to say whether it simulates the feedback network from its netlist (the level above then adds the drawn switches' couplings) or from its extraction; reetia_core_plain, reetia_bias_plain and reetia_plain.spice, the comparison circuit with the usual power-down (not part of the IP) |
 | rtl/ | the wake-up sequencer in SystemVerilog (reetia_seq, its OR-type clock gate reetia_seq_cg) and its d_cosim wrappers (reetia_seq_cosim.v for one column, reetia_seq2_cosim.v for two in one instance) |
 | benches/ | one plain ngspice deck a bench and the post scripts that measure their waveforms; range.inc, the feedback range's pins and full-scale step that the decks include (deck parameter rng); model.py, the model's command bench; seq_tb.sv and seq_reset_tb.sv, the sequencer's self-checking bench and reset test, with seq_sim.sh that runs them in Icarus |
 | flow/ | the sequencer through the kit's stock OpenROAD flow: seq_flow.sh (the command bench seq_flow), config.mk, constraint.sdc, the timing script and the figures' parser; the clock gate on sg13g2_or2_1; netlist_to_spice.py, which writes the synthesised netlist as a subcircuit of the kit's cells for the current benches (`make netlist`) |
 | reetia/ | Python: measure.py, the 0.1% settling measurement and a waveform's excursion from a level; sequence.py, the sequencer's output edges against the clock edges that sampled en; model.py, the model of a read; burst.py, the model over long bursts (`make burst`) |
-| signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia_ranges.toml (the 10 and 40 kohm ranges' rows), reetia_modes.toml (the power modes' rows), reetia_mismatch.toml (the wake-up's mismatch samples), reetia_neighbour.toml (a reading column beside its neighbour), reetia_schematic.toml (the loop on the schematic), reetia_core.toml, reetia_bias.toml, reetia_park.toml and reetia_fb.toml (each drawn block alone, kind analog); the six locked limits files they include (the specification's limits, copies: not edited here); pending (what is not met yet) |
+| signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia_ranges.toml (the 10 and 40 kohm ranges' rows), reetia_modes.toml (the power modes' rows), reetia_mismatch.toml (the wake-up's mismatch samples), reetia_neighbour.toml (a reading column beside its neighbour), reetia_schematic.toml (the loop on the schematic), reetia_loop.toml (the loop on the extractions at ff with the low supply), reetia_core.toml, reetia_bias.toml, reetia_park.toml and reetia_fb.toml (each drawn block alone, kind analog); the six locked limits files they include (the specification's limits, copies: not edited here); pending (what is not met yet) |
 | layout/ | reetia_core.py, reetia_bias.py, reetia_park.py and reetia_fb.py, one KLayout Python script a drawn block from the kit's PCells (`make layout`), and kit.py, the helpers they share |
 | tests/ | test_measure.py, test_neighbour.py, test_benches.py and test_model.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults (a slipped Cf, the bias-phase replica on the wrong line, X's bias-phase park on the wrong replica, the bias diode drawn twice as wide, the pair's drain bars swapped in the layout, the Cc segment's select from the wrong range term, ready counted from bias_en in the sequencer) |
 | doc/ | every document: datasheet.md; burst.md, the model's burst record; design_review.rst, the project's one review table (R1 to R34 and the second review's cases); crossings.md, the benches at the crossings (written by `make crossings`); notes/, one short note a design failure: what failed, its cause, its fix; the plots and their generators: plot_wake.py (wake_typ.png), plot_curves.py (compare_typ.png, settle_typ.png, loop_typ.png, noise_typ.png), plot_layout.py (layout_core.png, layout_bias.png, layout_park.png, layout_fb.png); results_table.py, which writes the results tables of this file and the datasheet |

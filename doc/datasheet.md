@@ -108,11 +108,12 @@ drawn blocks' extractions; reetia_modes.toml, the same circuit's power modes; re
 mismatch samples; reetia_neighbour.toml, a reading column beside a neighbour that powers down and wakes;
 reetia_ranges.toml, the same in the 10
 and 40 kohm ranges, section 9; reetia_schematic.toml,
-the loop on the schematic; reetia_core.toml, reetia_bias.toml, reetia_park.toml and reetia_fb.toml, each drawn block
+the loop on the schematic; reetia_loop.toml, the loop on the extractions at ff with the low supply; reetia_core.toml, reetia_bias.toml, reetia_park.toml and reetia_fb.toml, each drawn block
 alone). Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), slow_hot (ss, wcs, 1.08 V, 100 C),
 fast_hot (ff, bcs, 1.32 V, 100 C). Sources: **all blocks extracted**, the whole circuit at transistor level on the four drawn
 blocks' capacitance extractions, with the floorplan's wire loads between them; **extracted core** (bias, park, fb),
-that block's extraction with the other blocks from their netlists; **schematic**, every block from its netlist;
+that block's extraction with the other blocks from their netlists; **schematic**, every block from its netlist, the
+feedback network's with its drawn switches' couplings (wherever the network is simulated from its netlist);
 **model vs all blocks extracted**, the model's 0.1% settling time against the transistors' in one bench; **all blocks
 extracted vs plain schematic**, the wake-up ratio of section 6.1; **RTL (Icarus)**, the sequencer's own benches; **routed (OpenROAD)**, the sequencer after the kit's stock
 flow. Rows marked "project" are the project's own (the design reviews R1 to R34 and the architecture's phases); the
@@ -201,6 +202,14 @@ Definitions that the rows share:
 
 The table is written by doc/results_table.py from that run's records (spec/values.csv and report.json of each
 configuration) and is not edited by hand.
+
+The loop's phase margin at the crossings of ff with the low supply (ff, bcs, 1.08 V, at 0 C and 100 C), where it is
+thinnest, in every feedback range (section 9): on the schematic (reetia_schematic.toml, which holds its rows at these
+two crossings beside the four corners above) and on the four drawn blocks' extractions (reetia_loop.toml). The
+same run and script:
+
+<!-- crossings: begin -->
+<!-- crossings: end -->
 
 ### 4.1 The second pole, two ways
 

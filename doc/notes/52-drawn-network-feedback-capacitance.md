@@ -54,6 +54,6 @@ The 40 kohm range was swept again:
 - **Cf40** is 14.3 um square, 0.309 pF. It was 15.15 um, 0.347 pF. That is the largest plate that the network's
   floorplan holds beside Cf20.
 
-Both ranges' margins are now about what they were on the schematic network. The 40 kohm range's phase margin at
-fast_hot is the thinnest, at 61.1 deg. On the schematic network, which lacks the switches' coupling, the 20 kohm
-range's phase margin at fast_hot is 60.2 deg (signoff/reetia_schematic.toml, with Cf20 at 17.3 um).
+Both ranges' margins are now about what they were on the schematic network before the drawing. The 40 kohm range's
+phase margin at fast_hot is 61.1 deg. The schematic network now carries the switches' coupling as an estimate at the
+level above (design note "The schematic network lacked its switches' coupling").
