@@ -53,16 +53,20 @@ cw_rng1   range1  vss 1f
 * to iin and to each other: the network's extraction, rounded. An off branch's node rests at iin through its Rf and
 * Cf, so these put some 30 to 45 fF from q to iin beside the selected Cf, which each Cf is drawn net of (design note
 * "The drawn network's feedback capacitance"). The extraction holds them and the netlist, devices alone, does not: they
-* stand here scaled by fb_schematic, which each configuration sets by its [spice] include (spice/view_fb_*.spice):
-* 1 where it simulates the network from its netlist, 0 where from its extraction.
-cfb_q20   qf      xfb.o20 {fb_schematic*13.5f}
-cfb_q10   qf      xfb.o10 {fb_schematic*13.5f}
-cfb_q40   qf      xfb.o40 {fb_schematic*13.5f}
-cfb_i20   xfb.o20 iin     {fb_schematic*1.8f}
-cfb_i10   xfb.o10 iin     {fb_schematic*2.8f}
-cfb_i40   xfb.o40 iin     {fb_schematic*3.8f}
-cfb_2010  xfb.o20 xfb.o10 {fb_schematic*2.3f}
-cfb_2040  xfb.o20 xfb.o40 {fb_schematic*3.3f}
+* stand here where fb_schematic is 1, which each configuration sets by its [spice] include (spice/view_fb_*.spice):
+* 1 where it simulates the network from its netlist, 0 where from its extraction. With 0 no element is added, since
+* an element of no value still moves the extraction's operating point (design note "The schematic network lacked
+* its switches' coupling").
+.if (fb_schematic == 1)
+cfb_q20   qf      xfb.o20 13.5f
+cfb_q10   qf      xfb.o10 13.5f
+cfb_q40   qf      xfb.o40 13.5f
+cfb_i20   xfb.o20 iin     1.8f
+cfb_i10   xfb.o10 iin     2.8f
+cfb_i40   xfb.o40 iin     3.8f
+cfb_2010  xfb.o20 xfb.o10 2.3f
+cfb_2040  xfb.o20 xfb.o40 3.3f
+.endif
 
 * ---- what the core's extraction leaves out (design review R22) ----
 * The pair's n-well, tied to cs, against the substrate: the drawn well, 27.86 x 10.62 um (296 um2 and 77 um of edge,
