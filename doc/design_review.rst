@@ -30,7 +30,9 @@ of commit 9a72073 on 2026-12-25, on the circuits before the feedback ranges and 
 R13, R19 and R24 to R26 cite the run of record of commit e52207c on 2026-12-26, in which all four analog
 blocks are drawn and every bench of the whole circuit simulates their extractions; every case that was met is met
 again there, with the figures of the README's and the datasheet's tables (the feedback ranges and the drawn blocks
-moved most figures by a few percent). R20 and R23 cite doc/crossings.md, which names its own run. In the earlier run
+moved most figures by a few percent). The schematic's figures in R1 and R11 cite the README's run of record,
+commit db4146f on 2026-12-27, with the network's switch couplings on the schematic. R20 and R23 cite
+doc/crossings.md, which names its own run. In the earlier run
 the configuration reetia ended SIGNOFF OPEN (p2_over_gbw alone, out of reach), and reetia_schematic and reetia_core
 ended SIGNOFF PASS; reetia simulated the drawn core's extraction with the other cells from their netlists, the
 estimated wire loads between blocks and the pair's well junction (R22). reetia_schematic holds the loop on the core's schematic. Each figure is a ``name = number`` line that a bench printed at a corner in
@@ -43,7 +45,8 @@ In the run of record every case of R1 to R23, R27, S1 and S2 is met except p2_ov
 printed as unmet with its best figure, out of reach after four recorded attempts. R24 to R26 are built and met in
 the run of record of commit e52207c, but for R25's 80 ohm at every level (pending: range_switch_ohm). R28's test stands on two
 columns, the neighbour bench, and misses its rows until R30 and R31 are fixed; R29 is met on two columns; R30 to R32
-and the array are on the pending list, as is R34's record. R29 to R34 cite the README's run of record, commit a819cfa on 2026-12-26. Five
+and the array are on the pending list, as is R34's record. R29 to R34 cite the run of record of commit a819cfa on 2026-12-26, whose figures on the extractions the README's,
+commit db4146f, gives again. Five
 budgets of the architecture's first cut that no row judges are out of reach by their recorded attempts and stand on
 the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are named in the rows of R1, R3 and R5.
 
@@ -67,9 +70,9 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
        drawn network's own feedback capacitance (design note "The drawn network's feedback capacitance").
      - loop (row phase_margin, at least 60 deg, on the extraction in reetia and on the schematic in
        reetia_schematic) and settle (row settling, at most 80 ns)
-     - Met. Phase margin 69.69 / 77.40 / 74.05 / 62.17 deg on all four blocks' extractions and 67.94 / 75.90 /
-       72.55 / 60.14 deg on the schematic, least at fast_hot where Cf is smallest; the schematic lacks the drawn
-       switches' coupling, which adds to Cf (design note "The drawn network's feedback capacitance"). Gain margin
+     - Met. Phase margin 69.69 / 77.40 / 74.05 / 62.17 deg on all four blocks' extractions and 69.68 / 77.55 /
+       74.22 / 62.06 deg on the schematic with the drawn switches' coupling (R11), least at fast_hot where Cf is
+       smallest. Gain margin
        25.08 / 16.15 / 21.42 / 27.22 dB, loop crossover 30.7 / 29.2 / 24.5 / 30.1 MHz, OTA unity gain 135.4 / 166.2
        / 120.8 / 116.7 MHz (printed). Settling 59.65 / 73.78 / 77.48 / 71.55 ns. At slow_hot the last exit is set by
        the second lobe of the read step's ring, close to the band. The architecture's GBW budget (150 MHz at typ,
@@ -176,13 +179,15 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - Every block is drawn, and each one's inner nets come from its extraction (core 800 fF, network 275 fF,
        bias 62 fF, park 6.5 fF of wiring). Each net between blocks carries a wire load at the analog level above,
        its length on a floorplan of the four drawn blocks times 0.12 fF/um from the kit's Magic extraction rules.
-       R22 adds the pair's well junction.
-     - reetia_schematic's row phase_margin with the loads between blocks, and every row of reetia on the
-       extraction
-     - Met. Phase margin at fast_hot 62.17 deg on all four extractions and 60.14 deg on the schematic. The drawn
+       R22 adds the pair's well junction. Where the network is simulated from its netlist, the level above adds
+       its drawn switches' couplings.
+     - reetia_schematic's rows phase_margin, _r10 and _r40 with those loads, also at ff with 1.08 V, and every
+       row of reetia on the extraction
+     - Met. Phase margin at fast_hot 62.17 deg on all four extractions and 62.06 deg on the schematic. The drawn
        core's wiring is 3 to 7 times the first estimates at x, y, cs and vcn. The drawn network adds about 40 fF
-       from q to iin through its off switches, which no estimate held; Cf20 and Cf40 were drawn smaller to pay
-       for it (design note "The drawn network's feedback capacitance").
+       from q to iin through its off switches; Cf20 and Cf40 are drawn net of it (design note "The drawn
+       network's feedback capacitance"). Without it the schematic missed 60 deg at ff with 1.08 V, 57.4 deg at
+       worst (design note "The schematic network lacked its switches' coupling").
    * - R12
      - At release vbp dropped 28 to 47 mV and recovered over about 600 ns. Out's error 100 ns after en was 0.084%
        of the step at typ and 0.092% at fast_hot, against a band of 0.1%.
@@ -424,7 +429,8 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - the clean-clone CI's wall time and each lane's time
      - Met: .ci/run on a clean clone of commit a819cfa took 27.5 minutes (190 core-minutes; 8 runs at once in three
        lanes, which ended at 26.9, 27.5 and 23.8 minutes), against 48.5 minutes (307 core-minutes) on d5caf96;
-       a second run of the same benches on commit 7bc4006 took 29.2 minutes (200 core-minutes), a thin margin.
+       a second run of the same benches on commit 7bc4006 took 29.2 minutes (200 core-minutes), a thin margin;
+       on commit db4146f, with the loop's rows at the crossings, 28.8 minutes.
    * - R34
      - The crossings' record on the drawn blocks was made with --reuse from an earlier invocation's runs, on
        circuits not known to be the commit's.

@@ -48,15 +48,13 @@ cw_cca    cca     vss 15f
 cw_rng0   range0  vss 1f
 cw_rng1   range1  vss 1f
 
-* ---- the network's drawn switches, where the network is simulated from its netlist ----
-* Each loop switch couples the network's q (qf here) to its branch node across the switch, and the branch nodes couple
-* to iin and to each other: the network's extraction, rounded. An off branch's node rests at iin through its Rf and
-* Cf, so these put some 30 to 45 fF from q to iin beside the selected Cf, which each Cf is drawn net of (design note
-* "The drawn network's feedback capacitance"). The extraction holds them and the netlist, devices alone, does not: they
-* stand here where fb_schematic is 1, which each configuration sets by its [spice] include (spice/view_fb_*.spice):
-* 1 where it simulates the network from its netlist, 0 where from its extraction. With 0 no element is added, since
-* an element of no value still moves the extraction's operating point (design note "The schematic network lacked
-* its switches' coupling").
+* ---- the network's drawn switches, on its netlist alone ----
+* q (qf here) to each branch node across its loop switch, the branch nodes to iin and to each other: the network's
+* extraction, rounded. The off branches' nodes rest at iin, so these add 30 to 45 fF from q to iin beside the
+* selected Cf, which each Cf is drawn net of (design note "The drawn network's feedback capacitance"). The netlist,
+* devices alone, lacks them; the extraction holds them. fb_schematic (spice/view_fb_*.spice, each configuration's
+* [spice] include) is 1 for the netlist, 0 for the extraction, where no element may be added (design note "An element
+* of no value moved the extraction's operating point").
 .if (fb_schematic == 1)
 cfb_q20   qf      xfb.o20 13.5f
 cfb_q10   qf      xfb.o10 13.5f

@@ -102,7 +102,7 @@ step (at most 80 ns, row settling), whatever ready says.
 
 ## 4. Results
 
-Every figure below is from the run of record, the one .ci/run made on a clean clone of commit a819cfa on 2026-12-26
+Every figure below is from the run of record, the one .ci/run made on a clean clone of commit db4146f on 2026-12-27
 (`make test`): the whole `signoff run` of each configuration (signoff/reetia.toml, the whole circuit on the four
 drawn blocks' extractions; reetia_modes.toml, the same circuit's power modes; reetia_mismatch.toml, its wake-up's
 mismatch samples; reetia_neighbour.toml, a reading column beside a neighbour that powers down and wakes;
@@ -193,10 +193,12 @@ Definitions that the rows share:
 | reetia_neighbour: project: reader_wake (neighbour) | a reading column stays in its 0.1% band while its neighbour wakes with its column's step (R28, R30, R31) | <= 0.1 % | all blocks extracted | 1.01 | 0.842 | 0.742 | 1.17 | **not met** (pending) |
 | reetia_neighbour: project: seq_column0 (neighbour) | column 0's bias_en, cc_en and ready within 1 ns of the clock edges that its own en sets, with a second sequencer in the same d_cosim instance (R29) | <= 1 ns | all blocks extracted | 0.496 | 0.600 | 0.603 | 0.437 | met |
 | reetia_neighbour: project: seq_column1 (neighbour) | column 1's bias_en, cc_en and ready within 1 ns of the clock edges that its own en sets (R29) | <= 1 ns | all blocks extracted | 0.496 | 0.600 | 0.603 | 0.437 | met |
-| reetia_schematic: phase_margin (loop) | loop phase margin with the feedback network, the column and the load, on the schematic | >= 60 deg | schematic | 67.94 | 75.89 | 72.55 | 60.14 | met |
+| reetia_schematic: phase_margin (loop) | loop phase margin with the feedback network, the column and the load, on the schematic | >= 60 deg | schematic | 69.68 | 77.55 | 74.22 | 62.06 | met |
+| reetia_schematic: project: phase_margin_r10 (loop) | project row, 10 kohm range: loop phase margin on the schematic, at the idle and read levels | >= 60 deg | schematic | 77.42 | 86.74 | 83.84 | 69.37 | met |
+| reetia_schematic: project: phase_margin_r40 (loop) | project row, 40 kohm range: loop phase margin on the schematic, at the idle and read levels | >= 60 deg | schematic | 68.58 | 76.11 | 72.59 | 61.07 | met |
 | reetia_core: dc_gain (openloop) | open-loop DC gain of the drawn core with its feedback network, column and load, the lower of the idle and read points | >= 60 dB | extracted core | 70.47 | 65.99 | 61.37 | 70.30 | met |
-| reetia_bias: wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable, with the drawn bias block | <= 200 ns | extracted bias | 77.76 | 93.64 | 94.70 | 87.15 | met |
-| reetia_park: wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable, with the drawn park block | <= 200 ns | extracted park | 77.76 | 93.65 | 94.70 | 87.15 | met |
+| reetia_bias: wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable, with the drawn bias block | <= 200 ns | extracted bias | 80.52 | 96.43 | 97.82 | 87.08 | met |
+| reetia_park: wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable, with the drawn park block | <= 200 ns | extracted park | 80.52 | 96.43 | 97.82 | 87.08 | met |
 | reetia_fb: phase_margin (loop) | loop phase margin with the drawn feedback network and the load | >= 60 deg | extracted fb | 69.63 | 77.41 | 74.10 | 62.10 | met |
 <!-- results: end -->
 
@@ -209,6 +211,14 @@ two crossings beside the four corners above) and on the four drawn blocks' extra
 same run and script:
 
 <!-- crossings: begin -->
+| row (bench) | limit | source | ff_1v08_0c_bcs | ff_1v08_100c_bcs | state |
+|---|---|---|---|---|---|
+| reetia_schematic: phase_margin (loop) | >= 60 deg | schematic | 61.81 | 60.77 | met |
+| reetia_schematic: phase_margin_r10 (loop) | >= 60 deg | schematic | 68.52 | 68.21 | met |
+| reetia_schematic: phase_margin_r40 (loop) | >= 60 deg | schematic | 61.49 | 60.00 | met |
+| reetia_loop: phase_margin (loop) | >= 60 deg | all blocks extracted | 61.94 | 60.87 | met |
+| reetia_loop: phase_margin_r10 (loop) | >= 60 deg | all blocks extracted | 68.62 | 68.24 | met |
+| reetia_loop: phase_margin_r40 (loop) | >= 60 deg | all blocks extracted | 61.58 | 60.02 | met |
 <!-- crossings: end -->
 
 ### 4.1 The second pole, two ways
@@ -397,7 +407,9 @@ of vcm at full scale in every range):
 | 40 kohm | 0.480 / 0.839 | 0.889 | 39.94 / 44.46 / 36.47 |
 
 Each range's rows, at every corner, in the same run: the worst figure over the four corners, with its corner. The
-20 kohm column is the specification's own rows.
+20 kohm column is the specification's own rows. The loop's phase margin is thinner still at ff with 1.08 V: in the
+40 kohm range 60.02 deg at 100 C on the extractions and 60.00 deg on the schematic (section 4, the table of the
+crossings).
 
 <!-- ranges: begin -->
 | figure (bench) | limit | 20 kohm | 10 kohm | 40 kohm |

@@ -23,10 +23,11 @@ beside the selected Cf. Each Cf is drawn net of that (design note "The drawn net
 the schematic network had 7 to 10% less feedback capacitance than the drawn one, and 1.5 to 2.6 deg less margin.
 
 **Fix.** The level above, reetia_analog.spice, now adds those couplings (eight capacitors, the extraction's figures
-rounded) to the network's inner nodes by their flattened names. They are scaled by fb_schematic, which each
-configuration sets by including spice/view_fb_schematic.spice (1) or spice/view_fb_extracted.spice (0). Where the
-network is extracted, the extraction already holds them. The netlist, the layout and LVS are unchanged, and so is
-every figure on the extracted network. On the schematic, the same configuration on the commit of this fix gives:
+rounded) to the network's inner nodes by their flattened names, where fb_schematic is 1. Each configuration sets it
+by including spice/view_fb_schematic.spice (1) or spice/view_fb_extracted.spice (0). Where the network is
+extracted, the extraction already holds them, and no element is added (design note "An element of no value moved
+the extraction's operating point"). The netlist, the layout and LVS are unchanged, and so is
+every figure on the extracted network. On the schematic, the run of record (commit db4146f, the README) gives:
 
 | corner | 20 kohm | 40 kohm | 10 kohm |
 |---|---|---|---|
