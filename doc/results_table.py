@@ -70,6 +70,18 @@ def values_of(folder: Path) -> dict:
     return values
 
 
+def verdicts_of(folder: Path) -> dict:
+    """{row: its item in report.json's spec check}; {} where the configuration has no spec check."""
+    checks = json.loads((folder / "report.json").read_text())["checks"]
+    return {i["name"]: i for i in checks["spec"]["items"]} if "spec" in checks else {}
+
+
+def state_text(item: dict) -> str:
+    """A row's verdict in the tables' words: met or not met, and pending where signoff/pending lists it."""
+    return {"pass": "met", "fail": "**not met**"}.get(item["status"], item["status"]) + \
+        " (pending)" * bool(item.get("pending"))
+
+
 # the feedback ranges: the deck parameter rng of each, and the name of its rows' suffix
 RANGES = (("20 kohm", None, ""), ("10 kohm", 1, "_r10"), ("40 kohm", 2, "_r40"))
 
@@ -81,8 +93,7 @@ def ranges_table(run: Path) -> list:
     for name in ("reetia", "reetia_ranges"):
         rows += rows_of(Path(f"signoff/{name}.toml"))
         values |= values_of(run / name)
-        report = json.loads((run / name / "report.json").read_text())
-        verdict |= {i["name"]: i for i in report["checks"]["spec"]["items"]}
+        verdict |= verdicts_of(run / name)
     lines = ["| figure (bench) | limit | " + " | ".join(r[0] for r in RANGES) + " |", "|---|---|---|---|---|"]
     for row10 in [r for r in rows if r["name"].endswith("_r10")]:
         base = row10["name"].removesuffix("_r10")
@@ -115,16 +126,13 @@ def crossings_table(run: Path) -> list:
              "|---|---|---|" + "---|" * len(CROSSINGS) + "---|"]
     for name in CROSSING_CONFIGS:
         folder = run / name
-        report = json.loads((folder / "report.json").read_text())
-        verdict = {i["name"]: i for i in report["checks"]["spec"]["items"]}
-        values = values_of(folder)
+        verdict, values = verdicts_of(folder), values_of(folder)
         for row in rows_of(Path(f"signoff/{name}.toml")):
             got = values.get(row["name"], [])
             cells = [[v for where, v in got if at_point(where, corner, row.get("at"))] for corner in CROSSINGS]
             if not all(len(c) == 1 for c in cells) or row["name"] not in verdict:
                 raise SystemExit(f"results_table: {name} row {row['name']} lacks a figure at a crossing or a verdict")
-            state = {"pass": "met", "fail": "**not met**"}.get(verdict[row["name"]]["status"], "?")
-            state += " (pending)" if verdict[row["name"]].get("pending") else ""
+            state = state_text(verdict[row["name"]])
             lines.append(f"| {name}: {row['name']} ({row['figure'].split('.')[0]}) | {limit_text(row)} | "
                          f"{source_text(Path(f'signoff/{name}.toml'))} | "
                          + " | ".join(number(c[0]) for c in cells) + f" | {state} |")
@@ -139,9 +147,7 @@ def table(run: Path, with_about: bool) -> list:
     for name in CONFIGS:
         source = source_text(Path(f"signoff/{name}.toml"))
         folder = run / name
-        report = json.loads((folder / "report.json").read_text())
-        verdict = {i["name"]: i for i in report["checks"]["spec"]["items"]} if "spec" in report["checks"] else {}
-        values = values_of(folder)
+        verdict, values = verdicts_of(folder), values_of(folder)
         for row in rows_of(Path(f"signoff/{name}.toml")):
             got = values.get(row["name"])
             if not got or (row["name"] not in verdict and not row.get("stretch")):
@@ -169,11 +175,7 @@ def table(run: Path, with_about: bool) -> list:
                 item = {"status": "pass" if met else "fail"}
             else:
                 item = verdict[row["name"]]
-            state = {"pass": "met", "fail": "**not met**"}.get(item["status"], item["status"])
-            if row.get("stretch"):
-                state += " (stretch)"
-            if item.get("pending"):
-                state += " (pending)"
+            state = state_text(item) + " (stretch)" * bool(row.get("stretch"))  # a stretch row is never pending
             label = ("project: " if row["about"].startswith("project row") else "") + f"{row['name']} ({bench})"
             if name != "reetia":
                 label = f"{name}: {label}"
