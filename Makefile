@@ -87,8 +87,9 @@ sim: setup cosim layout netlist
 crossings: setup cosim layout netlist
 	$(VENV)/bin/python -m reetia.crossings $(CROSSINGS_ARGS)
 
+# tests/test_layout_space.py runs tests/wide_line_space.py in KLayout's Python
 pytest: setup
-	$(VENV)/bin/python -m pytest -q tests
+	PYTHON_EXE=$(PYTHON_EXE) $(VENV)/bin/python -m pytest -q tests
 
 # each configuration runs whole even when one before it fails; the target fails if any did. Each lane writes its
 # log in build/, and the logs are printed when every lane is done.

@@ -271,8 +271,8 @@ for k in CF:
 for k, x0 in BOTX.items():
     rect(5, x0 - 1.05, YO["iin"] - 0.4, x0 + 1.05, CAPY[k])
     via(x0, YO["iin"], 4, 5, 2, 1)
-# Cf10's bottom plate over to Cf20's
-rect(5, CAPX["10"] + CF["10"][0], 44.0, CAPX["20"], 46.0)
+# Cf10's bottom plate joined to Cf20's along Cf20's edge: no slot
+rect(5, CAPX["10"] + CF["10"][0] + 0.6, CAPY["20"] - 0.6, CAPX["20"] - 0.6, CAPY["20"] + CF["20"][1] + 0.6)
 
 # =====================================================================================================================
 # Labels: the ports on their metal, the plates' nets on theirs

@@ -390,13 +390,19 @@ Three planted layout faults are caught:
 The floorplan that the wire loads between blocks assume is stated in spice/reetia_analog.spice. The blocks stand in
 one row: bias, park, core, feedback network. Drawing that level as one layout is not part of this IP yet.
 
-A check not written: the specification asks, on IHP, that two of the kit's rules be measured by a script of the
-project's own as well, the latch-up tie distance (every N+ area outside a well within 20 um of a substrate tie,
-LU.b) and the spacing beside wide metal (M1.e, M1.f, M2.e, M2.f and their like on Metal3 to TopMetal2). The project
-has no such script. signoff's DRC, which the project may not copy, runs the kit's own deck on each drawn block. The
-logs of the core's run (build/signoff/reetia_core/drc/) list LU.b, M1.e, M1.f, M2.e, M2.f, M3.e, M3.f, M4.e and M5.e
-among the rules executed, and every block's DRC is clean in the run of record. You rely on signoff's DRC for both
-rules.
+The specification asks, on IHP, that two of the kit's rules be measured by a script of the project's own as well:
+the spacing beside wide metal and the latch-up tie distance. signoff's DRC, which the project may not copy, runs the
+kit's own deck on each drawn block; its logs (build/signoff/reetia_core/drc/) list LU.b, M1.e, M1.f, M2.e, M2.f, M3.e,
+M3.f, M4.e and M5.e among the rules executed, and every block's DRC is clean in the run of record.
+
+- **The spacing beside wide metal** (M1.e and M1.f, M2.e to M5.e and M2.f to M5.f, TM2.bR): tests/wide_line_space.py,
+  in KLayout's Python, measures it on the four blocks' GDS in `make test` (tests/test_layout_space.py), with the
+  values of the kit's rule table. The kit's deck measures these rules between two shapes only; the script measures
+  them within one shape as well, across a slot between two of its wide parts. Five Metal5 cases with known answers
+  (tests/cases/slot_cases.py: slots of 0.22, 0.50 and 0.60 um between 12 um plates, bridged or apart, and a 0.22 um
+  space between 0.3 um lines) show that it finds such a slot. The four blocks hold no fault of these rules.
+- **The latch-up tie distance** (every N+ area outside a well within 20 um of a substrate tie, LU.b): the project has
+  no script of its own for it. You rely on signoff's DRC for this rule.
 
 ### Using it
 
@@ -470,7 +476,7 @@ hand-made samples for `last_exit`, and on a real ngspice RC step.
 | reetia/ | Python: measure.py, the 0.1% settling measurement and a waveform's excursion from a level; sequence.py, the sequencer's output edges against the clock edges that sampled en; model.py, the model of a read; burst.py, the model over long bursts (`make burst`) |
 | signoff/ | reetia.toml (benches, cells, the project's own rows and faults), reetia_ranges.toml (the 10 and 40 kohm ranges' rows), reetia_modes.toml (the power modes' rows), reetia_mismatch.toml (the wake-up's mismatch samples), reetia_neighbour.toml (a reading column beside its neighbour), reetia_schematic.toml (the loop on the schematic), reetia_loop.toml (the loop on the extractions at ff with the low supply), reetia_core.toml, reetia_bias.toml, reetia_park.toml and reetia_fb.toml (each drawn block alone, kind analog); the six locked limits files they include (the specification's limits, copies: not edited here); pending (what is not met yet) |
 | layout/ | reetia_core.py, reetia_bias.py, reetia_park.py and reetia_fb.py, one KLayout Python script a drawn block from the kit's PCells (`make layout`), and kit.py, the helpers they share |
-| tests/ | test_measure.py, test_neighbour.py, test_benches.py and test_model.py (pytest); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand); faults/, the planted faults (a slipped Cf, the bias-phase replica on the wrong line, X's bias-phase park on the wrong replica, the bias diode drawn twice as wide, the pair's drain bars swapped in the layout, the Cc segment's select from the wrong range term, ready counted from bias_en in the sequencer) |
+| tests/ | test_measure.py, test_neighbour.py, test_benches.py, test_model.py and test_layout_space.py (pytest); wide_line_space.py, the spacing beside wide metal measured on a GDS (KLayout's Python); cases/, synthetic waveforms and bad inputs written by cases/make_cases.py (never edited by hand), and slot_cases.py, which writes its Metal5 cases at test time; faults/, the planted faults (a slipped Cf, the bias-phase replica on the wrong line, X's bias-phase park on the wrong replica, the bias diode drawn twice as wide, the pair's drain bars swapped in the layout, the Cc segment's select from the wrong range term, ready counted from bias_en in the sequencer) |
 | doc/ | every document: datasheet.md; burst.md, the model's burst record; design_review.rst, the project's one review table (R1 to R34 and the second review's cases); crossings.md, the benches at the crossings (written by `make crossings`); notes/, one short note a design failure: what failed, its cause, its fix; the plots and their generators: plot_wake.py (wake_typ.png), plot_curves.py (compare_typ.png, settle_typ.png, loop_typ.png, noise_typ.png), plot_layout.py (layout_core.png, layout_bias.png, layout_park.png, layout_fb.png); results_table.py, which writes the results tables of this file and the datasheet |
 | Makefile, requirements.txt, pytest.ini | build, Python packages, test settings |
 | .ci/run | CI: install, build, `make test`, print signoff/pending |
