@@ -30,7 +30,7 @@ of commit 9a72073 on 2026-12-25, on the circuits before the feedback ranges and 
 R13, R19 and R24 to R26 cite the run of record of commit e52207c on 2026-12-26, in which all four analog
 blocks are drawn and every bench of the whole circuit simulates their extractions; every case that was met is met
 again there, with the figures of the README's and the datasheet's tables (the feedback ranges and the drawn blocks
-moved most figures by a few percent). The schematic's figures in R1 and R11 cite the README's run of record,
+moved most figures by a few percent). The schematic's figures in R1 and R11 cite the run of record of
 commit db4146f on 2026-12-27, with the network's switch couplings on the schematic. R20 and R23 cite
 doc/crossings.md, which names its own run. In the earlier run
 the configuration reetia ended SIGNOFF OPEN (p2_over_gbw alone, out of reach), and reetia_schematic and reetia_core
@@ -45,8 +45,9 @@ In the run of record every case of R1 to R23, R27, S1 and S2 is met except p2_ov
 printed as unmet with its best figure, out of reach after four recorded attempts. R24 to R26 are built and met in
 the run of record of commit e52207c, but for R25's 80 ohm at every level (pending: range_switch_ohm). R28's test stands on two
 columns, the neighbour bench, and misses its rows until R30 and R31 are fixed; R29 is met on two columns; R30 to R32
-and the array are on the pending list, as is R34's record. R29 to R34 cite the run of record of commit a819cfa on 2026-12-26, whose figures on the extractions the README's,
-commit db4146f, gives again. Five
+and the array are on the pending list, as is R34's record. R29 to R34 cite the run of record of commit a819cfa on 2026-12-26, whose figures on the extractions the run of
+commit db4146f gives again; the README's run of record, of commit 14ce364, moves them by 0.02 at most (ns or
+deg). Five
 budgets of the architecture's first cut that no row judges are out of reach by their recorded attempts and stand on
 the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are named in the rows of R1, R3 and R5.
 
@@ -430,7 +431,7 @@ the pending list (gbw, slew, mirror_pole, cc_pair and vbs_settle). They are name
      - Met: .ci/run on a clean clone of commit a819cfa took 27.5 minutes (190 core-minutes; 8 runs at once in three
        lanes, which ended at 26.9, 27.5 and 23.8 minutes), against 48.5 minutes (307 core-minutes) on d5caf96;
        a second run of the same benches on commit 7bc4006 took 29.2 minutes (200 core-minutes), a thin margin;
-       on commit db4146f, with the loop's rows at the crossings, 28.8 minutes.
+       on commit db4146f, with the loop's rows at the crossings, 28.8 minutes; on commit 14ce364, 25.3 minutes.
    * - R34
      - The crossings' record on the drawn blocks was made with --reuse from an earlier invocation's runs, on
        circuits not known to be the commit's.

@@ -100,11 +100,11 @@ prints signoff/pending.
 ## Results
 
 Every figure below is from the run of record: the whole `signoff run` of each configuration in signoff/ that
-.ci/run made on a clean clone of commit db4146f with an empty HOME on 2026-12-27 (`make test`; the whole of .ci/run
-took 28.8 minutes, with its three lanes ending at 28.4, 28.8 and 24.8 minutes, so CI has about a minute to spare
-against its 30). Every figure on the extractions is the same as in the earlier run of record, on commit a819cfa
-(27.5 minutes); the schematic's figures moved with the feedback network's switch couplings (design note "The
-schematic network lacked its switches' coupling"). Last lines:
+.ci/run made on a clean clone of commit 14ce364 with an empty HOME on 2026-12-27 (`make test`; the whole of .ci/run
+took 25.3 minutes, with its three lanes ending at 25.0, 25.3 and 22.5 minutes, against CI's 30). The figures on the
+extractions differ from those of the earlier run of record, on commit db4146f (28.8 minutes), by 0.02 at most (ns
+or deg), since the feedback network's two bottom plates were joined on Metal5 (design note "A slot
+between the feedback caps' bottom plates"); the schematic's figures are the same. Last lines:
 signoff/reetia.toml `SIGNOFF OPEN` (what fails is on signoff/pending: p2_over_gbw, out of reach, and the planted
 fault replica_on_vbp, a listed miss); reetia_neighbour.toml `SIGNOFF OPEN` (its reader rows, pending);
 reetia_modes.toml, reetia_mismatch.toml, reetia_ranges.toml, reetia_schematic.toml, reetia_loop.toml,
@@ -116,17 +116,17 @@ are in doc/crossings.md (`make crossings`, outside CI), on the same circuits.
 <!-- results: begin -->
 | row (bench) | limit | source | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|---|
-| wakeup (wake) | <= 200 ns | all blocks extracted | 82.23 | 98.85 | 99.82 | 88.98 | met |
-| wakeup_fast (wake) | <= 100 ns (stretch) | all blocks extracted | 82.23 | 98.85 | 99.82 | 88.98 | met (stretch) |
-| wakeup_typ (wake) | <= 200 ns at typ | all blocks extracted | 82.23 |  |  |  | met |
-| settling (settle) | <= 80 ns | all blocks extracted | 59.65 | 73.78 | 77.48 | 71.55 | met |
+| wakeup (wake) | <= 200 ns | all blocks extracted | 82.24 | 98.86 | 99.83 | 88.98 | met |
+| wakeup_fast (wake) | <= 100 ns (stretch) | all blocks extracted | 82.24 | 98.86 | 99.83 | 88.98 | met (stretch) |
+| wakeup_typ (wake) | <= 200 ns at typ | all blocks extracted | 82.24 |  |  |  | met |
+| settling (settle) | <= 80 ns | all blocks extracted | 59.66 | 73.79 | 77.49 | 71.55 | met |
 | dc_gain (openloop) | >= 60 dB | all blocks extracted | 70.47 | 65.99 | 61.37 | 70.30 | met |
-| phase_margin (loop) | >= 60 deg | all blocks extracted | 69.69 | 77.40 | 74.05 | 62.17 | met |
+| phase_margin (loop) | >= 60 deg | all blocks extracted | 69.69 | 77.41 | 74.06 | 62.17 | met |
 | offset (offset) | <= 2 mV at typ, 40 seeds (sigma) | all blocks extracted | 1.48 (sigma of 40 samples) |  |  |  | met |
 | active_current (supply) | <= 1.2 mA at typ | all blocks extracted | 0.820 |  |  |  | met |
 | powerdown_current (powerdown) | <= 5 uA at fast_hot | all blocks extracted |  |  |  | 3.47 | met |
 | noise (noise) | <= 400 uV at typ (stretch) | all blocks extracted | 331.4 |  |  |  | met (stretch) |
-| model_settling (model) | <= 10 % at typ | model vs all blocks extracted | 0.183 |  |  |  | met |
+| model_settling (model) | <= 10 % at typ | model vs all blocks extracted | 0.184 |  |  |  | met |
 | sequencer_bench (seq_bench) | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
 | sequencer_reset (seq_reset) | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
 | sequencer_route (seq_flow) | <= 0 at typ | routed (OpenROAD) | 0 |  |  |  | met |
@@ -135,7 +135,7 @@ are in doc/crossings.md (`make crossings`, outside CI), on the same circuits.
 | sequencer_setup_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 2.47 |  |  |  | met |
 | sequencer_hold_fast (seq_flow) | >= 0 ns at typ | routed (OpenROAD) | 0.163 |  |  |  | met |
 | sequencer_derate (seq_flow) | >= 5 % at typ | routed (OpenROAD) | 5 |  |  |  | met |
-| project: ready_after_settled (wake) | >= 0 ns | all blocks extracted | 37.08 | 20.48 | 19.51 | 30.31 | met |
+| project: ready_after_settled (wake) | >= 0 ns | all blocks extracted | 37.07 | 20.48 | 19.50 | 30.31 | met |
 | project: p2_over_gbw (openloop) | >= 3 at typ | all blocks extracted | 2.00 |  |  |  | **not met** (pending) |
 | project: systematic_offset (offset) | >= -0.5 mV and <= 0.5 mV | all blocks extracted | 0.130 | 0.370 | -0.092 | -0.460 | met |
 | project: plate_x (powerdown) | >= -50 mV and <= 50 mV at fast_hot | all blocks extracted |  |  |  | -24.71 | met |
@@ -153,20 +153,20 @@ are in doc/crossings.md (`make crossings`, outside CI), on the same circuits.
 | project: hold_speedup (compare) | >= 5 | all blocks extracted vs plain schematic | 18.23 | 17.72 | 17.83 | 15.78 | met |
 | project: static_gain_error (gain) | <= 0.11 % | all blocks extracted | 0.032 | 0.033 | 0.048 | 0.043 | met |
 | dc_gain_goal (openloop) | >= 63 dB (stretch) | all blocks extracted | 70.47 | 65.99 | 61.37 | 70.30 | **not met** (stretch) |
-| phase_margin_goal (loop) | >= 65 deg (stretch) | all blocks extracted | 69.69 | 77.40 | 74.05 | 62.17 | **not met** (stretch) |
-| settling_goal (settle) | <= 70 ns (stretch) | all blocks extracted | 59.65 | 73.78 | 77.48 | 71.55 | **not met** (stretch) |
+| phase_margin_goal (loop) | >= 65 deg (stretch) | all blocks extracted | 69.69 | 77.41 | 74.06 | 62.17 | **not met** (stretch) |
+| settling_goal (settle) | <= 70 ns (stretch) | all blocks extracted | 59.66 | 73.79 | 77.49 | 71.55 | **not met** (stretch) |
 | m5_margin_goal (openloop) | >= 40 mV (stretch) | all blocks extracted | 203.0 | 53.58 | 7.73 | 334.2 | **not met** (stretch) |
-| reetia_mismatch: project: wake_mismatch (wake_short) | <= 200 ns at typ, 10 seeds (each) | all blocks extracted | 81.94 to 96.29 (10 seeds) |  |  |  | met |
-| reetia_mismatch: project: ready_mismatch (wake_short) | >= 0 ns at typ, 10 seeds (each) | all blocks extracted | 23.01 to 37.35 (10 seeds) |  |  |  | met |
-| reetia_modes: project: modes_wake (modes) | <= 200 ns | all blocks extracted | 93.31 (worst of 3 runs) | 104.2 (worst of 3 runs) | 108.4 (worst of 3 runs) | 100.7 (worst of 3 runs) | met |
-| reetia_modes: project: modes_ready (modes) | >= 0 ns | all blocks extracted | 25.98 (worst of 3 runs) | 15.09 (worst of 3 runs) | 10.94 (worst of 3 runs) | 18.59 (worst of 3 runs) | met |
-| reetia_modes: project: powerup_wake (powerup) | <= 200 ns | all blocks extracted | 82.28 | 98.77 | 99.71 | 91.38 | met |
-| reetia_modes: project: powerup_ready (powerup) | >= 0 ns | all blocks extracted | 37.03 | 20.56 | 19.62 | 27.92 | met |
+| reetia_mismatch: project: wake_mismatch (wake_short) | <= 200 ns at typ, 10 seeds (each) | all blocks extracted | 81.95 to 96.28 (10 seeds) |  |  |  | met |
+| reetia_mismatch: project: ready_mismatch (wake_short) | >= 0 ns at typ, 10 seeds (each) | all blocks extracted | 23.02 to 37.34 (10 seeds) |  |  |  | met |
+| reetia_modes: project: modes_wake (modes) | <= 200 ns | all blocks extracted | 93.29 (worst of 3 runs) | 104.2 (worst of 3 runs) | 108.4 (worst of 3 runs) | 100.7 (worst of 3 runs) | met |
+| reetia_modes: project: modes_ready (modes) | >= 0 ns | all blocks extracted | 26 (worst of 3 runs) | 15.08 (worst of 3 runs) | 10.94 (worst of 3 runs) | 18.59 (worst of 3 runs) | met |
+| reetia_modes: project: powerup_wake (powerup) | <= 200 ns | all blocks extracted | 82.29 | 98.78 | 99.72 | 91.38 | met |
+| reetia_modes: project: powerup_ready (powerup) | >= 0 ns | all blocks extracted | 37.02 | 20.56 | 19.61 | 27.92 | met |
 | reetia_modes: project: powerup_bias_settled (powerup) | <= 4615 ns | all blocks extracted | 3768 | 4205 | 4254 | 3452 | met |
 | reetia_modes: project: hold_offset (hold) | >= 50 mV | all blocks extracted | 54.72 | 54.04 | 55.79 | 52.97 | met |
-| reetia_modes: project: hold_wake (hold) | <= 200 ns | all blocks extracted | 82.36 | 98.68 | 100.1 | 88.98 | met |
-| reetia_modes: project: hold_ready (hold) | >= 0 ns | all blocks extracted | 36.93 | 20.64 | 19.23 | 30.30 | met |
-| reetia_modes: project: late_step_ready (modes) | >= 0 ns | all blocks extracted | 29.78 | 15.09 | 10.94 | 18.59 | met |
+| reetia_modes: project: hold_wake (hold) | <= 200 ns | all blocks extracted | 82.37 | 98.69 | 100.1 | 88.98 | met |
+| reetia_modes: project: hold_ready (hold) | >= 0 ns | all blocks extracted | 36.92 | 20.63 | 19.22 | 30.30 | met |
+| reetia_modes: project: late_step_ready (modes) | >= 0 ns | all blocks extracted | 29.77 | 15.08 | 10.94 | 18.59 | met |
 | reetia_neighbour: project: reader_entry (neighbour) | <= 0.1 % | all blocks extracted | 0.345 | 0.348 | 0.266 | 0.330 | **not met** (pending) |
 | reetia_neighbour: project: reader_wake (neighbour) | <= 0.1 % | all blocks extracted | 1.01 | 0.842 | 0.742 | 1.17 | **not met** (pending) |
 | reetia_neighbour: project: seq_column0 (neighbour) | <= 1 ns | all blocks extracted | 0.496 | 0.600 | 0.603 | 0.437 | met |
@@ -177,7 +177,7 @@ are in doc/crossings.md (`make crossings`, outside CI), on the same circuits.
 | reetia_core: dc_gain (openloop) | >= 60 dB | extracted core | 70.47 | 65.99 | 61.37 | 70.30 | met |
 | reetia_bias: wakeup (wake) | <= 200 ns | extracted bias | 80.52 | 96.43 | 97.82 | 87.08 | met |
 | reetia_park: wakeup (wake) | <= 200 ns | extracted park | 80.52 | 96.43 | 97.82 | 87.08 | met |
-| reetia_fb: phase_margin (loop) | >= 60 deg | extracted fb | 69.63 | 77.41 | 74.10 | 62.10 | met |
+| reetia_fb: phase_margin (loop) | >= 60 deg | extracted fb | 69.63 | 77.42 | 74.11 | 62.10 | met |
 <!-- results: end -->
 
 The table is written by doc/results_table.py from the run's own records (`python3 -m doc.results_table`; each
@@ -203,7 +203,7 @@ extractions (signoff/reetia_loop.toml). In the same run, by the same script:
 | reetia_schematic: phase_margin (loop) | >= 60 deg | schematic | 61.81 | 60.77 | met |
 | reetia_schematic: phase_margin_r10 (loop) | >= 60 deg | schematic | 68.52 | 68.21 | met |
 | reetia_schematic: phase_margin_r40 (loop) | >= 60 deg | schematic | 61.49 | 60.00 | met |
-| reetia_loop: phase_margin (loop) | >= 60 deg | all blocks extracted | 61.94 | 60.87 | met |
+| reetia_loop: phase_margin (loop) | >= 60 deg | all blocks extracted | 61.94 | 60.88 | met |
 | reetia_loop: phase_margin_r10 (loop) | >= 60 deg | all blocks extracted | 68.62 | 68.24 | met |
 | reetia_loop: phase_margin_r40 (loop) | >= 60 deg | all blocks extracted | 61.58 | 60.02 | met |
 <!-- crossings: end -->
@@ -219,7 +219,7 @@ The thinnest margins:
 |---|---|---|---|
 | vbp_kick_wake | fast_hot | 2.89 mV | at most 3 mV |
 | vcm_charge_wake | slow_hot | -0.089 pC | within 0.1 pC |
-| settling | slow_hot | 77.48 ns | at most 80 ns (design notes "Cf between phase margin and settling", "The drawn network's feedback capacitance") |
+| settling | slow_hot | 77.49 ns | at most 80 ns (design notes "Cf between phase margin and settling", "The drawn network's feedback capacitance") |
 | phase_margin | fast_hot | 62.17 deg | at least 60 deg (design note "The range switches: at the output, sized at fast_hot") |
 | phase_margin_r40 (reetia_loop, reetia_schematic) | ff, 1.08 V, 100 C | 60.02 deg extracted, 60.00 deg on the schematic | at least 60 deg (design notes "The drawn network's feedback capacitance", "The schematic network lacked its switches' coupling") |
 | dc_gain | slow_hot | 61.37 dB | at least 60 dB |
@@ -268,7 +268,7 @@ power-down operating point). In the run of record:
 
 | | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| with the hold block, wake_hold_ns | 82.03 | 98.44 | 99.53 | 89.00 |
+| with the hold block, wake_hold_ns | 82.04 | 98.45 | 99.54 | 89.00 |
 | usual power-down, wake_plain_ns | 1495 | 1745 | 1774 | 1405 |
 | ratio, wake_ratio (project row hold_speedup, >= 5) | 18.2 | 17.7 | 17.8 | 15.8 |
 
@@ -310,7 +310,7 @@ open-loop AC at the read point (A(s) fitted to 0.32 dB and 2.0 deg rms), a large
 input density), the offset's operating point, the network alone, and the whole circuit's read step. In the run of
 record at typ: a0 70.47 dB, GBW 106.8 MHz, the pair at 357.1 MHz (zeta 0.46), the zero at 708 MHz, slew 93.1 V/us,
 en 12.0 nV/sqrt(Hz) white with a 481 kHz 1/f corner, Cf 0.489 pF as the network's admittance gives it (0.452 pF drawn,
-the rest the switches' coupling); the model settles in 59.53 ns against the transistors' 59.64 ns: settle_error_pct
+the rest the switches' coupling); the model settles in 59.54 ns against the transistors' 59.65 ns: settle_error_pct
 0.18 (row model_settling, at most 10%). `make burst` (not in CI) runs the bench at every corner
 and then the model over 10240 reads a corner in bursts (doc/burst.md, with its run, on the circuits before the vpc
 pin and the pair's well junction): the read-out error is led by
@@ -400,7 +400,8 @@ M3.f, M4.e and M5.e among the rules executed, and every block's DRC is clean in 
   values of the kit's rule table. The kit's deck measures these rules between two shapes only; the script measures
   them within one shape as well, across a slot between two of its wide parts. Five Metal5 cases with known answers
   (tests/cases/slot_cases.py: slots of 0.22, 0.50 and 0.60 um between 12 um plates, bridged or apart, and a 0.22 um
-  space between 0.3 um lines) show that it finds such a slot. The four blocks hold no fault of these rules.
+  space between 0.3 um lines) show that it finds such a slot. In the run of record it passed: the four blocks hold
+  no fault of these rules.
 - **The latch-up tie distance** (every N+ area outside a well within 20 um of a substrate tie, LU.b): the project has
   no script of its own for it. You rely on signoff's DRC for this rule.
 

@@ -102,7 +102,7 @@ step (at most 80 ns, row settling), whatever ready says.
 
 ## 4. Results
 
-Every figure below is from the run of record, the one .ci/run made on a clean clone of commit db4146f on 2026-12-27
+Every figure below is from the run of record, the one .ci/run made on a clean clone of commit 14ce364 on 2026-12-27
 (`make test`): the whole `signoff run` of each configuration (signoff/reetia.toml, the whole circuit on the four
 drawn blocks' extractions; reetia_modes.toml, the same circuit's power modes; reetia_mismatch.toml, its wake-up's
 mismatch samples; reetia_neighbour.toml, a reading column beside a neighbour that powers down and wakes;
@@ -138,17 +138,17 @@ Definitions that the rows share:
 <!-- results: begin -->
 | row (bench) | definition | limit | source | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|---|---|
-| wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable | <= 200 ns | all blocks extracted | 82.23 | 98.85 | 99.82 | 88.98 | met |
-| wakeup_fast (wake) | wake-up within 100 ns at the worst corner | <= 100 ns (stretch) | all blocks extracted | 82.23 | 98.85 | 99.82 | 88.98 | met (stretch) |
-| wakeup_typ (wake) | wake-up to 0.1% on the 20 uA column step, the typical corner alone | <= 200 ns at typ | all blocks extracted | 82.23 |  |  |  | met |
-| settling (settle) | 0.1% settling of a 0-to-20 uA column step, awake | <= 80 ns | all blocks extracted | 59.65 | 73.78 | 77.48 | 71.55 | met |
+| wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable | <= 200 ns | all blocks extracted | 82.24 | 98.86 | 99.83 | 88.98 | met |
+| wakeup_fast (wake) | wake-up within 100 ns at the worst corner | <= 100 ns (stretch) | all blocks extracted | 82.24 | 98.86 | 99.83 | 88.98 | met (stretch) |
+| wakeup_typ (wake) | wake-up to 0.1% on the 20 uA column step, the typical corner alone | <= 200 ns at typ | all blocks extracted | 82.24 |  |  |  | met |
+| settling (settle) | 0.1% settling of a 0-to-20 uA column step, awake | <= 80 ns | all blocks extracted | 59.66 | 73.79 | 77.49 | 71.55 | met |
 | dc_gain (openloop) | open-loop DC gain, the lower of the idle and read points | >= 60 dB | all blocks extracted | 70.47 | 65.99 | 61.37 | 70.30 | met |
-| phase_margin (loop) | loop phase margin with the feedback network, the column and the load | >= 60 deg | all blocks extracted | 69.69 | 77.40 | 74.05 | 62.17 | met |
+| phase_margin (loop) | loop phase margin with the feedback network, the column and the load | >= 60 deg | all blocks extracted | 69.69 | 77.41 | 74.06 | 62.17 | met |
 | offset (offset) | input offset sigma over 40 mismatch runs, no trim | <= 2 mV at typ, 40 seeds (sigma) | all blocks extracted | 1.48 (sigma of 40 samples) |  |  |  | met |
 | active_current (supply) | active supply current, the higher of idle and read | <= 1.2 mA at typ | all blocks extracted | 0.820 |  |  |  | met |
 | powerdown_current (powerdown) | power-down supply current with the column off, whole circuit | <= 5 uA at fast_hot | all blocks extracted |  |  |  | 3.47 | met |
 | noise (noise) | output noise, 1 kHz to 1 GHz | <= 400 uV at typ (stretch) | all blocks extracted | 331.4 |  |  |  | met (stretch) |
-| model_settling (model) | model's 0.1% settling time against the transistors | <= 10 % at typ | model vs all blocks extracted | 0.183 |  |  |  | met |
+| model_settling (model) | model's 0.1% settling time against the transistors | <= 10 % at typ | model vs all blocks extracted | 0.184 |  |  |  | met |
 | sequencer_bench (seq_bench) | failures of the sequencer's self-checking bench | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
 | sequencer_reset (seq_reset) | outputs unknown after reset, in Icarus | <= 0 at typ | RTL (Icarus) | 0 |  |  |  | met |
 | sequencer_route (seq_flow) | routing violations after the stock OpenROAD flow | <= 0 at typ | routed (OpenROAD) | 0 |  |  |  | met |
@@ -157,7 +157,7 @@ Definitions that the rows share:
 | sequencer_setup_fast (seq_flow) | setup slack at the fast corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 2.47 |  |  |  | met |
 | sequencer_hold_fast (seq_flow) | hold slack at the fast corner, 5% derate | >= 0 ns at typ | routed (OpenROAD) | 0.163 |  |  |  | met |
 | sequencer_derate (seq_flow) | derate applied to cells and nets, early and late | >= 5 % at typ | routed (OpenROAD) | 5 |  |  |  | met |
-| project: ready_after_settled (wake) | ready rises only after the output has settled | >= 0 ns | all blocks extracted | 37.08 | 20.48 | 19.51 | 30.31 | met |
+| project: ready_after_settled (wake) | ready rises only after the output has settled | >= 0 ns | all blocks extracted | 37.07 | 20.48 | 19.50 | 30.31 | met |
 | project: p2_over_gbw (openloop) | non-dominant pole at least three times GBW (design review R2) | >= 3 at typ | all blocks extracted | 2.00 |  |  |  | **not met** (pending) |
 | project: systematic_offset (offset) | input offset with no mismatch seed (design review R9) | >= -0.5 mV and <= 0.5 mV | all blocks extracted | 0.130 | 0.370 | -0.092 | -0.460 | met |
 | project: plate_x (powerdown) | Cc's X plate within 50 mV of X's awake level after 3 us of power-down (R19) | >= -50 mV and <= 50 mV at fast_hot | all blocks extracted |  |  |  | -24.71 | met |
@@ -175,20 +175,20 @@ Definitions that the rows share:
 | project: hold_speedup (compare) | the hold block wakes at least five times faster than the usual power-down of the same amplifier (the specification, first section) | >= 5 | all blocks extracted vs plain schematic | 18.23 | 17.72 | 17.83 | 15.78 | met |
 | project: static_gain_error (gain) | static gain error against an ideal amplifier with the same Rf, the specification's about 0.11% (use case 4) | <= 0.11 % | all blocks extracted | 0.032 | 0.033 | 0.048 | 0.043 | met |
 | dc_gain_goal (openloop) | goal: open-loop DC gain at least 63 dB, 3 dB over the specification's row | >= 63 dB (stretch) | all blocks extracted | 70.47 | 65.99 | 61.37 | 70.30 | **not met** (stretch) |
-| phase_margin_goal (loop) | goal: phase margin at least 65 deg | >= 65 deg (stretch) | all blocks extracted | 69.69 | 77.40 | 74.05 | 62.17 | **not met** (stretch) |
-| settling_goal (settle) | goal: 0.1% settling within 70 ns | <= 70 ns (stretch) | all blocks extracted | 59.65 | 73.78 | 77.48 | 71.55 | **not met** (stretch) |
+| phase_margin_goal (loop) | goal: phase margin at least 65 deg | >= 65 deg (stretch) | all blocks extracted | 69.69 | 77.41 | 74.06 | 62.17 | **not met** (stretch) |
+| settling_goal (settle) | goal: 0.1% settling within 70 ns | <= 70 ns (stretch) | all blocks extracted | 59.66 | 73.79 | 77.49 | 71.55 | **not met** (stretch) |
 | m5_margin_goal (openloop) | goal: M5's saturation margin at the read level at least 40 mV | >= 40 mV (stretch) | all blocks extracted | 203.0 | 53.58 | 7.73 | 334.2 | **not met** (stretch) |
-| reetia_mismatch: project: wake_mismatch (wake_short) | wake-up within 200 ns in each of 10 mismatch samples (replica, M6 against M4, the pair: R15) | <= 200 ns at typ, 10 seeds (each) | all blocks extracted | 81.94 to 96.29 (10 seeds) |  |  |  | met |
-| reetia_mismatch: project: ready_mismatch (wake_short) | ready after the output has settled in each of 10 mismatch samples (R15) | >= 0 ns at typ, 10 seeds (each) | all blocks extracted | 23.01 to 37.35 (10 seeds) |  |  |  | met |
-| reetia_modes: project: modes_wake (modes) | worst wake-up after short enables, quick re-enables (one cycle of en low among them), back-to-back bursts, reset in mid-read and a column stepping 30 ns after en (R8, R21, R27) | <= 200 ns | all blocks extracted | 93.31 (worst of 3 runs) | 104.2 (worst of 3 runs) | 108.4 (worst of 3 runs) | 100.7 (worst of 3 runs) | met |
-| reetia_modes: project: modes_ready (modes) | ready after the output has settled in every mode of the modes bench (R8) | >= 0 ns | all blocks extracted | 25.98 (worst of 3 runs) | 15.09 (worst of 3 runs) | 10.94 (worst of 3 runs) | 18.59 (worst of 3 runs) | met |
-| reetia_modes: project: powerup_wake (powerup) | first wake-up after power-up, rst_n released at the datasheet's least time (R6) | <= 200 ns | all blocks extracted | 82.28 | 98.77 | 99.71 | 91.38 | met |
-| reetia_modes: project: powerup_ready (powerup) | ready after the output has settled on the first wake-up after power-up (R6) | >= 0 ns | all blocks extracted | 37.03 | 20.56 | 19.62 | 27.92 | met |
+| reetia_mismatch: project: wake_mismatch (wake_short) | wake-up within 200 ns in each of 10 mismatch samples (replica, M6 against M4, the pair: R15) | <= 200 ns at typ, 10 seeds (each) | all blocks extracted | 81.95 to 96.28 (10 seeds) |  |  |  | met |
+| reetia_mismatch: project: ready_mismatch (wake_short) | ready after the output has settled in each of 10 mismatch samples (R15) | >= 0 ns at typ, 10 seeds (each) | all blocks extracted | 23.02 to 37.34 (10 seeds) |  |  |  | met |
+| reetia_modes: project: modes_wake (modes) | worst wake-up after short enables, quick re-enables (one cycle of en low among them), back-to-back bursts, reset in mid-read and a column stepping 30 ns after en (R8, R21, R27) | <= 200 ns | all blocks extracted | 93.29 (worst of 3 runs) | 104.2 (worst of 3 runs) | 108.4 (worst of 3 runs) | 100.7 (worst of 3 runs) | met |
+| reetia_modes: project: modes_ready (modes) | ready after the output has settled in every mode of the modes bench (R8) | >= 0 ns | all blocks extracted | 26 (worst of 3 runs) | 15.08 (worst of 3 runs) | 10.94 (worst of 3 runs) | 18.59 (worst of 3 runs) | met |
+| reetia_modes: project: powerup_wake (powerup) | first wake-up after power-up, rst_n released at the datasheet's least time (R6) | <= 200 ns | all blocks extracted | 82.29 | 98.78 | 99.72 | 91.38 | met |
+| reetia_modes: project: powerup_ready (powerup) | ready after the output has settled on the first wake-up after power-up (R6) | >= 0 ns | all blocks extracted | 37.02 | 20.56 | 19.61 | 27.92 | met |
 | reetia_modes: project: powerup_bias_settled (powerup) | vbp within 1 mV of its final level 30% before the datasheet's 6 us of rst_n low, the 2 uA reference exact or 10% low and 0.5 us late (R6, R20) | <= 4615 ns | all blocks extracted | 3768 | 4205 | 4254 | 3452 | met |
 | reetia_modes: project: hold_offset (hold) | the hold bench's wake starts with Cc's X plate at least plate_x's 50 mV off X's awake level (R19) | >= 50 mV | all blocks extracted | 54.72 | 54.04 | 55.79 | 52.97 | met |
-| reetia_modes: project: hold_wake (hold) | wake-up within 200 ns from Cc's X plate 50 mV or more off X's awake level, either way (R19) | <= 200 ns | all blocks extracted | 82.36 | 98.68 | 100.1 | 88.98 | met |
-| reetia_modes: project: hold_ready (hold) | ready after the output has settled on the wake-up from the plate off its level (R19) | >= 0 ns | all blocks extracted | 36.93 | 20.64 | 19.23 | 30.30 | met |
-| reetia_modes: project: late_step_ready (modes) | ready after the output has settled when the column steps 30 ns after en, the latest that the datasheet allows (R21) | >= 0 ns | all blocks extracted | 29.78 | 15.09 | 10.94 | 18.59 | met |
+| reetia_modes: project: hold_wake (hold) | wake-up within 200 ns from Cc's X plate 50 mV or more off X's awake level, either way (R19) | <= 200 ns | all blocks extracted | 82.37 | 98.69 | 100.1 | 88.98 | met |
+| reetia_modes: project: hold_ready (hold) | ready after the output has settled on the wake-up from the plate off its level (R19) | >= 0 ns | all blocks extracted | 36.92 | 20.63 | 19.22 | 30.30 | met |
+| reetia_modes: project: late_step_ready (modes) | ready after the output has settled when the column steps 30 ns after en, the latest that the datasheet allows (R21) | >= 0 ns | all blocks extracted | 29.77 | 15.08 | 10.94 | 18.59 | met |
 | reetia_neighbour: project: reader_entry (neighbour) | a reading column stays in its 0.1% band while its neighbour powers down (R28, R30, R31) | <= 0.1 % | all blocks extracted | 0.345 | 0.348 | 0.266 | 0.330 | **not met** (pending) |
 | reetia_neighbour: project: reader_wake (neighbour) | a reading column stays in its 0.1% band while its neighbour wakes with its column's step (R28, R30, R31) | <= 0.1 % | all blocks extracted | 1.01 | 0.842 | 0.742 | 1.17 | **not met** (pending) |
 | reetia_neighbour: project: seq_column0 (neighbour) | column 0's bias_en, cc_en and ready within 1 ns of the clock edges that its own en sets, with a second sequencer in the same d_cosim instance (R29) | <= 1 ns | all blocks extracted | 0.496 | 0.600 | 0.603 | 0.437 | met |
@@ -199,7 +199,7 @@ Definitions that the rows share:
 | reetia_core: dc_gain (openloop) | open-loop DC gain of the drawn core with its feedback network, column and load, the lower of the idle and read points | >= 60 dB | extracted core | 70.47 | 65.99 | 61.37 | 70.30 | met |
 | reetia_bias: wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable, with the drawn bias block | <= 200 ns | extracted bias | 80.52 | 96.43 | 97.82 | 87.08 | met |
 | reetia_park: wakeup (wake) | wake-up from power-down to 0.1% on the 20 uA column step, from enable, with the drawn park block | <= 200 ns | extracted park | 80.52 | 96.43 | 97.82 | 87.08 | met |
-| reetia_fb: phase_margin (loop) | loop phase margin with the drawn feedback network and the load | >= 60 deg | extracted fb | 69.63 | 77.41 | 74.10 | 62.10 | met |
+| reetia_fb: phase_margin (loop) | loop phase margin with the drawn feedback network and the load | >= 60 deg | extracted fb | 69.63 | 77.42 | 74.11 | 62.10 | met |
 <!-- results: end -->
 
 The table is written by doc/results_table.py from that run's records (spec/values.csv and report.json of each
@@ -216,7 +216,7 @@ same run and script:
 | reetia_schematic: phase_margin (loop) | >= 60 deg | schematic | 61.81 | 60.77 | met |
 | reetia_schematic: phase_margin_r10 (loop) | >= 60 deg | schematic | 68.52 | 68.21 | met |
 | reetia_schematic: phase_margin_r40 (loop) | >= 60 deg | schematic | 61.49 | 60.00 | met |
-| reetia_loop: phase_margin (loop) | >= 60 deg | all blocks extracted | 61.94 | 60.87 | met |
+| reetia_loop: phase_margin (loop) | >= 60 deg | all blocks extracted | 61.94 | 60.88 | met |
 | reetia_loop: phase_margin_r10 (loop) | >= 60 deg | all blocks extracted | 68.62 | 68.24 | met |
 | reetia_loop: phase_margin_r40 (loop) | >= 60 deg | all blocks extracted | 61.58 | 60.02 | met |
 <!-- crossings: end -->
@@ -279,7 +279,7 @@ transistor sink's does.
 
 | | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| with the hold block (ns) | 82.03 | 98.44 | 99.53 | 89.00 |
+| with the hold block (ns) | 82.04 | 98.45 | 99.54 | 89.00 |
 | usual power-down (ns) | 1495 | 1745 | 1774 | 1405 |
 | ratio (project row hold_speedup, at least 5) | 18.2 | 17.7 | 17.8 | 15.8 |
 
@@ -318,7 +318,8 @@ the bias line has come down, then rises, overshoots and rings into the band, ove
 | reetia_park | 7.4 x 30.1 | 223 | layout/reetia_park.py: MR7 and MR3 with their ties |
 | reetia_fb | 61.2 x 65.5 | 4009 | layout/reetia_fb.py: the range switches, the decoder, the Rf array with end dummies, the three Cf |
 
-Every block is DRC clean and LVS matched in the run of section 4. The whole circuit is not yet drawn as one layout.
+Every block is DRC clean and LVS matched in the run of section 4, and holds the spacing beside wide metal within
+one shape as well as between shapes (tests/wide_line_space.py, in the same run). The whole circuit is not yet drawn as one layout.
 The wire loads between the blocks come from the floorplan stated in spice/reetia_analog.spice.
 
 ## 7. The model of a burst
@@ -345,7 +346,7 @@ circuit's read step, and compares the model's 0.1% settling time with the transi
 | input noise: white, 1/f corner | 12.0 nV/sqrt(Hz), 481 kHz |
 | model's output noise, 1 kHz to 1 GHz | 303 uV (the noise bench: 332 uV; the model leaves out the input noise's rise above 10 MHz) |
 | static gain error 1 / (1 + a0 beta0) | 0.033% |
-| 0.1% settling of the read step: model, transistors | 59.53 ns, 59.64 ns |
+| 0.1% settling of the read step: model, transistors | 59.54 ns, 59.65 ns |
 | settle_error_pct (row model_settling, at most 10%) | 0.18% |
 
 At the other corners (`make burst`, doc/burst.md, on the circuits of commit b1afa65, before the vpc pin and the
@@ -414,9 +415,9 @@ crossings).
 <!-- ranges: begin -->
 | figure (bench) | limit | 20 kohm | 10 kohm | 40 kohm |
 |---|---|---|---|---|
-| wake_ns (wake) | <= 200 ns | 99.82 (slow_hot) | 93.68 (slow_hot) | 109.2 (slow_hot) |
-| ready_margin_ns (wake) | >= 0 ns | 19.51 (slow_hot) | 25.65 (slow_hot) | 10.11 (slow_hot) |
-| settle_ns (settle) | <= 80 ns | 77.48 (slow_hot) | 61.79 (slow_cold) | 76.54 (slow_cold) |
+| wake_ns (wake) | <= 200 ns | 99.83 (slow_hot) | 93.68 (slow_hot) | 109.2 (slow_hot) |
+| ready_margin_ns (wake) | >= 0 ns | 19.50 (slow_hot) | 25.65 (slow_hot) | 10.11 (slow_hot) |
+| settle_ns (settle) | <= 80 ns | 77.49 (slow_hot) | 61.80 (slow_cold) | 76.55 (slow_cold) |
 | pm_deg (loop) | >= 60 deg | 62.17 (fast_hot) | 69.44 (fast_hot) | 61.08 (fast_hot) |
 | a0_db (openloop) | >= 60 dB | 61.37 (slow_hot) | 63.07 (slow_hot) | 61.65 (slow_hot) |
 | m5_margin_mv (openloop) | >= 0 mV | 7.73 (slow_hot) | 26.27 (slow_hot) | 9.09 (slow_hot) |

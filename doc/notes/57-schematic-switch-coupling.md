@@ -27,7 +27,7 @@ rounded) to the network's inner nodes by their flattened names, where fb_schemat
 by including spice/view_fb_schematic.spice (1) or spice/view_fb_extracted.spice (0). Where the network is
 extracted, the extraction already holds them, and no element is added (design note "An element of no value moved
 the extraction's operating point"). The netlist, the layout and LVS are unchanged, and so is
-every figure on the extracted network. On the schematic, the run of record (commit db4146f, the README) gives:
+every figure on the extracted network. On the schematic, the run of record of commit db4146f gives:
 
 | corner | 20 kohm | 40 kohm | 10 kohm |
 |---|---|---|---|
