@@ -272,6 +272,7 @@ for k, x0 in BOTX.items():
     rect(5, x0 - 1.05, YO["iin"] - 0.4, x0 + 1.05, CAPY[k])
     via(x0, YO["iin"], 4, 5, 2, 1)
 # Cf10's bottom plate joined to Cf20's along Cf20's edge: no slot
+assert CAPY["10"] <= CAPY["20"] and CAPY["10"] + CF["10"][1] >= CAPY["20"] + CF["20"][1], "Cf10 beside all of Cf20"
 rect(5, CAPX["10"] + CF["10"][0] + 0.6, CAPY["20"] - 0.6, CAPX["20"] - 0.6, CAPY["20"] + CF["20"][1] + 0.6)
 
 # =====================================================================================================================

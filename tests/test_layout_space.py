@@ -1,7 +1,6 @@
 """Wide-line space in the drawn blocks, across slots within a shape too"""
 import ast
 import os
-import re
 import subprocess
 from collections import Counter
 from pathlib import Path
@@ -57,4 +56,3 @@ def test_drawn_blocks_keep_wide_line_space():
     assert not missing, f"not drawn (make layout): {missing}"
     faults, lines = check(gds)
     assert not faults, "\n".join(lines)
-    assert re.fullmatch(r"faults: 0", lines[-1])

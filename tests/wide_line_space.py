@@ -44,13 +44,22 @@ def faults(region, space, width, run, dbu):
 
 
 def main(paths):
+    try:
+        table = rules()
+    except (KeyError, OSError, ValueError) as e:
+        print(f"error: the kit's rule table: {e!r}", file=sys.stderr)
+        return 2
     total = 0
     for path in paths:
         layout = db.Layout()
-        layout.read(path)
-        top = layout.top_cell()
+        try:
+            layout.read(path)
+            top = layout.top_cell()
+        except RuntimeError as e:
+            print(f"error: {path}: {e}", file=sys.stderr)
+            return 2
         dbu = layout.dbu
-        for name, (layer, datatype), space, width, run in rules():
+        for name, (layer, datatype), space, width, run in table:
             region = db.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
             for pair in faults(region, space, width, run, dbu):
                 box = pair.bbox()
