@@ -14,6 +14,6 @@ spacing beside wide metal within one shape.
 **Fix.** Metal5 fills the slot along the whole of Cf20's left edge, so that the two plates are one plate on iin
 (4 um2 more Metal5). tests/wide_line_space.py now measures M1.e to M5.f and TM2.bR within one shape as well as
 between shapes. It runs on the four blocks in `make test`, and its Metal5 slot cases give their known answers. On
-the layout before the fix it found the three faults, at (26.39, 42.00) and (26.39, 52.25) um; after it, none.
-`signoff run signoff/reetia_fb.toml` passes after the fix: DRC, LVS, extraction, and a phase margin of 62.10 deg
-at fast_hot.
+the layout of commit 10adec7 it found the three faults, at (26.39, 42.00) and (26.39, 52.25) um; on that of commit
+14ce364, none. In the run of record (commit 14ce364, the README), signoff/reetia_fb.toml passes: DRC, LVS,
+extraction, and a phase margin of 62.10 deg at fast_hot.
